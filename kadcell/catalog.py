@@ -1,0 +1,20 @@
+"""Every cell that the project builds, at the sizes it signs off."""
+
+from kadcell.guard_ring import GuardRingCell
+from kadcell.input_pair import InputPair
+
+CELLS = [
+    InputPair("input_pair", w=96.0, l=0.5, fingers=16, dummies=1),
+    InputPair("input_pair_small", w=8.0, l=0.15, fingers=4, dummies=1),
+    InputPair("input_pair_large", w=192.0, l=1.0, fingers=32, dummies=2),
+    GuardRingCell("guard_ring_p", inner_width=12.0, inner_height=6.0, kind="p", net="vss"),
+    GuardRingCell("guard_ring_n", inner_width=12.0, inner_height=6.0, kind="n", net="vdd"),
+]
+
+
+def find(name):
+    for cell in CELLS:
+        if cell.name == name:
+            return cell
+    known = ", ".join(cell.name for cell in CELLS)
+    raise KeyError(f"no cell named {name!r} (cells: {known})")

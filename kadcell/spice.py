@@ -1,0 +1,29 @@
+"""SPICE subcircuits that serve as LVS schematics."""
+
+from dataclasses import dataclass, field
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+
+    def mos(self, name, model, drain, gate, source, body, w, l, m=1):
+        for net in (drain, gate, source, body):
+            if not net:
+                raise ValueError(f"{self.name}.{name} has an unnamed terminal")
+        line = f"X{name} {drain} {gate} {source} {body} {model} w={_fmt(w)} l={_fmt(l)}"
+        if m != 1:
+            line += f" m={m}"
+        self.devices.append(line)
+
+    def text(self, origin):
+        lines = [f"* {self.name}, written by {origin}", f".subckt {self.name} {' '.join(self.ports)}"]
+        lines += self.devices
+        lines.append(".ends")
+        return "\n".join(lines) + "\n"
+
+
+def _fmt(value_um):
+    return f"{value_um:.3f}".rstrip("0").rstrip(".")
