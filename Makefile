@@ -1,0 +1,31 @@
+PYTHON_BASE ?= python3.11
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
+STAMP = $(VENV)/.installed
+CONFIG = signoff/frontend.toml
+
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all setup views test signoff clean
+
+all: signoff
+
+setup: $(STAMP)
+
+$(STAMP): pyproject.toml scripts/install-system
+	scripts/install-system
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e ".[test]"
+	touch $@
+
+views: $(STAMP)
+	$(PYTHON) -m kadcell.build
+
+test: $(STAMP)
+	$(PYTHON) -m pytest -q
+
+signoff: views
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec

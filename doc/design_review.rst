@@ -1,0 +1,211 @@
+Design review
+=============
+
+The front-end stage is a 3-bit non-flip-around MDAC with an inter-stage gain
+of 3.9, built on a gain-boosted folded-cascode OTA with an NMOS input pair,
+a switched-capacitor CMFB and bootstrapped switches. Its plan went through a
+design review before any design work. The review found ten faults (R1 to R10)
+and every one was fixed in the plan. No requirement was eased.
+
+The tests of the first stage are ``tests/test_primitives.py`` (geometry and
+size limits of the primitives), ``tests/test_guard_ring_deck.py`` (the
+guard-ring rule deck), the ``[[fault]]`` entry ``guard_ring_removed`` in
+``signoff/frontend.toml`` and the drc and lvs items of ``signoff run
+signoff/frontend.toml`` on the cells input_pair, input_pair_small,
+input_pair_large, guard_ring_p and guard_ring_n.
+None of them bears on R1 to R10, which concern noise, headroom, benches,
+calibration and CI time. Each row therefore names the test or run that is
+planned for it, and none of those is built yet. The figures in the findings
+are those of the design review, from small ngspice decks on the kit's models
+and numpy models of the calibration, and none of them has been run again in
+the project.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The first plan used a PMOS-input OTA whose NMOS sinks carry a thermal
+       excess factor near 2.2 in the kit's .noise. With the phase-1 term left
+       out as well, the input noise came to 172, 152 and 192 uV at tt, ss_cold
+       and ff_hot against the 150 uV limit.
+     - fatal
+     - NMOS-input folded cascode over long PMOS sources, a 120 fF unit
+       capacitor and a 400 uA input pair, which bring the budget to 99, 85 and
+       112 uV. The noise bench adds a phase-1 .noise run.
+     - Not built yet. ``make hand`` noise margin per corner, and mdac_noise at
+       the three corners with a per-device breakdown and the phase-1 term.
+   * - R2
+     - At ss_cold the PMOS cascode gate has to sit between 0.03 V and 0.35 V,
+       and a single-stage NMOS-input booster cannot pull it below about
+       0.55 V. The source then falls into triode, its branch loses 36 % of the
+       current and dc_gain fails.
+     - fatal
+     - A 0.15 um PMOS cascode over a long source, boosted by a folded-cascode
+       booster whose output reaches below 0.25 V. Booster outputs, booster
+       tails and cascode gates are in the headroom table with a 50 mV margin.
+     - Not built yet. ``make hand`` headroom table at the three corners, and
+       ota_ac at ss_cold printing every booster output and every source and
+       cascode Vds.
+   * - R3
+     - A PMOS input pair at vcmi = 0.25 V needs 1.03 V of Vsg at ss_cold,
+       which leaves 0.34 V for a cascoded tail that needs 0.40 V.
+     - serious
+     - NMOS input pair on a single long tail, vcmi at 1.0 V and a
+       bootstrapped summing-node switch.
+     - Not built yet. The same headroom table, and .op of ota_core at
+       ss_cold.
+   * - R4
+     - Mismatch gives the input pair 1.1 to 4.9 mV of offset. An open-loop
+       bench that closes only the common-mode loop rails its outputs for any
+       offset above 0.25 mV, so dc_gain_mc and noise_mc would read a
+       saturated OTA.
+     - serious
+     - ota_ac and mdac_noise close the differential loop at DC and print the
+       differential output at the operating point. A bench fails above 50 mV.
+     - Not built yet. ``signoff sim`` of ota_ac and mdac_noise over the
+       mismatch samples, printing the operating-point differential output.
+   * - R5
+     - The first plan expected a 13 LSB jump at each threshold. With a 1.0 V
+       DAC step and radix-4 weights the converter returns 0.975 vin at every
+       code, so no such jump exists and codes for it would add about 45 LSB of
+       error.
+     - serious
+     - Nominal jumps and nominal calibration codes are zero. The calibration
+       recovers only the jumps left by mismatch, parasitics, reference
+       settling and the later stages.
+     - Not built yet. The calibration model with ideal capacitors must return
+       zero codes within their predicted deviation, and its ramp INL is
+       compared with a transistor-level sweep over three adjacent segments.
+   * - R6
+     - With 64-code bins and 2\ :sup:`24` samples the counting error is 0.10
+       to 0.17 LSB rms per step, 4 of 30 seeds exceed 0.25 LSB and 1 LSB codes
+       add up to 0.5 LSB of rounding. Code-error symmetry cannot recover an
+       asymmetric displacement at any record length.
+     - fatal
+     - 16-code bins by default (8 to 64 codes studied), 7-bit codes of 1/4 LSB
+       (+-16 LSB) and symmetric injected displacements. The predicted
+       deviation is printed beside the figure. An asymmetric case and an
+       out-of-range case are kept as listed misses.
+     - Not built yet. The calibration test in CI on its fixed seeds, and a
+       20-seed study of bin width outside CI with its spread recorded.
+   * - R7
+     - Under a layout fault ngspice drops .ic on nets inside subcells with only
+       a warning, and the CMFB removes 20 % of a common-mode error per cycle.
+       At ss_cold a 154 mV common-mode error clips positive residues and can
+       pull a faulty gain back into the window.
+     - serious
+     - Every .ic net is labelled in the top cell and .ic is used without uic.
+       mdac_tran prints the output common-mode error at the measured cycle
+       (its own row, at most 10 mV), and start-up from a supply ramp has its
+       own bench.
+     - Not built yet. The cf_unit_dropped fault run at ss_cold, printing the
+       common mode at each sampling instant and the ngspice warnings.
+   * - R8
+     - At the first plan's limits CI needed about 115 CPU-minutes before the
+       optimiser, which is at least 58 minutes on two cores. The 90 s per
+       mdac_tran run in that plan had not been measured.
+     - serious
+     - CI work is budgeted in CPU-minutes (about 77). An mdac_tran run may take
+       at most 45 s of CPU, and the optimiser never runs in CI.
+     - The per-run timing of mdac_tran on the extracted stage at ss_cold is
+       not built yet. ``.ci/run`` is timed under ``taskset -c 0,1`` at the
+       close of each issue.
+   * - R9
+     - Halving the input-pair W moves dc_gain by only 1.2 to 2.4 dB and noise
+       by about 12 %. A design with margin fails neither row, so fault entries
+       that expect them would fail signoff.
+     - serious
+     - LVS is the check that catches this fault. The dc_gain and noise entries
+       are kept and stay listed in ``signoff/pending`` with the figures they
+       gave. The design is not weakened.
+     - Not built yet. The two fault entries run once, with their figures
+       recorded beside the clean ones.
+   * - R10
+     - The segment-7 settle case as first written (40 mV past the threshold
+       with the lower code) settles to +0.581 V, so the -0.73 V end of the
+       residue was never settled.
+     - minor
+     - The segment-7 case uses vin = +0.71 V with k = 7, which gives -0.73 V.
+     - Not built yet. mdac_tran prints the final residue of every settle case.
+
+Cases from a second reading
+---------------------------
+
+Four more cases came from a second reading of the plan and the
+specification. Each holds for the plan as written. They rest on arithmetic
+with the plan's own figures, done in a short numpy script outside the
+project, and no simulation was run for them. The rule adopted for each binds
+a part that is not built yet and is stated in full on the page Calibration
+model, settle bench and residue levels. Until the part exists, the case stays
+in signoff/pending under the locked row of its part, whose reason names it,
+and the row of its own is written with the bench that measures it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 8 17
+
+   * - Case
+     - Failing case
+     - Rule for the part
+     - Status
+     - Listed in signoff/pending under
+   * - C1
+     - One LSB is 0.488 mV, so the budgeted +-40 mV flash offset moves a
+       step by about 80 codes, far outside a 16-code bin (or a 64-code one).
+       A 4 LSB jump at a threshold moved from 0.25 V to 0.29 V leaves the
+       0.25 V bin with an ideal count, so D is zero and the jump stays. The
+       calibration row still passes because it injects displacements into an
+       ideal converter. With ideal thresholds, adjacent segments displaced by
+       +10 and +14 LSB put the gap 10 to 14 codes from the bin centre, where
+       a +-8 code bin does not see it either.
+     - Each bin and its T[i] are centred on the threshold located from the
+       stage's own flash code. Bins span the +-16 LSB code range, the record
+       grows to suit, and the acceptance cases include +-40 mV threshold
+       offsets.
+     - not built yet
+     - ``frontend:spec:calibration*`` (future row calibration_offset_bins)
+   * - C2
+     - The settle error compares the residue with the same case held 200 ns
+       in phase 2. Both start from the same phase-1 charge on static inputs,
+       so slow acquisition and charge left on Cf by a weak output short
+       cancel. A 3 ns sampling time constant leaves 0.077 % after 21.5 ns.
+       After a -1 V sample the Cs bottom plates sit at -0.90 V differential,
+       and a following +1 V sample keeps 1.46 mV of the 1.90 V step, which is
+       3.0 LSB of memory.
+     - Each settle case follows a sample at the opposite full-scale end, and
+       its final value comes from a run with both phases held long.
+     - not built yet
+     - ``frontend:spec:settling*`` (future row settling_sample_memory)
+   * - C3
+     - Cf 1 % high (12 fF) gives a gain of 3.86, inside 3.80 to 3.98, and a
+       DAC step of 0.990 Vr. Each threshold then jumps by 5.1 LSB and the
+       outer segments are displaced by 17.7 LSB, past the +-16 LSB code range.
+       At a gain of 3.80 the outer displacement is 46 LSB and at 3.98 it is
+       36.8 LSB.
+     - A binding row at every corner and mismatch sample requires the segment
+       displacements computed from the simulated residues to fit the code
+       range, with an allowance for the later stages.
+     - not built yet
+     - ``frontend:spec:residue_gain*`` (future row residue_gain_code_range)
+   * - C4
+     - The settle runs use k = 0, 3, 4 and 7 only, and no row checks a DAC
+       level. If group 1 were gated by d[0] instead of d[1], those four codes
+       would still be correct, while at k = 1 two groups switch and
+       vin = -0.625 V gives -0.94 V instead of +0.06 V. LVS passes because
+       layout and schematic come from the same description. Of the 42 ways
+       to gate one group by a wrong bit, 12 give no error at k = 0, 3, 4
+       and 7.
+     - frontend_mdac is simulated at all eight thermometer codes at least at
+       tt, and each residue is bound to 3.9 vin - (k - 3.5) Vr in level as
+       well as in slope.
+     - not built yet
+     - ``frontend:spec:residue_gain*`` (future row residue_gain_dac_levels)

@@ -1,0 +1,42 @@
+# kadcell-pipeline
+
+kadcell is a Python library of SKY130 layout primitives. Each primitive is a class that takes its sizes and writes two views from one description: a Magic Tcl script that draws the layout and a SPICE subcircuit that serves as the LVS schematic. The first block built from them will be the front-end stage of a 12-bit pipeline ADC, a 3-bit non-flip-around MDAC with an inter-stage gain of 3.9, calibrated in the digital domain from the histogram of a Gaussian-noise input.
+
+Only the first primitives exist so far. The guard ring and the interdigitated input pair are drawn, and are clean in DRC and LVS inside sign-off. The OTA, the capacitor array, the switches and the stage itself are listed as open items in `signoff/pending`. [doc/primitives.rst](doc/primitives.rst) describes the cells and their ports.
+
+## Set-up
+
+On a fresh machine two commands, run from the project root, do all of the set-up.
+
+| Command | What it does |
+|---|---|
+| `make signoff` | installs the pinned packages, builds every layout and netlist from source, and runs `signoff run signoff/frontend.toml` |
+| `make test` | installs the pinned packages and runs the tests with pytest |
+
+`.ci/run` runs both and then prints the open items. The Python packages are pinned in `pyproject.toml` and go into a virtual environment under `build/venv`. The Debian packages are pinned in `scripts/install-system`. The EDA tools and the process kit come with the machine image and are not installed by the project, so `scripts/install-system` fails when one of them is missing.
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off (DRC, LVS, extraction, specification, faults, lock) |
+| Magic 8.3 | draws the layouts in batch from the generated Tcl |
+| KLayout 0.30 | runs the project's guard-ring rule deck |
+| netgen, ngspice 45 | used by `signoff` |
+| sky130A under `$PDK_ROOT` | the process kit |
+
+## Sign-off
+
+`signoff run signoff/frontend.toml` judges every listed cell and every row of the specification. Its last line is the verdict, and only a last line of SIGNOFF PASS means that the stage is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints at the end of every run. The specification and the list of open items are locked: `signoff/frontend.limits.toml` is a copy of the locked limits, and the project's `signoff/pending` may only drop or narrow the locked rows.
+
+The verdict at this stage is SIGNOFF OPEN. The cells pass drc, lvs and pex, the guard-ring fault is caught, and the rows of the specification stay open because the OTA, the stage and the calibration model are not built yet.
+
+## Layout of the repository
+
+| Path | Content |
+|---|---|
+| `kadcell/` | the primitives, the list of built cells (`catalog.py`) and the view builder (`build.py`) |
+| `netlists/` | the generated SPICE schematics, rewritten by `make views` |
+| `rules/guard_ring.lydrc` | the project's KLayout rule deck for guard rings around the input pair |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `tests/` | pytest tests, with planted faults under `tests/faults/` |
+| `doc/` | reference pages: the primitives, the design review, the rules for parts not built yet |
+| `build/` | generated Tcl, Magic cells, GDS and logs (not committed) |
