@@ -5,8 +5,8 @@ from dataclasses import dataclass, field
 GRID_NM = 5
 
 # plain layers go down before the contacts that join them, so a contact is never painted over
-PAINT_ORDER = ["nwell", "pwell", "ndiff", "pdiff", "psd", "nsd", "poly", "li", "m1", "m2", "m3", "m4",
-               "ndc", "pdc", "psc", "nsc", "pc", "mcon", "via1", "via2", "via3"]
+PAINT_ORDER = ["nwell", "pwell", "ndiff", "pdiff", "psd", "nsd", "poly", "li", "m1", "m2", "m3", "m4", "m5",
+               "mimcap", "ndc", "pdc", "psc", "nsc", "pc", "mcon", "via1", "via2", "via3", "via4", "mimcc"]
 
 
 def to_nm(value_um):
