@@ -1,5 +1,6 @@
 """Every cell that the project builds, at the sizes it signs off."""
 
+from kadcell.cascode_mirror import CascodeMirror
 from kadcell.guard_ring import GuardRingCell
 from kadcell.input_pair import InputPair
 
@@ -9,6 +10,12 @@ CELLS = [
     InputPair("input_pair_large", w=192.0, l=1.0, fingers=32, dummies=2),
     GuardRingCell("guard_ring_p", inner_width=12.0, inner_height=6.0, kind="p", net="vss"),
     GuardRingCell("guard_ring_n", inner_width=12.0, inner_height=6.0, kind="n", net="vdd"),
+    CascodeMirror("cascode_mirror_n", "n", [2, 80, 15, 15, 2], 5.0, 1.0, 5.0, 0.5, dummies=1, rows=6),
+    CascodeMirror("cascode_mirror_n_small", "n", [1, 2], 0.84, 0.15, 0.84, 0.15, dummies=1),
+    CascodeMirror("cascode_mirror_n_large", "n", [4, 8, 8, 12], 10.0, 2.0, 6.0, 0.5, dummies=2, rows=4),
+    CascodeMirror("cascode_mirror_p", "p", [2, 55, 55], 16.0, 2.0, 16.0, 0.15, dummies=1, rows=7),
+    CascodeMirror("cascode_mirror_p_small", "p", [1, 3], 0.84, 0.5, 0.84, 0.15, dummies=0),
+    CascodeMirror("cascode_mirror_p_large", "p", [3, 6, 12, 9], 12.0, 2.0, 8.0, 0.5, dummies=2, rows=3),
 ]
 
 
