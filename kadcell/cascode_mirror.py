@@ -133,7 +133,7 @@ class CascodeMirror:
         return DIFF_OVERHANG + 5 * math.ceil(POLY_TO_DIFF / 5) + 5
 
     def unit_pitch(self):
-        return STRIP + 2 * (to_nm(self.mirror_l) + self.mid_width() + to_nm(self.cascode_l))
+        return 2 * (STRIP + to_nm(self.mirror_l) + self.mid_width() + to_nm(self.cascode_l))
 
     def finger_pitch(self):
         """Pitch of the mirror fingers along a row: two fingers a unit."""
