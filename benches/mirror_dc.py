@@ -68,7 +68,8 @@ def read_stacks(text, cell):
             continue
         if fields[0][0] in "CcRr":
             continue
-        if fields[0][0] not in "Xx" or len(fields) < 6:
+        if (fields[0][0] not in "Xx" or len(fields) < 6 or fields[5] != device_model(cell)
+                or any("=" in net for net in fields[1:5])):
             raise BenchError(f"line {number}: unread netlist line {line.strip()!r}")
         devices.append((fields[0], fields[1], fields[2], fields[3], fields[4]))
     if not devices:
@@ -98,13 +99,17 @@ def read_stacks(text, cell):
     return stacks
 
 
+def device_model(cell):
+    return "sky130_fd_pr__nfet_01v8" if cell.kind == "n" else "sky130_fd_pr__pfet_01v8"
+
+
 def probe(device, model, value):
     return f"@m.x1.{device.lower()}.m{model}[{value}]"
 
 
 def deck(cell, corner, netlist, stacks, unit_current=UNIT_CURRENT, hold=None):
     kind = cell.kind
-    model = "sky130_fd_pr__nfet_01v8" if kind == "n" else "sky130_fd_pr__pfet_01v8"
+    model = device_model(cell)
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise BenchError("PDK_ROOT is not set")
@@ -152,7 +157,7 @@ def deck(cell, corner, netlist, stacks, unit_current=UNIT_CURRENT, hold=None):
 
 
 def expected_names(cell, stacks):
-    model = "sky130_fd_pr__nfet_01v8" if cell.kind == "n" else "sky130_fd_pr__pfet_01v8"
+    model = device_model(cell)
     outputs = cell.branches()[1:]
     names = ["v(in)"] + [f"i(v{name})" for name in outputs]
     for name in outputs:
@@ -193,7 +198,7 @@ def parse(text, names):
 
 
 def figures(cell, stacks, values, bias):
-    model = "sky130_fd_pr__nfet_01v8" if cell.kind == "n" else "sky130_fd_pr__pfet_01v8"
+    model = device_model(cell)
     sense = -1 if cell.kind == "n" else 1
     unit = bias["reference"] / cell.ratios[0]
     rows = []
