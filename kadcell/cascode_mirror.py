@@ -1,8 +1,6 @@
 """Cascoded current mirrors of nfet_01v8 or pfet_01v8 on a common-centroid unit grid."""
 
-import argparse
 import math
-import sys
 from dataclasses import dataclass, field
 
 from kadcell.guard_ring import GuardRing
@@ -30,6 +28,7 @@ POLY_TO_DIFF = 75
 STRIP = 290
 PAD = CONTACT + 2 * POLY_CONTACT_ENCLOSURE
 M1_STRIP = 260
+M1_CONTACT_ENCLOSURE = 60
 VIA1 = 260
 BUS = 340
 BUS_PITCH = 500
@@ -130,7 +129,7 @@ class CascodeMirror:
         # a step in the diffusion must leave the taller gate its overhang and the other gate its spacing
         if self.mirror_finger == self.cascode_finger:
             return DIFF_OVERHANG
-        return DIFF_OVERHANG + 5 * math.ceil(POLY_TO_DIFF / 5) + 5
+        return DIFF_OVERHANG + POLY_TO_DIFF + 5
 
     def unit_pitch(self):
         return 2 * (STRIP + to_nm(self.mirror_l) + self.mid_width() + to_nm(self.cascode_l))
@@ -307,7 +306,6 @@ class CascodeMirror:
         kind = KINDS[self.kind]
         height_m, height_c = self.mirror_finger, self.cascode_finger
         top = self.top()
-        mid = self.mid_width()
 
         # diffusion, stepped in the mid strips when the two fingers differ
         heights = {"dummy": height_m, "rail": height_m, "out": height_c, "M": height_m, "C": height_c}
@@ -383,14 +381,14 @@ class CascodeMirror:
             centre = (x0 + x1) // 2
             self._poly_contact(layout, centre, comb_low)
             layout.paint("m1", centre - M1_STRIP // 2, gate_bus[0] - VIA_OVERHANG, centre + M1_STRIP // 2,
-                         comb_low[1] - POLY_CONTACT_ENCLOSURE + DIFF_CONTACT_ENCLOSURE)
+                         comb_low[1] - POLY_CONTACT_ENCLOSURE + M1_CONTACT_ENCLOSURE)
             self._via(layout, centre, (gate_bus[0] + gate_bus[1]) // 2)
 
         # cascode comb contacted above every rail strip, up to the vcasc bus
         for centre in rails:
             self._poly_contact(layout, centre, comb_high)
             layout.paint("m1", centre - M1_STRIP // 2,
-                         comb_high[0] + POLY_CONTACT_ENCLOSURE - DIFF_CONTACT_ENCLOSURE,
+                         comb_high[0] + POLY_CONTACT_ENCLOSURE - M1_CONTACT_ENCLOSURE,
                          centre + M1_STRIP // 2, vcasc_bus[1] + VIA_OVERHANG)
             self._via(layout, centre, (vcasc_bus[0] + vcasc_bus[1]) // 2)
 
