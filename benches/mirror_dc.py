@@ -107,7 +107,7 @@ def probe(device, model, value):
     return f"@m.x1.{device.lower()}.m{model}[{value}]"
 
 
-def deck(cell, corner, netlist, stacks, unit_current=UNIT_CURRENT, hold=None):
+def deck(cell, corner, netlist, stacks, unit_current=UNIT_CURRENT, hold=None, cascode=None):
     kind = cell.kind
     model = device_model(cell)
     pdk = os.environ.get("PDK_ROOT")
@@ -117,7 +117,8 @@ def deck(cell, corner, netlist, stacks, unit_current=UNIT_CURRENT, hold=None):
     if not models.is_file():
         raise BenchError(f"no model library at {models}")
     vdd = corner["vdd"]
-    vcasc = BIAS[kind]["vcasc"] if kind == "n" else vdd - BIAS[kind]["vcasc"]
+    distance = BIAS[kind]["vcasc"] if cascode is None else cascode
+    vcasc = distance if kind == "n" else vdd - distance
     outputs = cell.branches()[1:]
     held = {name: BIAS[kind]["vout"] for name in outputs}
     for name, volts in (hold or {}).items():
@@ -231,9 +232,9 @@ def figures(cell, stacks, values, bias):
     return rows
 
 
-def run(cell, corner, netlist, folder, unit_current=UNIT_CURRENT, hold=None):
+def run(cell, corner, netlist, folder, unit_current=UNIT_CURRENT, hold=None, cascode=None):
     stacks = read_stacks(Path(netlist).read_text(), cell)
-    text, bias = deck(cell, corner, Path(netlist).resolve(), stacks, unit_current, hold)
+    text, bias = deck(cell, corner, Path(netlist).resolve(), stacks, unit_current, hold, cascode)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
@@ -261,6 +262,8 @@ def main(argv=None):
     parser.add_argument("--out", default="build/bench/mirror_dc")
     parser.add_argument("--hold", action="append", default=[], metavar="OUTPUT=VOLTS",
                         help="hold one output at another voltage than the default of its type")
+    parser.add_argument("--vcasc", type=float, metavar="VOLTS",
+                        help="cascode gate bias, measured from the rail (default 0.95 V for n, 1.3 V for p)")
     args = parser.parse_args(argv)
 
     try:
@@ -289,7 +292,8 @@ def main(argv=None):
                   f"{'rout (MOhm)':>11} {'gm ro ro':>9} {'vdsat sum':>9} {'margin mV':>9}")
             for corner_name in chosen:
                 corner = dict(corners[corner_name], name=corner_name)
-                summary = run(cell, corner, netlist, ROOT / args.out / name / corner_name, hold=hold)
+                summary = run(cell, corner, netlist, ROOT / args.out / name / corner_name, hold=hold,
+                              cascode=args.vcasc)
                 for row in summary["outputs"]:
                     print(f"{corner_name:8} {summary['vin']:6.3f} {row['output']:7} {row['ratio']:5d} "
                           f"{row['held_v']:6.3f} {row['current_ua']:9.3f} {row['error_pct']:8.3f} "
