@@ -13,7 +13,7 @@ CELLS = [
     CascodeMirror("cascode_mirror_n", "n", [2, 80, 15, 15, 2], 5.0, 1.0, 5.0, 0.5, dummies=1, rows=6),
     CascodeMirror("cascode_mirror_n_small", "n", [1, 2], 0.84, 0.15, 0.84, 0.15, dummies=1),
     CascodeMirror("cascode_mirror_n_large", "n", [4, 8, 8, 12], 10.0, 2.0, 6.0, 0.5, dummies=2, rows=4),
-    CascodeMirror("cascode_mirror_p", "p", [2, 55, 55], 16.0, 2.0, 16.0, 0.15, dummies=1, rows=7),
+    CascodeMirror("cascode_mirror_p", "p", [2, 55, 55], 20.0, 2.0, 20.0, 0.15, dummies=1, rows=7),
     CascodeMirror("cascode_mirror_p_small", "p", [1, 3], 0.84, 0.5, 0.84, 0.15, dummies=0),
     CascodeMirror("cascode_mirror_p_large", "p", [3, 6, 12, 9], 12.0, 2.0, 8.0, 0.5, dummies=2, rows=3),
 ]
