@@ -20,10 +20,11 @@ from kadcell import catalog  # noqa: E402
 LIMITS = ROOT / "signoff" / "frontend.limits.toml"
 UNIT_CURRENT = 10e-6
 
-# outputs are held at the swing limits of the stage, cascode gates at a fixed distance from the rail
+# outputs are held at the swing limits of the stage; the NMOS cascode gate follows the corner, as a
+# replica bias would, because no single value keeps 50 mV on both devices at ss_cold and at ff_hot
 BIAS = {
-    "n": {"vout": 0.385, "vcasc": 0.95},
-    "p": {"vout": 1.115, "vcasc": 1.3},
+    "n": {"vout": 0.385, "vcasc": {"tt": 0.95, "ss_cold": 1.0, "ff_hot": 0.9}},
+    "p": {"vout": 1.115, "vcasc": {"tt": 1.3, "ss_cold": 1.3, "ff_hot": 1.3}},
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -117,7 +118,12 @@ def deck(cell, corner, netlist, stacks, unit_current=UNIT_CURRENT, hold=None, ca
     if not models.is_file():
         raise BenchError(f"no model library at {models}")
     vdd = corner["vdd"]
-    distance = BIAS[kind]["vcasc"] if cascode is None else cascode
+    distance = cascode
+    if distance is None:
+        try:
+            distance = BIAS[kind]["vcasc"][corner["name"]]
+        except KeyError:
+            raise BenchError(f"no cascode bias for corner {corner['name']}; give --vcasc") from None
     vcasc = distance if kind == "n" else vdd - distance
     outputs = cell.branches()[1:]
     held = {name: BIAS[kind]["vout"] for name in outputs}
@@ -223,7 +229,8 @@ def figures(cell, stacks, values, bias):
             "ratio": ratio,
             "held_v": bias["hold"][name],
             "vdsat_sum_v": saturation,
-            "margin_mv": 1000 * min(margins),
+            "cascode_margin_mv": 1000 * margins[0],
+            "mirror_margin_mv": 1000 * margins[1],
             "current_ua": current * 1e6,
             "error_pct": 100 * (current / (ratio * unit) - 1),
             "rout_mohm": values[f"rout_{name}"] / 1e6,
@@ -263,7 +270,7 @@ def main(argv=None):
     parser.add_argument("--hold", action="append", default=[], metavar="OUTPUT=VOLTS",
                         help="hold one output at another voltage than the default of its type")
     parser.add_argument("--vcasc", type=float, metavar="VOLTS",
-                        help="cascode gate bias, measured from the rail (default 0.95 V for n, 1.3 V for p)")
+                        help="cascode gate bias measured from the rail, for every corner")
     args = parser.parse_args(argv)
 
     try:
@@ -289,7 +296,7 @@ def main(argv=None):
                 raise BenchError(f"no netlist at {netlist}; run signoff extract signoff/frontend.toml {name}")
             print(f"{name}: unit current {UNIT_CURRENT * 1e6:g} uA")
             print(f"{'corner':8} {'vin':>6} {'output':7} {'ratio':>5} {'held':>6} {'I (uA)':>9} {'error %':>8} "
-                  f"{'rout (MOhm)':>11} {'gm ro ro':>9} {'vdsat sum':>9} {'margin mV':>9}")
+                  f"{'rout (MOhm)':>11} {'gm ro ro':>9} {'vdsat sum':>9} {'margins (mV)':>12}")
             for corner_name in chosen:
                 corner = dict(corners[corner_name], name=corner_name)
                 summary = run(cell, corner, netlist, ROOT / args.out / name / corner_name, hold=hold,
@@ -298,7 +305,7 @@ def main(argv=None):
                     print(f"{corner_name:8} {summary['vin']:6.3f} {row['output']:7} {row['ratio']:5d} "
                           f"{row['held_v']:6.3f} {row['current_ua']:9.3f} {row['error_pct']:8.3f} "
                           f"{row['rout_mohm']:11.4f} {row['hand_mohm']:9.4f} {row['vdsat_sum_v']:9.3f} "
-                          f"{row['margin_mv']:9.0f}")
+                          f"{row['cascode_margin_mv']:6.0f}{row['mirror_margin_mv']:6.0f}")
     except (BenchError, OSError) as error:
         print(f"mirror_dc: {error}", file=sys.stderr)
         return 1
