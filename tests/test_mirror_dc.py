@@ -94,7 +94,7 @@ def test_figures_against_hand_numbers():
     # one stack: 1.2e-4 / (1e-6 * 2e-6) + 1e6 + 5e5 = 61.5 MOhm, two in parallel
     assert row["hand_mohm"] == pytest.approx(61.5 / 2)
     assert row["vdsat_sum_v"] == pytest.approx(0.2)
-    assert row["margin_mv"] == pytest.approx(100)
+    assert row["cascode_margin_mv"] == pytest.approx(100) and row["mirror_margin_mv"] == pytest.approx(100)
 
 
 def test_figures_catch_a_reversed_current():
@@ -134,6 +134,16 @@ def test_deck_holds_outputs_and_refuses_unknown_ones():
     assert text.splitlines()[0].startswith("* mirror_dc one_to_one at tt")
     with pytest.raises(BenchError, match="no output out7"):
         mirror_dc.deck(ONE_TO_ONE, TT, CASES / "one_to_one.spice", stacks, hold={"out7": 0.3})
+    cold = {"name": "ss_cold", "process": "ss", "vdd": 1.62, "temp": -40.0}
+    assert "vcasc vcasc 0 1\n" in mirror_dc.deck(ONE_TO_ONE, cold, CASES / "one_to_one.spice", stacks)[0]
+    pmos = CascodeMirror("p", "p", [1, 1], mirror_w=1.0, mirror_l=1.0, cascode_w=1.0, cascode_l=0.5)
+    text, _ = mirror_dc.deck(pmos, cold, CASES / "one_to_one.spice", {"out1": [mirror_dc.Stack("X4", "X5")]})
+    assert "vcasc vcasc 0 0.32\n" in text and "iref in 0 1e-05" in text
+    odd = {"name": "nokit_corner", "process": "tt", "vdd": 1.8, "temp": 27.0}
+    with pytest.raises(BenchError, match="no cascode bias for corner nokit_corner"):
+        mirror_dc.deck(ONE_TO_ONE, odd, CASES / "one_to_one.spice", stacks)
+    assert "vcasc vcasc 0 0.8\n" in mirror_dc.deck(ONE_TO_ONE, odd, CASES / "one_to_one.spice", stacks,
+                                                    cascode=0.8)[0]
 
 
 def test_missing_netlist_or_pdk_fails(monkeypatch, capsys):
@@ -156,21 +166,70 @@ def test_case_mirror_in_ngspice(tmp_path):
     assert (tmp_path / "deck.sp").is_file() and (tmp_path / "figures.json").is_file()
 
 
-def test_stage_mirror_extracted_against_hand_and_schematic(tmp_path):
-    cell = catalog.find("cascode_mirror_n")
-    built = subprocess.run([sys.executable, "-m", "kadcell.build", cell.name], cwd=ROOT,
-                           capture_output=True, text=True)
+@pytest.fixture(scope="module")
+def stage(tmp_path_factory):
+    """The stage's two mirrors built and extracted, and their ss_cold headroom runs."""
+    names = ["cascode_mirror_n", "cascode_mirror_p"]
+    built = subprocess.run([sys.executable, "-m", "kadcell.build", *names], cwd=ROOT, capture_output=True, text=True)
     assert built.returncode == 0, built.stderr
-    extracted = subprocess.run(["signoff", "extract", "signoff/frontend.toml", cell.name], cwd=ROOT,
+    extracted = subprocess.run(["signoff", "extract", "signoff/frontend.toml", *names], cwd=ROOT,
                                capture_output=True, text=True)
     assert extracted.returncode == 0, extracted.stdout + extracted.stderr
-    netlist = ROOT / "build" / "extracted" / f"{cell.name}.spice"
-    layout = mirror_dc.run(cell, TT, netlist, tmp_path / "extracted")
+    folder = tmp_path_factory.mktemp("stage")
+    netlists = {name: ROOT / "build" / "extracted" / f"{name}.spice" for name in names}
+    cold = dict(mirror_dc.load_corners()["ss_cold"], name="ss_cold")
+
+    # the NMOS output that feeds the PMOS input is held where that input sits, and the tail where
+    # the input pair leaves it at vcmi = 1.0 V (a pair Vgs of 0.82 V)
+    pmos = mirror_dc.run(catalog.find(names[1]), cold, netlists[names[1]], folder / "p_ss_cold")
+    hold = {"out1": 0.18, "out4": round(pmos["vin"], 3)}
+    nmos = mirror_dc.run(catalog.find(names[0]), cold, netlists[names[0]], folder / "n_ss_cold", hold=hold)
+    return {"netlists": netlists, "folder": folder, "pmos": pmos, "nmos": nmos}
+
+
+def outputs(summary):
+    return {row["output"]: row for row in summary["outputs"]}
+
+
+def test_stage_mirror_extracted_against_hand_and_schematic(stage, tmp_path):
+    cell = catalog.find("cascode_mirror_n")
+    layout = mirror_dc.run(cell, TT, stage["netlists"][cell.name], tmp_path / "extracted")
     schematic = mirror_dc.run(cell, TT, ROOT / "netlists" / f"{cell.name}.spice", tmp_path / "schematic")
     for row, again in zip(layout["outputs"], schematic["outputs"]):
         assert abs(row["error_pct"]) < 1
         assert row["current_ua"] == pytest.approx(again["current_ua"], rel=0.005)
         assert row["rout_mohm"] == pytest.approx(again["rout_mohm"], rel=0.1)
-    sink = layout["outputs"][1]
-    assert sink["output"] == "out2"
+    sink = outputs(layout)["out2"]
     assert sink["rout_mohm"] == pytest.approx(sink["hand_mohm"], rel=0.25)
+
+
+def test_sinks_fit_under_the_output_low_at_ss_cold(stage):
+    for name in ("out2", "out3"):
+        row = outputs(stage["nmos"])[name]
+        assert row["held_v"] == 0.385
+        assert row["vdsat_sum_v"] < 0.385
+        assert min(row["cascode_margin_mv"], row["mirror_margin_mv"]) >= 50
+        assert abs(row["error_pct"]) < 1
+
+
+def test_pmos_sources_fit_above_the_output_high_at_ss_cold(stage):
+    for row in stage["pmos"]["outputs"]:
+        assert row["held_v"] == 1.115
+        assert row["vdsat_sum_v"] < 0.5
+        assert min(row["cascode_margin_mv"], row["mirror_margin_mv"]) >= 50
+        assert abs(row["error_pct"]) < 1
+
+
+def test_pmos_input_leaves_its_nmos_feed_room_at_ss_cold(stage):
+    row = outputs(stage["nmos"])["out4"]
+    assert row["held_v"] == pytest.approx(stage["pmos"]["vin"], abs=0.001)
+    assert min(row["cascode_margin_mv"], row["mirror_margin_mv"]) >= 50
+    assert abs(row["error_pct"]) < 1
+
+
+@pytest.mark.xfail(strict=True, reason="a cascoded tail needs about 0.2 V of Vdsat and the input pair leaves "
+                                       "0.18 V at ss_cold; listed as open:miss:tail_headroom")
+def test_tail_fits_under_the_input_pair_at_ss_cold(stage):
+    row = outputs(stage["nmos"])["out1"]
+    assert row["held_v"] == 0.18
+    assert min(row["cascode_margin_mv"], row["mirror_margin_mv"]) >= 50
