@@ -96,6 +96,195 @@ The strip between gates is 0.29 um, widened where a gate is shorter than its
      - met1
      - guard ring, body and dummies
 
+Cascoded current mirror
+-----------------------
+
+``CascodeMirror`` is a low-voltage cascode mirror of nfet_01v8
+(``kind="n"``) or pfet_01v8 (``kind="p"``) with one input and any number of
+outputs, built from identical units. A unit is a mirror device with a
+cascode device in series. Each device is drawn as two fingers of half the
+unit width, and the unit occupies one stretch of diffusion in the order rail
+strip, mirror gate, mid strip, cascode gate, drain strip, cascode gate, mid
+strip, mirror gate. Neighbouring units share their rail strips. The mid
+strips are not contacted, so every finger pair has its own node between its
+two devices, and the LVS schematic lists each finger pair as its own stack.
+
+The mirror gates of every unit share one net, and the cascode gates share
+the port vcasc, which is biased from outside. The reference current enters
+the drain of the input branch, and that node is tied to the mirror gates.
+The input therefore sits one gate-source voltage from the rail, which the
+PMOS mirror needs at ss_cold, where its input is driven by an NMOS output
+that must itself stay saturated (see the mirror DC report). The drains of
+the units of each output join in that output's net.
+
+Arrangement
+~~~~~~~~~~~
+
+The ratio list gives the units of each branch, the first entry being the
+input. The units form a grid of ``rows`` equal rows. Units are placed in
+pairs that are symmetric about the array centre (row r and column c with
+row R-1-r and column C-1-c), so every branch with an even number of units
+has its centroid exactly at the centre. A branch with an odd number of
+units also needs one unpaired unit. The odd branch with the fewest units
+takes the centre cell where the grid has one (odd rows and odd columns),
+and the remaining odd branches share the innermost pairs, two branches to a
+pair. The pairs are handed out from the centre outwards, each to the branch
+furthest behind its share of units, and among equals to the branch with
+the fewest units next to the pair. One row can centre at most one odd
+branch exactly, so a mirror with two odd branches uses two or more rows or
+accepts the error below.
+
+Each row has a poly comb below its diffusion that joins the mirror gates
+and a comb above that joins the cascode gates. The lower comb is contacted
+under every drain strip and taken in met1 to the gate bus, the upper comb is
+contacted over every rail strip and taken to the vcasc bus. Drain strips run
+in met1 up to the met2 bus of their branch, and rail strips run down to the
+rail bus, under which a body tap strip (p+ for NMOS, n+ for PMOS) is
+strapped to them in met1. The tap strips keep every diffusion within the
+15 um latch-up distance (LU.2 and LU.3), which the guard ring alone cannot
+do for the stage's arrays. Every row has the same pitch and a bus slot for
+every branch. Met1 trunks to the right of the rows join the buses of each
+net and carry the port labels, and the rail buses end on the guard ring.
+
+Dummy gates of the mirror length sit at both ends of every row. Their
+gates, strips and body are all on the rail, so LVS drops them as shorted
+devices. The NMOS mirror is surrounded by a p+ guard ring on vss, the PMOS
+mirror by an n+ ring on vdd in an n-well that covers the whole array and
+forms the body of every pfet.
+
+Where the fingers of the two devices differ in width, the diffusion steps
+inside the mid strip, which is then 0.33 um wide instead of 0.25 um so that
+the wider gate keeps its 0.25 um diffusion overhang and the narrower gate
+its 0.075 um poly spacing to the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Limit
+   * - kind
+     - ``"n"`` or ``"p"``
+     -
+   * - ratios
+     - units of each branch, input first
+     - whole numbers of at least 1, two entries or more
+   * - mirror_w, mirror_l
+     - width and length of the unit's mirror device, um
+     - fingers (half the width) of at least 0.42 um on the 5 nm grid, L at least 0.15 um
+   * - cascode_w, cascode_l
+     - width and length of the unit's cascode device, um
+     - as for the mirror device
+   * - dummies
+     - dummy gates at each end of every row
+     - 0 or more
+   * - rows
+     - rows of the unit grid
+     - divides the total of the ratio list
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Use
+   * - in
+     - met1
+     - mirror gates and drain of the input branch, where the reference current enters
+   * - out1 to outN
+     - met1
+     - output drains, in the order of the ratio list
+   * - vcasc
+     - met1
+     - cascode gates
+   * - vss or vdd
+     - met1
+     - guard ring, sources, body and dummies
+
+The centroid error of a branch is the distance of its centroid from the
+array centre in finger pitches, half the unit pitch along a row.
+``tests/test_cascode_mirror.py`` prints it for every signed-off mirror
+(``python3 -m pytest -q -s tests/test_cascode_mirror.py -k drawing``) and
+checks it against the drawn drain vias. Branches that are not listed have
+no error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Grid
+     - Finger pitch (um)
+     - Branches off centre (units: error in finger pitches)
+   * - cascode_mirror_n
+     - 6 x 19
+     - 2.04
+     - out2 (15: 0.139), out3 (15: 0.139)
+   * - cascode_mirror_n_small
+     - 1 x 3
+     - 0.84
+     - none
+   * - cascode_mirror_n_large
+     - 4 x 8
+     - 3.12
+     - none
+   * - cascode_mirror_p
+     - 7 x 16
+     - 2.69
+     - out1 (55: 0.018), out2 (55: 0.018)
+   * - cascode_mirror_p_small
+     - 1 x 4
+     - 1.19
+     - in (1: 1.0), out1 (3: 0.333)
+   * - cascode_mirror_p_large
+     - 3 x 10
+     - 3.12
+     - in (3: 0.333), out3 (9: 0.111)
+
+The stage's mirrors use a unit of 10 uA. The NMOS unit is 5 um / 1 um with
+a 5 um / 0.5 um cascode (2 uA/um). The PMOS unit is 16 um / 2 um with a
+16 um / 0.15 um cascode, because the short cascode needs about 0.25 V less
+gate drive than a long one and the low current density (0.63 uA/um) keeps
+the PMOS input high enough for the NMOS output that feeds it at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Branch
+     - Units
+     - Current
+     - Use in the stage
+   * - cascode_mirror_n
+     - in
+     - 2
+     - 20 uA
+     - ibias
+   * -
+     - out1
+     - 80
+     - 800 uA
+     - tail of the input pair
+   * -
+     - out2, out3
+     - 15 each
+     - 150 uA each
+     - NMOS sinks
+   * -
+     - out4
+     - 2
+     - 20 uA
+     - input of cascode_mirror_p
+   * - cascode_mirror_p
+     - in
+     - 2
+     - 20 uA
+     - from out4 of cascode_mirror_n
+   * -
+     - out1, out2
+     - 55 each
+     - 550 uA each
+     - PMOS current sources
+
 Signed-off sizes
 ----------------
 
@@ -120,7 +309,26 @@ Signed-off sizes
    * - guard_ring_n
      - n+ ring in an n-well around a 12 um x 6 um box with one pfet
      - 94.6
+   * - cascode_mirror_n
+     - n, 2:80:15:15:2, 5/1 and 5/0.5, 6 rows, 1 dummy at each end
+     - 4536.6
+   * - cascode_mirror_n_small
+     - n, 1:2, 0.84/0.15 and 0.84/0.15, 1 row, 1 dummy at each end
+     - 69.7
+   * - cascode_mirror_n_large
+     - n, 4:8:8:12, 10/2 and 6/0.5, 4 rows, 2 dummies at each end
+     - 2849.7
+   * - cascode_mirror_p
+     - p, 2:55:55, 16/2 and 16/0.15, 7 rows, 1 dummy at each end
+     - 8920.7
+   * - cascode_mirror_p_small
+     - p, 1:3, 0.84/0.5 and 0.84/0.15, 1 row, no dummies
+     - 95.3
+   * - cascode_mirror_p_large
+     - p, 3:6:12:9, 12/2 and 8/0.5, 3 rows, 2 dummies at each end
+     - 2821.3
 
-The areas are the figures CELL.area_um2 printed by ``signoff run
-signoff/frontend.toml`` on the views that ``make views`` builds from this
-source.
+The mirror sizes give the ratio list and the unit's mirror and cascode
+devices as W/L in um. The areas are the figures CELL.area_um2 printed by
+``signoff run signoff/frontend.toml`` on the views that ``make views`` builds
+from this source.
