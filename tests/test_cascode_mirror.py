@@ -85,7 +85,7 @@ def test_schematic_lists_every_stack():
     assert "XCout1_3 out1 vcasc out1_m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" in circuit.devices
     p = catalog.find("cascode_mirror_p").schematic()
     assert p.ports == ["in", "out1", "out2", "vcasc", "vdd"]
-    assert "XCout2_109 out2 vcasc out2_m109 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15" in p.devices
+    assert "XCout2_109 out2 vcasc out2_m109 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15" in p.devices
 
 
 def test_layout_ports_and_wells():
