@@ -114,7 +114,8 @@ the port vcasc, which is biased from outside. The reference current enters
 the drain of the input branch, and that node is tied to the mirror gates.
 The input therefore sits one gate-source voltage from the rail, which the
 PMOS mirror needs at ss_cold, where its input is driven by an NMOS output
-that must itself stay saturated (see the mirror DC report). The drains of
+that must itself stay saturated (see the cascoded mirror DC report in
+``doc/mirror_dc.rst``). The drains of
 the units of each output join in that output's net.
 
 Arrangement
@@ -241,10 +242,11 @@ no error.
      - in (3: 0.333), out3 (9: 0.111)
 
 The stage's mirrors use a unit of 10 uA. The NMOS unit is 5 um / 1 um with
-a 5 um / 0.5 um cascode (2 uA/um). The PMOS unit is 16 um / 2 um with a
-16 um / 0.15 um cascode, because the short cascode needs about 0.25 V less
-gate drive than a long one and the low current density (0.63 uA/um) keeps
-the PMOS input high enough for the NMOS output that feeds it at ss_cold.
+a 5 um / 0.5 um cascode (2 uA/um). The PMOS unit is 20 um / 2 um with a
+20 um / 0.15 um cascode. The short cascode needs about 0.25 V less gate
+drive than a long one, and the low current density (0.5 uA/um) keeps the
+PMOS input at 0.33 V at ss_cold, high enough for the NMOS output that feeds
+it to keep 50 mV of margin on both of its devices.
 
 .. list-table::
    :header-rows: 1
@@ -319,8 +321,8 @@ Signed-off sizes
      - n, 4:8:8:12, 10/2 and 6/0.5, 4 rows, 2 dummies at each end
      - 2849.7
    * - cascode_mirror_p
-     - p, 2:55:55, 16/2 and 16/0.15, 7 rows, 1 dummy at each end
-     - 8920.7
+     - p, 2:55:55, 20/2 and 20/0.15, 7 rows, 1 dummy at each end
+     - 10271.0
    * - cascode_mirror_p_small
      - p, 1:3, 0.84/0.5 and 0.84/0.15, 1 row, no dummies
      - 95.3
