@@ -68,7 +68,7 @@ class GuardRing:
                          outer[2] + WELL_TAP_ENCLOSURE, outer[3] + WELL_TAP_ENCLOSURE)
 
         if label:
-            middle = (y0 + y1) // 2
+            middle = (y0 + y1) // 10 * 5
             layout.label(self.net, "m1", outer[0], middle - width // 2, x0, middle + width // 2)
         return outer
 

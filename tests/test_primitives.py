@@ -149,3 +149,10 @@ def test_magic_failure_is_reported(tmp_path, monkeypatch):
     (tmp_path / "tcl" / "guard_ring_p.tcl").write_text("paint nolayer\nquit -noprompt\n")
     failure = build.run_magic(cell, tmp_path, build.magicrc())
     assert failure and "Magic failed" in failure
+
+
+def test_ring_label_stays_on_the_grid_for_an_odd_box():
+    layout = Layout("ring")
+    GuardRing("p", "vss", 0.41).draw(layout, (0, 0, 4000, 2005))
+    label = layout.labels[0].rect
+    assert label.y0 % 5 == 0 and label.y1 % 5 == 0
