@@ -18,6 +18,14 @@ class Subckt:
             line += f" m={m}"
         self.devices.append(line)
 
+    def mim(self, name, model, top, bottom, w, l, m=1):
+        if not top or not bottom:
+            raise ValueError(f"{self.name}.{name} has an unnamed plate")
+        line = f"X{name} {top} {bottom} {model} w={_fmt(w)} l={_fmt(l)}"
+        if m != 1:
+            line += f" m={m}"
+        self.devices.append(line)
+
     def text(self, origin):
         lines = [f"* {self.name}, written by {origin}", f".subckt {self.name} {' '.join(self.ports)}"]
         lines += self.devices
