@@ -2,6 +2,7 @@
 
 from kadcell.guard_ring import GuardRingCell
 from kadcell.input_pair import InputPair
+from kadcell.mim_array import MimArray
 
 CELLS = [
     InputPair("input_pair", w=96.0, l=0.5, fingers=16, dummies=1),
@@ -9,6 +10,9 @@ CELLS = [
     InputPair("input_pair_large", w=192.0, l=1.0, fingers=32, dummies=2),
     GuardRingCell("guard_ring_p", inner_width=12.0, inner_height=6.0, kind="p", net="vss"),
     GuardRingCell("guard_ring_n", inner_width=12.0, inner_height=6.0, kind="n", net="vdd"),
+    MimArray("mim_array", "design/arrays/mim_array.map", unit=7.6),
+    MimArray("mim_array_small", "design/arrays/mim_array_small.map", unit=7.6),
+    MimArray("mim_array_large", "design/arrays/mim_array_large.map", unit=7.6),
 ]
 
 
