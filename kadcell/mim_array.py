@@ -35,11 +35,16 @@ SUM_TRACK = 500
 METAL4_SPACE = 300
 SHORT_TAB = 600
 SHORT_TOP = VIA3_TO_CAP + VIA3 + METAL4_OVER_VIA3
+SHORT_TAB_TOP = SHORT_TOP + 85
+OVERLAP = 100
 SUM_LOW = SHORT_TOP + METAL4_SPACE
 SUM_HIGH = SUM_LOW + SUM_TRACK
 LINK = 1000
 
 SUM_VERTICAL = 1000
+SHIELD_GAP = 1000
+SHIELD_JOIN = 1000
+SHIELD = "shield"
 VERTICAL = 340
 VERTICAL_PITCH = 640
 BUS = 340
@@ -74,7 +79,7 @@ class MimArray:
         path = Path(self.map)
         return read_map(path if path.is_absolute() else ROOT / path)
 
-    def grid(self):
+    def places(self):
         """Token of every place, the rings included, indexed [row][column] from the bottom left."""
         capmap = self.capmap()
         dummy = capmap.dummy_token
@@ -112,12 +117,10 @@ class MimArray:
 
     def plan(self):
         """Tracks of every channel: nets of the left half going up and the right half going down."""
-        capmap, rows = self.grid()
-        height, width = len(rows), len(rows[0])
-        middle = (width - 1) / 2
+        capmap, rows = self.places()
+        middle = (len(rows[0]) - 1) / 2
         channels = []
-        for channel in range(1, height):
-            below, above = rows[channel - 1], rows[channel]
+        for below, above in zip(rows, rows[1:]):
             left = [capmap.groups[t].bottom for c, t in enumerate(below) if t in capmap.groups and c < middle]
             right = [capmap.groups[t].bottom for c, t in enumerate(above) if t in capmap.groups and c >= middle]
             channels.append((list(dict.fromkeys(left)), list(dict.fromkeys(right))))
@@ -126,152 +129,152 @@ class MimArray:
     def layout(self):
         capmap, rows, channels = self.plan()
         layout = Layout(self.name)
-        height, width = len(rows), len(rows[0])
-        middle = (width - 1) / 2
         unit = to_nm(self.unit)
-        dummy = capmap.dummy_token
         tracks = max([1] + [max(len(left), len(right)) for left, right in channels])
-        channel = 2 * FIRST_TRACK + (tracks - 1) * TRACK_PITCH
-        pitch_x = unit + CAP_SPACE
-        pitch_y = unit + channel
-        quarter = unit // 4 // 5 * 5
+        grid = Grid(rows, unit, 2 * FIRST_TRACK + (tracks - 1) * TRACK_PITCH)
+        self._units(layout, grid)
+        self._dummies(layout, grid, capmap.dummy_token)
+        self._top_plates(layout, grid, capmap)
+        banks = Banks(grid, capmap.bottom_nets())
+        reach = self._bottom_plates(layout, grid, capmap, channels, banks)
+        self._buses(layout, grid, capmap, banks, reach)
+        return layout
 
-        def origin(row, column):
-            return column * pitch_x, row * pitch_y
-
-        def centre(row, column):
-            return column * pitch_x + unit // 2
-
-        def track_y(row_below, level):
-            return row_below * pitch_y + unit + FIRST_TRACK + level * TRACK_PITCH
-
-        # units: plate, capm, contact and met4
-        for row in range(height):
-            for column in range(width):
-                x0, y0 = origin(row, column)
+    def _units(self, layout, grid):
+        unit = grid.unit
+        for row in range(grid.height):
+            for column in range(grid.width):
+                x0, y0 = grid.origin(row, column)
                 layout.paint("m3", x0 - PLATE, y0 - PLATE, x0 + unit + PLATE, y0 + unit + PLATE)
                 layout.paint("mimcap", x0, y0, x0 + unit, y0 + unit)
                 layout.paint("mimcc", x0 + CONTACT_INSET, y0 + CONTACT_INSET,
                              x0 + unit - CONTACT_INSET, y0 + unit - CONTACT_INSET)
                 layout.paint("m4", x0, y0, x0 + unit, y0 + unit)
 
-        # dummies: top plate shorted to the bottom plate above the unit, met3 joined to the ring
-        for row in range(height):
-            for column in range(width):
-                if rows[row][column] != dummy:
+    def _dummies(self, layout, grid, dummy):
+        # top plate shorted to the bottom plate just above the unit, met3 joined towards the ring
+        unit = grid.unit
+        for row in range(grid.height):
+            for column in range(grid.width):
+                if grid.rows[row][column] != dummy:
                     continue
-                x0, y0 = origin(row, column)
-                xc, top = centre(row, column), y0 + unit
-                layout.paint("m3", xc - SHORT_TAB // 2, top, xc + SHORT_TAB // 2, top + SHORT_TOP + 85)
-                layout.paint("via3", xc - VIA3 // 2, top + VIA3_TO_CAP, xc + VIA3 // 2, top + VIA3_TO_CAP + VIA3)
-                layout.paint("m4", xc - VIA3 // 2 - METAL4_OVER_VIA3, top - 100,
-                             xc + VIA3 // 2 + METAL4_OVER_VIA3, top + SHORT_TOP)
-                if column + 1 < width and rows[row][column + 1] == dummy:
-                    layout.paint("m3", x0 + unit, y0 - PLATE, x0 + pitch_x, y0 + unit + PLATE)
-                if row + 1 < height and rows[row + 1][column] == dummy:
-                    layout.paint("m3", xc - LINK // 2, top, xc + LINK // 2, top + channel)
+                x0, y0 = grid.origin(row, column)
+                middle, top = x0 + unit // 2, y0 + unit
+                layout.paint("m3", middle - SHORT_TAB // 2, top, middle + SHORT_TAB // 2, top + SHORT_TAB_TOP)
+                layout.paint("via3", middle - VIA3 // 2, top + VIA3_TO_CAP,
+                             middle + VIA3 // 2, top + VIA3_TO_CAP + VIA3)
+                layout.paint("m4", middle - VIA3 // 2 - METAL4_OVER_VIA3, top - OVERLAP,
+                             middle + VIA3 // 2 + METAL4_OVER_VIA3, top + SHORT_TOP)
+                if column + 1 < grid.width and grid.rows[row][column + 1] == dummy:
+                    layout.paint("m3", x0 + unit, y0 - PLATE, x0 + grid.pitch_x, y0 + unit + PLATE)
+                if row + 1 < grid.height and grid.rows[row + 1][column] == dummy:
+                    layout.paint("m3", middle - LINK // 2, top, middle + LINK // 2, top + grid.channel)
 
-        # top plates: side p up to its track above the row, side n down to its track below
+    def _top_plates(self, layout, grid, capmap):
+        # side p climbs to a track above its row and side n drops to one below, so stubs never cross
         tops = capmap.top_nets()
-        up_net, down_net = tops[0], tops[-1]
-        sum_up, sum_down = {}, {}
-        for row in range(height):
-            for column in range(width):
-                token = rows[row][column]
+        if len(tops) > 2:
+            raise ValueError(f"{self.name}: {len(tops)} top-plate nets, the array routes two")
+        up, down = tops[0], tops[-1]
+        stubs = {up: {}, down: {}}
+        unit = grid.unit
+        for row in range(grid.height):
+            for column in range(grid.width):
+                token = grid.rows[row][column]
                 if token not in capmap.groups:
                     continue
-                net = capmap.groups[token].top
-                xc = centre(row, column)
-                x0, y0 = origin(row, column)
-                if net == up_net:
-                    layout.paint("m4", xc - STUB // 2, y0 + unit - 100, xc + STUB // 2, y0 + unit + SUM_HIGH)
-                    sum_up.setdefault(row, []).append(xc)
-                elif net == down_net:
-                    layout.paint("m4", xc - STUB // 2, y0 - SUM_HIGH, xc + STUB // 2, y0 + 100)
-                    sum_down.setdefault(row, []).append(xc)
+                x0, y0 = grid.origin(row, column)
+                middle = x0 + unit // 2
+                if capmap.groups[token].top == up:
+                    layout.paint("m4", middle - STUB // 2, y0 + unit - OVERLAP,
+                                 middle + STUB // 2, y0 + unit + SUM_HIGH)
                 else:
-                    raise ValueError(f"{self.name}: top-plate net {net} is a third one; "
-                                     f"the array routes two ({up_net} going up, {down_net} going down)")
+                    layout.paint("m4", middle - STUB // 2, y0 - SUM_HIGH, middle + STUB // 2, y0 + OVERLAP)
+                stubs[capmap.groups[token].top].setdefault(row, []).append(middle)
 
-        left_edge = -PLATE - CAP_TO_METAL3
-        right_edge = (width - 1) * pitch_x + unit + PLATE + CAP_TO_METAL3
-        top_edge = (height - 1) * pitch_y + unit + PLATE
-        for row, centres in sum_up.items():
-            y0 = row * pitch_y + unit + SUM_LOW
-            layout.paint("m4", left_edge - SUM_VERTICAL, y0, max(centres) + STUB // 2, y0 + SUM_TRACK)
-        for row, centres in sum_down.items():
-            y1 = row * pitch_y - SUM_LOW
-            layout.paint("m4", min(centres) - STUB // 2, y1 - SUM_TRACK, right_edge + SUM_VERTICAL, y1)
-        if sum_up:
-            low = min(sum_up) * pitch_y + unit + SUM_LOW
-            layout.paint("m4", left_edge - SUM_VERTICAL, low, left_edge, top_edge)
-            layout.label(up_net, "m4", left_edge - SUM_VERTICAL, low, left_edge, top_edge)
-        if sum_down:
-            low = min(sum_down) * pitch_y - SUM_HIGH
-            layout.paint("m4", right_edge, low, right_edge + SUM_VERTICAL, top_edge)
-            layout.label(down_net, "m4", right_edge, low, right_edge + SUM_VERTICAL, top_edge)
+        top = grid.top()
+        west, east = grid.west(), grid.east()
+        for row, middles in stubs[up].items():
+            y0 = row * grid.pitch_y + unit + SUM_LOW
+            layout.paint("m4", west - SUM_VERTICAL, y0, max(middles) + STUB // 2, y0 + SUM_TRACK)
+        if stubs[up]:
+            low = min(stubs[up]) * grid.pitch_y + unit + SUM_LOW
+            layout.paint("m4", west - SUM_VERTICAL, low, west, top)
+            layout.label(up, "m4", west - SUM_VERTICAL, low, west, top)
+        if down == up:
+            return
+        for row, middles in stubs[down].items():
+            y1 = row * grid.pitch_y - SUM_LOW
+            layout.paint("m4", min(middles) - STUB // 2, y1 - SUM_TRACK, east + SUM_VERTICAL, y1)
+        if stubs[down]:
+            low = min(stubs[down]) * grid.pitch_y - SUM_HIGH
+            layout.paint("m4", east, low, east + SUM_VERTICAL, top)
+            layout.label(down, "m4", east, low, east + SUM_VERTICAL, top)
 
-        # bottom plates: tabs to met2 tracks in the channels, met3 verticals at the sides
-        nets = capmap.bottom_nets()
-        slot = {net: index for index, net in enumerate(nets)}
-        left_x = {net: left_edge - SUM_VERTICAL - VERTICAL_PITCH - slot[net] * VERTICAL_PITCH for net in nets}
-        right_x = {net: right_edge + SUM_VERTICAL + VERTICAL_PITCH + slot[net] * VERTICAL_PITCH for net in nets}
+    def _bottom_plates(self, layout, grid, capmap, channels, banks):
+        """Tabs down to met2 tracks in the channels, which run out to the met3 verticals."""
+        quarter = grid.unit // 4 // 5 * 5
         reach = {}
-        for index, (left, right) in enumerate(channels):
-            below = index
-            levels_left = {net: level for level, net in enumerate(left)}
-            levels_right = {net: level for level, net in enumerate(right)}
+        for below, (left, right) in enumerate(channels):
+            levels = {-1: {net: level for level, net in enumerate(left)},
+                      1: {net: level for level, net in enumerate(right)}}
             ends = {}
-            for column in range(width):
-                for row, side, levels in ((below, -1, levels_left), (below + 1, 1, levels_right)):
-                    token = rows[row][column]
-                    if token not in capmap.groups or (column < middle) != (side < 0):
+            for column in range(grid.width):
+                for row, side in ((below, -1), (below + 1, 1)):
+                    token = grid.rows[row][column]
+                    if token not in capmap.groups or grid.is_left(column) != (side < 0):
                         continue
                     net = capmap.groups[token].bottom
-                    level = levels[net]
-                    y = track_y(below, level)
-                    xt = centre(row, column) + (quarter if side < 0 else -quarter)
+                    y = grid.track_y(below, levels[side][net])
+                    x0, y0 = grid.origin(row, column)
+                    middle = x0 + grid.unit // 2 - side * quarter
                     if side < 0:
-                        layout.paint("m3", xt - TAB // 2, row * pitch_y + unit, xt + TAB // 2, y + TAB_END)
+                        layout.paint("m3", middle - TAB // 2, y0 + grid.unit, middle + TAB // 2, y + TAB_END)
                     else:
-                        layout.paint("m3", xt - TAB // 2, y - TAB_END, xt + TAB // 2, row * pitch_y)
-                    layout.paint("via2", xt - VIA2 // 2, y - VIA2 // 2, xt + VIA2 // 2, y + VIA2 // 2)
-                    key = (side, net)
-                    low, high = ends.get(key, (xt, xt))
-                    ends[key] = (min(low, xt), max(high, xt))
+                        layout.paint("m3", middle - TAB // 2, y - TAB_END, middle + TAB // 2, y0)
+                    _via2(layout, middle, y)
+                    low, high = ends.get((side, net), (middle, middle))
+                    ends[(side, net)] = (min(low, middle), max(high, middle))
+
+            # met2 runs on past the outermost vias, since via2 needs more met2 on two opposite sides
             for (side, net), (low, high) in ends.items():
-                y = track_y(below, (levels_left if side < 0 else levels_right)[net])
-                # met2 runs a little past the outermost vias, since via2 needs more met2 on two opposite sides
+                y = grid.track_y(below, levels[side][net])
+                edge = banks.x(side, net)
                 if side < 0:
-                    edge = left_x[net]
                     layout.paint("m2", edge - TRACK_END, y - TRACK // 2, high + TRACK_END, y + TRACK // 2)
                 else:
-                    edge = right_x[net]
                     layout.paint("m2", low - TRACK_END, y - TRACK // 2, edge + TRACK_END, y + TRACK // 2)
-                layout.paint("via2", edge - VIA2 // 2, y - VIA2 // 2, edge + VIA2 // 2, y + VIA2 // 2)
+                _via2(layout, edge, y)
                 reach[(side, net)] = max(reach.get((side, net), y), y)
+        return reach
 
-        # verticals down to one met2 bus a net below the array
-        bus_top = -PLATE - CAP_TO_METAL3
-        west = min(left_x.values()) - TRACK_END
-        east = max(right_x.values()) + TRACK_END
-        for net in nets:
-            y = bus_top - BUS // 2 - slot[net] * BUS_PITCH
+    def _buses(self, layout, grid, capmap, banks, reach):
+        """Verticals down to one met2 bus a net below the array."""
+        west = min(banks.x(-1, net) for net in banks.nets) - TRACK_END
+        east = max(banks.x(1, net) for net in banks.nets) + TRACK_END
+        for net in banks.nets:
+            y = banks.bus_y(net)
             layout.paint("m2", west, y - BUS // 2, east, y + BUS // 2)
             layout.label(net, "m2", west, y - BUS // 2, east, y + BUS // 2)
-            for side, x in ((-1, left_x[net]), (1, right_x[net])):
-                if (side, net) not in reach:
-                    continue
-                layout.paint("m3", x - VERTICAL // 2, y - BUS // 2, x + VERTICAL // 2, reach[(side, net)] + TRACK // 2)
-                layout.paint("via2", x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)
+            for side in (-1, 1):
+                if (side, net) in reach:
+                    x = banks.x(side, net)
+                    layout.paint("m3", x - VERTICAL // 2, y - BUS // 2, x + VERTICAL // 2,
+                                 reach[(side, net)] + TRACK // 2)
+                    _via2(layout, x, y)
 
-        # dummy net on the top row of the ring
-        x0, y0 = origin(height - 1, 0)
-        layout.label(capmap.dummy_net, "m3", x0 - PLATE, y0 - PLATE, x0, y0 + unit + PLATE)
-        return layout
+        # a met3 shield on the dummy net keeps the verticals off the met4 of the top plates
+        x0, y0 = grid.origin(grid.height - 1, 0)
+        x1, _ = grid.origin(grid.height - 1, grid.width - 1)
+        for side, corner in ((-1, x0 - PLATE), (1, x1 + grid.unit + PLATE)):
+            x = banks.x(side, SHIELD)
+            layout.paint("m3", x - VERTICAL // 2, -PLATE, x + VERTICAL // 2, y0 - PLATE + SHIELD_JOIN)
+            span = sorted((x - side * VERTICAL // 2, corner))
+            layout.paint("m3", span[0], y0 - PLATE, span[1], y0 - PLATE + SHIELD_JOIN)
+        layout.label(capmap.dummy_net, "m3", x0 - PLATE, y0 - PLATE, x0, y0 + grid.unit + PLATE)
 
     def counts(self):
-        capmap, rows = self.grid()
+        capmap, rows = self.places()
         found = {}
         for row in rows:
             for token in row:
@@ -288,3 +291,62 @@ class MimArray:
         circuit.mim("dummy", MODEL, capmap.dummy_net, capmap.dummy_net, self.unit, self.unit,
                     m=found[capmap.dummy_token])
         return circuit
+
+
+def _via2(layout, x, y):
+    layout.paint("via2", x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)
+
+
+class Grid:
+    """Places of the units, the rings included, with row 0 at the bottom."""
+
+    def __init__(self, rows, unit, channel):
+        self.rows = rows
+        self.height, self.width = len(rows), len(rows[0])
+        self.unit = unit
+        self.channel = channel
+        self.pitch_x = unit + CAP_SPACE
+        self.pitch_y = unit + channel
+
+    def origin(self, row, column):
+        return column * self.pitch_x, row * self.pitch_y
+
+    def is_left(self, column):
+        return column < (self.width - 1) / 2
+
+    def track_y(self, below, level):
+        return below * self.pitch_y + self.unit + FIRST_TRACK + level * TRACK_PITCH
+
+    def west(self):
+        return -PLATE - CAP_TO_METAL3
+
+    def east(self):
+        return (self.width - 1) * self.pitch_x + self.unit + PLATE + CAP_TO_METAL3
+
+    def top(self):
+        return (self.height - 1) * self.pitch_y + self.unit + PLATE
+
+
+class Banks:
+    """Slots of the met3 verticals at both sides and of the met2 buses below.
+
+    The shield takes the slot next to the array. Nets declared one after the
+    other (the twins of a mirrored map) swap slots between the two sides, so
+    that each twin has the shield beside it on one side.
+    """
+
+    def __init__(self, grid, nets):
+        self.grid = grid
+        self.nets = list(nets)
+        swapped = list(nets)
+        for index in range(0, len(swapped) - 1, 2):
+            swapped[index], swapped[index + 1] = swapped[index + 1], swapped[index]
+        self.slots = {-1: {net: index for index, net in enumerate([SHIELD] + self.nets)},
+                      1: {net: index for index, net in enumerate([SHIELD] + swapped)}}
+
+    def x(self, side, net):
+        offset = SUM_VERTICAL + SHIELD_GAP + VERTICAL // 2 + self.slots[side][net] * VERTICAL_PITCH
+        return self.grid.west() - offset if side < 0 else self.grid.east() + offset
+
+    def bus_y(self, net):
+        return -PLATE - CAP_TO_METAL3 - BUS // 2 - self.nets.index(net) * BUS_PITCH
