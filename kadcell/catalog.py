@@ -11,8 +11,8 @@ CELLS = [
     GuardRingCell("guard_ring_p", inner_width=12.0, inner_height=6.0, kind="p", net="vss"),
     GuardRingCell("guard_ring_n", inner_width=12.0, inner_height=6.0, kind="n", net="vdd"),
     MimArray("mim_array", "design/arrays/mim_array.map", unit=7.6),
-    MimArray("mim_array_small", "design/arrays/mim_array_small.map", unit=7.6),
-    MimArray("mim_array_large", "design/arrays/mim_array_large.map", unit=7.6),
+    MimArray("mim_array_small", "design/arrays/mim_array_small.map", unit=2.0),
+    MimArray("mim_array_large", "design/arrays/mim_array_large.map", unit=10.0),
 ]
 
 
