@@ -257,7 +257,7 @@ def main(argv=None):
         rows, steps = solve(spec)
         path = out / f"{spec.name}.map"
         path.write_text(text(spec, rows))
-        print(f"{path}: {len(rows)} x {len(rows[0])}, {steps} steps, {time.process_time() - start:.2f} s")
+        print(f"{spec.name}.map: {len(rows)} x {len(rows[0])}, {steps} steps, {time.process_time() - start:.2f} s")
     return 0
 
 
