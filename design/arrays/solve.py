@@ -47,13 +47,13 @@ class Search:
     the right half, so each left-half place carries a group and a side, and the
     right half follows.
 
-    Two motifs have a centroid exactly at the array centre on both sides:
+    Two motifs have their centroid at the array centre on both sides:
     a pair (x, y2) and (x, -y2) of opposite sides, which puts each side's two
     units point-symmetric about the centre, and a triangle made of one place in
     the centre row and a pair of places in rows y2 and -y2 whose signed columns
     cancel the first. Every group is a sum of these, with exactly one triangle
-    for a group of odd size. A side of a group never has two units in one column
-    or in touching places, never more units in a row than its share, and the
+    for a group of odd size. A side of a group has no two units in one column
+    or in touching places and no more units in a row than its share, and the
     mean square distance of its units from the centre must lie within the
     spread fraction of the array's own.
     """
