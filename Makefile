@@ -24,6 +24,11 @@ views: $(STAMP)
 test: $(STAMP)
 	$(PYTHON) -m pytest -q
 
+# the device table is committed with its generator, and CI never runs this target (about 75 s of CPU)
+.PHONY: tables
+tables:
+	$(PYTHON_BASE) design/device_table.py --workers 3
+
 signoff: views
 	signoff run $(CONFIG)
 
