@@ -35,7 +35,7 @@ WHITE_HZ = 1e9
 BOLTZMANN = 1.380649e-23
 
 # the servo drives the gate through a tanh limit, which keeps the first Newton steps of the operating point
-# inside a range the models can take; its gain leaves well under 1 mV of drain error
+# in a range the models accept. Its gain leaves well under 1 mV of drain error.
 SERVO_GAIN = 1e4
 SERVO_SPAN = 2.5
 SERVO_REACH = 0.98
@@ -48,8 +48,8 @@ LINE = re.compile(rf"^(\S+) = ({NUMBER})\s*$")
 ERRORS = re.compile(r"^\s*(error|fatal)\b|\berror:|could not find|unknown subckt|singular matrix|"
                     r"timestep too small|no convergence|failed|not available|no such vector", re.IGNORECASE)
 
-# ngspice falls back from dynamic to true gmin stepping on some PMOS operating points; the result of the
-# fallback is judged by the drain, current and gate checks of every point instead
+# ngspice falls back from dynamic to true gmin stepping on some PMOS operating points, so this warning is
+# let through and the drain, current and gate checks of every point judge the result
 RECOVERED = re.compile(r"^\s*warning: dynamic gmin stepping failed\s*$", re.IGNORECASE)
 
 OP_VALUES = ("drain", "gate", "id", "gm", "gds", "vth", "vdsat", "cgg")
