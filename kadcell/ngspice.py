@@ -1,0 +1,112 @@
+"""Running ngspice decks of the project and reading the figures they print."""
+
+import math
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "frontend.limits.toml"
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^(\S+)\s*=\s*({NUMBER})\s*$")
+ERRORS = re.compile(r"^\s*(error|fatal)\b|\berror:|could not find|unknown subckt|singular matrix|"
+                    r"timestep too small|no convergence|failed", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners(path=LIMITS):
+    """The locked corners by name: process, vdd and temperature."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SimulationError(f"cannot read the corners from {path}: {error}") from None
+    found = {}
+    for entry in data.get("corner", []):
+        try:
+            found[entry["name"]] = {"name": entry["name"], "process": entry["process"],
+                                    "vdd": float(entry["vdd"]), "temp": float(entry["temp"])}
+        except (KeyError, TypeError, ValueError) as error:
+            raise SimulationError(f"corner entry {entry!r} in {path} is incomplete: {error}") from None
+    if not found:
+        raise SimulationError(f"{path} names no corner")
+    return found
+
+
+def pick(names, path=LIMITS):
+    table = corners(path)
+    unknown = [name for name in names if name not in table]
+    if unknown:
+        raise SimulationError(f"unknown corner {unknown[0]} (corners: {', '.join(table)})")
+    return [table[name] for name in names]
+
+
+def model_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise SimulationError(f"no model library at {path}")
+    return path
+
+
+def run(text, folder, name="deck"):
+    """Run one deck in batch on one thread in its own folder and return what ngspice printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env, capture_output=True,
+                                text=True, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on the PATH") from None
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    problems = [line.strip() for line in output.splitlines() if ERRORS.search(line)]
+    if result.returncode or problems:
+        detail = problems[0] if problems else f"exit {result.returncode}"
+        raise SimulationError(f"ngspice failed ({detail}), see {folder / (name + '.log')}")
+    return output
+
+
+def figures(output, names):
+    """Every named figure printed as 'name = number' exactly once, finite."""
+    wanted = {name.lower() for name in names}
+    values = {}
+    for line in output.splitlines():
+        text = line.strip()
+        match = FIGURE.match(text)
+        key = (match.group(1) if match else text.split("=")[0].strip()).lower()
+        if key not in wanted or "=" not in text:
+            continue
+        if not match:
+            raise SimulationError(f"garbled figure: {text!r}")
+        if key in values:
+            raise SimulationError(f"{key} printed twice")
+        value = float(match.group(2))
+        if not math.isfinite(value):
+            raise SimulationError(f"{key} is {value}")
+        values[key] = value
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        raise SimulationError(f"{len(missing)} figures missing, first {missing[0]}")
+    return values
+
+
+def subckt_ports(netlist, cell):
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise SimulationError(f"no netlist at {netlist}; run signoff extract signoff/frontend.toml {cell}")
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return [word for word in words[2:] if "=" not in word]
+    raise SimulationError(f"{netlist} holds no subcircuit {cell}")

@@ -1,0 +1,80 @@
+import pytest
+
+from kadcell import ngspice, switch_bench
+from kadcell.ngspice import SimulationError
+
+NETLIST = """* two switches in parallel
+.subckt sw vin out phi vdd vss
+X0 vin g out vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X1 out g2 vin vss sky130_fd_pr__nfet_01v8
++ w=4 l=0.15
+X2 g phi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2
+C0 vin 0 1f
+.ends
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "sw.spice"
+    path.write_text(text)
+    return path
+
+
+def test_devices_and_gate_area(tmp_path):
+    found = switch_bench.devices(write(tmp_path, NETLIST), "sw")
+    assert [entry[0] for entry in found] == ["X0", "X1", "X2"]
+    assert switch_bench.gate_area(found) == pytest.approx(2 * 0.15 + 4 * 0.15 + 2 * 0.15)
+
+
+@pytest.mark.parametrize("first, second", [("w=2", "w=4"), ("w=4", "w=2")])
+def test_main_switch_is_the_widest_in_either_order(tmp_path, first, second):
+    text = NETLIST.replace("w=2 l=0.15", first + " l=0.15", 1).replace("+ w=4", "+ " + second)
+    found = switch_bench.devices(write(tmp_path, text), "sw")
+    ports = switch_bench.wiring(write(tmp_path, text), "sw")
+    switch = switch_bench.main_switch(found, ports)
+    assert switch[3] == 4.0
+    assert switch[0] == ("X0" if first == "w=4" else "X1")
+
+
+def test_garbled_size_is_refused(tmp_path):
+    with pytest.raises(SimulationError, match="cannot read the size"):
+        switch_bench.devices(write(tmp_path, NETLIST.replace("w=2", "w=2x")), "sw")
+
+
+def test_missing_size_is_refused(tmp_path):
+    with pytest.raises(SimulationError, match="gives no w or l"):
+        switch_bench.devices(write(tmp_path, NETLIST.replace(" w=2 l=0.15", "")), "sw")
+
+
+def test_ports_must_have_roles(tmp_path):
+    with pytest.raises(SimulationError, match="clock"):
+        switch_bench.wiring(write(tmp_path, NETLIST.replace("phi vdd vss", "en vdd vss", 1)), "sw")
+    with pytest.raises(SimulationError, match="input"):
+        switch_bench.wiring(write(tmp_path, NETLIST.replace("vin out phi", "vin a out phi", 1)), "sw")
+    with pytest.raises(SimulationError, match="no subcircuit"):
+        switch_bench.wiring(write(tmp_path, NETLIST), "nokit_switch")
+    with pytest.raises(SimulationError, match="no netlist"):
+        switch_bench.wiring(tmp_path / "none.spice", "sw")
+
+
+def test_figures_must_be_whole():
+    text = "drop_bs_0.9 = 4.1e-03\ngate_0.9 = 2.61\n"
+    assert ngspice.figures(text, ["drop_bs_0.9", "gate_0.9"]) == {"drop_bs_0.9": 4.1e-3, "gate_0.9": 2.61}
+    with pytest.raises(SimulationError, match="missing"):
+        ngspice.figures(text, ["drop_bs_0.9", "drop_tg_0.9"])
+    with pytest.raises(SimulationError, match="twice"):
+        ngspice.figures(text + "gate_0.9 = 2.6\n", ["gate_0.9"])
+    with pytest.raises(SimulationError, match="garbled"):
+        ngspice.figures("gate_0.9 = \n", ["gate_0.9"])
+    with pytest.raises(SimulationError, match="nan"):
+        ngspice.figures("gate_0.9 = nan\n", ["gate_0.9"])
+
+
+def test_unknown_corner_is_refused():
+    with pytest.raises(SimulationError, match="unknown corner nokit_corner"):
+        ngspice.pick(["tt", "nokit_corner"])
+
+
+def test_sampling_instants_sit_on_the_falling_edge():
+    assert switch_bench.sampling_instant(0) == pytest.approx(23.05)
+    assert switch_bench.sampling_instant(2) - switch_bench.sampling_instant(1) == pytest.approx(50.0)
