@@ -3,21 +3,16 @@
 
 import argparse
 import json
-import math
-import os
-import re
-import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kadcell import catalog  # noqa: E402
+from kadcell import catalog, ngspice  # noqa: E402
+from kadcell.ngspice import SimulationError as BenchError  # noqa: E402
 
-LIMITS = ROOT / "signoff" / "frontend.limits.toml"
 UNIT_CURRENT = 10e-6
 
 # outputs are held at the swing limits of the stage; the NMOS cascode gate follows the corner, as a
@@ -27,14 +22,6 @@ BIAS = {
     "p": {"vout": 1.115, "vcasc": {"tt": 1.3, "ss_cold": 1.3, "ff_hot": 1.3}},
 }
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-LINE = re.compile(rf"^(\S+) = ({NUMBER})\s*$")
-ERRORS = re.compile(r"^\s*(error|fatal)\b|\berror:|could not find|unknown subckt|singular matrix|"
-                    r"timestep too small|no convergence|failed", re.IGNORECASE)
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 @dataclass
@@ -43,21 +30,8 @@ class Stack:
     mirror: str
 
 
-def load_corners(path=LIMITS):
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"cannot read the corners from {path}: {error}") from None
-    corners = {}
-    for entry in data.get("corner", []):
-        try:
-            corners[entry["name"]] = {"process": entry["process"], "vdd": float(entry["vdd"]),
-                                      "temp": float(entry["temp"])}
-        except (KeyError, TypeError, ValueError) as error:
-            raise BenchError(f"corner entry {entry!r} in {path} is incomplete: {error}") from None
-    if not corners:
-        raise BenchError(f"{path} names no corner")
-    return corners
+def load_corners(path=ngspice.LIMITS):
+    return ngspice.corners(path)
 
 
 def read_stacks(text, cell):
@@ -111,12 +85,7 @@ def probe(device, model, value):
 def deck(cell, corner, netlist, stacks, unit_current=UNIT_CURRENT, hold=None, cascode=None):
     kind = cell.kind
     model = device_model(cell)
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise BenchError("PDK_ROOT is not set")
-    models = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not models.is_file():
-        raise BenchError(f"no model library at {models}")
+    models = ngspice.model_library()
     vdd = corner["vdd"]
     distance = cascode
     if distance is None:
@@ -179,29 +148,8 @@ def expected_names(cell, stacks):
 
 def parse(text, names):
     """Values printed as 'name = number'; every name exactly once, finite, and no ngspice error."""
-    problems = [line.strip() for line in text.splitlines() if ERRORS.search(line)]
-    if problems:
-        raise BenchError(f"ngspice reported: {problems[0]}")
-    wanted = {name.lower() for name in names}
-    values = {}
-    for line in text.splitlines():
-        match = LINE.match(line.strip())
-        if match:
-            key = match.group(1).lower()
-            if key not in wanted:
-                continue
-            if key in values:
-                raise BenchError(f"{key} printed twice")
-            value = float(match.group(2))
-            if not math.isfinite(value):
-                raise BenchError(f"{key} is {value}")
-            values[key] = value
-        elif " = " in line and line.strip().split(" = ")[0].lower() in wanted:
-            raise BenchError(f"garbled figure: {line.strip()!r}")
-    missing = [name for name in names if name.lower() not in values]
-    if missing:
-        raise BenchError(f"{len(missing)} figures missing, first {missing[0]}")
-    return values
+    ngspice.check(text)
+    return ngspice.figures(text, names)
 
 
 def figures(cell, stacks, values, bias):
@@ -242,19 +190,8 @@ def figures(cell, stacks, values, bias):
 def run(cell, corner, netlist, folder, unit_current=UNIT_CURRENT, hold=None, cascode=None):
     stacks = read_stacks(Path(netlist).read_text(), cell)
     text, bias = deck(cell, corner, Path(netlist).resolve(), stacks, unit_current, hold, cascode)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                                stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on the PATH") from None
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode:
-        raise BenchError(f"ngspice exited with {result.returncode}, see {folder / 'run.log'}")
-    values = parse(result.stdout + result.stderr, expected_names(cell, stacks))
+    output = ngspice.run(text, folder, "deck")
+    values = parse(output, expected_names(cell, stacks))
     rows = figures(cell, stacks, values, bias)
     summary = {"cell": cell.name, "corner": corner["name"], "vin": values["v(in)"], **bias, "outputs": rows}
     (folder / "figures.json").write_text(json.dumps(summary, indent=1) + "\n")

@@ -70,11 +70,17 @@ def run(text, folder, name="deck"):
         raise SimulationError("ngspice is not on the PATH") from None
     output = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(output)
-    problems = [line.strip() for line in output.splitlines() if ERRORS.search(line)]
-    if result.returncode or problems:
-        detail = problems[0] if problems else f"exit {result.returncode}"
-        raise SimulationError(f"ngspice failed ({detail}), see {folder / (name + '.log')}")
+    if result.returncode:
+        raise SimulationError(f"ngspice exited with {result.returncode}, see {folder / (name + '.log')}")
+    check(output)
     return output
+
+
+def check(output):
+    """Refuse an output in which ngspice reports an error."""
+    problems = [line.strip() for line in output.splitlines() if ERRORS.search(line)]
+    if problems:
+        raise SimulationError(f"ngspice reported: {problems[0]}")
 
 
 def figures(output, names):

@@ -113,7 +113,7 @@ def test_figures_refuse_a_dead_operating_point():
 
 def test_corners_come_from_the_locked_limits(tmp_path):
     corners = mirror_dc.load_corners()
-    assert corners["ss_cold"] == {"process": "ss", "vdd": 1.62, "temp": -40.0}
+    assert corners["ss_cold"] == {"name": "ss_cold", "process": "ss", "vdd": 1.62, "temp": -40.0}
     assert set(corners) == {"tt", "ss_cold", "ff_hot"}
     broken = tmp_path / "limits.toml"
     broken.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\n')
