@@ -1,0 +1,159 @@
+"""Gain-boosted folded-cascode OTA core, netlisted from the sizing record."""
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from kadcell.spice import Subckt
+
+ROOT = Path(__file__).resolve().parents[1]
+
+NMOS = "sky130_fd_pr__nfet_01v8"
+PMOS = "sky130_fd_pr__pfet_01v8"
+
+PORTS = ["inp", "inn", "outp", "outn", "vcmfb", "vbn", "vbp", "vbp_boost", "vbp_casc_boost",
+         "vref_fold", "vref_sink", "vdd", "vss"]
+BIAS_PORTS = ["vbn", "vbp", "vbp_boost", "vbp_casc_boost", "vref_fold", "vref_sink"]
+
+DEVICES = {
+    "main": ["pair", "tail", "source", "pcascode", "ncascode", "sink"],
+    "pbooster": ["input", "tail", "source", "cascode", "sink"],
+    "nbooster": ["input", "tail", "load"],
+}
+LEVELS = ["vcmi", "vocm", "fold", "sink_top"]
+
+MIN_L = 0.15
+MIN_FINGER_W = 0.42
+
+
+class RecordError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    w: float
+    l: float
+    fingers: int
+    id: float
+
+    @property
+    def finger_w(self):
+        return self.w / self.fingers
+
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise RecordError(f"{where} must be a positive number, not {value!r}")
+    return float(value)
+
+
+def _device(entry, where):
+    if not isinstance(entry, dict):
+        raise RecordError(f"{where} must be an object with w, l, fingers and id")
+    missing = [key for key in ("w", "l", "fingers", "id") if key not in entry]
+    if missing:
+        raise RecordError(f"{where} has no {', '.join(missing)}")
+    fingers = entry["fingers"]
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise RecordError(f"{where}.fingers must be a positive whole number, not {fingers!r}")
+    device = Device(_number(entry["w"], f"{where}.w"), _number(entry["l"], f"{where}.l"), fingers,
+                    _number(entry["id"], f"{where}.id"))
+    if device.l < MIN_L - 1e-9:
+        raise RecordError(f"{where}.l = {device.l} um is below the {MIN_L} um minimum")
+    if device.finger_w < MIN_FINGER_W - 1e-9:
+        raise RecordError(f"{where}: finger width {device.finger_w:g} um is below {MIN_FINGER_W} um")
+    finger_nm = device.finger_w * 1000
+    if abs(finger_nm - round(finger_nm / 5) * 5) > 1e-6:
+        raise RecordError(f"{where}: w = {device.w:g} um does not split into {fingers} fingers on the 5 nm grid")
+    return device
+
+
+def _section(record, name, where):
+    section = record.get(name)
+    if not isinstance(section, dict):
+        raise RecordError(f"{where} has no {name!r} section")
+    return section
+
+
+def read_record(path):
+    """The OTA sizing record as {group: {role: Device}}, with its levels and supply."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RecordError(f"cannot read the OTA sizing record {path}: {error.strerror or error}") from None
+    try:
+        record = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise RecordError(f"{path} is not valid JSON: {error}") from None
+    if not isinstance(record, dict):
+        raise RecordError(f"{path} must hold one JSON object")
+
+    name = path.name
+    if not isinstance(record.get("source"), str) or not record["source"].strip():
+        raise RecordError(f"{name} does not say where it came from (source)")
+    _number(_section(record, "supply", name).get("vdd"), f"{name}: supply.vdd")
+    levels = _section(record, "levels", name)
+    for level in LEVELS:
+        _number(levels.get(level), f"{name}: levels.{level}")
+    if record.get("bias_ports") != BIAS_PORTS:
+        raise RecordError(f"{name}: bias_ports must be {BIAS_PORTS}, not {record.get('bias_ports')!r}")
+
+    devices = {}
+    for group, roles in DEVICES.items():
+        section = _section(record, group, name)
+        devices[group] = {role: _device(section.get(role), f"{name}: {group}.{role}") for role in roles}
+    return {"source": record["source"], "levels": dict(levels), "devices": devices}
+
+
+@dataclass
+class OtaCore:
+    """Schematic-only cell: it has no layout method, so the builder writes its netlist alone."""
+
+    name: str
+    record: str = "design/ota_start.json"
+
+    def record_path(self):
+        path = Path(self.record)
+        return path if path.is_absolute() else ROOT / path
+
+    def ports(self):
+        return list(PORTS)
+
+    def schematic(self):
+        devices = read_record(self.record_path())["devices"]
+        main, pbooster, nbooster = devices["main"], devices["pbooster"], devices["nbooster"]
+        circuit = Subckt(self.name, self.ports())
+
+        def add(name, model, drain, gate, source, device):
+            body = "vss" if model == NMOS else "vdd"
+            circuit.mos(name, model, drain, gate, source, body, device.finger_w, device.l, device.fingers)
+
+        add("tail", NMOS, "tail", "vbn", "vss", main["tail"])
+        for side, inp, out in (("p", "inp", "outp"), ("n", "inn", "outn")):
+            fold, sink, pgate, ngate = f"fold_{side}", f"sink_{side}", f"pgate_{side}", f"ngate_{side}"
+
+            add(f"pair_{side}", NMOS, fold, inp, "tail", main["pair"])
+            add(f"source_{side}", PMOS, fold, "vbp", "vdd", main["source"])
+            add(f"pcascode_{side}", PMOS, out, pgate, fold, main["pcascode"])
+            add(f"ncascode_{side}", NMOS, out, ngate, sink, main["ncascode"])
+            add(f"sink_{side}", NMOS, sink, "vcmfb", "vss", main["sink"])
+
+            # the input on the output branch senses, so the booster inverts from the fold node to the gate
+            tail, diode = f"pb_tail_{side}", f"pb_diode_{side}"
+            add(f"pb_tail_{side}", NMOS, tail, "vbn", "vss", pbooster["tail"])
+            for branch, gate, drain in (("out", fold, pgate), ("diode", "vref_fold", diode)):
+                top = f"pb_fold_{branch}_{side}"
+                add(f"pb_input_{branch}_{side}", NMOS, top, gate, tail, pbooster["input"])
+                add(f"pb_source_{branch}_{side}", PMOS, top, "vbp_boost", "vdd", pbooster["source"])
+                add(f"pb_cascode_{branch}_{side}", PMOS, drain, "vbp_casc_boost", top, pbooster["cascode"])
+                add(f"pb_sink_{branch}_{side}", NMOS, drain, diode, "vss", pbooster["sink"])
+
+            tail, diode = f"nb_tail_{side}", f"nb_diode_{side}"
+            add(f"nb_tail_{side}", PMOS, tail, "vbp", "vdd", nbooster["tail"])
+            for branch, gate, drain in (("out", sink, ngate), ("diode", "vref_sink", diode)):
+                add(f"nb_input_{branch}_{side}", PMOS, drain, gate, tail, nbooster["input"])
+                add(f"nb_load_{branch}_{side}", NMOS, drain, diode, "vss", nbooster["load"])
+        return circuit
