@@ -39,11 +39,17 @@ def script(cell, out):
     ])
 
 
+def drawn(cell):
+    return callable(getattr(cell, "layout", None))
+
+
 def write_views(cell, out, netlists):
-    tcl = out / "tcl" / f"{cell.name}.tcl"
-    tcl.write_text(script(cell, out))
     spice = netlists / f"{cell.name}.spice"
     spice.write_text(cell.schematic().text("kadcell.build from kadcell/catalog.py"))
+    if not drawn(cell):
+        return None
+    tcl = out / "tcl" / f"{cell.name}.tcl"
+    tcl.write_text(script(cell, out))
     return tcl
 
 
@@ -83,10 +89,15 @@ def main(argv=None):
     netlists.mkdir(parents=True, exist_ok=True)
 
     rcfile = magicrc()
+    failures, layouts = [], []
     for cell in cells:
-        write_views(cell, out, netlists)
+        try:
+            if write_views(cell, out, netlists):
+                layouts.append(cell)
+        except ValueError as error:
+            failures.append(f"{cell.name}: {error}")
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        failures = [f for f in pool.map(lambda cell: run_magic(cell, out, rcfile), cells) if f]
+        failures += [f for f in pool.map(lambda cell: run_magic(cell, out, rcfile), layouts) if f]
     for failure in failures:
         print(failure, file=sys.stderr)
     if failures:
