@@ -4,6 +4,7 @@ from kadcell.cascode_mirror import CascodeMirror
 from kadcell.guard_ring import GuardRingCell
 from kadcell.input_pair import InputPair
 from kadcell.mim_array import MimArray
+from kadcell.ota import OtaCore
 
 CELLS = [
     InputPair("input_pair", w=96.0, l=0.5, fingers=16, dummies=1),
@@ -20,6 +21,7 @@ CELLS = [
     MimArray("mim_array", "design/arrays/mim_array.map", unit=7.6),
     MimArray("mim_array_small", "design/arrays/mim_array_small.map", unit=2.0),
     MimArray("mim_array_large", "design/arrays/mim_array_large.map", unit=10.0),
+    OtaCore("ota_core", "design/ota_start.json"),
 ]
 
 
