@@ -1,0 +1,153 @@
+* ota_ac: open-loop gain and phase of ota_core, differential loop closed at DC only
+.param vcmi=1.0 vocm=0.75 fold_drop=0.3 sink_top=0.2 boost_drop=0.35 casc_shift=0.3
+.param cload=1.6p swing=0
+
+Xdut inp inn outp outn vcmfb vbn vbp vbp_boost vbp_casc_boost vref_fold vref_sink vdd vss ota_core
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vocm vocm 0 {vocm}
+
+* differential loop: 1 GH to each input, level-shifted from vocm to vcmi; swing sets the
+* differential output that the loop holds
+Lfbp outp fbp 1G
+Lfbn outn fbn 1G
+Vshiftp inp fbp {vcmi-vocm-swing/2}
+Vshiftn inn fbn {vcmi-vocm+swing/2}
+Cinp inp drivep 1
+Cinn inn driven 1
+Vdrivep drivep 0 dc 0 ac 0.5
+Vdriven driven 0 dc 0 ac 0.5 180
+Cloadp outp 0 {cload}
+Cloadn outn 0 {cload}
+
+* common-mode loop
+Bcmfb vcmfb 0 V = 0.9 + 0.9*tanh(1000*((v(outp) + v(outn))/2 - v(vocm)))
+
+* bias: each gate is servoed, within the rails, until a replica finger carries its share at the drain
+* voltage it has in the core
+Vfoldlevel foldlevel 0 {vdd-fold_drop}
+Ibn 0 tailrep_d 50u
+Xtailrep_pair tailrep_d vcmi_node tailrep_s 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=2
+Xtailrep tailrep_s vbn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 m=3
+Vcmi vcmi_node 0 {vcmi}
+Bbn vbn 0 V = 0.9 + 0.9*tanh(100*(v(tailrep_d) - v(foldlevel)))
+
+Ibp sourcerep_d 0 {550u/24}
+Xsourcerep sourcerep_d vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2
+Bbp vbp 0 V = 0.9 + 0.9*tanh(100*(v(sourcerep_d) - v(foldlevel)))
+
+Vboostlevel boostlevel 0 {vdd-boost_drop}
+Ibpb boostrep_d 0 20u
+Xboostrep boostrep_d vbp_boost vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5
+Bbpb vbp_boost 0 V = 0.9 + 0.9*tanh(100*(v(boostrep_d) - v(boostlevel)))
+Ecasc vbp_casc_boost cascshift vbp_boost 0 1
+Vcascshift cascshift 0 {-casc_shift}
+
+Vref_fold vref_fold 0 dc {vdd-fold_drop} ac 0
+Vref_sink vref_sink 0 dc {sink_top} ac 0
+
+* booster outputs, held at AC ground only in the last run
+Choldpp xdut.pgate_p 0 1e-18
+Choldpn xdut.pgate_n 0 1e-18
+Choldnp xdut.ngate_p 0 1e-18
+Choldnn xdut.ngate_n 0 1e-18
+
+* the operating point is found in one Newton run from here, where gmin stepping takes 30 s a run
+.nodeset v(outp)=0.75 v(outn)=0.75 v(inp)=1.0 v(inn)=1.0 v(vcmfb)=0.69 v(vbn)=0.69 v(vbp)=0.56 v(vbp_boost)=0.66
+.nodeset v(xdut.fold_p)=1.5 v(xdut.fold_n)=1.5 v(xdut.sink_p)=0.2 v(xdut.sink_n)=0.2 v(xdut.tail)=0.22
+.nodeset v(xdut.pgate_p)=0.65 v(xdut.pgate_n)=0.65 v(xdut.ngate_p)=0.9 v(xdut.ngate_n)=0.9
+
+* window of the operating-point differential output
+Vwindow window 0 0
+Bvod vod 0 V = v(outp) - v(outn)
+
+.control
+set num_threads=1
+
+op
+let pgate_p = v(xdut.pgate_p)
+let pgate_n = v(xdut.pgate_n)
+let ngate_p = v(xdut.ngate_p)
+let ngate_n = v(xdut.ngate_n)
+print pgate_p pgate_n ngate_p ngate_n
+let vds_tail = v(xdut.tail)
+let vsd_source_p = v(vdd) - v(xdut.fold_p)
+let vsd_source_n = v(vdd) - v(xdut.fold_n)
+let vsd_pcascode_p = v(xdut.fold_p) - v(outp)
+let vsd_pcascode_n = v(xdut.fold_n) - v(outn)
+let vds_ncascode_p = v(outp) - v(xdut.sink_p)
+let vds_ncascode_n = v(outn) - v(xdut.sink_n)
+let vds_sink_p = v(xdut.sink_p)
+let vds_sink_n = v(xdut.sink_n)
+print vds_tail vsd_source_p vsd_source_n vsd_pcascode_p vsd_pcascode_n
+print vds_ncascode_p vds_ncascode_n vds_sink_p vds_sink_n
+let vds_pb_tail_p = v(xdut.pb_tail_p)
+let vds_pb_tail_n = v(xdut.pb_tail_n)
+let vsd_pb_source_p = v(vdd) - v(xdut.pb_fold_out_p)
+let vsd_pb_source_n = v(vdd) - v(xdut.pb_fold_out_n)
+let vsd_pb_cascode_p = v(xdut.pb_fold_out_p) - v(xdut.pgate_p)
+let vsd_pb_cascode_n = v(xdut.pb_fold_out_n) - v(xdut.pgate_n)
+let vsd_nb_tail_p = v(vdd) - v(xdut.nb_tail_p)
+let vsd_nb_tail_n = v(vdd) - v(xdut.nb_tail_n)
+let vsd_nb_input_p = v(xdut.nb_tail_p) - v(xdut.ngate_p)
+let vsd_nb_input_n = v(xdut.nb_tail_n) - v(xdut.ngate_n)
+print vds_pb_tail_p vds_pb_tail_n vsd_pb_source_p vsd_pb_source_n vsd_pb_cascode_p vsd_pb_cascode_n
+print vsd_nb_tail_p vsd_nb_tail_n vsd_nb_input_p vsd_nb_input_n
+
+* the measure finds nothing when the output lies outside +-50 mV, and vod_mv rests on it; the sweep
+* starts one step below -50 mV because meas never finds a crossing in the first step of a sweep
+dc Vwindow -0.06 0.05 0.01
+meas dc vod_found when v(window)=v(vod)
+let vod_mv = 1000*vod_found
+print vod_mv
+
+ac dec 20 1 10G
+let gain = -(v(outp) - v(outn))/(v(inp) - v(inn))
+let gain_db = db(gain)
+let gain_deg = 180/pi*cph(gain)
+meas ac dc_gain_db find gain_db at=1
+meas ac ugf_hz when gain_db=0
+let loop_db = -20*log10(0.19)
+meas ac crossover_hz when gain_db=$&loop_db
+meas ac crossover_deg find gain_deg at=$&crossover_hz
+let phase_margin_deg = 180 + crossover_deg
+print phase_margin_deg
+
+alter @vdrivep[acmag] = 0
+alter @vdriven[acmag] = 0
+alter @vref_fold[acmag] = 1
+ac dec 20 1 10G
+let fold_track = db(v(xdut.fold_p)/v(vref_fold))
+meas ac fold_track_db find fold_track at=1
+meas ac fold_peak max fold_track
+let pbooster_peak_db = fold_peak - fold_track_db
+print pbooster_peak_db
+let fold_corner = fold_track_db - 3
+meas ac pbooster_hz when fold_track=$&fold_corner
+
+alter @vref_fold[acmag] = 0
+alter @vref_sink[acmag] = 1
+ac dec 20 1 10G
+let sink_track = db(v(xdut.sink_p)/v(vref_sink))
+meas ac sink_track_db find sink_track at=1
+meas ac sink_peak max sink_track
+let nbooster_peak_db = sink_peak - sink_track_db
+print nbooster_peak_db
+let sink_corner = sink_track_db - 3
+meas ac nbooster_hz when sink_track=$&sink_corner
+
+* main non-dominant pole: 45 degrees of excess phase with every booster output held
+alter @vref_sink[acmag] = 0
+alter @vdrivep[acmag] = 0.5
+alter @vdriven[acmag] = 0.5
+alter @choldpp[capacitance] = 1
+alter @choldpn[capacitance] = 1
+alter @choldnp[capacitance] = 1
+alter @choldnn[capacitance] = 1
+ac dec 20 1k 10G
+let held = -(v(outp) - v(outn))/(v(inp) - v(inn))
+let held_deg = 180/pi*cph(held)
+meas ac pole2_hz when held_deg=-135
+.endc
+.end
