@@ -1,0 +1,252 @@
+import json
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from kadcell import build, catalog
+from kadcell import ota
+from kadcell.ota import OtaCore, RecordError, read_record
+
+ROOT = Path(__file__).resolve().parents[1]
+RECORD = ROOT / "design" / "ota_start.json"
+DECK = ROOT / "benches" / "ota_ac.sp"
+
+ROLES = {
+    "main": {"pair": ["pair_p", "pair_n"], "tail": ["tail"], "source": ["source_p", "source_n"],
+             "pcascode": ["pcascode_p", "pcascode_n"], "ncascode": ["ncascode_p", "ncascode_n"],
+             "sink": ["sink_p", "sink_n"]},
+    "pbooster": {role: [f"pb_{role}_{branch}_{side}" for side in "pn" for branch in ("out", "diode")]
+                 for role in ("input", "source", "cascode", "sink")} | {"tail": ["pb_tail_p", "pb_tail_n"]},
+    "nbooster": {role: [f"nb_{role}_{branch}_{side}" for side in "pn" for branch in ("out", "diode")]
+                 for role in ("input", "load")} | {"tail": ["nb_tail_p", "nb_tail_n"]},
+}
+PMOS_ROLES = {("main", "source"), ("main", "pcascode"), ("pbooster", "source"), ("pbooster", "cascode"),
+              ("nbooster", "input"), ("nbooster", "tail")}
+
+
+def devices(text):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("X"):
+            name, drain, gate, source, body, model, *sizes = line.split()
+            values = dict(size.split("=") for size in sizes)
+            found[name[1:]] = {"nets": (drain, gate, source, body), "model": model, "w": float(values["w"]),
+                               "l": float(values["l"]), "m": int(values.get("m", 1))}
+    return found
+
+
+def write_record(folder, edit):
+    record = json.loads(RECORD.read_text())
+    edit(record)
+    path = folder / "record.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_netlist_has_the_devices_of_the_record():
+    record = json.loads(RECORD.read_text())
+    found = devices(catalog.find("ota_core").schematic().text("test"))
+    expected = {name for group in ROLES.values() for names in group.values() for name in names}
+    assert set(found) == expected
+    for group, roles in ROLES.items():
+        for role, names in roles.items():
+            entry = record[group][role]
+            model = ota.PMOS if (group, role) in PMOS_ROLES else ota.NMOS
+            for name in names:
+                device = found[name]
+                assert device["model"] == model, name
+                assert device["m"] == entry["fingers"], name
+                assert device["w"] * device["m"] == pytest.approx(entry["w"]), name
+                assert device["l"] == pytest.approx(entry["l"]), name
+                assert device["nets"][3] == ("vdd" if model == ota.PMOS else "vss"), name
+
+
+def test_committed_netlist_is_the_generated_one():
+    written = (ROOT / "netlists" / "ota_core.spice").read_text()
+    assert written == catalog.find("ota_core").schematic().text("kadcell.build from kadcell/catalog.py")
+
+
+def test_ports_in_order():
+    text = catalog.find("ota_core").schematic().text("test")
+    assert text.splitlines()[1] == (".subckt ota_core inp inn outp outn vcmfb vbn vbp vbp_boost vbp_casc_boost "
+                                    "vref_fold vref_sink vdd vss")
+
+
+def test_boosters_invert_from_the_sensed_node_to_the_cascode_gate():
+    found = devices(catalog.find("ota_core").schematic().text("test"))
+    for side in "pn":
+        assert found[f"pb_input_out_{side}"]["nets"][:2] == (f"pb_fold_out_{side}", f"fold_{side}")
+        assert found[f"pb_cascode_out_{side}"]["nets"][0] == f"pgate_{side}"
+        assert found[f"pb_sink_diode_{side}"]["nets"][:2] == (f"pb_diode_{side}", f"pb_diode_{side}")
+        assert found[f"nb_input_out_{side}"]["nets"][:2] == (f"ngate_{side}", f"sink_{side}")
+        assert found[f"nb_input_diode_{side}"]["nets"][1] == "vref_sink"
+        assert found[f"pcascode_{side}"]["nets"][:3] == (f"out{side}", f"pgate_{side}", f"fold_{side}")
+        assert found[f"ncascode_{side}"]["nets"][:3] == (f"out{side}", f"ngate_{side}", f"sink_{side}")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda r: r["main"].pop("sink"), "main.sink must be an object"),
+    (lambda r: r.pop("nbooster"), "no 'nbooster' section"),
+    (lambda r: r["pbooster"]["tail"].pop("fingers"), "pbooster.tail has no fingers"),
+    (lambda r: r["main"]["pair"].update(w=-96.0), "main.pair.w must be a positive number"),
+    (lambda r: r["main"]["pair"].update(w="96"), "main.pair.w must be a positive number"),
+    (lambda r: r["main"]["tail"].update(fingers=4.5), "main.tail.fingers must be a positive whole number"),
+    (lambda r: r["main"]["source"].update(w=720.001), "does not split into 24 fingers on the 5 nm grid"),
+    (lambda r: r["main"]["pcascode"].update(l=0.1), "below the 0.15 um minimum"),
+    (lambda r: r["nbooster"]["load"].update(w=0.8, fingers=2), "finger width 0.4 um is below 0.42 um"),
+    (lambda r: r["levels"].pop("fold"), "levels.fold must be a positive number"),
+    (lambda r: r.update(bias_ports=["vbn", "vbp", "vbp_boost", "vbp_cascode", "vref_fold", "vref_sink"]),
+     "bias_ports must be"),
+    (lambda r: r.update(source=""), "does not say where it came from"),
+])
+def test_garbled_record_is_refused(tmp_path, edit, message):
+    path = write_record(tmp_path, edit)
+    with pytest.raises(RecordError, match=re.escape(message)):
+        OtaCore("ota_core", str(path)).schematic()
+
+
+def test_unreadable_records_are_refused(tmp_path):
+    with pytest.raises(RecordError, match="cannot read the OTA sizing record"):
+        read_record(tmp_path / "none.json")
+    broken = tmp_path / "broken.json"
+    broken.write_text(RECORD.read_text()[:-40])
+    with pytest.raises(RecordError, match="is not valid JSON"):
+        read_record(broken)
+    listed = tmp_path / "list.json"
+    listed.write_text("[]")
+    with pytest.raises(RecordError, match="one JSON object"):
+        read_record(listed)
+
+
+def test_build_writes_the_netlist_and_no_layout(tmp_path):
+    code = build.main(["ota_core", "--out", str(tmp_path), "--netlists", str(tmp_path / "netlists")])
+    assert code == 0
+    assert (tmp_path / "netlists" / "ota_core.spice").read_text().count("\nX") == 39
+    assert not (tmp_path / "tcl" / "ota_core.tcl").exists()
+    assert not (tmp_path / "gds" / "ota_core.gds").exists()
+
+
+def test_build_stops_on_a_missing_record(tmp_path, monkeypatch, capsys):
+    missing = OtaCore("ota_core", str(tmp_path / "none.json"))
+    monkeypatch.setattr(catalog, "CELLS", [missing])
+    code = build.main(["ota_core", "--out", str(tmp_path), "--netlists", str(tmp_path / "netlists")])
+    assert code == 1
+    assert "ota_core: cannot read the OTA sizing record" in capsys.readouterr().err
+
+
+def deck_params():
+    found = {}
+    for line in DECK.read_text().splitlines():
+        if line.startswith(".param"):
+            found |= dict(pair.split("=") for pair in line.split()[1:])
+    return found
+
+
+def test_bench_replicas_and_levels_follow_the_record():
+    record = json.loads(RECORD.read_text())
+    text = DECK.read_text()
+    params = deck_params()
+    levels, supply = record["levels"], record["supply"]["vdd"]
+    assert float(params["vcmi"]) == levels["vcmi"] and float(params["vocm"]) == levels["vocm"]
+    assert supply - float(params["fold_drop"]) == pytest.approx(levels["fold"])
+    assert float(params["sink_top"]) == pytest.approx(levels["sink_top"])
+
+    replicas = devices("\n".join(line for line in text.splitlines() if re.match(r"X(tail|source|boost)rep", line)))
+    references = {"tailrep_pair": ("main", "pair"), "tailrep": ("main", "tail"), "sourcerep": ("main", "source"),
+                  "boostrep": ("pbooster", "source")}
+    for name, (group, role) in references.items():
+        entry = record[group][role]
+        assert replicas[name]["w"] == pytest.approx(entry["w"] / entry["fingers"]), name
+        assert replicas[name]["l"] == pytest.approx(entry["l"]), name
+
+    per_finger = {key: record[key[0]][key[1]]["id"] / record[key[0]][key[1]]["fingers"] for key in references.values()}
+    assert re.search(r"^Ibn 0 tailrep_d 50u$", text, re.M)
+    assert 50e-6 == pytest.approx(2 * per_finger[("main", "pair")])
+    assert 50e-6 == pytest.approx(3 * per_finger[("main", "tail")], rel=0.01)
+    assert re.search(r"^Ibp sourcerep_d 0 \{550u/24\}$", text, re.M)
+    assert 550e-6 / 24 == pytest.approx(per_finger[("main", "source")])
+    assert re.search(r"^Ibpb boostrep_d 0 20u$", text, re.M)
+    assert 20e-6 == pytest.approx(per_finger[("pbooster", "source")])
+
+
+def model_header(process):
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    section = re.search(rf"^\.lib {process}\s*$(.*?)^\.endl", library.read_text(), re.S | re.M)[1]
+    lines = []
+    for line in section.splitlines():
+        if line.startswith(".include "):
+            lines.append(f".include {library.parent / line.split()[1]}")
+        elif line.startswith(".param"):
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def run_bench(folder, extra=""):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    netlist = catalog.find("ota_core").schematic().text("test")
+    body = DECK.read_text().split("\n", 1)[1].replace("\n.end\n", "\n")
+    (folder / "deck.sp").write_text(f"* ota_ac under test\n{model_header('tt')}\n.temp 27\n.param vdd=1.8\n"
+                                    f"{netlist}{body}{extra}\n.end\n")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1"))
+    values = {name: float(value) for name, value in
+              re.findall(r"^(\w+)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)", result.stdout, re.M)}
+    return result.stdout, values
+
+
+OPERATING_POINT = """
+.control
+op
+foreach device xpcascode_p.msky130_fd_pr__pfet_01v8 xncascode_p.msky130_fd_pr__nfet_01v8
+print @m.xdut.{$device}[gm] @m.xdut.{$device}[gmbs] @m.xdut.{$device}[gds]
+print @m.xdut.{$device}[cgs] @m.xdut.{$device}[cgd] @m.xdut.{$device}[cgb]
+end
+print @m.xdut.xpb_input_out_p.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xnb_input_out_p.msky130_fd_pr__pfet_01v8[gm]
+.endc
+"""
+
+
+@pytest.fixture(scope="module")
+def tt_run(tmp_path_factory):
+    log, values = run_bench(tmp_path_factory.mktemp("ota_ac") / "tt", OPERATING_POINT)
+    device = {(name, key): abs(float(value)) for name, key, value in
+              re.findall(r"^@m\.xdut\.x(\w+?)\.m\S+\[(\w+)\] = (\S+)", log, re.M)}
+    return log, values, device
+
+
+def test_bench_at_tt_meets_the_gain_and_keeps_the_booster_window(tt_run):
+    log, values, _ = tt_run
+    assert "failed" not in log and not re.search(r"^\s*Error", log, re.M)
+    assert values["dc_gain_db"] > 70
+    assert abs(values["vod_mv"]) < 1
+    assert 60 < values["phase_margin_deg"] < 90
+    for booster in ("pbooster_hz", "nbooster_hz"):
+        assert values["crossover_hz"] < values[booster] < values["pole2_hz"], booster
+
+
+@pytest.mark.parametrize("booster, cascode, sensing", [("pbooster_hz", "pcascode_p", "pb_input_out_p"),
+                                                       ("nbooster_hz", "ncascode_p", "nb_input_out_p")])
+def test_booster_bandwidth_agrees_with_gm_over_c(tt_run, booster, cascode, sensing):
+    # the cascode follows its gate with gain gm/(gm + gmbs + gds), which bootstraps its gate-source part
+    _, values, device = tt_run
+    follow = device[cascode, "gm"] / (device[cascode, "gm"] + device[cascode, "gmbs"] + device[cascode, "gds"])
+    load = device[cascode, "cgd"] + device[cascode, "cgb"] + (1 - follow) * device[cascode, "cgs"]
+    estimate = device[sensing, "gm"] * follow / (2 * math.pi * load)
+    print(f"\n{booster}: {values[booster] / 1e6:.0f} MHz simulated, {estimate / 1e6:.0f} MHz from gm over C")
+    assert values[booster] == pytest.approx(estimate, rel=0.35)
+
+
+@pytest.mark.parametrize("swing, passes", [(0.049, True), (-0.049, True), (0.051, False), (-0.051, False),
+                                           (-0.055, False)])
+def test_operating_point_window(tmp_path, swing, passes):
+    log, values = run_bench(tmp_path, f".param swing={swing}")
+    if passes:
+        assert values["vod_mv"] == pytest.approx(1000 * swing, abs=0.5)
+    else:
+        assert re.search(r"meas dc vod_found .* failed!", log)
+        assert "vod_mv" not in values
