@@ -29,6 +29,10 @@ test: $(STAMP)
 tables:
 	$(PYTHON_BASE) design/device_table.py --workers 3
 
+.PHONY: hand
+hand:
+	$(PYTHON_BASE) -m kadcell.sizing
+
 signoff: views
 	signoff run $(CONFIG)
 

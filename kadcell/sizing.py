@@ -1,0 +1,898 @@
+"""Hand sizing of the OTA core from the locked limits and the device tables.
+
+    python3 -m kadcell.sizing [--table CSV] [--record JSON]
+"""
+
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+from kadcell import devices
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "frontend.limits.toml"
+ARRAY_CAPS = ROOT / "design" / "mim_array_caps.csv"
+RECORD = ROOT / "design" / "ota_start.json"
+MIM_PARAMETERS = Path("sky130A") / "libs.tech" / "combined" / "continuous"
+
+NMOS = "nfet_01v8"
+PMOS = "pfet_01v8"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+BOLTZMANN = 1.380649e-23
+
+MARGIN = 0.050
+TARGET_MARGIN = 0.075
+SLACK = 1e-9
+
+# stage
+VCMI = 1.0
+VOCM = 0.75
+RESIDUE = 0.73
+AMPLIFY = 22e-9
+LOAD = 0.5e-12
+FLICKER_START = 1e3
+RECORD_BETA = 0.19
+RECORD_LOAD = 1.6e-12
+SETTLING_SHARE = 0.5
+
+# allowances for parts that are not drawn yet
+SWITCH_CAP = 20e-15
+CMFB_CAP = 100e-15
+DRAIN_CAP_PER_UM = 0.75e-15
+
+# main branch currents of one side
+PAIR_CURRENT = 400e-6
+SOURCE_CURRENT = 550e-6
+CURRENT_STEP = 5e-6
+MIN_BOOSTER_CURRENT = 10e-6
+
+FINGER_MAX = 6.0
+FINGER_MIN = 0.5
+FINGER_STEP = 0.05
+
+# Vgs rises by k (sqrt(phi + vsb) - sqrt(phi)) with phi = 0.9 V. The device tables hold vsb = 0 only,
+# so k was fitted to .op of the kit's models at tt (W = 10 um, vsb 0 to 0.5 V), by length from the value given.
+BODY_PHI = 0.9
+BODY_EFFECT = {NMOS: ((0.15, 0.32), (0.5, 0.405), (1.0, 0.44)), PMOS: ((0.15, 0.35), (0.25, 0.49))}
+
+# flicker falls as 1/f^a; the tables give it at 1 kHz only, and a is the slope of the kit's .noise from
+# 1 to 10 kHz on the lengths used here (ef of the model cards), not the 1 of the textbook
+FLICKER_EXPONENT = {NMOS: 0.84, PMOS: 0.97}
+
+GROUPS = ("main", "pbooster", "nbooster")
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Part:
+    kind: str
+    l: float
+    current: float
+    density: float
+    fingers: int = 0
+    w: float = 0.0
+    multiple: int = 1
+
+    def sized(self):
+        """Width from current and density, in fingers of at most FINGER_MAX um on a 50 nm step."""
+        width = self.current * 1e6 / self.density
+        fingers = max(self.multiple, math.ceil(width / FINGER_MAX / self.multiple) * self.multiple)
+        finger = max(FINGER_MIN, math.ceil(width / fingers / FINGER_STEP - 1e-6) * FINGER_STEP)
+        total = round(fingers * finger, 3)
+        return replace(self, fingers=fingers, w=total, density=self.current * 1e6 / total)
+
+    def trial(self, density):
+        return replace(self, density=density, w=self.current * 1e6 / density)
+
+    def record(self):
+        return {"w": self.w, "l": self.l, "fingers": self.fingers, "id": round(self.current, 9)}
+
+
+@dataclass
+class Point:
+    """One part at one corner, with the table's figures scaled to the part's width and current."""
+
+    part: Part
+    vgs: float
+    vdsat: float
+    vds: float
+    gm: float
+    gds: float
+    cgg: float
+    gamma: float
+    flicker: float
+
+    def vgs_at(self, vsb):
+        return self.vgs + body_shift(self.part, vsb)
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    cap: str = "nom"
+
+
+@dataclass
+class Limits:
+    corners: dict
+    settle_pct: float
+    noise_uv: float
+    gain_db: float
+
+
+@dataclass
+class Margin:
+    group: str
+    name: str
+    device: str
+    available: float
+    vdsat: float
+
+    @property
+    def value(self):
+        return self.available - self.vdsat
+
+    @property
+    def missed(self):
+        return self.value < MARGIN - SLACK
+
+
+@dataclass
+class Design:
+    parts: dict
+    reference: float = TARGET_MARGIN
+    choices: dict = field(default_factory=dict)
+
+
+def body_coefficient(part):
+    steps = BODY_EFFECT[part.kind]
+    return [value for length, value in steps if part.l >= length - 1e-9 or length == steps[0][0]][-1]
+
+
+def body_shift(part, vsb):
+    return body_coefficient(part) * (math.sqrt(BODY_PHI + max(vsb, 0.0)) - math.sqrt(BODY_PHI))
+
+
+def parallel(*resistances):
+    return 1 / sum(1 / r for r in resistances)
+
+
+def worst(values, lowest=True):
+    """Corner of the smallest value (or of the largest) and the value."""
+    if not values:
+        raise SizingError("no corner to pick the worst from")
+    pick = min if lowest else max
+    corner = pick(values, key=lambda name: values[name])
+    return corner, values[corner]
+
+
+# inputs
+
+def load_limits(path=LIMITS):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"cannot read the limits {path}: {error}") from None
+    corners = {}
+    for entry in data.get("corner", []):
+        try:
+            corners[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                                            float(entry["temp"]), entry.get("cap", "nom"))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SizingError(f"corner entry {entry!r} in {path} is incomplete: {error}") from None
+    missing = [name for name in CORNERS if name not in corners]
+    if missing:
+        raise SizingError(f"{path} has no corner {missing[0]}")
+
+    rows = {entry.get("name"): entry for entry in data.get("spec", [])}
+
+    def bound(row, key):
+        try:
+            return float(rows[row][key])
+        except (KeyError, TypeError, ValueError):
+            raise SizingError(f"{path} has no {key} for the row {row}") from None
+
+    return Limits({name: corners[name] for name in CORNERS}, bound("settling", "max"), bound("noise", "max"),
+                  bound("dc_gain", "min"))
+
+
+def load_array(path=ARRAY_CAPS):
+    """Cs, Cf and the summing-node parasitic of side p at tt, in F, from the measured array."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SizingError(f"cannot read the array capacitances {path}: {error.strerror or error}") from None
+    rows = [line for line in lines if line.strip() and not line.startswith("#")]
+    sampling = feedback = ground = 0.0
+    seen = set()
+    try:
+        for row in csv.DictReader(rows):
+            quantity, net, to = row["quantity"], row["net"], row["to"]
+            value = float(row["femtofarad"]) * 1e-15
+            if quantity == "group" and to == "sump":
+                if net == "cpc":
+                    feedback += value
+                else:
+                    sampling += value
+                seen.add("feedback" if net == "cpc" else "sampling")
+            elif quantity == "ground" and net == "sump":
+                ground += value
+                seen.add("ground")
+            elif quantity == "coupling" and net == "sump":
+                # the other summing node moves in antiphase, so its coupling counts twice
+                ground += 2 * value if to == "sumn" else value
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"{path}: unread row ({error})") from None
+    if seen != {"feedback", "sampling", "ground"}:
+        raise SizingError(f"{path} lacks the Cf group, the sampling groups or the summing node's ground")
+    return {"cs": sampling, "cf": feedback, "parasitic": ground}
+
+
+def mim_scale(cap):
+    """Capacitance of the 7.6 um MiM unit at the corner's capacitor parameters over the nominal one."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SizingError("PDK_ROOT is not set")
+    values = {}
+    for corner in ("nom", cap):
+        path = Path(pdk) / MIM_PARAMETERS / f"parameters_cap_{corner}.spice"
+        try:
+            text = path.read_text()
+        except OSError:
+            raise SizingError(f"no capacitor parameters at {path}") from None
+        found = {}
+        for name in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
+            match = re.search(rf"^\.param {name} = \{{([-0-9.eE+]+)\+corner_factor\*([-0-9.eE+]+)\}}", text, re.M)
+            if not match:
+                raise SizingError(f"{path}: no line for {name}")
+            found[name] = float(match.group(1)) + float(match.group(2))
+        side = 7.6 + found["sw_cap_mim_dw"] * 1e6
+        values[corner] = found["sw_cap_mim_ca"] * side * side
+    return values[cap] / values["nom"]
+
+
+def density_range(table, kind, length):
+    low, high = 0.0, math.inf
+    for corner in CORNERS:
+        curve = table.curves.get((corner, kind, length))
+        if not curve:
+            raise SizingError(f"the device table has no {kind} L = {length:g} um at {corner}")
+        low = max(low, curve[0][devices.DENSITY])
+        high = min(high, curve[-1][devices.DENSITY])
+    return low, high
+
+
+def point(table, part, corner):
+    try:
+        row = devices.lookup(table, part.kind, corner, part.l, part.density)
+    except devices.TableError as error:
+        raise SizingError(f"device table: {error}") from None
+    scale = part.current / row["id_a"]
+    return Point(part, row["vgs_v"], row["vdsat_v"], row["vds_v"], row["gm_id"] * part.current, row["gds_s"] * scale,
+                 row["cgg_f"] / row["w_um"] * part.w, row["gamma"], row["flicker_v2_um2_per_hz_1k"])
+
+
+def operating_points(table, design, corner):
+    return {key: point(table, part, corner) for key, part in design.parts.items()
+            if part.current and part.density and part.l}
+
+
+# levels and headroom
+
+def levels(design, ops, corner):
+    """Node voltages at one corner. The references vref_fold, vref_sink and the booster fold sit
+    design.reference above the Vdsat of the device below them, as replicas in the bias block set them."""
+    vdd = corner.vdd
+    found = {"vdd": vdd, "high": VOCM + RESIDUE / 2, "low": VOCM - RESIDUE / 2}
+    found["fold"] = vdd - ops[("main", "source")].vdsat - design.reference
+    found["sink_top"] = ops[("main", "sink")].vdsat + design.reference
+    found["tail"] = follower(VCMI, ops[("main", "pair")], 0.0)
+    pcascode, ncascode = ops[("main", "pcascode")], ops[("main", "ncascode")]
+    found["pgate"] = found["fold"] - pcascode.vgs_at(vdd - found["fold"])
+    found["ngate"] = found["sink_top"] + ncascode.vgs_at(found["sink_top"])
+    if ("pbooster", "source") in ops:
+        found["boost_fold"] = vdd - ops[("pbooster", "source")].vdsat - design.reference
+        found["pb_tail"] = follower(found["fold"], ops[("pbooster", "input")], 0.0)
+    if ("nbooster", "input") in ops:
+        found["nb_tail"] = follower(found["sink_top"], ops[("nbooster", "input")], vdd)
+    return found
+
+
+def follower(gate, op, body):
+    """Source node of a device whose gate is held, with its body at a rail (vss for NMOS, vdd for PMOS)."""
+    sense = 1 if op.part.kind == NMOS else -1
+    node = gate - sense * op.vgs
+    for _ in range(30):
+        node = gate - sense * op.vgs_at(sense * (node - body))
+    return node
+
+
+def headroom(design, ops, corner, groups=GROUPS):
+    """Saturation margin of every device at one corner, each the available Vds less Vdsat."""
+    level = levels(design, ops, corner)
+    vdsat = lambda group, role: ops[(group, role)].vdsat
+    rows = []
+    if "main" in groups:
+        rows += [
+            Margin("main", "tail", "main.tail", level["tail"], vdsat("main", "tail")),
+            Margin("main", "pair", "main.pair", level["fold"] - level["tail"], vdsat("main", "pair")),
+            Margin("main", "source", "main.source", corner.vdd - level["fold"], vdsat("main", "source")),
+            Margin("main", "pcascode at output high", "main.pcascode", level["fold"] - level["high"],
+                   vdsat("main", "pcascode")),
+            Margin("main", "ncascode at output low", "main.ncascode", level["low"] - level["sink_top"],
+                   vdsat("main", "ncascode")),
+            Margin("main", "sink", "main.sink", level["sink_top"], vdsat("main", "sink")),
+        ]
+    if "pbooster" in groups:
+        rows += [
+            Margin("pbooster", "output floor", "pbooster.sink", level["pgate"], vdsat("pbooster", "sink")),
+            Margin("pbooster", "output ceiling", "pbooster.cascode", level["boost_fold"] - level["pgate"],
+                   vdsat("pbooster", "cascode")),
+            Margin("pbooster", "tail", "pbooster.tail", level["pb_tail"], vdsat("pbooster", "tail")),
+            Margin("pbooster", "input", "pbooster.input", level["boost_fold"] - level["pb_tail"],
+                   vdsat("pbooster", "input")),
+            Margin("pbooster", "source", "pbooster.source", corner.vdd - level["boost_fold"],
+                   vdsat("pbooster", "source")),
+            Margin("pbooster", "diode cascode", "pbooster.cascode",
+                   level["boost_fold"] - ops[("pbooster", "sink")].vgs, vdsat("pbooster", "cascode")),
+        ]
+    if "nbooster" in groups:
+        rows += [
+            Margin("nbooster", "output ceiling", "nbooster.input", level["nb_tail"] - level["ngate"],
+                   vdsat("nbooster", "input")),
+            Margin("nbooster", "output floor", "nbooster.load", level["ngate"], vdsat("nbooster", "load")),
+            Margin("nbooster", "tail", "nbooster.tail", corner.vdd - level["nb_tail"], vdsat("nbooster", "tail")),
+            Margin("nbooster", "diode input", "nbooster.input",
+                   level["nb_tail"] - ops[("nbooster", "load")].vgs, vdsat("nbooster", "input")),
+        ]
+    return rows
+
+
+# budgets
+
+def capacitors(array, corner, pair_cgg):
+    scale = mim_scale(corner.cap)
+    return array["cs"] * scale, array["cf"] * scale, array["parasitic"] + pair_cgg + SWITCH_CAP
+
+
+def settling_budget(cs, cf, cp, output_cap, gm, slew_current, settle_pct):
+    """Feedback factor, effective load, time constant, and the error left at the end of the amplify phase
+    after slewing the worst residue step at the source current."""
+    beta = cf / (cs + cf + cp)
+    load = LOAD + CMFB_CAP + output_cap + cf * (cs + cp) / (cs + cf + cp)
+    tau = load / (beta * gm)
+    slew_rate = slew_current / load
+    slew_time = RESIDUE / slew_rate
+    allowed = (AMPLIFY - slew_time) / math.log(100 / settle_pct)
+    slewing = max(0.0, slew_time - tau)
+    error = min(1.0, slew_rate * tau / RESIDUE) * math.exp(-(AMPLIFY - slewing) / tau)
+    return {"beta": beta, "load_f": load, "tau_s": tau, "tau_allowed_s": allowed, "slew_time_s": slew_time,
+            "error_pct": 100 * error, "closed_loop_hz": beta * gm / (2 * math.pi * load)}
+
+
+def output_cap(design):
+    parts = design.parts
+    return DRAIN_CAP_PER_UM * (parts[("main", "pcascode")].w + parts[("main", "ncascode")].w)
+
+
+def noise_budget(design, ops, corner, array, limits):
+    """Input-referred noise of the stage in uV rms differential: sampled kT/C, OTA thermal and OTA flicker
+    from FLICKER_START to the closed-loop band. The OTA terms come from the input, source and sink devices."""
+    parts = design.parts
+    main = {role: ops[("main", role)] for role in ("pair", "source", "sink")}
+    pair = main["pair"]
+    cs, cf, cp = capacitors(array, corner, pair.cgg)
+    settle = settling_budget(cs, cf, cp, output_cap(design), pair.gm, parts[("main", "source")].current,
+                             limits.settle_pct)
+    kt = BOLTZMANN * (corner.temp + 273.15)
+    gain = cs / cf
+    beta, load = settle["beta"], settle["load_f"]
+
+    excess = sum(op.gamma * op.gm for op in main.values()) / pair.gm
+    band = settle["closed_loop_hz"]
+    flicker = sum((op.gm / pair.gm) ** 2 * op.flicker / (op.part.w * op.part.l)
+                  * flicker_integral(band, FLICKER_EXPONENT[op.part.kind]) for op in main.values())
+    terms = {
+        "ktc_uv": 2 * kt * (cs + cf + cp) / cs ** 2,
+        "thermal_uv": 2 * kt * excess / (beta * load) / gain ** 2,
+        "flicker_uv": 2 * flicker / (beta * gain) ** 2,
+    }
+    figures = {key: 1e6 * math.sqrt(value) for key, value in terms.items()}
+    figures["total_uv"] = 1e6 * math.sqrt(sum(terms.values()))
+    figures["gamma_excess"] = excess
+    figures["margin_uv"] = limits.noise_uv - figures["total_uv"]
+    return figures, settle, {"cs_f": cs, "cf_f": cf, "cp_f": cp}
+
+
+def flicker_integral(stop, exponent):
+    """Integral of (FLICKER_START / f)^exponent from FLICKER_START to stop, in Hz."""
+    ratio = stop / FLICKER_START
+    if abs(exponent - 1) < 1e-6:
+        return FLICKER_START * math.log(ratio)
+    return FLICKER_START * (ratio ** (1 - exponent) - 1) / (1 - exponent)
+
+
+def pair_noise_density(ops, corner, frequency):
+    """Gate-referred noise density of one input device in V^2/Hz, thermal plus flicker from its 1 kHz value."""
+    op = ops[("main", "pair")]
+    kt = BOLTZMANN * (corner.temp + 273.15)
+    flicker = op.flicker / (op.part.w * op.part.l) * (FLICKER_START / frequency) ** FLICKER_EXPONENT[op.part.kind]
+    return 4 * kt * op.gamma / op.gm + flicker
+
+
+def output_conductance(op, vds):
+    """gds at a drain voltage below the table's own. Channel-length modulation sets gds near the edge of
+    saturation and scales it with 1/(Vds - Vdsat), so a device held 75 mV above Vdsat has several times
+    the gds that the table gives at 0.5 V; above the table's Vds the table value is kept."""
+    if vds >= op.vds:
+        return op.gds
+    return op.gds * (op.vds - op.vdsat) / max(vds - op.vdsat, 0.01)
+
+
+def body_transconductance(op, vsb):
+    return op.gm * body_coefficient(op.part) / (2 * math.sqrt(BODY_PHI + max(vsb, 0.0)))
+
+
+def dc_gain(ops, level):
+    """Open-loop gain at DC from the boosted output resistances above and below the outputs, with the
+    outputs at vocm and every gds taken at the device's own Vds."""
+    vds = {
+        ("main", "pair"): level["fold"] - level["tail"],
+        ("main", "source"): level["vdd"] - level["fold"],
+        ("main", "pcascode"): level["fold"] - VOCM,
+        ("main", "ncascode"): VOCM - level["sink_top"],
+        ("main", "sink"): level["sink_top"],
+        ("pbooster", "input"): level["boost_fold"] - level["pb_tail"],
+        ("pbooster", "source"): level["vdd"] - level["boost_fold"],
+        ("pbooster", "cascode"): level["boost_fold"] - level["pgate"],
+        ("pbooster", "sink"): level["pgate"],
+        ("nbooster", "input"): level["nb_tail"] - level["ngate"],
+        ("nbooster", "load"): level["ngate"],
+    }
+    r = {key: 1 / output_conductance(ops[key], value) for key, value in vds.items()}
+    pcascode, ncascode = ops[("main", "pcascode")], ops[("main", "ncascode")]
+    pbooster = ops[("pbooster", "input")].gm * parallel(
+        r[("pbooster", "sink")],
+        ops[("pbooster", "cascode")].gm * r[("pbooster", "cascode")]
+        * parallel(r[("pbooster", "source")], r[("pbooster", "input")]))
+    nbooster = ops[("nbooster", "input")].gm * parallel(r[("nbooster", "input")], r[("nbooster", "load")])
+    fold = parallel(r[("main", "source")], r[("main", "pair")])
+    sink = r[("main", "sink")]
+    upper_gm = pcascode.gm + body_transconductance(pcascode, level["vdd"] - level["fold"])
+    lower_gm = ncascode.gm + body_transconductance(ncascode, level["sink_top"])
+    upper = (1 + pbooster) * upper_gm * r[("main", "pcascode")] * fold + r[("main", "pcascode")] + fold
+    lower = (1 + nbooster) * lower_gm * r[("main", "ncascode")] * sink + r[("main", "ncascode")] + sink
+    resistance = parallel(upper, lower)
+    return {"dc_gain_db": 20 * math.log10(ops[("main", "pair")].gm * resistance),
+            "pbooster_gain_db": 20 * math.log10(pbooster), "nbooster_gain_db": 20 * math.log10(nbooster),
+            "rout_ohm": resistance}
+
+
+def poles(design, ops, drain_cap=DRAIN_CAP_PER_UM):
+    """Non-dominant poles at the fold node and at the sink top node, in Hz."""
+    parts = design.parts
+    fold_cap = (ops[("main", "pcascode")].cgg + ops[("pbooster", "input")].cgg
+                + drain_cap * (parts[("main", "pair")].w + parts[("main", "source")].w))
+    sink_cap = (ops[("main", "ncascode")].cgg + ops[("nbooster", "input")].cgg
+                + drain_cap * parts[("main", "sink")].w)
+    return {"fold_hz": ops[("main", "pcascode")].gm / (2 * math.pi * fold_cap),
+            "sink_hz": ops[("main", "ncascode")].gm / (2 * math.pi * sink_cap)}
+
+
+def open_loop(gm, load, found_poles, frequency):
+    """Gain and phase (degrees) of gm/(s load) with the non-dominant poles, well above the dominant pole."""
+    magnitude = gm / (2 * math.pi * frequency * load)
+    phase = -90.0
+    for pole in found_poles.values():
+        magnitude /= math.hypot(1, frequency / pole)
+        phase -= math.degrees(math.atan(frequency / pole))
+    return magnitude, phase
+
+
+def crossing(gm, load, found_poles, level=1.0):
+    """Frequency where the open-loop gain falls to level, by bisection on a log axis."""
+    low, high = 1e3, 1e12
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if open_loop(gm, load, found_poles, middle)[0] > level:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def unity_gain(gm, load, found_poles):
+    return crossing(gm, load, found_poles)
+
+
+def phase_margin(gm, beta, load, found_poles):
+    frequency = crossing(gm, load, found_poles, 1 / beta)
+    return 180 + open_loop(gm, load, found_poles, frequency)[1]
+
+
+def supply_current(design):
+    parts = design.parts
+    return 2 * (parts[("main", "source")].current + 2 * parts[("pbooster", "source")].current
+                + parts[("nbooster", "tail")].current)
+
+
+# sizing
+
+def largest_density(table, part, feasible):
+    """Largest density on the swept range for which feasible(density) holds, by bisection."""
+    low, high = density_range(table, part.kind, part.l)
+    if not feasible(low):
+        raise SizingError(f"{part.kind} L = {part.l:g} um misses the target margin even at {low:g} uA/um")
+    if feasible(high):
+        return high
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if feasible(middle):
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def density_for_gm_id(table, part, corner, gm_id):
+    low, high = density_range(table, part.kind, part.l)
+    probe = lambda density: point(table, part.trial(density), corner).gm / part.current
+    if not probe(high) <= gm_id <= probe(low):
+        raise SizingError(f"{part.kind} L = {part.l:g} um at {corner} cannot reach gm/Id = {gm_id:.2f}")
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if probe(middle) > gm_id:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def plan():
+    """Lengths, currents and fixed densities of every part; a density of None is chosen by size()."""
+    cascode = SOURCE_CURRENT - PAIR_CURRENT
+    return {
+        ("main", "pair"): Part(NMOS, 0.5, PAIR_CURRENT, None, multiple=4),
+        ("main", "tail"): Part(NMOS, 1.0, 2 * PAIR_CURRENT, None, multiple=2),
+        ("main", "source"): Part(PMOS, 2.0, SOURCE_CURRENT, None, multiple=2),
+        ("main", "pcascode"): Part(PMOS, 0.15, cascode, 5.0, multiple=2),
+        ("main", "ncascode"): Part(NMOS, 0.5, cascode, 2.0, multiple=2),
+        ("main", "sink"): Part(NMOS, 1.0, cascode, None, multiple=2),
+        ("pbooster", "input"): Part(NMOS, 0.5, None, 2.0),
+        ("pbooster", "tail"): Part(NMOS, None, None, None),
+        ("pbooster", "source"): Part(PMOS, 0.5, None, 2.0),
+        ("pbooster", "cascode"): Part(PMOS, 0.5, None, 2.0),
+        ("pbooster", "sink"): Part(NMOS, 1.0, None, 2.0),
+        ("nbooster", "input"): Part(PMOS, None, None, 2.0),
+        ("nbooster", "tail"): Part(PMOS, None, None, None),
+        ("nbooster", "load"): Part(NMOS, 1.0, None, 2.0),
+    }
+
+
+def booster_parts(parts, group, current):
+    """A booster's parts for an input current. Its tail shares a gate with a main device (vbn or vbp),
+    so it takes that device's length, finger and density, and the input current follows from the tail."""
+    mirrored = parts[("main", "tail")] if group == "pbooster" else parts[("main", "source")]
+    finger = mirrored.w / mirrored.fingers
+    fingers = max(1, math.ceil(2 * current * 1e6 / (finger * mirrored.density) - 1e-6))
+    tail = replace(parts[(group, "tail")], l=mirrored.l, density=mirrored.density, fingers=fingers,
+                   w=round(fingers * finger, 3), current=fingers * finger * mirrored.density * 1e-6)
+    branch = tail.current / 2
+    found = {(group, "tail"): tail, (group, "input"): replace(parts[(group, "input")], current=branch).sized()}
+    if group == "pbooster":
+        found[(group, "source")] = replace(parts[(group, "source")], current=2 * branch).sized()
+        found[(group, "cascode")] = replace(parts[(group, "cascode")], current=branch).sized()
+        found[(group, "sink")] = replace(parts[(group, "sink")], current=branch).sized()
+    else:
+        found[(group, "load")] = replace(parts[(group, "load")], current=branch).sized()
+    return found
+
+
+def size_booster(table, design, group, target_hz):
+    """Smallest input current that puts the booster's unity-gain frequency at target_hz, on the
+    gate of the main cascode it drives and its own output drains."""
+    parts = design.parts
+    driven = parts[("main", "pcascode" if group == "pbooster" else "ncascode")]
+    outputs = ("cascode", "sink") if group == "pbooster" else ("input", "load")
+    driven_cgg = point(table, driven, "tt").cgg
+    current = MIN_BOOSTER_CURRENT
+    for _ in range(6):
+        trial = booster_parts(parts, group, current)
+        load = driven_cgg + DRAIN_CAP_PER_UM * sum(trial[(group, role)].w for role in outputs)
+        booster_input = trial[(group, "input")]
+        gm_id = point(table, booster_input, "tt").gm / booster_input.current
+        current = max(MIN_BOOSTER_CURRENT,
+                      math.ceil(2 * math.pi * target_hz * load / gm_id / CURRENT_STEP - 1e-6) * CURRENT_STEP)
+    return booster_parts(parts, group, current)
+
+
+def choose_nbooster_input(table, design, corners):
+    """Length and density of the PMOS input of the NMOS-cascode booster. A low density starves the output
+    ceiling and a high one the tail, so for each swept length the largest swept density that keeps the
+    target margin on both at every corner is taken, and the length whose booster gain is highest at its
+    worst corner wins."""
+    base = design.parts[("nbooster", "input")]
+
+    def trial(length, density):
+        parts = dict(design.parts)
+        parts[("nbooster", "input")] = replace(base, l=length, density=density)
+        parts.update(booster_parts(parts, "nbooster", MIN_BOOSTER_CURRENT))
+        return replace(design, parts=parts)
+
+    def fits(candidate):
+        try:
+            return all(row.value >= TARGET_MARGIN for name, corner in corners.items()
+                       for row in headroom(candidate, operating_points(table, candidate, name), corner,
+                                           groups=("nbooster",))
+                       if row.name in ("output ceiling", "tail"))
+        except SizingError:
+            return False
+
+    best = None
+    for length in sorted({key[2] for key in table.curves if key[1] == PMOS}):
+        low, high = density_range(table, PMOS, length)
+        swept = [row[devices.DENSITY] for row in table.curves[("tt", PMOS, length)]]
+        fitting = [density for density in swept if low <= density <= high
+                   and fits(trial(length, density))]
+        if not fitting:
+            continue
+        candidate = trial(length, max(fitting))
+        gain = min(dc_gain(ops, levels(candidate, ops, corner))["nbooster_gain_db"]
+                   for ops, corner in ((operating_points(table, candidate, name), corner)
+                                       for name, corner in corners.items()))
+        if best is None or gain > best[0]:
+            best = (gain, length, max(fitting))
+    if best is None:
+        raise SizingError("no PMOS length in the device table keeps the NMOS-cascode booster's tail and ceiling")
+    return replace(base, l=best[1], density=best[2])
+
+
+def size(table, limits, array):
+    corners = limits.corners
+    parts = plan()
+    design = Design(parts)
+    high, low = VOCM + RESIDUE / 2, VOCM - RESIDUE / 2
+
+    # input pair from the settling time constant, repeated for its own gate capacitance
+    pair = parts[("main", "pair")]
+    gm, gate_cap = PAIR_CURRENT * 14, 0.0
+    for _ in range(4):
+        cs, cf, cp = capacitors(array, corners["tt"], gate_cap)
+        budget = settling_budget(cs, cf, cp, 0.0, gm, SOURCE_CURRENT, limits.settle_pct)
+        gm = budget["load_f"] / (budget["beta"] * SETTLING_SHARE * budget["tau_allowed_s"])
+        pair = pair.trial(density_for_gm_id(table, pair, "tt", gm / pair.current)).sized()
+        gate_cap = point(table, pair, "tt").cgg
+    parts[("main", "pair")] = pair
+    design.choices["gm_target_s"] = gm
+
+    # tail under the pair
+    pair_ops = {name: point(table, pair, name) for name in corners}
+    tails = {name: follower(VCMI, pair_ops[name], 0.0) for name in corners}
+    tail = parts[("main", "tail")]
+    fits = lambda density: all(tails[name] - point(table, tail.trial(density), name).vdsat >= TARGET_MARGIN
+                               for name in corners)
+    parts[("main", "tail")] = tail.trial(largest_density(table, tail, fits)).sized()
+
+    # PMOS source under the PMOS cascode at the high output
+    pcascode = parts[("main", "pcascode")] = parts[("main", "pcascode")].sized()
+    source = parts[("main", "source")]
+
+    def source_fits(density):
+        for name, corner in corners.items():
+            fold = corner.vdd - point(table, source.trial(density), name).vdsat - design.reference
+            if fold - high - point(table, pcascode, name).vdsat < TARGET_MARGIN:
+                return False
+        return True
+
+    parts[("main", "source")] = source.trial(largest_density(table, source, source_fits)).sized()
+
+    # NMOS sink under the NMOS cascode at the low output
+    ncascode = parts[("main", "ncascode")] = parts[("main", "ncascode")].sized()
+    sink = parts[("main", "sink")]
+
+    def sink_fits(density):
+        for name in corners:
+            top = point(table, sink.trial(density), name).vdsat + design.reference
+            if low - top - point(table, ncascode, name).vdsat < TARGET_MARGIN:
+                return False
+        return True
+
+    parts[("main", "sink")] = sink.trial(largest_density(table, sink, sink_fits)).sized()
+
+    # boosters: unity-gain frequency at the geometric mean of the closed-loop band and the fold pole
+    tt = {key: point(table, part, "tt") for key, part in parts.items() if part.density and part.current}
+    cs, cf, cp = capacitors(array, corners["tt"], tt[("main", "pair")].cgg)
+    budget = settling_budget(cs, cf, cp, output_cap(design), tt[("main", "pair")].gm, SOURCE_CURRENT,
+                             limits.settle_pct)
+    fold_cap = tt[("main", "pcascode")].cgg + DRAIN_CAP_PER_UM * (parts[("main", "pair")].w
+                                                                  + parts[("main", "source")].w)
+    fold_pole = tt[("main", "pcascode")].gm / (2 * math.pi * fold_cap)
+    target = math.sqrt(budget["closed_loop_hz"] * fold_pole)
+    design.choices["booster_target_hz"] = target
+
+    parts.update(size_booster(table, design, "pbooster", target))
+    parts[("nbooster", "input")] = choose_nbooster_input(table, design, corners)
+    parts.update(size_booster(table, design, "nbooster", target))
+    return design
+
+
+# results
+
+def evaluate(table, limits, array, design):
+    """Every figure at every corner: headroom, noise, settling, gain, unity gain and phase margin."""
+    results = {}
+    for name, corner in limits.corners.items():
+        ops = operating_points(table, design, name)
+        noise, settle, caps = noise_budget(design, ops, corner, array, limits)
+        found_poles = poles(design, ops)
+        gm = ops[("main", "pair")].gm
+        level = levels(design, ops, corner)
+        results[name] = {
+            "levels": level,
+            "headroom": headroom(design, ops, corner),
+            "noise": noise,
+            "settling": settle,
+            "capacitors": caps,
+            "gm_s": gm,
+            "gain": dc_gain(ops, level),
+            "poles": found_poles,
+            "ugf_hz": unity_gain(gm, RECORD_LOAD, found_poles),
+            "phase_margin_deg": phase_margin(gm, RECORD_BETA, RECORD_LOAD, found_poles),
+        }
+    return results
+
+
+def misses(results):
+    return [(name, row) for name, result in results.items() for row in result["headroom"] if row.missed]
+
+
+def margin_key(row):
+    return f"{row.group}.{row.name}".replace(" ", "_")
+
+
+def corner_figures(result):
+    noise, level = result["noise"], result["levels"]
+    return {
+        "gm_s": float(f"{result['gm_s']:.4g}"),
+        "dc_gain_db": round(result["gain"]["dc_gain_db"], 1),
+        "ugf_hz": float(f"{result['ugf_hz']:.4g}"),
+        "phase_margin_deg": round(result["phase_margin_deg"], 1),
+        "noise_uv": {key: round(noise[key], 1) for key in ("ktc_uv", "thermal_uv", "flicker_uv", "total_uv")},
+        "tau_ns": round(1e9 * result["settling"]["tau_s"], 3),
+        "margins_mv": {margin_key(row): round(1000 * row.value, 1) for row in result["headroom"]},
+        "levels": {key: round(level[key], 3) for key in ("fold", "sink_top", "boost_fold", "tail", "pgate", "ngate")},
+    }
+
+
+def record(design, results):
+    tt = results["tt"]["levels"]
+    found = {
+        "source": "make hand (kadcell/sizing)",
+        "supply": {"vdd": 1.8},
+        "levels": {"vcmi": VCMI, "vocm": VOCM, "fold": round(tt["fold"], 3), "sink_top": round(tt["sink_top"], 3)},
+    }
+    for group in GROUPS:
+        found[group] = {role: part.record() for (owner, role), part in design.parts.items() if owner == group}
+    found["bias_ports"] = ["vbn", "vbp", "vbp_boost", "vbp_casc_boost", "vref_fold", "vref_sink"]
+    found["figures"] = {name: corner_figures(result) for name, result in results.items()}
+    return found
+
+
+def report(design, results, limits, out=sys.stdout):
+    write = lambda text="": print(text, file=out)
+    names = list(results)
+
+    write("sizes, one side, currents at tt")
+    write(f"  {'device':18} {'type':10} {'W (um)':>8} {'L (um)':>7} {'fingers':>7} {'I (uA)':>8} {'uA/um':>7}")
+    for (group, role), part in design.parts.items():
+        write(f"  {group + '.' + role:18} {part.kind:10} {part.w:8.2f} {part.l:7.2f} {part.fingers:7d} "
+              f"{part.current * 1e6:8.1f} {part.density:7.3f}")
+    write(f"  gm target {design.choices['gm_target_s'] * 1e3:.2f} mS, booster unity gain "
+          f"{design.choices['booster_target_hz'] / 1e6:.0f} MHz, references {1000 * design.reference:.0f} mV "
+          f"above their replicas' Vdsat")
+    write()
+
+    write("levels (V)")
+    write(f"  {'node':10}" + "".join(f" {name:>8}" for name in names))
+    for key in ("fold", "sink_top", "tail", "pgate", "ngate", "boost_fold", "pb_tail", "nb_tail"):
+        write(f"  {key:10}" + "".join(f" {results[name]['levels'][key]:8.3f}" for name in names))
+    write()
+
+    write(f"headroom margins (mV), a miss below {1000 * MARGIN:.0f} mV")
+    write(f"  {'group':9} {'device':24}" + "".join(f" {name:>8}" for name in names) + "  worst")
+    for index, row in enumerate(results[names[0]]["headroom"]):
+        values = {name: results[name]["headroom"][index].value for name in names}
+        corner, value = worst(values)
+        flag = "  MISS" if results[corner]["headroom"][index].missed else ""
+        write(f"  {row.group:9} {row.name:24}" + "".join(f" {1000 * values[name]:8.1f}" for name in names)
+              + f"  {corner}{flag}")
+    write()
+
+    write(f"noise, input referred (uV rms differential), limit {limits.noise_uv:g} uV")
+    write(f"  {'corner':8} {'kT/C':>7} {'thermal':>8} {'gamma(1+nf)':>11} {'flicker':>8} {'total':>7} {'margin':>7}")
+    for name in names:
+        noise = results[name]["noise"]
+        write(f"  {name:8} {noise['ktc_uv']:7.1f} {noise['thermal_uv']:8.1f} {noise['gamma_excess']:11.2f} "
+              f"{noise['flicker_uv']:8.1f} {noise['total_uv']:7.1f} {noise['margin_uv']:7.1f}")
+    corner, value = worst({name: results[name]["noise"]["total_uv"] for name in names}, lowest=False)
+    write(f"  worst {corner}, {value:.1f} uV")
+    write()
+
+    write(f"settling, limit {limits.settle_pct:g} % at {AMPLIFY * 1e9:g} ns")
+    write(f"  {'corner':8} {'Cs (pF)':>8} {'Cf (pF)':>8} {'Cp (pF)':>8} {'beta':>6} {'Ceff (pF)':>9} {'gm (mS)':>8} "
+          f"{'tau (ns)':>8} {'allowed':>8} {'slew (ns)':>9} {'error %':>9}")
+    for name in names:
+        settle, caps = results[name]["settling"], results[name]["capacitors"]
+        write(f"  {name:8} {caps['cs_f'] * 1e12:8.3f} {caps['cf_f'] * 1e12:8.3f} {caps['cp_f'] * 1e12:8.3f} "
+              f"{settle['beta']:6.3f} {settle['load_f'] * 1e12:9.3f} {results[name]['gm_s'] * 1e3:8.2f} "
+              f"{settle['tau_s'] * 1e9:8.3f} {settle['tau_allowed_s'] * 1e9:8.3f} {settle['slew_time_s'] * 1e9:9.2f} "
+              f"{settle['error_pct']:9.1e}")
+    corner, value = worst({name: results[name]["settling"]["tau_s"] for name in names}, lowest=False)
+    write(f"  worst {corner}, tau {value * 1e9:.3f} ns")
+    write()
+
+    write(f"gain and bandwidth: unity gain and phase margin at beta {RECORD_BETA:g} with "
+          f"{RECORD_LOAD * 1e12:g} pF, dc gain limit {limits.gain_db:g} dB")
+    write(f"  {'corner':8} {'gain (dB)':>9} {'pboost':>7} {'nboost':>7} {'ugf (MHz)':>9} {'fold (MHz)':>10} "
+          f"{'sink (MHz)':>10} {'pm (deg)':>8}")
+    for name in names:
+        result = results[name]
+        gain, found_poles = result["gain"], result["poles"]
+        write(f"  {name:8} {gain['dc_gain_db']:9.1f} {gain['pbooster_gain_db']:7.1f} {gain['nbooster_gain_db']:7.1f} "
+              f"{result['ugf_hz'] / 1e6:9.1f} {found_poles['fold_hz'] / 1e6:10.1f} "
+              f"{found_poles['sink_hz'] / 1e6:10.1f} {result['phase_margin_deg']:8.1f}")
+    write(f"  OTA supply current {supply_current(design) * 1e3:.3f} mA")
+    write()
+
+    missed = misses(results)
+    for name, row in missed:
+        write(f"miss: {row.group} {row.name} at {name}, {1000 * row.value:.1f} mV")
+    write(f"{len(missed)} headroom misses")
+
+
+def run(table_path=None, limits_path=LIMITS, array_path=ARRAY_CAPS):
+    try:
+        table = devices.load(table_path)
+    except devices.TableError as error:
+        raise SizingError(f"device table: {error}") from None
+    limits = load_limits(limits_path)
+    array = load_array(array_path)
+    design = size(table, limits, array)
+    return design, evaluate(table, limits, array, design), limits
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kadcell.sizing")
+    parser.add_argument("--table", help="device table (default design/device_table.csv)")
+    parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("--array", default=str(ARRAY_CAPS))
+    parser.add_argument("--record", default=str(RECORD), help="sizing record to write")
+    args = parser.parse_args(argv)
+    try:
+        design, results, limits = run(args.table, args.limits, args.array)
+    except SizingError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    report(design, results, limits)
+    Path(args.record).write_text(json.dumps(record(design, results), indent=2) + "\n")
+    print(f"wrote {args.record}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
