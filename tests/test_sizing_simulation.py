@@ -1,0 +1,285 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from kadcell import devices, sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+LINE = re.compile(rf"^(\S+)\s+=\s+({NUMBER})\s*$")
+ERRORS = re.compile(r"^\s*(error|fatal)\b|\berror:|could not find|unknown subckt|singular matrix|"
+                    r"timestep too small|no convergence|failed|not available|no such vector", re.IGNORECASE)
+NMOS_MODEL = "sky130_fd_pr__nfet_01v8"
+PMOS_MODEL = "sky130_fd_pr__pfet_01v8"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def models():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SimulationError("PDK_ROOT is not set")
+    path = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise SimulationError(f"no model library at {path}")
+    return path
+
+
+def parse(text, names):
+    """Figures printed as 'name = number': every name once, finite, and no ngspice error."""
+    problems = [line.strip() for line in text.splitlines() if ERRORS.search(line)]
+    if problems:
+        raise SimulationError(f"ngspice reported: {problems[0]}")
+    wanted = {name.lower() for name in names}
+    values = {}
+    for line in text.splitlines():
+        match = LINE.match(line.strip())
+        if match and match.group(1).lower() in wanted:
+            key = match.group(1).lower()
+            if key in values:
+                raise SimulationError(f"{key} printed twice")
+            value = float(match.group(2))
+            if not math.isfinite(value):
+                raise SimulationError(f"{key} is {value}")
+            values[key] = value
+        elif "=" in line and line.split("=")[0].strip().lower() in wanted:
+            raise SimulationError(f"garbled figure: {line.strip()!r}")
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        raise SimulationError(f"{len(missing)} figures missing, first {missing[0]}")
+    return values
+
+
+def simulate(text, folder, names):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
+                                stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on the PATH") from None
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+    if result.returncode:
+        raise SimulationError(f"ngspice exited with {result.returncode}, see {folder / 'run.log'}")
+    return parse(output, names)
+
+
+def instance(name, drain, gate, source, body, model, part):
+    return (f"x{name} {drain} {gate} {source} {body} {model} w={part.w / part.fingers:.3f} l={part.l:g} "
+            f"m={part.fingers}")
+
+
+@pytest.fixture(scope="module")
+def hand():
+    design, results, limits = sizing.run()
+    ops = sizing.operating_points(devices.load(), design, "tt")
+    return design, results, limits, ops
+
+
+# input device
+
+FREQUENCIES = (1e3, 1e5, 1e8)
+PAIR_NAMES = ["source_v", "gm_s"] + [f"density_{index}" for index in range(len(FREQUENCIES))] + \
+             [f"frequency_{index}" for index in range(len(FREQUENCIES))]
+
+
+def pair_deck(design, level):
+    """One input device with its tt drain current forced from the tail side, its gate at vcmi and its
+    drain at the fold level, for .op and .noise."""
+    pair = design.parts[("main", "pair")]
+    lines = [
+        "* input device of the OTA at its hand operating point, tt",
+        f".lib \"{models()}\" tt",
+        ".temp 27",
+        f"vgate g ac_in dc {sizing.VCMI:g}",
+        "vac ac_in 0 dc 0 ac 1",
+        instance("pair", "d", "g", "s", "0", NMOS_MODEL, pair),
+        f"itail s 0 {pair.current:g}",
+        "csource s 0 1",
+        f"vfold fold 0 {level['fold']:.4f}",
+        "lfold fold d 1e9",
+        "rload d load 1e4 noisy=0",
+        "cload load 0 1",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let source_v = v(s)",
+        f"let gm_s = @m.xpair.m{NMOS_MODEL}[gm]",
+        "print source_v gm_s",
+        "noise v(d) vac dec 1 1e3 1e8",
+        "setplot noise1",
+    ]
+    for index, frequency in enumerate(FREQUENCIES):
+        point = round(math.log10(frequency / 1e3))
+        lines += [f"let density_{index} = inoise_spectrum[{point}]^2", f"let frequency_{index} = frequency[{point}]",
+                  f"print density_{index} frequency_{index}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@pytest.fixture(scope="module")
+def pair_run(hand, tmp_path_factory):
+    design, results, limits, ops = hand
+    folder = tmp_path_factory.mktemp("pair_tt")
+    return simulate(pair_deck(design, results["tt"]["levels"]), folder, PAIR_NAMES)
+
+
+def test_pair_gm_against_op(hand, pair_run):
+    design, results, limits, ops = hand
+    simulated, calculated = pair_run["gm_s"], results["tt"]["gm_s"]
+    assert calculated == pytest.approx(simulated, rel=0.10)
+
+
+def test_pair_source_level_against_op(hand, pair_run):
+    # the tail node carries the body effect of the pair, which the table (vsb = 0) does not hold
+    design, results, limits, ops = hand
+    assert results["tt"]["levels"]["tail"] == pytest.approx(pair_run["source_v"], abs=0.015)
+
+
+@pytest.mark.parametrize("index", range(len(FREQUENCIES)))
+def test_pair_noise_density_against_noise(hand, pair_run, index):
+    design, results, limits, ops = hand
+    frequency = FREQUENCIES[index]
+    assert pair_run[f"frequency_{index}"] == pytest.approx(frequency)
+    simulated = pair_run[f"density_{index}"]
+    calculated = sizing.pair_noise_density(ops, limits.corners["tt"], frequency)
+    assert 0.7 < calculated / simulated < 1.4, f"{frequency:g} Hz: hand {calculated:.3e}, .noise {simulated:.3e} V^2/Hz"
+
+
+# main folded cascode with ideal boosters
+
+OTA_NAMES = ["dc_gain_db", "ugf_hz", "fold_v", "sink_v", "output_cm_v", "source_id"]
+
+
+def folded_cascode_deck(design, level, booster_gains, vbp):
+    """Both sides of the main folded cascode from the sizing record, with each booster an ideal amplifier
+    of the hand gain, an ideal tail current, the sources biased by a replica finger servoed to the fold
+    level and the sinks by an ideal common-mode loop. The differential loop is closed at DC only."""
+    parts = design.parts
+    source = parts[("main", "source")]
+    pbooster, nbooster = booster_gains
+    lines = [
+        "* main folded cascode of the sizing record with ideal boosters, tt",
+        f".lib \"{models()}\" tt",
+        ".temp 27",
+        "vdd vdd 0 1.8",
+        f"vocm vocm 0 {sizing.VOCM:g}",
+        f"vref_fold vref_fold 0 {level['fold']:.4f}",
+        f"vref_sink vref_sink 0 {level['sink_top']:.4f}",
+        f"vpgate pgate0 0 {level['pgate']:.4f}",
+        f"vngate ngate0 0 {level['ngate']:.4f}",
+        f"itail tail 0 {parts[('main', 'tail')].current:g}",
+        f"ireplica replica 0 {source.current / source.fingers:.6e}",
+        f"xreplica replica vbp vdd vdd {PMOS_MODEL} w={source.w / source.fingers:.3f} l={source.l:g}",
+        "bvbp vbp 0 v = 0.9 + 0.9*tanh(100*(v(replica) - v(vref_fold)))",
+        "bcmfb vcmfb 0 v = 0.9 + 0.9*tanh(1000*((v(outp) + v(outn))/2 - v(vocm)))",
+    ]
+    for side, inp, out in (("p", "inp", "outp"), ("n", "inn", "outn")):
+        lines += [
+            instance(f"pair{side}", f"fold{side}", inp, "tail", "0", NMOS_MODEL, parts[("main", "pair")]),
+            instance(f"source{side}", f"fold{side}", "vbp", "vdd", "vdd", PMOS_MODEL, source),
+            instance(f"pcascode{side}", out, f"pgate{side}", f"fold{side}", "vdd", PMOS_MODEL,
+                     parts[("main", "pcascode")]),
+            instance(f"ncascode{side}", out, f"ngate{side}", f"sink{side}", "0", NMOS_MODEL,
+                     parts[("main", "ncascode")]),
+            instance(f"sink{side}", f"sink{side}", "vcmfb", "0", "0", NMOS_MODEL, parts[("main", "sink")]),
+            f"epbooster{side} pgate{side} pgate0 vref_fold fold{side} {pbooster:.6g}",
+            f"enbooster{side} ngate{side} ngate0 vref_sink sink{side} {nbooster:.6g}",
+            f"lloop{side} {out} back{side} 1e9",
+            f"vshift{side} {inp} back{side} {sizing.VCMI - sizing.VOCM:g}",
+            f"cdrive{side} {inp} drive{side} 1",
+            f"cload{side} {out} 0 {sizing.RECORD_LOAD:g}",
+        ]
+    guess = {"fold": level["fold"], "sink": level["sink_top"], "out": sizing.VOCM, "pgate": level["pgate"],
+             "ngate": level["ngate"]}
+    lines.append(".nodeset " + " ".join(f"v({node}{side})={value:.4f}" for node, value in guess.items()
+                                        for side in "pn")
+                 + f" v(tail)={level['tail']:.4f} v(vbp)={vbp:.4f}")
+    lines += [
+        "vdrivep drivep 0 dc 0 ac 0.5",
+        "vdriven driven 0 dc 0 ac 0.5 180",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let fold_v = v(foldp)",
+        "let sink_v = v(sinkp)",
+        "let output_cm_v = (v(outp) + v(outn))/2",
+        f"let source_id = @m.xsourcep.m{PMOS_MODEL}[id]",
+        "print fold_v sink_v output_cm_v source_id",
+        "ac dec 20 1 10g",
+        "let gain = -(v(outp) - v(outn))/(v(inp) - v(inn))",
+        "meas ac dc_gain_db find vdb(gain) at=1",
+        "meas ac ugf_hz when vdb(gain)=0",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+@pytest.fixture(scope="module")
+def ota_run(hand, tmp_path_factory):
+    design, results, limits, ops = hand
+    gain = results["tt"]["gain"]
+    gains = (10 ** (gain["pbooster_gain_db"] / 20), 10 ** (gain["nbooster_gain_db"] / 20))
+    folder = tmp_path_factory.mktemp("folded_cascode_tt")
+    vbp = 1.8 - ops[("main", "source")].vgs
+    return simulate(folded_cascode_deck(design, results["tt"]["levels"], gains, vbp), folder, OTA_NAMES)
+
+
+def test_folded_cascode_sits_at_the_hand_levels(hand, ota_run):
+    design, results, limits, ops = hand
+    level = results["tt"]["levels"]
+    assert ota_run["fold_v"] == pytest.approx(level["fold"], abs=0.01)
+    assert ota_run["sink_v"] == pytest.approx(level["sink_top"], abs=0.01)
+    assert ota_run["output_cm_v"] == pytest.approx(sizing.VOCM, abs=0.01)
+    assert abs(ota_run["source_id"]) == pytest.approx(design.parts[("main", "source")].current, rel=0.02)
+
+
+def test_dc_gain_against_ac(hand, ota_run):
+    # 3 dB either way: a factor of 2 in gain is 6 dB
+    design, results, limits, ops = hand
+    assert results["tt"]["gain"]["dc_gain_db"] == pytest.approx(ota_run["dc_gain_db"], abs=3.0)
+
+
+def test_unity_gain_against_ac(hand, ota_run):
+    # the schematic carries no junction areas, so the hand poles drop the drain allowance here
+    design, results, limits, ops = hand
+    found_poles = sizing.poles(design, ops, drain_cap=0.0)
+    calculated = sizing.unity_gain(results["tt"]["gm_s"], sizing.RECORD_LOAD, found_poles)
+    assert calculated == pytest.approx(ota_run["ugf_hz"], rel=0.25)
+
+
+# the checks themselves
+
+def test_parse_reads_ngspice_columns():
+    values = parse("dc_gain_db          =  9.252880e+01\nugf_hz = 5.9e8\n", ["dc_gain_db", "ugf_hz"])
+    assert values == {"dc_gain_db": 92.5288, "ugf_hz": 5.9e8}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("dc_gain_db = 92\n", "1 figures missing, first ugf_hz"),
+    ("", "2 figures missing"),
+    ("dc_gain_db = 92\nugf_hz = 5e8\nugf_hz = 5e8\n", "printed twice"),
+    ("dc_gain_db = 92\nugf_hz = failed\n", "ngspice reported"),
+    ("dc_gain_db = 9.2e\nugf_hz = 5e8\n", "garbled figure"),
+    ("dc_gain_db = 92\nugf_hz = 1e999\n", "ugf_hz is inf"),
+    ("Error: no such vector gain\ndc_gain_db = 92\nugf_hz = 5e8\n", "ngspice reported"),
+])
+def test_parse_fails_on_missing_or_garbled_output(text, message):
+    with pytest.raises(SimulationError, match=message):
+        parse(text, ["dc_gain_db", "ugf_hz"])
+
+
+def test_a_deck_that_cannot_run_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        simulate("* broken\nx1 a b nosuchcell\n.end\n", tmp_path, ["gm_s"])
