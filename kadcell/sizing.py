@@ -761,6 +761,19 @@ def misses(results):
     return [(name, row) for name, result in results.items() for row in result["headroom"] if row.missed]
 
 
+def budget_misses(results, limits):
+    """Corners where the noise, the settling error or the DC gain is past its limit, with the figure."""
+    found = []
+    for name, result in results.items():
+        if result["noise"]["total_uv"] > limits.noise_uv:
+            found.append((name, "noise", f"{result['noise']['total_uv']:.1f} uV against {limits.noise_uv:g} uV"))
+        if result["settling"]["error_pct"] > limits.settle_pct:
+            found.append((name, "settling", f"{result['settling']['error_pct']:.3g} % against {limits.settle_pct:g} %"))
+        if result["gain"]["dc_gain_db"] < limits.gain_db:
+            found.append((name, "dc gain", f"{result['gain']['dc_gain_db']:.1f} dB against {limits.gain_db:g} dB"))
+    return found
+
+
 def margin_key(row):
     return f"{row.group}.{row.name}".replace(" ", "_")
 
@@ -862,7 +875,10 @@ def report(design, results, limits, out=sys.stdout):
     missed = misses(results)
     for name, row in missed:
         write(f"miss: {row.group} {row.name} at {name}, {1000 * row.value:.1f} mV")
-    write(f"{len(missed)} headroom misses")
+    over = budget_misses(results, limits)
+    for name, figure, text in over:
+        write(f"miss: {figure} at {name}, {text}")
+    write(f"{len(missed)} headroom misses, {len(over)} budget misses")
 
 
 def run(table_path=None, limits_path=LIMITS, array_path=ARRAY_CAPS):

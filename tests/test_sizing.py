@@ -310,3 +310,29 @@ def test_capacitor_corners_follow_the_kit():
     assert sizing.mim_scale("nom") == 1.0
     assert sizing.mim_scale("high") == pytest.approx(2.23 * 7.845 ** 2 / (2 * 7.75 ** 2))
     assert sizing.mim_scale("low") == pytest.approx(1.78 * 7.655 ** 2 / (2 * 7.75 ** 2))
+
+
+@pytest.mark.parametrize("figure, value, missed", [
+    ("noise", 150.1, True), ("noise", 150.0, False),
+    ("settling", 0.1001, True), ("settling", 0.1, False),
+    ("dc gain", 69.9, True), ("dc gain", 70.0, False),
+])
+def test_a_budget_just_past_its_limit_is_a_miss(committed, figure, value, missed):
+    design, results, limits = committed
+    changed = {name: {key: (dict(item) if isinstance(item, dict) else item) for key, item in result.items()}
+               for name, result in results.items()}
+    target = changed["ss_cold"]
+    if figure == "noise":
+        target["noise"]["total_uv"] = value
+    elif figure == "settling":
+        target["settling"]["error_pct"] = value
+    else:
+        target["gain"]["dc_gain_db"] = value
+    found = sizing.budget_misses(changed, limits)
+    assert found == ([("ss_cold", figure, found[0][2])] if missed else [])
+
+
+def test_committed_sizing_has_no_miss(committed):
+    design, results, limits = committed
+    assert sizing.misses(results) == []
+    assert sizing.budget_misses(results, limits) == []
