@@ -158,8 +158,11 @@ class Design:
 
 
 def body_coefficient(part):
-    steps = BODY_EFFECT[part.kind]
-    return [value for length, value in steps if part.l >= length - 1e-9 or length == steps[0][0]][-1]
+    found = BODY_EFFECT[part.kind][0][1]
+    for length, value in BODY_EFFECT[part.kind]:
+        if part.l >= length - 1e-9:
+            found = value
+    return found
 
 
 def body_shift(part, vsb):
@@ -283,8 +286,9 @@ def point(table, part, corner):
     except devices.TableError as error:
         raise SizingError(f"device table: {error}") from None
     scale = part.current / row["id_a"]
-    return Point(part, row["vgs_v"], row["vdsat_v"], row["vds_v"], row["gm_id"] * part.current, row["gds_s"] * scale,
-                 row["cgg_f"] / row["w_um"] * part.w, row["gamma"], row["flicker_v2_um2_per_hz_1k"])
+    return Point(part, row["vgs_v"], row["vdsat_v"], row["vds_v"], row["gm_id"] * part.current,
+                 row["gds_s"] * scale, row["cgg_f"] / row["w_um"] * part.w, row["gamma"],
+                 row["flicker_v2_um2_per_hz_1k"])
 
 
 def operating_points(table, design, corner):
