@@ -21,7 +21,7 @@ def committed():
     return sizing.run()
 
 
-# a hand-made operating point with round figures, so every level and margin can be worked out on paper
+# operating point in round figures
 
 def made_point(kind, l, vgs, vdsat, gm=1e-3, gds=1e-5):
     return Point(Part(kind, l, 10e-6, 1.0, 1, 10.0), vgs, vdsat, 0.5, gm, gds, 1e-14, 1.0, 1e-12)
@@ -72,7 +72,7 @@ def test_headroom_holds_every_device_and_both_booster_ranges():
     assert [(row.group, row.name) for row in rows] == ROWS
 
 
-def test_headroom_levels_by_hand():
+def test_headroom_levels_on_paper():
     design, ops = made()
     level = sizing.levels(design, ops, TT)
     assert level["fold"] == pytest.approx(1.8 - 0.2 - 0.075)
@@ -146,9 +146,9 @@ def test_report_marks_the_worst_corner_of_a_row(committed):
         assert f"miss: main tail at {second}, 49.0 mV" in out.getvalue()
 
 
-# equations against numbers worked by hand
+# equations against paper figures
 
-def test_settling_budget_by_hand():
+def test_settling_budget_on_paper():
     budget = sizing.settling_budget(4e-12, 1e-12, 0.0, 0.0, 5e-3, 500e-6, 0.1)
     assert budget["beta"] == pytest.approx(0.2)
     load = sizing.LOAD + sizing.CMFB_CAP + 0.8e-12
@@ -192,7 +192,7 @@ def test_noise_terms_add_in_power(committed):
         assert noise["margin_uv"] == pytest.approx(limits.noise_uv - total)
 
 
-def test_sampled_noise_by_hand(committed):
+def test_sampled_noise_on_paper(committed):
     design, results, limits = committed
     caps = results["tt"]["capacitors"]
     kt = sizing.BOLTZMANN * 300.15

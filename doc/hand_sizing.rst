@@ -1,0 +1,681 @@
+Hand sizing of the OTA core
+===========================
+
+The hand equations in ``kadcell/sizing.py`` turn the locked limits and the
+device tables into the starting sizes of the gain-boosted folded-cascode
+OTA and into its headroom, noise and settling budgets at the three corners.
+``make hand`` runs them (``python3 -m kadcell.sizing``), prints every
+margin and writes ``design/ota_start.json``, the sizing record that the
+ota_core schematic generator reads. A run takes under a second.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Read from
+     - Use
+   * - corners, settling, noise and dc_gain limits
+     - ``signoff/frontend.limits.toml``
+     - supply and temperature of each corner, 0.1 % at 22 ns, 150 uV, 70 dB
+   * - device figures
+     - ``design/device_table.csv`` through ``kadcell.devices``
+     - Vgs, Vdsat, gm/Id, gds, Cgg, gamma and the 1 kHz flicker density
+       at each length, density and corner
+   * - Cs, Cf and the summing-node parasitic
+     - ``design/mim_array_caps.csv``
+     - measured at tt, side p
+   * - MiM capacitance at each corner
+     - ``$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_*.spice``
+     - scales Cs and Cf to the corner's capacitor models
+
+A missing or unreadable input, a length that the table does not hold or a
+density outside its swept range ends the run with exit status 1, and no
+record is written. A headroom margin under 50 mV, a noise total over
+150 uV, a settling error over 0.1 % or a DC gain under 70 dB is printed as
+a ``miss:`` line and counted in the last line of the report.
+
+Sizing rules
+------------
+
+Currents are those of the architecture: 400 uA in each input device, an
+800 uA tail, 550 uA in each PMOS source and 150 uA down each cascode
+branch. Each device is sized at tt from its current and a current density,
+and keeps that density at the other corners, because the bias mirrors hold
+the currents. Widths are split into fingers of at most 6 um on a 50 nm
+step, in an even number for the main devices and a multiple of four for the
+input pair. Where a
+density is chosen from the headroom, the rule aims at 75 mV, which leaves
+25 mV over the 50 mV rule for rounding and for the bias block's replicas.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - L (um)
+     - Density
+   * - main pair
+     - 0.5
+     - the gm/Id that sets the time constant at tt to half the allowed one
+       (settling below), found again with the pair's own gate capacitance
+   * - main tail
+     - 1.0
+     - the largest that keeps 75 mV under the pair at every corner
+   * - main source
+     - 2.0
+     - the largest for which the PMOS cascode keeps 75 mV at the high output
+       (1.115 V) at every corner
+   * - main pcascode, ncascode
+     - 0.15, 0.5
+     - 5 and 2 uA/um
+   * - main sink
+     - 1.0
+     - the largest for which the NMOS cascode keeps 75 mV at the low output
+       (0.385 V) at every corner
+   * - PMOS-cascode booster input, source, cascode, sink
+     - 0.5, 0.5, 0.5, 1.0
+     - 2 uA/um
+   * - NMOS-cascode booster input
+     - chosen
+     - for each swept PMOS length, the largest swept density that keeps 75 mV
+       on both the booster's tail and its output ceiling at every corner. The
+       length with the highest booster gain at its worst corner is taken.
+   * - NMOS-cascode booster load
+     - 1.0
+     - 2 uA/um
+   * - booster tails
+     - mirrored
+     - the PMOS-cascode booster's tail shares vbn with the main tail, and the
+       NMOS-cascode booster's tail shares vbp with the main source, so each
+       takes that device's length, finger width and density
+
+Each booster's unity-gain frequency is placed at the geometric mean of the
+closed-loop bandwidth and the fold-node pole at tt (238 MHz), on the gate
+capacitance of the cascode it drives and the drains of its own output
+devices. Its input current is rounded up to 5 uA, with 10 uA at least.
+
+The results of the current sizing, made by ``make hand`` on the committed
+device table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W (um)
+     - L (um)
+     - Fingers
+     - Id at tt (uA)
+     - uA/um
+   * - main.pair
+     - nfet_01v8
+     - 132
+     - 0.5
+     - 24
+     - 400.0
+     - 3.03
+   * - main.tail
+     - nfet_01v8
+     - 243.6
+     - 1
+     - 42
+     - 800.0
+     - 3.28
+   * - main.source
+     - pfet_01v8
+     - 432
+     - 2
+     - 72
+     - 550.0
+     - 1.27
+   * - main.pcascode
+     - pfet_01v8
+     - 30
+     - 0.15
+     - 6
+     - 150.0
+     - 5.00
+   * - main.ncascode
+     - nfet_01v8
+     - 75.6
+     - 0.5
+     - 14
+     - 150.0
+     - 1.98
+   * - main.sink
+     - nfet_01v8
+     - 97.2
+     - 1
+     - 18
+     - 150.0
+     - 1.54
+   * - pbooster.input
+     - nfet_01v8
+     - 9.6
+     - 0.5
+     - 2
+     - 19.0
+     - 1.98
+   * - pbooster.tail
+     - nfet_01v8
+     - 11.6
+     - 1
+     - 2
+     - 38.1
+     - 3.28
+   * - pbooster.source
+     - pfet_01v8
+     - 19.2
+     - 0.5
+     - 4
+     - 38.1
+     - 1.98
+   * - pbooster.cascode
+     - pfet_01v8
+     - 9.6
+     - 0.5
+     - 2
+     - 19.0
+     - 1.98
+   * - pbooster.sink
+     - nfet_01v8
+     - 9.6
+     - 1
+     - 2
+     - 19.0
+     - 1.98
+   * - nbooster.input
+     - pfet_01v8
+     - 89.25
+     - 0.35
+     - 15
+     - 26.7
+     - 0.30
+   * - nbooster.tail
+     - pfet_01v8
+     - 42
+     - 2
+     - 7
+     - 53.5
+     - 1.27
+   * - nbooster.load
+     - nfet_01v8
+     - 13.5
+     - 1
+     - 3
+     - 26.7
+     - 1.98
+
+The OTA draws 1.36 mA from vdd: 1.10 mA in the PMOS sources and 0.26 mA in
+the boosters.
+
+Levels
+------
+
+The three references of the core follow the Vdsat of a replica of the
+device below them, as replicas in the bias block are to make them: vref_fold lies 75 mV
+plus the main source's Vdsat below vdd, vref_sink 75 mV plus the main
+sink's Vdsat above vss, and the PMOS-cascode booster's fold node 75 mV plus
+its source's Vdsat below vdd. A reference fixed at one distance from vdd
+does not serve, because the source's Vdsat is highest at ff_hot while the
+room above the high output is least at ss_cold. The margins of these
+three devices are therefore 75 mV at every corner by construction, and the
+bias block must hold the references to that. The record gives the tt levels
+under ``levels`` and each corner's under ``figures``.
+
+Gate-source voltages carry the body effect of their own source voltage,
+with the body at vss for NMOS and at vdd for PMOS, as the schematic
+generator connects them. The device tables hold vsb = 0, so Vgs rises by
+k (sqrt(0.9 V + vsb) - sqrt(0.9 V)), with k fitted to .op of the kit's
+models at tt (W = 10 um, vsb from 0 to 0.5 V): 0.32, 0.405 and 0.44 for NMOS
+from 0.15, 0.5 and 1 um, and 0.35 and 0.49 for PMOS from 0.15 and 0.25 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - tt
+     - ss_cold
+     - ff_hot
+   * - fold
+     - 1.482
+     - 1.332
+     - 1.640
+   * - sink_top
+     - 0.187
+     - 0.165
+     - 0.204
+   * - tail
+     - 0.240
+     - 0.197
+     - 0.276
+   * - pgate
+     - 0.543
+     - 0.205
+     - 0.901
+   * - ngate
+     - 0.910
+     - 0.939
+     - 0.885
+   * - boost_fold
+     - 1.558
+     - 1.397
+     - 1.725
+   * - pb_tail
+     - 0.673
+     - 0.498
+     - 0.849
+   * - nb_tail
+     - 1.254
+     - 1.332
+     - 1.183
+
+Headroom
+--------
+
+Each margin is the voltage across a device less its Vdsat from the table.
+The outputs are taken at the ends of the residue swing, 0.75 V +- 0.365 V,
+and the input pair at vcmi = 1.0 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Margin
+     - Voltage across the device
+   * - main tail
+     - tail node, vcmi less the pair's Vgs
+   * - main pair
+     - fold node less tail node
+   * - main source
+     - vdd less fold node
+   * - main pcascode at output high
+     - fold node less 1.115 V
+   * - main ncascode at output low
+     - 0.385 V less sink top
+   * - main sink
+     - sink top
+   * - PMOS-cascode booster output floor
+     - PMOS cascode gate (fold node less the cascode's Vsg), across the output sink
+   * - PMOS-cascode booster output ceiling
+     - booster fold node less the PMOS cascode gate, across the booster cascode
+   * - PMOS-cascode booster tail
+     - booster tail node, fold node less the booster input's Vgs
+   * - PMOS-cascode booster input, source, diode cascode
+     - booster fold less booster tail, vdd less booster fold, booster fold less the sink's Vgs
+   * - NMOS-cascode booster output ceiling
+     - booster tail node (sink top plus the input's Vsg) less the NMOS cascode
+       gate (sink top plus the cascode's Vgs), across the input
+   * - NMOS-cascode booster output floor
+     - NMOS cascode gate, across the load
+   * - NMOS-cascode booster tail
+     - vdd less booster tail node
+   * - NMOS-cascode booster diode input
+     - booster tail node less the load's Vgs
+
+.. list-table::
+   :header-rows: 1
+
+   * - Margin
+     - Device
+     - tt (mV)
+     - ss_cold (mV)
+     - ff_hot (mV)
+     - Worst
+   * - main tail
+     - main.tail
+     - 89.3
+     - 75.1
+     - 102.0
+     - ss_cold
+   * - main pair
+     - main.pair
+     - 1137.3
+     - 1052.7
+     - 1240.5
+     - ss_cold
+   * - main source
+     - main.source
+     - 75.0
+     - 75.0
+     - 75.0
+     - tt
+   * - main pcascode at output high
+     - main.pcascode
+     - 203.3
+     - 75.5
+     - 338.7
+     - ss_cold
+   * - main ncascode at output low
+     - main.ncascode
+     - 108.4
+     - 149.0
+     - 75.0
+     - ff_hot
+   * - main sink
+     - main.sink
+     - 75.0
+     - 75.0
+     - 75.0
+     - tt
+   * - pbooster output floor
+     - pbooster.sink
+     - 419.7
+     - 105.4
+     - 759.3
+     - ss_cold
+   * - pbooster output ceiling
+     - pbooster.cascode
+     - 848.5
+     - 1044.1
+     - 642.7
+     - ff_hot
+   * - pbooster tail
+     - pbooster.tail
+     - 522.5
+     - 376.1
+     - 675.1
+     - ss_cold
+   * - pbooster input
+     - pbooster.input
+     - 794.8
+     - 827.9
+     - 769.5
+     - ff_hot
+   * - pbooster source
+     - pbooster.source
+     - 75.0
+     - 75.0
+     - 75.0
+     - tt
+   * - pbooster diode cascode
+     - pbooster.cascode
+     - 693.6
+     - 503.2
+     - 887.3
+     - ss_cold
+   * - nbooster output ceiling
+     - nbooster.input
+     - 271.0
+     - 330.8
+     - 215.3
+     - ff_hot
+   * - nbooster output floor
+     - nbooster.load
+     - 786.6
+     - 839.5
+     - 742.6
+     - ff_hot
+   * - nbooster tail
+     - nbooster.tail
+     - 302.8
+     - 75.1
+     - 532.3
+     - ss_cold
+   * - nbooster diode input
+     - nbooster.input
+     - 483.1
+     - 524.0
+     - 443.3
+     - ff_hot
+
+Noise
+-----
+
+The budget is input referred and differential, with G = Cs/Cf and the
+feedback factor beta and effective load Ceff of the settling budget:
+
+- kT/C sampled on the summing node: 2 kT (Cs + Cf + Cp) / Cs\ :sup:`2`.
+- OTA thermal: 2 kT gamma (1 + nf) / (beta Ceff G\ :sup:`2`), with gamma (1 + nf)
+  = (gamma\ :sub:`in` gm\ :sub:`in` + gamma\ :sub:`source` gm\ :sub:`source`
+  + gamma\ :sub:`sink` gm\ :sub:`sink`) / gm\ :sub:`in` and each gamma from
+  the table.
+- OTA flicker: 2 sum (gm\ :sub:`i` / gm\ :sub:`in`)\ :sup:`2` K\ :sub:`i` /
+  (W\ :sub:`i` L\ :sub:`i`) times the integral of (1 kHz / f)\ :sup:`a` from
+  1 kHz to the closed-loop bandwidth beta gm / (2 pi Ceff), divided by
+  (beta G)\ :sup:`2`. K is the table's flicker density at 1 kHz per um2. The
+  kit's flicker falls more slowly than 1/f: a is 0.84 for NMOS and 0.97 for
+  PMOS (the slope of .noise from 1 to 10 kHz on the lengths used here),
+  which gives 2.9 times the power of a 1/f integral for the NMOS devices.
+
+The cascodes, the boosters and the phase-1 term (OTA noise across the
+output short) are not in the hand budget. The mdac_noise bench measures all
+of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - kT/C (uV)
+     - OTA thermal (uV)
+     - gamma (1 + nf)
+     - flicker (uV)
+     - total (uV)
+     - margin (uV)
+   * - tt
+     - 48.1
+     - 75.2
+     - 3.31
+     - 38.2
+     - 97.2
+     - 52.8
+   * - ss_cold
+     - 39.5
+     - 61.1
+     - 3.07
+     - 37.3
+     - 81.8
+     - 68.2
+   * - ff_hot
+     - 56.8
+     - 88.1
+     - 3.47
+     - 39.3
+     - 112.0
+     - 38.0
+
+Settling
+--------
+
+Cs and Cf are the measured groups of side p (39 and 10 units), scaled by
+the corner's MiM capacitance. Cp is the summing node's own capacitance in
+the array (to ground, to the other side's bottom plates, and twice its
+coupling to the other summing node, which moves in antiphase), plus the
+input pair's Cgg and a 20 fF allowance for the summing-node switch.
+
+- beta = Cf / (Cs + Cf + Cp)
+- Ceff = 0.5 pF + 100 fF (CMFB allowance) + drains of the cascodes at the
+  output + Cf (Cs + Cp) / (Cs + Cf + Cp)
+- tau = Ceff / (beta gm)
+- slewing time of the 0.73 V differential residue at the source current:
+  0.73 V Ceff / 550 uA
+- allowed tau = (22 ns - slewing time) / ln(1000)
+- error left at 22 ns: min(1, SR tau / 0.73 V) exp(-(22 ns - max(0, slewing
+  time - tau)) / tau)
+
+Drains take 0.75 fF per um of width (the junction of a 0.29 um diffusion and
+the overlap, from the kit at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cs (pF)
+     - Cf (pF)
+     - Cp (pF)
+     - beta
+     - Ceff (pF)
+     - gm (mS)
+     - tau (ns)
+     - allowed tau (ns)
+     - slewing (ns)
+     - error (%)
+   * - tt
+     - 4.899
+     - 1.256
+     - 0.555
+     - 0.187
+     - 1.700
+     - 6.03
+     - 1.51
+     - 2.86
+     - 2.26
+     - 5.0e-05
+   * - ss_cold
+     - 5.597
+     - 1.435
+     - 0.567
+     - 0.189
+     - 1.843
+     - 6.94
+     - 1.41
+     - 2.83
+     - 2.45
+     - 1.9e-05
+   * - ff_hot
+     - 4.254
+     - 1.091
+     - 0.548
+     - 0.185
+     - 1.568
+     - 5.43
+     - 1.56
+     - 2.88
+     - 2.08
+     - 7.8e-05
+
+Gain and bandwidth
+------------------
+
+The DC gain is gm\ :sub:`in` (R\ :sub:`up` || R\ :sub:`down`) with the
+outputs at vocm, where R\ :sub:`up` = (1 + A\ :sub:`p`) (gm + gmb) r r\ :sub:`fold`
++ r + r\ :sub:`fold` for the PMOS cascode over the fold node (r\ :sub:`fold`
+is the source and the pair in parallel), R\ :sub:`down` is the same for the
+NMOS cascode over the sink, and A\ :sub:`p`, A\ :sub:`n` are the booster
+gains: gm of the input times its output resistance (the output sink against
+the booster cascode's gm r r for the PMOS-cascode booster, the input against
+the load for the NMOS-cascode booster). gmb comes from the body coefficient
+above. The table gives gds at 0.5 V. Below that, channel-length modulation
+sets gds and scales it with 1/(Vds - Vdsat), so gds is taken as
+gds\ :sub:`table` (0.5 V - Vdsat) / (Vds - Vdsat). Without this the
+sources and sinks, held 75 mV above Vdsat, would get a fifth to a quarter of
+their gds and the gain would read 4 dB high.
+
+The unity-gain frequency and the phase margin use gm / (2 pi f 1.6 pF) with
+the poles of the fold node (gm of the PMOS cascode over the Cgg of the
+cascode and the booster input and the drains of the pair and the source)
+and of the sink top node. The unity-gain frequency is where the gain falls
+to 1, and the phase margin is 180 degrees plus the phase where it falls to
+1/0.19. The booster doublets are not modelled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC gain (dB)
+     - PMOS-cascode booster (dB)
+     - NMOS-cascode booster (dB)
+     - unity gain (MHz)
+     - fold pole (MHz)
+     - sink pole (MHz)
+     - phase margin (deg)
+   * - tt
+     - 93.1
+     - 43.3
+     - 29.6
+     - 424
+     - 508
+     - 1014
+     - 71.5
+   * - ss_cold
+     - 88.2
+     - 33.3
+     - 32.0
+     - 489
+     - 599
+     - 1116
+     - 71.5
+   * - ff_hot
+     - 88.5
+     - 42.5
+     - 27.2
+     - 377
+     - 430
+     - 932
+     - 70.9
+
+
+Hand against simulation
+-----------------------
+
+``tests/test_sizing_simulation.py`` compares the hand figures at tt with
+ngspice on the kit's models, at one point each, with a tolerance that
+catches a factor of 2. The first deck holds one input device of the record
+at its operating point (gate at vcmi, drain at the fold level, 400 uA
+drawn from the source through a current source, the source at AC ground)
+for .op and .noise. The second is the main folded cascode of the record,
+both sides, with each booster an ideal amplifier of the hand gain, an ideal
+800 uA tail, the PMOS sources biased by a replica finger servoed to the fold
+level, and the sinks by an ideal common-mode loop. Its differential loop is
+closed at DC through 1 GH, and each output carries 1.6 pF. The ota_ac
+testbench of ota_core is not yet part of this comparison.
+
+The figures below were made by ``python3 -m pytest tests/test_sizing_simulation.py``
+on the committed record. The two ngspice runs take 22 s of CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Hand
+     - ngspice
+     - Tolerance
+   * - gm of one input device
+     - 6.03 mS
+     - 6.07 mS (.op)
+     - 10 %
+   * - source of the input device (tail node)
+     - 0.240 V
+     - 0.243 V (.op)
+     - 15 mV
+   * - input-referred noise density of one input device at 1 kHz
+     - 102.0 nV/rtHz
+     - 108.5 nV/rtHz (.noise)
+     - 0.7 to 1.4 in power
+   * - the same at 100 kHz
+     - 14.9 nV/rtHz
+     - 15.8 nV/rtHz
+     - 0.7 to 1.4 in power
+   * - the same at 100 MHz
+     - 2.42 nV/rtHz
+     - 2.41 nV/rtHz
+     - 0.7 to 1.4 in power
+   * - fold node, sink top, output common mode
+     - 1.482 V, 0.187 V, 0.750 V
+     - 1.482 V, 0.187 V, 0.750 V (.op)
+     - 10 mV
+   * - DC gain
+     - 93.1 dB
+     - 92.8 dB (.ac at 1 Hz)
+     - 3 dB
+   * - unity-gain frequency with 1.6 pF
+     - 545 MHz
+     - 590 MHz (.ac)
+     - 25 %
+
+The schematic carries no junction areas, so the hand unity-gain frequency
+is taken here without the drain allowance (545 MHz). The deck's ideal
+boosters leave out the NMOS-cascode booster's input capacitance on the sink
+node, which puts the simulated figure 8 % higher.
+
+Limits of the hand equations
+----------------------------
+
+- The device tables are at Vds = 0.5 V and vsb = 0. The body effect and the
+  gds of devices near the edge of saturation come from the two corrections
+  above, both fitted to the kit at tt and used at every corner.
+- The flicker exponents hold for the lengths used here. The kit's NMOS
+  cards range from 0.84 to 1.25 by bin.
+- The switch, CMFB and drain capacitances are allowances until those parts
+  are drawn and extracted.
+- The settling error is that of a single pole after a slewing step. The
+  booster doublets and the non-dominant poles only enter through the phase
+  margin, which is why the time constant is held at half the allowed one.
