@@ -14,11 +14,15 @@ guard-ring rule deck), the ``[[fault]]`` entry ``guard_ring_removed`` in
 signoff/frontend.toml`` on the cells input_pair, input_pair_small,
 input_pair_large, guard_ring_p and guard_ring_n.
 None of them bears on R1 to R10, which concern noise, headroom, benches,
-calibration and CI time. Each row therefore names the test or run that is
-planned for it, and none of those is built yet. The figures in the findings
-are those of the design review, from small ngspice decks on the kit's models
-and numpy models of the calibration, and none of them has been run again in
-the project.
+calibration and CI time. The hand sizing of the OTA core (``make hand``,
+described in Hand sizing of the OTA core) and its tests
+``tests/test_sizing.py`` and ``tests/test_sizing_simulation.py`` now bear on
+R1 to R3, and the ota_core testbench ``benches/ota_ac.sp``, run by
+``signoff sim``, on R2 to R4. Each row names those, and the tests or runs
+planned for the rest. The figures in the findings are those of the design
+review, from small ngspice decks on the kit's models and numpy models of the
+calibration. Those of R1 to R3 have been computed again by the hand sizing,
+whose own figures are given in the rows.
 
 Findings
 --------
@@ -41,8 +45,14 @@ Findings
      - NMOS-input folded cascode over long PMOS sources, a 120 fF unit
        capacitor and a 400 uA input pair, which bring the budget to 99, 85 and
        112 uV. The noise bench adds a phase-1 .noise run.
-     - Not built yet. ``make hand`` noise margin per corner, and mdac_noise at
-       the three corners with a per-device breakdown and the phase-1 term.
+     - ``make hand`` prints the noise budget at each corner: 97, 82 and
+       112 uV at tt, ss_cold and ff_hot, with kT/C, OTA thermal from the
+       tables' gamma and flicker as separate terms. ``tests/test_sizing.py``
+       lists a total over 150 uV as a miss and holds the committed sizing
+       to none. ``tests/test_sizing_simulation.py`` compares the input
+       device's gm and noise density with .op and .noise at tt. mdac_noise
+       at the three corners, with a per-device breakdown and the phase-1
+       term, is not built yet.
    * - R2
      - At ss_cold the PMOS cascode gate has to sit between 0.03 V and 0.35 V,
        and a single-stage NMOS-input booster cannot pull it below about
@@ -52,17 +62,24 @@ Findings
      - A 0.15 um PMOS cascode over a long source, boosted by a folded-cascode
        booster whose output reaches below 0.25 V. Booster outputs, booster
        tails and cascode gates are in the headroom table with a 50 mV margin.
-     - Not built yet. ``make hand`` headroom table at the three corners, and
-       ota_ac at ss_cold printing every booster output and every source and
-       cascode Vds.
+     - ``make hand`` prints the headroom table at the three corners, with
+       the PMOS cascode gate against the floor and ceiling of its booster's
+       output (105 mV above the floor at ss_cold, the least) and both
+       booster tails. ``tests/test_sizing.py`` puts every margin at 49 mV
+       (a miss) and at 50 mV (not a miss). ``benches/ota_ac.sp`` run by
+       ``signoff sim`` at ss_cold prints every booster output and every
+       source and cascode Vds on the ota_core schematic.
    * - R3
      - A PMOS input pair at vcmi = 0.25 V needs 1.03 V of Vsg at ss_cold,
        which leaves 0.34 V for a cascoded tail that needs 0.40 V.
      - serious
      - NMOS input pair on a single long tail, vcmi at 1.0 V and a
        bootstrapped summing-node switch.
-     - Not built yet. The same headroom table, and .op of ota_core at
-       ss_cold.
+     - The same headroom table: at ss_cold the pair's Vgs, with its body
+       effect, leaves the tail node at 0.197 V and the tail keeps 75 mV.
+       ``tests/test_sizing_simulation.py`` holds the hand tail node to the
+       .op of the input device at tt within 15 mV. ``benches/ota_ac.sp``
+       run by ``signoff sim`` gives the .op of ota_core at ss_cold.
    * - R4
      - Mismatch gives the input pair 1.1 to 4.9 mV of offset. An open-loop
        bench that closes only the common-mode loop rails its outputs for any
@@ -71,8 +88,10 @@ Findings
      - serious
      - ota_ac and mdac_noise close the differential loop at DC and print the
        differential output at the operating point. A bench fails above 50 mV.
-     - Not built yet. ``signoff sim`` of ota_ac and mdac_noise over the
-       mismatch samples, printing the operating-point differential output.
+     - ``benches/ota_ac.sp`` run by ``signoff sim`` closes the differential
+       loop at DC and prints the differential output at the operating point.
+       Its run over the mismatch samples, and mdac_noise, are not built
+       yet.
    * - R5
      - The first plan expected a 13 LSB jump at each threshold. With a 1.0 V
        DAC step and radix-4 weights the converter returns 0.975 vin at every
