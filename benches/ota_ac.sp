@@ -1,5 +1,5 @@
 * ota_ac: open-loop gain and phase of ota_core, differential loop closed at DC only
-.param vcmi=1.0 vocm=0.75 fold_drop=0.3 sink_top=0.2 boost_drop=0.35 casc_shift=0.3
+.param vcmi=1.0 vocm=0.75 fold_drop=0.318 sink_top=0.187 boost_drop=0.35 casc_shift=0.3
 .param cload=1.6p swing=0
 
 Xdut inp inn outp outn vcmfb vbn vbp vbp_boost vbp_casc_boost vref_fold vref_sink vdd vss ota_core
@@ -25,21 +25,26 @@ Cloadn outn 0 {cload}
 Bcmfb vcmfb 0 V = 0.9 + 0.9*tanh(1000*((v(outp) + v(outn))/2 - v(vocm)))
 
 * bias: each gate is servoed, within the rails, until a replica finger carries its share at the drain
-* voltage it has in the core
+* voltage it has in the core; the finger sizes and currents are those of the sizing record
+.param pair_w=5.5 pair_l=0.5 pair_id={400u/24}
+.param tail_w=5.8 tail_l=1 tail_id={800u/42}
+.param source_w=6 source_l=2 source_id={550u/72}
+.param boost_w=4.8 boost_l=0.5 boost_id={38.095u/4}
+
 Vfoldlevel foldlevel 0 {vdd-fold_drop}
-Ibn 0 tailrep_d 50u
-Xtailrep_pair tailrep_d vcmi_node tailrep_s 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=2
-Xtailrep tailrep_s vbn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 m=3
 Vcmi vcmi_node 0 {vcmi}
+Ibn 0 tailrep_d {pair_id}
+Xtailrep_pair tailrep_d vcmi_node tailrep_s 0 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l}
+Xtailrep tailrep_s vbn 0 0 sky130_fd_pr__nfet_01v8 w={tail_w*pair_id/tail_id} l={tail_l}
 Bbn vbn 0 V = 0.9 + 0.9*tanh(100*(v(tailrep_d) - v(foldlevel)))
 
-Ibp sourcerep_d 0 {550u/24}
-Xsourcerep sourcerep_d vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2
+Ibp sourcerep_d 0 {source_id}
+Xsourcerep sourcerep_d vbp vdd vdd sky130_fd_pr__pfet_01v8 w={source_w} l={source_l}
 Bbp vbp 0 V = 0.9 + 0.9*tanh(100*(v(sourcerep_d) - v(foldlevel)))
 
 Vboostlevel boostlevel 0 {vdd-boost_drop}
-Ibpb boostrep_d 0 20u
-Xboostrep boostrep_d vbp_boost vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5
+Ibpb boostrep_d 0 {boost_id}
+Xboostrep boostrep_d vbp_boost vdd vdd sky130_fd_pr__pfet_01v8 w={boost_w} l={boost_l}
 Bbpb vbp_boost 0 V = 0.9 + 0.9*tanh(100*(v(boostrep_d) - v(boostlevel)))
 Ecasc vbp_casc_boost cascshift vbp_boost 0 1
 Vcascshift cascshift 0 {-casc_shift}
@@ -55,7 +60,7 @@ Choldnn xdut.ngate_n 0 1e-18
 
 * the operating point is found in one Newton run from here, where gmin stepping takes 30 s a run
 .nodeset v(outp)=0.75 v(outn)=0.75 v(inp)=1.0 v(inn)=1.0 v(vcmfb)=0.69 v(vbn)=0.69 v(vbp)=0.56 v(vbp_boost)=0.66
-.nodeset v(xdut.fold_p)=1.5 v(xdut.fold_n)=1.5 v(xdut.sink_p)=0.2 v(xdut.sink_n)=0.2 v(xdut.tail)=0.22
+.nodeset v(xdut.fold_p)=1.48 v(xdut.fold_n)=1.48 v(xdut.sink_p)=0.19 v(xdut.sink_n)=0.19 v(xdut.tail)=0.22
 .nodeset v(xdut.pgate_p)=0.65 v(xdut.pgate_n)=0.65 v(xdut.ngate_p)=0.9 v(xdut.ngate_n)=0.9
 
 * window of the operating-point differential output
