@@ -14,6 +14,8 @@ from kadcell.ota import OtaCore, RecordError, read_record
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "design" / "ota_start.json"
 DECK = ROOT / "benches" / "ota_ac.sp"
+CASES = ROOT / "tests" / "cases" / "ota"
+PROVISIONAL = CASES / "provisional.json"
 
 ROLES = {
     "main": {"pair": ["pair_p", "pair_n"], "tail": ["tail"], "source": ["source_p", "source_n"],
@@ -95,7 +97,7 @@ def test_boosters_invert_from_the_sensed_node_to_the_cascode_gate():
     (lambda r: r["main"]["pair"].update(w=-96.0), "main.pair.w must be a positive number"),
     (lambda r: r["main"]["pair"].update(w="96"), "main.pair.w must be a positive number"),
     (lambda r: r["main"]["tail"].update(fingers=4.5), "main.tail.fingers must be a positive whole number"),
-    (lambda r: r["main"]["source"].update(w=720.001), "does not split into 24 fingers on the 5 nm grid"),
+    (lambda r: r["main"]["source"].update(w=r["main"]["source"]["w"] + 0.001), "does not split into"),
     (lambda r: r["main"]["pcascode"].update(l=0.1), "below the 0.15 um minimum"),
     (lambda r: r["nbooster"]["load"].update(w=0.8, fingers=2), "finger width 0.4 um is below 0.42 um"),
     (lambda r: r["levels"].pop("fold"), "levels.fold must be a positive number"),
@@ -142,35 +144,50 @@ def deck_params():
     found = {}
     for line in DECK.read_text().splitlines():
         if line.startswith(".param"):
-            found |= dict(pair.split("=") for pair in line.split()[1:])
+            found |= dict(pair.split("=", 1) for pair in line.split()[1:])
     return found
+
+
+def number(text):
+    scale = {"u": 1e-6, "p": 1e-12}
+    text = text.strip("{}")
+    if "/" in text:
+        top, bottom = text.split("/")
+        return number(top) / float(bottom)
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def replica_params(record):
+    """Bench parameters that follow the sizing record: replica fingers, their currents and the levels."""
+    found = {}
+    for name, (group, role) in REPLICAS.items():
+        entry = record[group][role]
+        found |= {f"{name}_w": entry["w"] / entry["fingers"], f"{name}_l": entry["l"],
+                  f"{name}_id": entry["id"] / entry["fingers"]}
+    found["fold_drop"] = record["supply"]["vdd"] - record["levels"]["fold"]
+    found["sink_top"] = record["levels"]["sink_top"]
+    return found
+
+
+REPLICAS = {"pair": ("main", "pair"), "tail": ("main", "tail"), "source": ("main", "source"),
+            "boost": ("pbooster", "source")}
 
 
 def test_bench_replicas_and_levels_follow_the_record():
     record = json.loads(RECORD.read_text())
-    text = DECK.read_text()
     params = deck_params()
-    levels, supply = record["levels"], record["supply"]["vdd"]
-    assert float(params["vcmi"]) == levels["vcmi"] and float(params["vocm"]) == levels["vocm"]
-    assert supply - float(params["fold_drop"]) == pytest.approx(levels["fold"])
-    assert float(params["sink_top"]) == pytest.approx(levels["sink_top"])
+    assert number(params["vcmi"]) == record["levels"]["vcmi"]
+    assert number(params["vocm"]) == record["levels"]["vocm"]
+    for name, value in replica_params(record).items():
+        assert number(params[name]) == pytest.approx(value, rel=1e-4), name
 
-    replicas = devices("\n".join(line for line in text.splitlines() if re.match(r"X(tail|source|boost)rep", line)))
-    references = {"tailrep_pair": ("main", "pair"), "tailrep": ("main", "tail"), "sourcerep": ("main", "source"),
-                  "boostrep": ("pbooster", "source")}
-    for name, (group, role) in references.items():
-        entry = record[group][role]
-        assert replicas[name]["w"] == pytest.approx(entry["w"] / entry["fingers"]), name
-        assert replicas[name]["l"] == pytest.approx(entry["l"]), name
 
-    per_finger = {key: record[key[0]][key[1]]["id"] / record[key[0]][key[1]]["fingers"] for key in references.values()}
-    assert re.search(r"^Ibn 0 tailrep_d 50u$", text, re.M)
-    assert 50e-6 == pytest.approx(2 * per_finger[("main", "pair")])
-    assert 50e-6 == pytest.approx(3 * per_finger[("main", "tail")], rel=0.01)
-    assert re.search(r"^Ibp sourcerep_d 0 \{550u/24\}$", text, re.M)
-    assert 550e-6 / 24 == pytest.approx(per_finger[("main", "source")])
-    assert re.search(r"^Ibpb boostrep_d 0 20u$", text, re.M)
-    assert 20e-6 == pytest.approx(per_finger[("pbooster", "source")])
+def test_bench_replica_parameters_are_read_correctly():
+    assert number("{400u/24}") == pytest.approx(16.6667e-6, rel=1e-5)
+    assert number("5.8") == 5.8 and number("1.6p") == pytest.approx(1.6e-12)
+    params = replica_params(json.loads((CASES / "provisional.json").read_text()))
+    assert params["pair_w"] == 6.0 and params["tail_id"] == pytest.approx(800e-6 / 48)
+    assert params["fold_drop"] == pytest.approx(0.3)
 
 
 def model_header(process):
@@ -185,10 +202,12 @@ def model_header(process):
     return "\n".join(lines)
 
 
-def run_bench(folder, extra=""):
+def run_bench(folder, extra="", record=RECORD):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    netlist = catalog.find("ota_core").schematic().text("test")
+    netlist = OtaCore("ota_core", str(record)).schematic().text("test")
+    params = replica_params(json.loads(Path(record).read_text()))
+    extra = "".join(f".param {name}={value:.6g}\n" for name, value in params.items()) + extra
     body = DECK.read_text().split("\n", 1)[1].replace("\n.end\n", "\n")
     (folder / "deck.sp").write_text(f"* ota_ac under test\n{model_header('tt')}\n.temp 27\n.param vdd=1.8\n"
                                     f"{netlist}{body}{extra}\n.end\n")
@@ -211,29 +230,49 @@ print @m.xdut.xpb_input_out_p.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xnb_input_out
 """
 
 
+WINDOW_MISS = pytest.mark.xfail(strict=True, reason=(
+    "the hand sizing puts both booster bandwidths above the non-dominant pole (about 850 MHz against 660 MHz "
+    "at tt) and the PMOS-cascode booster's loop peaks by 10 dB; listed as open:miss:booster_window"))
+RECORDS = {"hand": RECORD, "provisional": PROVISIONAL}
+
+
 @pytest.fixture(scope="module")
-def tt_run(tmp_path_factory):
-    log, values = run_bench(tmp_path_factory.mktemp("ota_ac") / "tt", OPERATING_POINT)
-    device = {(name, key): abs(float(value)) for name, key, value in
-              re.findall(r"^@m\.xdut\.x(\w+?)\.m\S+\[(\w+)\] = (\S+)", log, re.M)}
-    return log, values, device
+def tt_runs(tmp_path_factory):
+    runs = {}
+    for name, record in RECORDS.items():
+        log, values = run_bench(tmp_path_factory.mktemp("ota_ac") / name, OPERATING_POINT, record)
+        device = {(device, key): abs(float(value)) for device, key, value in
+                  re.findall(r"^@m\.xdut\.x(\w+?)\.m\S+\[(\w+)\] = (\S+)", log, re.M)}
+        runs[name] = log, values, device
+    return runs
 
 
-def test_bench_at_tt_meets_the_gain_and_keeps_the_booster_window(tt_run):
-    log, values, _ = tt_run
+@pytest.mark.parametrize("record", RECORDS)
+def test_bench_at_tt_meets_the_gain(tt_runs, record):
+    log, values, _ = tt_runs[record]
     assert "failed" not in log and not re.search(r"^\s*Error", log, re.M)
     assert values["dc_gain_db"] > 70
     assert abs(values["vod_mv"]) < 1
     assert 60 < values["phase_margin_deg"] < 90
-    for booster in ("pbooster_hz", "nbooster_hz"):
-        assert values["crossover_hz"] < values[booster] < values["pole2_hz"], booster
+
+
+@pytest.mark.parametrize("record", [pytest.param("hand", marks=WINDOW_MISS), "provisional"])
+@pytest.mark.parametrize("booster", ["pbooster", "nbooster"])
+def test_booster_lies_between_the_closed_loop_band_and_the_non_dominant_pole(tt_runs, record, booster):
+    _, values, _ = tt_runs[record]
+    print(f"\n{record}: crossover {values['crossover_hz'] / 1e6:.0f} MHz, {booster} {values[f'{booster}_hz'] / 1e6:.0f} "
+          f"MHz peaking {values[f'{booster}_peak_db']:.1f} dB, pole2 {values['pole2_hz'] / 1e6:.0f} MHz")
+    assert values["crossover_hz"] < values[f"{booster}_hz"] < values["pole2_hz"]
+    assert values[f"{booster}_peak_db"] < 3
 
 
 @pytest.mark.parametrize("booster, cascode, sensing", [("pbooster_hz", "pcascode_p", "pb_input_out_p"),
                                                        ("nbooster_hz", "ncascode_p", "nb_input_out_p")])
-def test_booster_bandwidth_agrees_with_gm_over_c(tt_run, booster, cascode, sensing):
-    # the cascode follows its gate with gain gm/(gm + gmbs + gds), which bootstraps its gate-source part
-    _, values, device = tt_run
+def test_booster_bandwidth_agrees_with_gm_over_c(tt_runs, booster, cascode, sensing):
+    # the cascode follows its gate with gain gm/(gm + gmbs + gds), which bootstraps its gate-source part;
+    # the provisional sizing is used because its booster loops are damped enough for the 3 dB point to
+    # stand for the unity-gain frequency
+    _, values, device = tt_runs["provisional"]
     follow = device[cascode, "gm"] / (device[cascode, "gm"] + device[cascode, "gmbs"] + device[cascode, "gds"])
     load = device[cascode, "cgd"] + device[cascode, "cgb"] + (1 - follow) * device[cascode, "cgs"]
     estimate = device[sensing, "gm"] * follow / (2 * math.pi * load)
