@@ -11,13 +11,12 @@ issue.
 
 The netlist ``netlists/ota_core.spice`` is written by ``python3 -m
 kadcell.build`` from the sizing record ``design/ota_start.json`` through
-``kadcell/ota.py``. The generator reads nothing else, so the record that
-``make hand`` writes replaces the present one without a change of code. The
-present record is marked "provisional, from the architecture". A record
-that is missing, is not JSON, lacks a section, a level or a device key, or
-holds a size that is not a positive number, a finger count that is not a
-whole number, a finger off the 5 nm grid or below 0.42 um, or a length
-below 0.15 um stops the build with a message that names the entry.
+``kadcell/ota.py``. The generator reads nothing else. The record is the one
+that ``make hand`` writes (``doc/hand_sizing.rst``). A record that is
+missing, is not JSON, lacks a section, a level or a device key, or holds a
+size that is not a positive number, a finger count that is not a whole
+number, a finger off the 5 nm grid or below 0.42 um, or a length below
+0.15 um stops the build with a message that names the entry.
 
 Ports
 -----
@@ -47,9 +46,9 @@ Ports
 Devices
 -------
 
-Sizes are those of the provisional record. W is the total width of one
-device, drawn as fingers of W/fingers in parallel. Side devices exist once
-on each side, and each booster exists once on each side.
+W is the total width of one device, drawn as fingers of W/fingers in
+parallel. Side devices exist once on each side, and each booster exists
+once on each side. The sizes are those of the present record.
 
 .. list-table::
    :header-rows: 1
@@ -58,68 +57,56 @@ on each side, and each booster exists once on each side.
      - Type
      - W/L (um)
      - Fingers
-     - Current at tt
+     - Current at tt (uA)
    * - input pair, a side
      - nfet_01v8
-     - 96/0.5
-     - 16
-     - 400 uA
+     - 132/0.5
+     - 24
+     - 400
    * - tail
      - nfet_01v8
-     - 480/1
-     - 48
-     - 800 uA
+     - 243.6/1
+     - 42
+     - 800
    * - PMOS source, a side
      - pfet_01v8
-     - 720/2
-     - 24
-     - 550 uA
+     - 432/2
+     - 72
+     - 550
    * - PMOS cascode, a side
      - pfet_01v8
-     - 60/0.15
+     - 30/0.15
      - 6
-     - 150 uA
+     - 150
    * - NMOS cascode, a side
      - nfet_01v8
-     - 120/0.5
-     - 12
-     - 150 uA
+     - 75.6/0.5
+     - 14
+     - 150
    * - NMOS sink, a side
      - nfet_01v8
-     - 90/1
-     - 9
-     - 150 uA
-   * - PMOS-cascode booster: input pair, tail, sources, cascodes, mirror
+     - 97.2/1
+     - 18
+     - 150
+   * - PMOS-cascode booster: input, tail, source, cascode, mirror
      - n, n, p, p, n
-     - 1/2, 12/1, 10/0.5, 10/0.5, 10/1
-     - 1 each
-     - 10, 20, 20, 10, 10 uA
-   * - NMOS-cascode booster: input pair, tail, mirror
+     - 9.6/0.5, 11.6/1, 19.2/0.5, 9.6/0.5, 9.6/1
+     - 2, 2, 4, 2, 2
+     - 19, 38, 38, 19, 19
+   * - NMOS-cascode booster: input, tail, mirror
      - p, p, n
-     - 40/0.5, 30/2, 10/1
-     - 4, 1, 1
-     - 11.5, 23, 11.5 uA
+     - 89.25/0.35, 42/2, 13.5/1
+     - 15, 7, 3
+     - 26.7, 53.5, 26.7
 
 The PMOS-cascode booster is a folded cascode with an NMOS input. One input
 senses the fold node and the other takes vref_fold. The sensing input folds
 into the output branch, so a rising fold node pulls the cascode gate down and
 the cascode takes more current. The mirror at the bottom has its diode on the
-reference branch. Its output sits at 0.26 V at ss_cold, which this topology
-reaches because only the mirror device lies below it. The NMOS-cascode
-booster is a PMOS-input pair with an NMOS mirror load, whose sensing input
-drives the output branch, so a rising sink drain pulls the NMOS cascode gate
-down. Its inputs are 0.5 um long, because the threshold of a long PMOS
-keeps the input pair saturated with the output near 1.0 V.
-
-The two boosters were set apart by their loads. The PMOS cascode gate is
-small (about 30 fF, with its gate-source part bootstrapped), so that booster
-uses a 1/2 um input in strong inversion to bring its bandwidth down to about
-230 MHz. With an 8/0.5 um input it reached 520 MHz, near the fold pole, and
-the open-loop response of the stage showed a resonance at 320 MHz, where its
-phase fell by 100 degrees within a fifth of a decade. With 2/1 um it reached
-380 MHz and its own loop still peaked by 6 dB. The NMOS cascode is made 120 um wide, which
-lowers its gate voltage and loads its booster enough to keep that booster
-near 300 MHz.
+reference branch, and only its output device lies below the output, which
+sits at 0.19 V at ss_cold. The NMOS-cascode booster is a PMOS-input pair
+with an NMOS mirror load, whose sensing input drives the output branch, so
+a rising sink drain pulls the NMOS cascode gate down.
 
 ota_ac testbench
 ----------------
@@ -142,11 +129,14 @@ Each output carries 1.6 pF to ground, the effective load of the stage.
 The bias ports come from ideal elements. Each of vbn, vbp and vbp_boost is
 driven by a behavioural source, limited to the rails, that servoes a replica
 finger of the device it biases until that finger carries its share of the
-current at the drain voltage it has in the core. The replica of the tail
-stands under two input-pair fingers at vcmi, so it sees the tail voltage of
-the core. vbp_casc_boost is held 0.3 V below vbp_boost, vref_fold at vdd -
-0.3 V and vref_sink at 0.2 V. ``tests/test_ota.py`` checks that the replica
-fingers, their currents and these levels agree with the record.
+current at the drain voltage it has in the core. The tail replica stands
+under an input-pair finger at vcmi, so it sees the tail voltage of the core.
+vbp_casc_boost is held 0.3 V below vbp_boost, vref_fold at the record's fold
+level below vdd and vref_sink at its sink level. The replica sizes and the
+levels are parameters at the top of the deck, and ``tests/test_ota.py``
+requires them to equal the record's. With the present record the tail
+carries 2.6 % more than its 800 uA at tt, because its replica is one finger
+narrowed to the pair finger's current.
 
 .. list-table::
    :header-rows: 1
@@ -181,20 +171,6 @@ response with the effective load in place. The loop gain is beta times A,
 so it crosses unity where \|A\| equals 1/beta, and the margin is read from
 the phase of A there.
 
-A booster follows its reference with the transfer L/(1 + L) of its own loop
-L, so the 3 dB frequency of that response is close to the booster's
-unity-gain frequency when the loop is well damped. The main non-dominant
-pole is read with the boosters held, because the boosters move the fold and
-sink nodes only below their own bandwidth. The fold and sink poles lie near
-1.2 GHz each, so pole2_hz, where the two together give 45 degrees, is the
-lower and stricter bound. ``tests/test_ota.py`` compares the booster
-bandwidths at tt with gm/C from the operating point, where gm is that of the
-sensing input times the cascode's gate-to-source gain gm/(gm + gmbs + gds)
-and C is the cascode's Cgd, Cgb and unbootstrapped part of Cgs. This gives
-179 MHz against the simulated 231 MHz for the PMOS-cascode booster, whose
-response peaks by 1.2 dB, and 341 MHz against 303 MHz for the other. The
-test allows 35 %.
-
 The run fails when the operating-point differential output lies outside
 +-50 mV. A DC sweep of a source that is connected to nothing else finds the
 voltage at which it equals outp - outn, and that measure finds nothing when
@@ -204,20 +180,69 @@ starts at -60 mV because ngspice's meas never finds a crossing in the first
 step of a sweep. ``tests/test_ota.py`` runs the deck with swing at +-49 mV,
 which must pass, and at +-51 mV and -55 mV, which must fail.
 
+Booster bandwidth check
+-----------------------
+
+A booster follows its reference with the transfer L/(1 + L) of its own loop
+L, so the 3 dB frequency of that response is close to the booster's
+unity-gain frequency when the loop is well damped, and the peak of the
+response shows how well damped it is. The main non-dominant pole is read
+with the booster outputs held, because the boosters act on the fold and
+sink nodes only below their own bandwidth. The fold and sink poles lie close
+together (near 1.2 GHz each with the provisional sizes), so pole2_hz, where the two together give 45 degrees, is the
+lower and stricter bound. A booster meets the window when crossover_hz <
+pbooster_hz (nbooster_hz) < pole2_hz, and ``tests/test_ota.py`` also asks
+for less than 3 dB of peaking.
+
+The check was compared at one point with gm/C from the operating point,
+where gm is that of the sensing input times the cascode's gate-to-source
+gain gm/(gm + gmbs + gds), and C is the cascode's Cgd, Cgb and the
+unbootstrapped part of its Cgs. The test does this on the provisional
+record ``tests/cases/ota/provisional.json``, whose loops are well damped.
+It gives 179 MHz against the simulated 231 MHz for the PMOS-cascode booster
+(1.2 dB of peaking) and 341 MHz against 303 MHz for the other, within the
+35 % that the test allows.
+
+The record from ``make hand`` misses the window at every corner. Both
+boosters lie above pole2_hz, and the PMOS-cascode booster's loop peaks by
+10 to 12.7 dB, a phase margin near 20 degrees. The open-loop response of the
+stage flattens near 7 dB between 250 and 600 MHz, where its phase turns
+upward, although the phase margin at the crossover stays at 87 degrees.
+The causes lie in the booster rule of the hand sizing, and ``kadcell/ota.py``
+builds what the record says.
+
+- The PMOS-cascode booster's tail takes whole fingers of the main tail at
+  19 uA each, and the 10 uA floor for each input asks for two, so each input
+  carries 19 uA at 2 uA/um. Its gm of 0.32 mS on the 41 fF that the hand
+  equations take as the load gives 1.23 GHz by those same equations, against
+  the 238 MHz target.
+- The NMOS-cascode booster is sized on the whole Cgg of the NMOS cascode
+  (265 fF with the drains), which gives 262 MHz. The cascode's source follows
+  its gate with a gain of about 0.83, so most of Cgs is bootstrapped, and the
+  simulated load is about a third of that.
+
+The provisional record shows one way to meet the window. Its PMOS-cascode
+booster input is 1/2 um in strong inversion at 10 uA, which brings the gm
+down to 45 uS, and its NMOS cascode is 120 um wide, whose larger gate slows
+the other booster. The record, its sizes and the test that runs it are kept
+in ``tests/cases/ota/provisional.json`` and ``tests/test_ota.py``. The
+failing case stays in ``tests/test_ota.py`` as an expected failure and in
+``signoff/pending`` as open:miss:booster_window.
+
 Results
 -------
 
 The figures below were made by this command, run from the project root on
-the schematic written from the provisional record::
+the schematic written from the record of ``make hand``::
 
     python3 -m kadcell.build ota_core
     signoff sim signoff/frontend.toml ota_ac --schematic --samples 40 -j 2
 
 It runs the three corners of the locked limits and 40 mismatch samples at
-tt in about 45 s of CPU. Every figure below is from the p side, and the n
-side agrees with it at the corners.
+tt in about 50 s of CPU. Every figure is from the p side, and the n side
+agrees with it at the corners.
 
-.. list-table:: ota_ac on the schematic of ota_core
+.. list-table:: ota_ac on the schematic of ota_core, record from make hand
    :header-rows: 1
 
    * - Figure
@@ -226,125 +251,142 @@ side agrees with it at the corners.
      - ff_hot
      - 40 samples, least to greatest
    * - dc_gain_db
-     - 85.1
-     - 85.6
-     - 81.7
-     - 84.1 to 87.0
+     - 95.0
+     - 92.1
+     - 90.2
+     - 92.5 to 96.6
    * - ugf_hz (MHz)
-     - 367
-     - 425
-     - 332
-     - 351 to 385
+     - 668
+     - 755
+     - 606
+     - 631 to 698
    * - crossover_hz (MHz)
-     - 108
-     - 127
-     - 96
-     - 102 to 113
+     - 116
+     - 134
+     - 104
+     - 111 to 120
    * - phase_margin_deg
-     - 77.7
-     - 78.3
-     - 76.9
-     - 73.8 to 79.8
+     - 87.6
+     - 87.5
+     - 87.3
+     - 87.4 to 87.7
    * - pbooster_hz (MHz)
-     - 231
-     - 281
-     - 192
-     - 206 to 253
+     - 852
+     - 951
+     - 760
+     - 784 to 901
+   * - pbooster_peak_db
+     - 10.0
+     - 12.7
+     - 11.6
+     - 7.9 to 11.7
    * - nbooster_hz (MHz)
-     - 303
-     - 354
-     - 271
-     - 298 to 308
+     - 836
+     - 942
+     - 763
+     - 809 to 875
+   * - nbooster_peak_db
+     - 1.8
+     - 1.9
+     - 1.6
+     - 1.4 to 2.1
    * - pole2_hz (MHz)
-     - 674
-     - 767
-     - 610
-     - 600 to 756
+     - 657
+     - 752
+     - 589
+     - 592 to 703
    * - vod_mv
      - 0.0
      - 0.0
      - 0.0
-     - -11.8 to 10.5
+     - -12.8 to 12.1
    * - pgate_p (V)
-     - 0.656
-     - 0.263
-     - 1.084
-     - 0.611 to 0.708
+     - 0.579
+     - 0.190
+     - 1.000
+     - 0.548 to 0.603
    * - ngate_p (V)
-     - 0.896
-     - 0.954
-     - 0.848
-     - 0.881 to 0.910
+     - 0.902
+     - 0.959
+     - 0.856
+     - 0.883 to 0.920
    * - vds_tail (V)
-     - 0.225
-     - 0.182
-     - 0.261
-     - 0.221 to 0.229
+     - 0.241
+     - 0.195
+     - 0.280
+     - 0.236 to 0.246
    * - vsd_source_p (V)
-     - 0.300
-     - 0.289
-     - 0.310
-     - 0.263 to 0.339
+     - 0.317
+     - 0.314
+     - 0.320
+     - 0.301 to 0.335
    * - vsd_pcascode_p (V)
-     - 0.750
-     - 0.581
-     - 0.920
-     - 0.710 to 0.789
+     - 0.733
+     - 0.556
+     - 0.911
+     - 0.714 to 0.751
    * - vds_ncascode_p (V)
-     - 0.553
-     - 0.553
-     - 0.553
-     - 0.542 to 0.562
+     - 0.567
+     - 0.567
+     - 0.568
+     - 0.552 to 0.580
    * - vds_sink_p (V)
-     - 0.197
-     - 0.197
-     - 0.197
-     - 0.189 to 0.205
+     - 0.182
+     - 0.183
+     - 0.182
+     - 0.171 to 0.195
    * - vds_pb_tail_p (V)
-     - 0.412
-     - 0.256
-     - 0.578
-     - 0.388 to 0.424
+     - 0.668
+     - 0.465
+     - 0.863
+     - 0.660 to 0.674
    * - vsd_pb_source_p (V)
-     - 0.298
-     - 0.296
-     - 0.298
-     - 0.292 to 0.306
+     - 0.259
+     - 0.264
+     - 0.253
+     - 0.243 to 0.274
    * - vsd_pb_cascode_p (V)
-     - 0.846
-     - 1.061
-     - 0.598
-     - 0.793 to 0.893
+     - 0.963
+     - 1.166
+     - 0.727
+     - 0.938 to 1.009
    * - vsd_nb_tail_p (V)
-     - 0.494
-     - 0.234
-     - 0.742
-     - 0.491 to 0.499
+     - 0.546
+     - 0.276
+     - 0.803
+     - 0.541 to 0.552
    * - vsd_nb_input_p (V)
-     - 0.410
-     - 0.432
-     - 0.390
-     - 0.398 to 0.421
+     - 0.352
+     - 0.385
+     - 0.322
+     - 0.340 to 0.367
 
-dc_gain holds 70 dB with 11.7 dB to spare at ff_hot and 14.1 dB in the
-worst sample. Each booster's bandwidth lies between the closed-loop
-bandwidth and the non-dominant pole at every corner and in every sample.
-The least ratio is 1.8 to the crossover (pbooster_hz in a sample) and 1.9
-to pole2_hz. The largest operating-point output is 11.8 mV, a quarter of
+dc_gain holds 70 dB with 20.2 dB to spare at ff_hot and 22.5 dB in the
+worst sample. The largest operating-point output is 12.8 mV, a quarter of
 the window.
 
 Device margins (Vds less the model's Vdsat) were read once from the same
 decks on the schematic with the devices' own operating-point values, which
-the extracted netlist will not keep. The least are 66 mV for the
-NMOS-cascode booster tail at ss_cold, 60 mV for the NMOS sink at ff_hot and
-87 mV for the tail at ss_cold, all above the 50 mV rule at the output
-common mode.
+the extracted netlist will not keep. The least are 52 mV for the PMOS
+source at ff_hot, 55 mV for the NMOS sink at ff_hot, 62 mV for the
+NMOS-cascode booster tail at ss_cold and 69 mV for the tail at ss_cold, all
+above the 50 mV rule at the output common mode.
+
+When the provisional record was ``design/ota_start.json``, the same command
+gave dc_gain_db of 85.1, 85.6 and 81.7 dB (tt, ss_cold, ff_hot) and 84.1 to
+87.0 dB over the 40 samples, pbooster_hz of 231, 281 and 192 MHz, nbooster_hz
+of 303, 354 and 271 MHz, crossover_hz of 108, 127 and 96 MHz and pole2_hz of
+674, 767 and 610 MHz, with a phase margin of 73.8 degrees at least. Each
+booster stayed at least 1.8 times above the crossover and 1.9 times below
+pole2_hz in every sample.
 
 With ``.param swing=0.73`` appended, which puts the outputs at 1.115 V and
-0.385 V, the deck was run in ngspice outside signoff, where the window
-measure fails as it should and the other figures still print. The gain was
-84.7, 84.3 and 81.4 dB (tt, ss_cold, ff_hot). At ss_cold the PMOS cascode on
-the high output kept 0.217 V and the NMOS cascode on the low output 0.188 V.
+0.385 V, the deck with the provisional record was run in ngspice outside
+signoff, where the window measure fails as it should and the other figures
+still print. The gain was 84.7, 84.3 and 81.4 dB (tt, ss_cold, ff_hot). At
+ss_cold the PMOS cascode on the high output kept 0.217 V and the NMOS
+cascode on the low output 0.188 V. This was not repeated on the present
+record.
 
 What was not run
 ----------------
@@ -352,16 +394,13 @@ What was not run
 Nothing here ran on an extracted netlist, because ota_core has no layout.
 The locked rows dc_gain and dc_gain_mc therefore stay open in
 ``signoff/pending``. The deck probes and sets the inner nets fold_p,
-sink_p, pgate_p, ngate_p and their n-side twins, so the layout must label
-them in the top cell. The bias and the CMFB are ideal. The booster
+sink_p, tail, pgate_p, ngate_p and their n-side twins, so the layout must
+label them in the top cell. The bias and the CMFB are ideal. The booster
 bandwidths are small-signal only, and booster slewing, the transient
 settling and the noise of this sizing are left to the MDAC benches. The
 corner crossings outside CI were not run.
 
-The PMOS-cascode booster has little gain of its own. The fold node follows
-vref_fold at 1 Hz within -0.25 dB at tt, which is a loop gain of about
-31 dB. Under mismatch that 1 Hz response ranges from -3.1 to +1.5 dB, and
-the cause of the values above 0 dB was not found. pbooster_hz is taken 3 dB
-below the 1 Hz value, and pbooster_peak_db reads up to 4.4 dB in the sample
-whose 1 Hz value is lowest, where the peak itself stands 1.3 dB above
-unity.
+Under mismatch the 1 Hz response of the fold node to vref_fold moves away
+from its corner value (-1.2 to +0.8 dB with the present record, -3.1 to
++1.5 dB with the provisional one), and the cause of the values above 0 dB
+was not found. pbooster_hz is taken 3 dB below the 1 Hz value of each run.
