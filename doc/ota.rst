@@ -393,9 +393,9 @@ What was not run
 
 Nothing here ran on an extracted netlist, because ota_core has no layout.
 The locked rows dc_gain and dc_gain_mc therefore stay open in
-``signoff/pending``. The deck probes and sets the inner nets fold_p,
-sink_p, tail, pgate_p, ngate_p and their n-side twins, so the layout must
-label them in the top cell. The bias and the CMFB are ideal. The booster
+``signoff/pending``. The deck probes and sets the inner nets tail, fold_p,
+sink_p, pgate_p, ngate_p, pb_tail_p, pb_fold_out_p, nb_tail_p and their
+n-side twins, so the layout must label them in the top cell. The bias and the CMFB are ideal. The booster
 bandwidths are small-signal only, and booster slewing, the transient
 settling and the noise of this sizing are left to the MDAC benches. The
 corner crossings outside CI were not run.
