@@ -1,0 +1,406 @@
+OTA core
+========
+
+ota_core is the fully differential folded cascode of the front-end stage.
+An NMOS input pair on a single long NMOS tail folds into long PMOS current
+sources. Short PMOS cascodes carry the folded current to the outputs, and
+NMOS cascodes over long NMOS sinks form the lower half. The CMFB drives the
+sink gates through the port vcmfb. Both cascodes of each side are boosted.
+The cell exists as a schematic only, and its layout follows in a later
+issue.
+
+The netlist ``netlists/ota_core.spice`` is written by ``python3 -m
+kadcell.build`` from the sizing record ``design/ota_start.json`` through
+``kadcell/ota.py``. The generator reads nothing else. The record is the one
+that ``make hand`` writes (``doc/hand_sizing.rst``). A record that is
+missing, is not JSON, lacks a section, a level or a device key, or holds a
+size that is not a positive number, a finger count that is not a whole
+number, a finger off the 5 nm grid or below 0.42 um, or a length below
+0.15 um stops the build with a message that names the entry.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Use
+   * - inp, inn
+     - inputs, at vcmi = 1.0 V
+   * - outp, outn
+     - outputs, at vocm = 0.75 V; inp rising pulls outp down
+   * - vcmfb
+     - gate of the NMOS sinks, from the CMFB
+   * - vbn
+     - gate of the main tail and of the PMOS-cascode booster tails
+   * - vbp
+     - gate of the PMOS sources and of the NMOS-cascode booster tails
+   * - vbp_boost, vbp_casc_boost
+     - source and cascode gates of the PMOS-cascode boosters
+   * - vref_fold, vref_sink
+     - levels that the boosters hold on the fold nodes and on the sink drains
+   * - vdd, vss
+     - supply; every PMOS body is on vdd and every NMOS body on vss
+
+Devices
+-------
+
+W is the total width of one device, drawn as fingers of W/fingers in
+parallel. Side devices exist once on each side, and each booster exists
+once on each side. The sizes are those of the present record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W/L (um)
+     - Fingers
+     - Current at tt (uA)
+   * - input pair, a side
+     - nfet_01v8
+     - 132/0.5
+     - 24
+     - 400
+   * - tail
+     - nfet_01v8
+     - 243.6/1
+     - 42
+     - 800
+   * - PMOS source, a side
+     - pfet_01v8
+     - 432/2
+     - 72
+     - 550
+   * - PMOS cascode, a side
+     - pfet_01v8
+     - 30/0.15
+     - 6
+     - 150
+   * - NMOS cascode, a side
+     - nfet_01v8
+     - 75.6/0.5
+     - 14
+     - 150
+   * - NMOS sink, a side
+     - nfet_01v8
+     - 97.2/1
+     - 18
+     - 150
+   * - PMOS-cascode booster: input, tail, source, cascode, mirror
+     - n, n, p, p, n
+     - 9.6/0.5, 11.6/1, 19.2/0.5, 9.6/0.5, 9.6/1
+     - 2, 2, 4, 2, 2
+     - 19, 38, 38, 19, 19
+   * - NMOS-cascode booster: input, tail, mirror
+     - p, p, n
+     - 89.25/0.35, 42/2, 13.5/1
+     - 15, 7, 3
+     - 26.7, 53.5, 26.7
+
+The PMOS-cascode booster is a folded cascode with an NMOS input. One input
+senses the fold node and the other takes vref_fold. The sensing input folds
+into the output branch, so a rising fold node pulls the cascode gate down and
+the cascode takes more current. The mirror at the bottom has its diode on the
+reference branch, and only its output device lies below the output, which
+sits at 0.19 V at ss_cold. The NMOS-cascode booster is a PMOS-input pair
+with an NMOS mirror load, whose sensing input drives the output branch, so
+a rising sink drain pulls the NMOS cascode gate down.
+
+ota_ac testbench
+----------------
+
+``benches/ota_ac.sp`` measures ota_core in open loop with its outputs at
+vocm. signoff supplies the models, the temperature, the supply {vdd}, the
+mismatch seed and the cell.
+
+The differential loop is closed at DC only. A 1 GH inductor runs from each
+output to its own input, in series with a source of vcmi - vocm, so the
+inputs sit at 1.0 V while the outputs sit at 0.75 V. Each input is driven
+through 1 F from the AC source, so from 1 Hz upward the stage is in open
+loop and every mismatch sample still has a valid operating point. The
+parameter swing (0 by default) shifts the two level sources apart and sets
+the differential output that the loop holds. The common-mode loop is an
+ideal behavioural source that drives vcmfb from its own 0.9 V bias with a
+gain of 1000 on the output average against vocm, limited to the rails.
+Each output carries 1.6 pF to ground, the effective load of the stage.
+
+The bias ports come from ideal elements. Each of vbn, vbp and vbp_boost is
+driven by a behavioural source, limited to the rails, that servoes a replica
+finger of the device it biases until that finger carries its share of the
+current at the drain voltage it has in the core. The tail replica stands
+under an input-pair finger at vcmi, so it sees the tail voltage of the core.
+vbp_casc_boost is held 0.3 V below vbp_boost, vref_fold at the record's fold
+level below vdd and vref_sink at its sink level. The replica sizes and the
+levels are parameters at the top of the deck, and ``tests/test_ota.py``
+requires them to equal the record's. With the present record the tail
+carries 2.6 % more than its 800 uA at tt, because its replica is one finger
+narrowed to the pair finger's current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - dc_gain_db
+     - \|A\| at 1 Hz, with A = -(outp - outn)/(inp - inn)
+   * - ugf_hz
+     - frequency at which \|A\| = 1
+   * - crossover_hz
+     - frequency at which \|A\| = 1/beta = 14.4 dB (beta = 0.19), the closed-loop bandwidth
+   * - phase_margin_deg
+     - 180 degrees plus the phase of A at crossover_hz
+   * - vod_mv
+     - outp - outn at the operating point
+   * - pgate_p, pgate_n, ngate_p, ngate_n
+     - outputs of the four boosters (V)
+   * - vds\_\*, vsd\_\*
+     - Vds of every NMOS and Vsd of every PMOS source, sink, tail and cascode of the core and of the boosters (V)
+   * - pbooster_hz, nbooster_hz
+     - frequency at which the fold node (the sink drain) has fallen 3 dB below its 1 Hz response to an AC
+       signal on vref_fold (vref_sink)
+   * - pbooster_peak_db, nbooster_peak_db
+     - peak of that response above its 1 Hz value
+   * - pole2_hz
+     - frequency at which A has 45 degrees of excess phase while a 1 F capacitor holds every booster output
+       at AC ground
+
+The phase margin at the stage's feedback factor is taken from the open-loop
+response with the effective load in place. The loop gain is beta times A,
+so it crosses unity where \|A\| equals 1/beta, and the margin is read from
+the phase of A there.
+
+The run fails when the operating-point differential output lies outside
++-50 mV. A DC sweep of a source that is connected to nothing else finds the
+voltage at which it equals outp - outn, and that measure finds nothing when
+the output is outside the sweep. vod_mv rests on the measure, and signoff
+voids a run in which a failed measure is used by another line. The sweep
+starts at -60 mV because ngspice's meas never finds a crossing in the first
+step of a sweep. ``tests/test_ota.py`` runs the deck with swing at +-49 mV,
+which must pass, and at +-51 mV and -55 mV, which must fail.
+
+Booster bandwidth check
+-----------------------
+
+A booster follows its reference with the transfer L/(1 + L) of its own loop
+L, so the 3 dB frequency of that response is close to the booster's
+unity-gain frequency when the loop is well damped, and the peak of the
+response shows how well damped it is. The main non-dominant pole is read
+with the booster outputs held, because the boosters act on the fold and
+sink nodes only below their own bandwidth. The fold and sink poles lie close
+together (near 1.2 GHz each with the provisional sizes), so pole2_hz, where the two together give 45 degrees, is the
+lower and stricter bound. A booster meets the window when crossover_hz <
+pbooster_hz (nbooster_hz) < pole2_hz, and ``tests/test_ota.py`` also asks
+for less than 3 dB of peaking.
+
+The check was compared at one point with gm/C from the operating point,
+where gm is that of the sensing input times the cascode's gate-to-source
+gain gm/(gm + gmbs + gds), and C is the cascode's Cgd, Cgb and the
+unbootstrapped part of its Cgs. The test does this on the provisional
+record ``tests/cases/ota/provisional.json``, whose loops are well damped.
+It gives 179 MHz against the simulated 231 MHz for the PMOS-cascode booster
+(1.2 dB of peaking) and 341 MHz against 303 MHz for the other, within the
+35 % that the test allows.
+
+The record from ``make hand`` misses the window at every corner. Both
+boosters lie above pole2_hz, and the PMOS-cascode booster's loop peaks by
+10 to 12.7 dB, a phase margin near 20 degrees. The open-loop response of the
+stage flattens near 7 dB between 250 and 600 MHz, where its phase turns
+upward, although the phase margin at the crossover stays at 87 degrees.
+The causes lie in the booster rule of the hand sizing, and ``kadcell/ota.py``
+builds what the record says.
+
+- The PMOS-cascode booster's tail takes whole fingers of the main tail at
+  19 uA each, and the 10 uA floor for each input asks for two, so each input
+  carries 19 uA at 2 uA/um. Its gm of 0.32 mS on the 41 fF that the hand
+  equations take as the load gives 1.23 GHz by those same equations, against
+  the 238 MHz target.
+- The NMOS-cascode booster is sized on the whole Cgg of the NMOS cascode
+  (265 fF with the drains), which gives 262 MHz. The cascode's source follows
+  its gate with a gain of about 0.83, so most of Cgs is bootstrapped, and the
+  simulated load is about a third of that.
+
+The provisional record shows one way to meet the window. Its PMOS-cascode
+booster input is 1/2 um in strong inversion at 10 uA, which brings the gm
+down to 45 uS, and its NMOS cascode is 120 um wide, whose larger gate slows
+the other booster. The record, its sizes and the test that runs it are kept
+in ``tests/cases/ota/provisional.json`` and ``tests/test_ota.py``. The
+failing case stays in ``tests/test_ota.py`` as an expected failure and in
+``signoff/pending`` as open:miss:booster_window.
+
+Results
+-------
+
+The figures below were made by this command, run from the project root on
+the schematic written from the record of ``make hand``::
+
+    python3 -m kadcell.build ota_core
+    signoff sim signoff/frontend.toml ota_ac --schematic --samples 40 -j 2
+
+It runs the three corners of the locked limits and 40 mismatch samples at
+tt in about 50 s of CPU. Every figure is from the p side, and the n side
+agrees with it at the corners.
+
+.. list-table:: ota_ac on the schematic of ota_core, record from make hand
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - 40 samples, least to greatest
+   * - dc_gain_db
+     - 95.0
+     - 92.1
+     - 90.2
+     - 92.5 to 96.6
+   * - ugf_hz (MHz)
+     - 668
+     - 755
+     - 606
+     - 631 to 698
+   * - crossover_hz (MHz)
+     - 116
+     - 134
+     - 104
+     - 111 to 120
+   * - phase_margin_deg
+     - 87.6
+     - 87.5
+     - 87.3
+     - 87.4 to 87.7
+   * - pbooster_hz (MHz)
+     - 852
+     - 951
+     - 760
+     - 784 to 901
+   * - pbooster_peak_db
+     - 10.0
+     - 12.7
+     - 11.6
+     - 7.9 to 11.7
+   * - nbooster_hz (MHz)
+     - 836
+     - 942
+     - 763
+     - 809 to 875
+   * - nbooster_peak_db
+     - 1.8
+     - 1.9
+     - 1.6
+     - 1.4 to 2.1
+   * - pole2_hz (MHz)
+     - 657
+     - 752
+     - 589
+     - 592 to 703
+   * - vod_mv
+     - 0.0
+     - 0.0
+     - 0.0
+     - -12.8 to 12.1
+   * - pgate_p (V)
+     - 0.579
+     - 0.190
+     - 1.000
+     - 0.548 to 0.603
+   * - ngate_p (V)
+     - 0.902
+     - 0.959
+     - 0.856
+     - 0.883 to 0.920
+   * - vds_tail (V)
+     - 0.241
+     - 0.195
+     - 0.280
+     - 0.236 to 0.246
+   * - vsd_source_p (V)
+     - 0.317
+     - 0.314
+     - 0.320
+     - 0.301 to 0.335
+   * - vsd_pcascode_p (V)
+     - 0.733
+     - 0.556
+     - 0.911
+     - 0.714 to 0.751
+   * - vds_ncascode_p (V)
+     - 0.567
+     - 0.567
+     - 0.568
+     - 0.552 to 0.580
+   * - vds_sink_p (V)
+     - 0.182
+     - 0.183
+     - 0.182
+     - 0.171 to 0.195
+   * - vds_pb_tail_p (V)
+     - 0.668
+     - 0.465
+     - 0.863
+     - 0.660 to 0.674
+   * - vsd_pb_source_p (V)
+     - 0.259
+     - 0.264
+     - 0.253
+     - 0.243 to 0.274
+   * - vsd_pb_cascode_p (V)
+     - 0.963
+     - 1.166
+     - 0.727
+     - 0.938 to 1.009
+   * - vsd_nb_tail_p (V)
+     - 0.546
+     - 0.276
+     - 0.803
+     - 0.541 to 0.552
+   * - vsd_nb_input_p (V)
+     - 0.352
+     - 0.385
+     - 0.322
+     - 0.340 to 0.367
+
+dc_gain holds 70 dB with 20.2 dB to spare at ff_hot and 22.5 dB in the
+worst sample. The largest operating-point output is 12.8 mV, a quarter of
+the window.
+
+Device margins (Vds less the model's Vdsat) were read once from the same
+decks on the schematic with the devices' own operating-point values, which
+the extracted netlist will not keep. The least are 52 mV for the PMOS
+source at ff_hot, 55 mV for the NMOS sink at ff_hot, 62 mV for the
+NMOS-cascode booster tail at ss_cold and 69 mV for the tail at ss_cold, all
+above the 50 mV rule at the output common mode.
+
+When the provisional record was ``design/ota_start.json``, the same command
+gave dc_gain_db of 85.1, 85.6 and 81.7 dB (tt, ss_cold, ff_hot) and 84.1 to
+87.0 dB over the 40 samples, pbooster_hz of 231, 281 and 192 MHz, nbooster_hz
+of 303, 354 and 271 MHz, crossover_hz of 108, 127 and 96 MHz and pole2_hz of
+674, 767 and 610 MHz, with a phase margin of 73.8 degrees at least. Each
+booster stayed at least 1.8 times above the crossover and 1.9 times below
+pole2_hz in every sample.
+
+With ``.param swing=0.73`` appended, which puts the outputs at 1.115 V and
+0.385 V, the deck with the provisional record was run in ngspice outside
+signoff, where the window measure fails as it should and the other figures
+still print. The gain was 84.7, 84.3 and 81.4 dB (tt, ss_cold, ff_hot). At
+ss_cold the PMOS cascode on the high output kept 0.217 V and the NMOS
+cascode on the low output 0.188 V. This was not repeated on the present
+record.
+
+What was not run
+----------------
+
+Nothing here ran on an extracted netlist, because ota_core has no layout.
+The locked rows dc_gain and dc_gain_mc therefore stay open in
+``signoff/pending``. The deck probes and sets the inner nets tail, fold_p,
+sink_p, pgate_p, ngate_p, pb_tail_p, pb_fold_out_p, nb_tail_p and their
+n-side twins, so the layout must label them in the top cell. The bias and the CMFB are ideal. The booster
+bandwidths are small-signal only, and booster slewing, the transient
+settling and the noise of this sizing are left to the MDAC benches. The
+corner crossings outside CI were not run.
+
+Under mismatch the 1 Hz response of the fold node to vref_fold moves away
+from its corner value (-1.2 to +0.8 dB with the present record, -3.1 to
++1.5 dB with the provisional one), and the cause of the values above 0 dB
+was not found. pbooster_hz is taken 3 dB below the 1 Hz value of each run.
