@@ -46,12 +46,13 @@ SETTLING_SHARE = 0.5
 SWITCH_CAP = 20e-15
 CMFB_CAP = 100e-15
 DRAIN_CAP_PER_UM = 0.75e-15
+GATE_SOURCE_SHARE = 0.8
 
 # main branch currents of one side
 PAIR_CURRENT = 400e-6
 SOURCE_CURRENT = 550e-6
-CURRENT_STEP = 5e-6
-MIN_BOOSTER_CURRENT = 10e-6
+CURRENT_STEP = 0.5e-6
+MIN_BOOSTER_CURRENT = 1e-6
 
 FINGER_MAX = 6.0
 FINGER_MIN = 0.5
@@ -520,13 +521,17 @@ def crossing(gm, load, found_poles, level=1.0):
     return math.sqrt(low * high)
 
 
-def unity_gain(gm, load, found_poles):
-    return crossing(gm, load, found_poles)
+def bandwidth_product(gm, load):
+    return gm / (2 * math.pi * load)
+
+
+def loop_unity_gain(gm, beta, load, found_poles):
+    """Frequency where the loop gain beta A falls to 1."""
+    return crossing(gm, load, found_poles, 1 / beta)
 
 
 def phase_margin(gm, beta, load, found_poles):
-    frequency = crossing(gm, load, found_poles, 1 / beta)
-    return 180 + open_loop(gm, load, found_poles, frequency)[1]
+    return 180 + open_loop(gm, load, found_poles, loop_unity_gain(gm, beta, load, found_poles))[1]
 
 
 def supply_current(design):
@@ -577,25 +582,23 @@ def plan():
         ("main", "pcascode"): Part(PMOS, 0.15, cascode, 5.0, multiple=2),
         ("main", "ncascode"): Part(NMOS, 0.5, cascode, 2.0, multiple=2),
         ("main", "sink"): Part(NMOS, 1.0, cascode, None, multiple=2),
-        ("pbooster", "input"): Part(NMOS, 0.5, None, 2.0),
+        ("pbooster", "input"): Part(NMOS, 0.5, None, 0.5),
         ("pbooster", "tail"): Part(NMOS, None, None, None),
-        ("pbooster", "source"): Part(PMOS, 0.5, None, 2.0),
-        ("pbooster", "cascode"): Part(PMOS, 0.5, None, 2.0),
-        ("pbooster", "sink"): Part(NMOS, 1.0, None, 2.0),
+        ("pbooster", "source"): Part(PMOS, 0.5, None, 0.5),
+        ("pbooster", "cascode"): Part(PMOS, 0.5, None, 0.5),
+        ("pbooster", "sink"): Part(NMOS, 1.0, None, 0.5),
         ("nbooster", "input"): Part(PMOS, None, None, 2.0),
         ("nbooster", "tail"): Part(PMOS, None, None, None),
-        ("nbooster", "load"): Part(NMOS, 1.0, None, 2.0),
+        ("nbooster", "load"): Part(NMOS, 1.0, None, 0.5),
     }
 
 
 def booster_parts(parts, group, current):
     """A booster's parts for an input current. Its tail shares a gate with a main device (vbn or vbp),
-    so it takes that device's length, finger and density, and the input current follows from the tail."""
+    so it takes that device's length and density, and the input current follows from the tail's width."""
     mirrored = parts[("main", "tail")] if group == "pbooster" else parts[("main", "source")]
-    finger = mirrored.w / mirrored.fingers
-    fingers = max(1, math.ceil(2 * current * 1e6 / (finger * mirrored.density) - 1e-6))
-    tail = replace(parts[(group, "tail")], l=mirrored.l, density=mirrored.density, fingers=fingers,
-                   w=round(fingers * finger, 3), current=fingers * finger * mirrored.density * 1e-6)
+    sized = replace(parts[(group, "tail")], l=mirrored.l, density=mirrored.density, current=2 * current).sized()
+    tail = replace(sized, density=mirrored.density, current=sized.w * mirrored.density * 1e-6)
     branch = tail.current / 2
     found = {(group, "tail"): tail, (group, "input"): replace(parts[(group, "input")], current=branch).sized()}
     if group == "pbooster":
@@ -607,19 +610,25 @@ def booster_parts(parts, group, current):
     return found
 
 
-def size_booster(table, design, group, target_hz):
-    """Smallest input current that puts the booster's unity-gain frequency at target_hz, on the
-    gate of the main cascode it drives and its own output drains."""
+def size_booster(table, design, group, target_hz, corner):
+    """Smallest input current that puts the booster's unity-gain frequency at target_hz. The cascode's
+    source follows its gate with gain gm/(gm + gmb + gds), so the booster drives only that share's
+    remainder of the cascode's Cgs, besides the rest of its Cgg and the drains of its own outputs."""
     parts = design.parts
-    driven = parts[("main", "pcascode" if group == "pbooster" else "ncascode")]
+    role = "pcascode" if group == "pbooster" else "ncascode"
     outputs = ("cascode", "sink") if group == "pbooster" else ("input", "load")
-    driven_cgg = point(table, driven, "tt").cgg
+    ops = operating_points(table, design, corner.name)
+    level = levels(design, ops, corner)
+    driven = ops[("main", role)]
+    vsb = corner.vdd - level["fold"] if group == "pbooster" else level["sink_top"]
+    follow = driven.gm / (driven.gm + body_transconductance(driven, vsb) + driven.gds)
+    gate_load = driven.cgg * (1 - follow * GATE_SOURCE_SHARE)
     current = MIN_BOOSTER_CURRENT
     for _ in range(6):
         trial = booster_parts(parts, group, current)
-        load = driven_cgg + DRAIN_CAP_PER_UM * sum(trial[(group, role)].w for role in outputs)
+        load = gate_load + DRAIN_CAP_PER_UM * sum(trial[(group, output)].w for output in outputs)
         booster_input = trial[(group, "input")]
-        gm_id = point(table, booster_input, "tt").gm / booster_input.current
+        gm_id = point(table, booster_input, corner.name).gm / booster_input.current
         current = max(MIN_BOOSTER_CURRENT,
                       math.ceil(2 * math.pi * target_hz * load / gm_id / CURRENT_STEP - 1e-6) * CURRENT_STEP)
     return booster_parts(parts, group, current)
@@ -729,9 +738,9 @@ def size(table, limits, array):
     target = math.sqrt(budget["closed_loop_hz"] * fold_pole)
     design.choices["booster_target_hz"] = target
 
-    parts.update(size_booster(table, design, "pbooster", target))
+    parts.update(size_booster(table, design, "pbooster", target, corners["tt"]))
     parts[("nbooster", "input")] = choose_nbooster_input(table, design, corners)
-    parts.update(size_booster(table, design, "nbooster", target))
+    parts.update(size_booster(table, design, "nbooster", target, corners["tt"]))
     return design
 
 
@@ -755,7 +764,8 @@ def evaluate(table, limits, array, design):
             "gm_s": gm,
             "gain": dc_gain(ops, level),
             "poles": found_poles,
-            "ugf_hz": unity_gain(gm, RECORD_LOAD, found_poles),
+            "gbw_hz": bandwidth_product(gm, RECORD_LOAD),
+            "ugf_hz": loop_unity_gain(gm, RECORD_BETA, RECORD_LOAD, found_poles),
             "phase_margin_deg": phase_margin(gm, RECORD_BETA, RECORD_LOAD, found_poles),
         }
     return results
@@ -787,6 +797,7 @@ def corner_figures(result):
     return {
         "gm_s": float(f"{result['gm_s']:.4g}"),
         "dc_gain_db": round(result["gain"]["dc_gain_db"], 1),
+        "gbw_hz": float(f"{result['gbw_hz']:.4g}"),
         "ugf_hz": float(f"{result['ugf_hz']:.4g}"),
         "phase_margin_deg": round(result["phase_margin_deg"], 1),
         "noise_uv": {key: round(noise[key], 1) for key in ("ktc_uv", "thermal_uv", "flicker_uv", "total_uv")},
@@ -863,16 +874,16 @@ def report(design, results, limits, out=sys.stdout):
     write(f"  worst {corner}, tau {value * 1e9:.3f} ns")
     write()
 
-    write(f"gain and bandwidth: unity gain and phase margin at beta {RECORD_BETA:g} with "
-          f"{RECORD_LOAD * 1e12:g} pF, dc gain limit {limits.gain_db:g} dB")
-    write(f"  {'corner':8} {'gain (dB)':>9} {'pboost':>7} {'nboost':>7} {'ugf (MHz)':>9} {'fold (MHz)':>10} "
-          f"{'sink (MHz)':>10} {'pm (deg)':>8}")
+    write(f"gain and bandwidth with {RECORD_LOAD * 1e12:g} pF, loop unity gain and phase margin at beta "
+          f"{RECORD_BETA:g}, dc gain limit {limits.gain_db:g} dB")
+    write(f"  {'corner':8} {'gain (dB)':>9} {'pboost':>7} {'nboost':>7} {'gbw (MHz)':>9} {'fold (MHz)':>10} "
+          f"{'sink (MHz)':>10} {'ugf (MHz)':>9} {'pm (deg)':>8}")
     for name in names:
         result = results[name]
         gain, found_poles = result["gain"], result["poles"]
         write(f"  {name:8} {gain['dc_gain_db']:9.1f} {gain['pbooster_gain_db']:7.1f} {gain['nbooster_gain_db']:7.1f} "
-              f"{result['ugf_hz'] / 1e6:9.1f} {found_poles['fold_hz'] / 1e6:10.1f} "
-              f"{found_poles['sink_hz'] / 1e6:10.1f} {result['phase_margin_deg']:8.1f}")
+              f"{result['gbw_hz'] / 1e6:9.1f} {found_poles['fold_hz'] / 1e6:10.1f} "
+              f"{found_poles['sink_hz'] / 1e6:10.1f} {result['ugf_hz'] / 1e6:9.1f} {result['phase_margin_deg']:8.1f}")
     write(f"  OTA supply current {supply_current(design) * 1e3:.3f} mA")
     write()
 

@@ -157,7 +157,7 @@ def test_pair_noise_density_against_noise(hand, pair_run, index):
 
 # main folded cascode with ideal boosters
 
-OTA_NAMES = ["dc_gain_db", "ugf_hz", "fold_v", "sink_v", "output_cm_v", "source_id"]
+OTA_NAMES = ["dc_gain_db", "ugf_hz", "crossover_hz", "fold_v", "sink_v", "output_cm_v", "source_id"]
 
 
 def folded_cascode_deck(design, level, booster_gains, vbp):
@@ -219,6 +219,7 @@ def folded_cascode_deck(design, level, booster_gains, vbp):
         "let gain = -(v(outp) - v(outn))/(v(inp) - v(inn))",
         "meas ac dc_gain_db find vdb(gain) at=1",
         "meas ac ugf_hz when vdb(gain)=0",
+        f"meas ac crossover_hz when vdb(gain)={-20 * math.log10(sizing.RECORD_BETA):.4f}",
         ".endc",
         ".end",
         "",
@@ -255,8 +256,10 @@ def test_unity_gain_against_ac(hand, ota_run):
     # the schematic carries no junction areas, so the hand poles drop the drain allowance here
     design, results, limits, ops = hand
     found_poles = sizing.poles(design, ops, drain_cap=0.0)
-    calculated = sizing.unity_gain(results["tt"]["gm_s"], sizing.RECORD_LOAD, found_poles)
-    assert calculated == pytest.approx(ota_run["ugf_hz"], rel=0.25)
+    gm = results["tt"]["gm_s"]
+    calculated = sizing.loop_unity_gain(gm, sizing.RECORD_BETA, sizing.RECORD_LOAD, found_poles)
+    assert calculated == pytest.approx(ota_run["crossover_hz"], rel=0.25)
+    assert sizing.bandwidth_product(gm, sizing.RECORD_LOAD) == pytest.approx(ota_run["ugf_hz"], rel=0.25)
 
 
 # the checks themselves
