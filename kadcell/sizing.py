@@ -47,6 +47,7 @@ SWITCH_CAP = 20e-15
 CMFB_CAP = 100e-15
 DRAIN_CAP_PER_UM = 0.75e-15
 GATE_SOURCE_SHARE = 0.8
+MIRROR_MARGIN = 2.0
 
 # main branch currents of one side
 PAIR_CURRENT = 400e-6
@@ -313,6 +314,8 @@ def levels(design, ops, corner):
     if ("pbooster", "source") in ops:
         found["boost_fold"] = vdd - ops[("pbooster", "source")].vdsat - design.reference
         found["pb_tail"] = follower(found["fold"], ops[("pbooster", "input")], 0.0)
+        found["vbp_boost"] = vdd - ops[("pbooster", "source")].vgs
+        found["vbp_casc_boost"] = found["boost_fold"] - ops[("pbooster", "cascode")].vgs_at(vdd - found["boost_fold"])
     if ("nbooster", "input") in ops:
         found["nb_tail"] = follower(found["sink_top"], ops[("nbooster", "input")], vdd)
     return found
@@ -585,11 +588,11 @@ def plan():
         ("pbooster", "input"): Part(NMOS, 0.5, None, 0.5),
         ("pbooster", "tail"): Part(NMOS, None, None, None),
         ("pbooster", "source"): Part(PMOS, 0.5, None, 0.5),
-        ("pbooster", "cascode"): Part(PMOS, 0.5, None, 0.5),
-        ("pbooster", "sink"): Part(NMOS, 1.0, None, 0.5),
+        ("pbooster", "cascode"): Part(PMOS, 0.5, None, 2.0),
+        ("pbooster", "sink"): Part(NMOS, None, None, 2.0),
         ("nbooster", "input"): Part(PMOS, None, None, 2.0),
         ("nbooster", "tail"): Part(PMOS, None, None, None),
-        ("nbooster", "load"): Part(NMOS, 1.0, None, 0.5),
+        ("nbooster", "load"): Part(NMOS, None, None, 2.0),
     }
 
 
@@ -632,6 +635,17 @@ def size_booster(table, design, group, target_hz, corner):
         current = max(MIN_BOOSTER_CURRENT,
                       math.ceil(2 * math.pi * target_hz * load / gm_id / CURRENT_STEP - 1e-6) * CURRENT_STEP)
     return booster_parts(parts, group, current)
+
+
+def choose_mirror(table, part, target_hz):
+    """Longest swept length whose mirror pole, gm over the Cgg of both devices, is MIRROR_MARGIN times
+    the booster's unity-gain frequency. The mirror's other half reaches the output through that pole."""
+    for length in sorted({key[2] for key in table.curves if key[1] == part.kind}, reverse=True):
+        trial = replace(part, l=length, current=10e-6).sized()
+        op = point(table, trial, "tt")
+        if op.gm / (2 * math.pi * 2 * op.cgg) >= MIRROR_MARGIN * target_hz:
+            return replace(part, l=length)
+    raise SizingError(f"no {part.kind} length puts a mirror pole {MIRROR_MARGIN:g} times above {target_hz:.3g} Hz")
 
 
 def choose_nbooster_input(table, design, corners):
@@ -738,6 +752,8 @@ def size(table, limits, array):
     target = math.sqrt(budget["closed_loop_hz"] * fold_pole)
     design.choices["booster_target_hz"] = target
 
+    parts[("pbooster", "sink")] = choose_mirror(table, parts[("pbooster", "sink")], target)
+    parts[("nbooster", "load")] = choose_mirror(table, parts[("nbooster", "load")], target)
     parts.update(size_booster(table, design, "pbooster", target, corners["tt"]))
     parts[("nbooster", "input")] = choose_nbooster_input(table, design, corners)
     parts.update(size_booster(table, design, "nbooster", target, corners["tt"]))
@@ -803,7 +819,8 @@ def corner_figures(result):
         "noise_uv": {key: round(noise[key], 1) for key in ("ktc_uv", "thermal_uv", "flicker_uv", "total_uv")},
         "tau_ns": round(1e9 * result["settling"]["tau_s"], 3),
         "margins_mv": {margin_key(row): round(1000 * row.value, 1) for row in result["headroom"]},
-        "levels": {key: round(level[key], 3) for key in ("fold", "sink_top", "boost_fold", "tail", "pgate", "ngate")},
+        "levels": {key: round(level[key], 3) for key in ("fold", "sink_top", "boost_fold", "tail", "pgate", "ngate",
+                                                          "vbp_boost", "vbp_casc_boost")},
     }
 
 
