@@ -1,5 +1,5 @@
 * ota_ac: open-loop gain and phase of ota_core, differential loop closed at DC only
-.param vcmi=1.0 vocm=0.75 fold_drop=0.3 sink_top=0.2 boost_drop=0.35 casc_shift=0.3
+.param vcmi=1.0 vocm=0.75 fold_drop=0.318 sink_top=0.187 boost_drop=0.172 casc_shift=0.321
 .param cload=1.6p swing=0
 
 Xdut inp inn outp outn vcmfb vbn vbp vbp_boost vbp_casc_boost vref_fold vref_sink vdd vss ota_core
@@ -27,19 +27,19 @@ Bcmfb vcmfb 0 V = 0.9 + 0.9*tanh(1000*((v(outp) + v(outn))/2 - v(vocm)))
 * bias: each gate is servoed, within the rails, until a replica finger carries its share at the drain
 * voltage it has in the core
 Vfoldlevel foldlevel 0 {vdd-fold_drop}
-Ibn 0 tailrep_d 50u
-Xtailrep_pair tailrep_d vcmi_node tailrep_s 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=2
-Xtailrep tailrep_s vbn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 m=3
+Ibn 0 tailrep_d {8*400u/24}
+Xtailrep_pair tailrep_d vcmi_node tailrep_s 0 sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 m=8
+Xtailrep tailrep_s vbn 0 0 sky130_fd_pr__nfet_01v8 w=5.8 l=1 m=7
 Vcmi vcmi_node 0 {vcmi}
 Bbn vbn 0 V = 0.9 + 0.9*tanh(100*(v(tailrep_d) - v(foldlevel)))
 
-Ibp sourcerep_d 0 {550u/24}
-Xsourcerep sourcerep_d vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2
+Ibp sourcerep_d 0 {550u/72}
+Xsourcerep sourcerep_d vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2
 Bbp vbp 0 V = 0.9 + 0.9*tanh(100*(v(sourcerep_d) - v(foldlevel)))
 
 Vboostlevel boostlevel 0 {vdd-boost_drop}
-Ibpb boostrep_d 0 20u
-Xboostrep boostrep_d vbp_boost vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5
+Ibpb boostrep_d 0 2.135u
+Xboostrep boostrep_d vbp_boost vdd vdd sky130_fd_pr__pfet_01v8 w=4.3 l=0.5
 Bbpb vbp_boost 0 V = 0.9 + 0.9*tanh(100*(v(boostrep_d) - v(boostlevel)))
 Ecasc vbp_casc_boost cascshift vbp_boost 0 1
 Vcascshift cascshift 0 {-casc_shift}
@@ -54,9 +54,9 @@ Choldnp xdut.ngate_p 0 1e-18
 Choldnn xdut.ngate_n 0 1e-18
 
 * the operating point is found in one Newton run from here, where gmin stepping takes 30 s a run
-.nodeset v(outp)=0.75 v(outn)=0.75 v(inp)=1.0 v(inn)=1.0 v(vcmfb)=0.69 v(vbn)=0.69 v(vbp)=0.56 v(vbp_boost)=0.66
-.nodeset v(xdut.fold_p)=1.5 v(xdut.fold_n)=1.5 v(xdut.sink_p)=0.2 v(xdut.sink_n)=0.2 v(xdut.tail)=0.22
-.nodeset v(xdut.pgate_p)=0.65 v(xdut.pgate_n)=0.65 v(xdut.ngate_p)=0.9 v(xdut.ngate_n)=0.9
+.nodeset v(outp)=0.75 v(outn)=0.75 v(inp)=1.0 v(inn)=1.0 v(vcmfb)=0.68 v(vbn)=0.74 v(vbp)=0.50 v(vbp_boost)=0.77
+.nodeset v(xdut.fold_p)=1.48 v(xdut.fold_n)=1.48 v(xdut.sink_p)=0.19 v(xdut.sink_n)=0.19 v(xdut.tail)=0.24
+.nodeset v(xdut.pgate_p)=0.54 v(xdut.pgate_n)=0.54 v(xdut.ngate_p)=0.91 v(xdut.ngate_n)=0.91
 
 * window of the operating-point differential output
 Vwindow window 0 0
