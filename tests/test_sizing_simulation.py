@@ -56,10 +56,10 @@ def parse(text, names):
     return values
 
 
-def simulate(text, folder, names):
+def simulate(text, folder, names, init=()):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *init]) + "\n")
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
@@ -260,6 +260,54 @@ def test_unity_gain_against_ac(hand, ota_run):
     calculated = sizing.loop_unity_gain(gm, sizing.RECORD_BETA, sizing.RECORD_LOAD, found_poles)
     assert calculated == pytest.approx(ota_run["crossover_hz"], rel=0.25)
     assert sizing.bandwidth_product(gm, sizing.RECORD_LOAD) == pytest.approx(ota_run["ugf_hz"], rel=0.25)
+
+
+# ota_ac on the ota_core schematic
+
+BENCH = ROOT / "benches" / "ota_ac.sp"
+NETLIST = ROOT / "netlists" / "ota_core.spice"
+BENCH_NAMES = ["dc_gain_db", "crossover_hz", "phase_margin_deg", "ugf_hz", "vod_mv"]
+
+
+def bench_deck():
+    """The ota_ac testbench at tt as signoff runs it on the schematic: models, corner, supply, the
+    netlist that make views writes from the sizing record, and the deck without its title line."""
+    body = BENCH.read_text().split("\n", 1)[1]
+    return "\n".join(["* ota_ac on the ota_core schematic, tt", f".lib \"{models()}\" tt", ".temp 27",
+                      ".param vdd=1.8", NETLIST.read_text(), body])
+
+
+@pytest.fixture(scope="module")
+def bench_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ota_ac_tt")
+    return simulate(bench_deck(), folder, BENCH_NAMES, init=["set ngbehavior=hsa"])
+
+
+def test_bench_follows_the_hand_levels(hand):
+    design, results, limits, ops = hand
+    params = {}
+    for line in BENCH.read_text().splitlines():
+        if line.startswith(".param"):
+            params.update(pair.split("=") for pair in line.split()[1:])
+    level = results["tt"]["levels"]
+    assert 1.8 - float(params["fold_drop"]) == pytest.approx(level["fold"], abs=0.001)
+    assert float(params["sink_top"]) == pytest.approx(level["sink_top"], abs=0.001)
+    assert 1.8 - float(params["boost_drop"]) == pytest.approx(level["boost_fold"], abs=0.001)
+    assert float(params["casc_shift"]) == pytest.approx(level["vbp_boost"] - level["vbp_casc_boost"], abs=0.001)
+
+
+def test_dc_gain_against_ota_ac(hand, bench_run):
+    design, results, limits, ops = hand
+    assert abs(bench_run["vod_mv"]) < 1
+    assert results["tt"]["gain"]["dc_gain_db"] == pytest.approx(bench_run["dc_gain_db"], abs=3.0)
+
+
+def test_unity_gain_against_ota_ac(hand, bench_run):
+    # the loop's unity gain at beta 0.19 is the bench's crossover; the schematic has no junction areas
+    design, results, limits, ops = hand
+    found_poles = sizing.poles(design, ops, drain_cap=0.0)
+    calculated = sizing.loop_unity_gain(results["tt"]["gm_s"], sizing.RECORD_BETA, sizing.RECORD_LOAD, found_poles)
+    assert calculated == pytest.approx(bench_run["crossover_hz"], rel=0.25)
 
 
 # the checks themselves
