@@ -13,7 +13,9 @@ The netlist ``netlists/ota_core.spice`` is written by ``python3 -m
 kadcell.build`` from the sizing record ``design/ota_start.json`` through
 ``kadcell/ota.py``. The generator reads nothing else, so the record that
 ``make hand`` writes replaces the present one without a change of code. The
-present record is marked "provisional, from the architecture". A record
+present record is the one that ``make hand`` writes, and the device table
+and the results below were made on the earlier record marked "provisional,
+from the architecture". A record
 that is missing, is not JSON, lacks a section, a level or a device key, or
 holds a size that is not a positive number, a finger count that is not a
 whole number, a finger off the 5 nm grid or below 0.42 um, or a length
@@ -144,9 +146,10 @@ driven by a behavioural source, limited to the rails, that servoes a replica
 finger of the device it biases until that finger carries its share of the
 current at the drain voltage it has in the core. The replica of the tail
 stands under two input-pair fingers at vcmi, so it sees the tail voltage of
-the core. vbp_casc_boost is held 0.3 V below vbp_boost, vref_fold at vdd -
-0.3 V and vref_sink at 0.2 V. ``tests/test_ota.py`` checks that the replica
-fingers, their currents and these levels agree with the record.
+the core. vbp_casc_boost is held 0.321 V below vbp_boost, vref_fold at vdd -
+0.318 V and vref_sink at 0.187 V, the tt levels of the record from ``make
+hand``. ``tests/test_ota.py`` checks that the replica fingers, their
+currents and these levels agree with the record.
 
 .. list-table::
    :header-rows: 1
