@@ -64,7 +64,7 @@ Findings
        tails and cascode gates are in the headroom table with a 50 mV margin.
      - ``make hand`` prints the headroom table at the three corners, with
        the PMOS cascode gate against the floor and ceiling of its booster's
-       output (105 mV above the floor at ss_cold, the least) and both
+       output (119 mV above the floor at ss_cold, the least) and both
        booster tails. ``tests/test_sizing.py`` puts every margin at 49 mV
        (a miss) and at 50 mV (not a miss). ``benches/ota_ac.sp`` run by
        ``signoff sim`` at ss_cold prints every booster output and every

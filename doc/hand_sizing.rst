@@ -43,9 +43,9 @@ branch. Each device is sized at tt from its current and a current density,
 and keeps that density at the other corners, because the bias mirrors hold
 the currents. Widths are split into fingers of at most 6 um on a 50 nm
 step, in an even number for the main devices and a multiple of four for the
-input pair. Where a
-density is chosen from the headroom, the rule aims at 75 mV, which leaves
-25 mV over the 50 mV rule for rounding and for the bias block's replicas.
+input pair. Where a density is chosen from the headroom, the rule aims at
+75 mV, which leaves 25 mV over the 50 mV rule for rounding and for the bias
+block's replicas.
 
 .. list-table::
    :header-rows: 1
@@ -71,27 +71,36 @@ density is chosen from the headroom, the rule aims at 75 mV, which leaves
      - 1.0
      - the largest for which the NMOS cascode keeps 75 mV at the low output
        (0.385 V) at every corner
-   * - PMOS-cascode booster input, source, cascode, sink
-     - 0.5, 0.5, 0.5, 1.0
+   * - PMOS-cascode booster input, source
+     - 0.5
+     - 0.5 uA/um
+   * - PMOS-cascode booster cascode
+     - 0.5
      - 2 uA/um
+   * - PMOS-cascode booster sink, NMOS-cascode booster load
+     - chosen
+     - 2 uA/um, at the longest swept length whose mirror pole (gm over the Cgg
+       of both mirror devices) lies at least twice the booster's unity-gain
+       frequency, because the mirror's other half reaches the output through
+       that pole
    * - NMOS-cascode booster input
      - chosen
      - for each swept PMOS length, the largest swept density that keeps 75 mV
        on both the booster's tail and its output ceiling at every corner. The
        length with the highest booster gain at its worst corner is taken.
-   * - NMOS-cascode booster load
-     - 1.0
-     - 2 uA/um
    * - booster tails
      - mirrored
      - the PMOS-cascode booster's tail shares vbn with the main tail, and the
        NMOS-cascode booster's tail shares vbp with the main source, so each
-       takes that device's length, finger width and density
+       takes that device's length and density
 
 Each booster's unity-gain frequency is placed at the geometric mean of the
-closed-loop bandwidth and the fold-node pole at tt (238 MHz), on the gate
-capacitance of the cascode it drives and the drains of its own output
-devices. Its input current is rounded up to 5 uA, with 10 uA at least.
+closed-loop bandwidth and the fold-node pole at tt (238 MHz). The source of
+the cascode it drives follows the cascode's gate with a gain of
+gm/(gm + gmb + gds), so the booster moves only the rest of the cascode's
+Cgs. Cgs is taken as 0.8 of the table's Cgg, and the drains of the
+booster's own output devices are added. The input current is rounded up to
+0.5 uA, with 1 uA at least.
 
 The results of the current sizing, made by ``make hand`` on the committed
 device table:
@@ -150,69 +159,70 @@ device table:
      - 1.54
    * - pbooster.input
      - nfet_01v8
-     - 9.6
+     - 2.15
      - 0.5
-     - 2
-     - 19.0
-     - 1.98
+     - 1
+     - 1.1
+     - 0.50
    * - pbooster.tail
      - nfet_01v8
-     - 11.6
+     - 0.65
      - 1
-     - 2
-     - 38.1
+     - 1
+     - 2.1
      - 3.28
    * - pbooster.source
      - pfet_01v8
-     - 19.2
+     - 4.3
      - 0.5
-     - 4
-     - 38.1
-     - 1.98
+     - 1
+     - 2.1
+     - 0.50
    * - pbooster.cascode
      - pfet_01v8
-     - 9.6
+     - 0.55
      - 0.5
-     - 2
-     - 19.0
-     - 1.98
+     - 1
+     - 1.1
+     - 1.94
    * - pbooster.sink
      - nfet_01v8
-     - 9.6
+     - 0.55
+     - 0.75
      - 1
-     - 2
-     - 19.0
-     - 1.98
+     - 1.1
+     - 1.94
    * - nbooster.input
      - pfet_01v8
-     - 89.25
+     - 26.75
      - 0.35
-     - 15
-     - 26.7
+     - 5
+     - 8.0
      - 0.30
    * - nbooster.tail
      - pfet_01v8
-     - 42
+     - 12.6
      - 2
-     - 7
-     - 53.5
+     - 3
+     - 16.0
      - 1.27
    * - nbooster.load
      - nfet_01v8
-     - 13.5
+     - 4.05
+     - 0.75
      - 1
-     - 3
-     - 26.7
+     - 8.0
      - 1.98
 
-The OTA draws 1.36 mA from vdd: 1.10 mA in the PMOS sources and 0.26 mA in
-the boosters.
+The OTA draws 1.14 mA from vdd: 1.10 mA in the PMOS sources and 0.04 mA in
+the boosters. The PMOS-cascode boosters run on 1.1 uA an input, so their
+devices are 0.55 um to 4.3 um wide.
 
 Levels
 ------
 
-The three references of the core follow the Vdsat of a replica of the
-device below them, as replicas in the bias block are to make them: vref_fold lies 75 mV
+The three references of the core follow the Vdsat of the device below
+them, as replicas in the bias block are to make them. vref_fold lies 75 mV
 plus the main source's Vdsat below vdd, vref_sink 75 mV plus the main
 sink's Vdsat above vss, and the PMOS-cascode booster's fold node 75 mV plus
 its source's Vdsat below vdd. A reference fixed at one distance from vdd
@@ -220,7 +230,9 @@ does not serve, because the source's Vdsat is highest at ff_hot while the
 room above the high output is least at ss_cold. The margins of these
 three devices are therefore 75 mV at every corner by construction, and the
 bias block must hold the references to that. The record gives the tt levels
-under ``levels`` and each corner's under ``figures``.
+under ``levels`` and each corner's under ``figures``, with the booster bias
+voltages vbp_boost and vbp_casc_boost that put the booster fold node at its
+level.
 
 Gate-source voltages carry the body effect of their own source voltage,
 with the body at vss for NMOS and at vdd for PMOS, as the schematic
@@ -257,17 +269,25 @@ from 0.15, 0.5 and 1 um, and 0.35 and 0.49 for PMOS from 0.15 and 0.25 um.
      - 0.939
      - 0.885
    * - boost_fold
-     - 1.558
-     - 1.397
-     - 1.725
+     - 1.628
+     - 1.461
+     - 1.799
    * - pb_tail
-     - 0.673
-     - 0.498
-     - 0.849
+     - 0.736
+     - 0.552
+     - 0.920
    * - nb_tail
      - 1.254
      - 1.332
      - 1.183
+   * - vbp_boost
+     - 0.774
+     - 0.459
+     - 1.076
+   * - vbp_casc_boost
+     - 0.453
+     - 0.170
+     - 0.731
 
 Headroom
 --------
@@ -358,27 +378,27 @@ and the input pair at vcmi = 1.0 V.
      - tt
    * - pbooster output floor
      - pbooster.sink
-     - 419.7
-     - 105.4
-     - 759.3
+     - 435.8
+     - 118.9
+     - 776.9
      - ss_cold
    * - pbooster output ceiling
      - pbooster.cascode
-     - 848.5
-     - 1044.1
-     - 642.7
+     - 920.2
+     - 1109.5
+     - 718.4
      - ff_hot
    * - pbooster tail
      - pbooster.tail
-     - 522.5
-     - 376.1
-     - 675.1
+     - 585.3
+     - 430.0
+     - 746.4
      - ss_cold
    * - pbooster input
      - pbooster.input
-     - 794.8
-     - 827.9
-     - 769.5
+     - 832.8
+     - 862.4
+     - 807.8
      - ff_hot
    * - pbooster source
      - pbooster.source
@@ -388,33 +408,33 @@ and the input pair at vcmi = 1.0 V.
      - tt
    * - pbooster diode cascode
      - pbooster.cascode
-     - 693.6
-     - 503.2
-     - 887.3
+     - 774.2
+     - 574.6
+     - 973.7
      - ss_cold
    * - nbooster output ceiling
      - nbooster.input
      - 271.0
      - 330.8
-     - 215.3
+     - 215.4
      - ff_hot
    * - nbooster output floor
      - nbooster.load
-     - 786.6
-     - 839.5
-     - 742.6
+     - 801.8
+     - 852.3
+     - 759.2
      - ff_hot
    * - nbooster tail
      - nbooster.tail
      - 302.8
      - 75.1
-     - 532.3
+     - 532.2
      - ss_cold
    * - nbooster diode input
      - nbooster.input
-     - 483.1
-     - 524.0
-     - 443.3
+     - 490.6
+     - 528.9
+     - 452.5
      - ff_hot
 
 Noise
@@ -559,12 +579,13 @@ gds\ :sub:`table` (0.5 V - Vdsat) / (Vds - Vdsat). Without this the
 sources and sinks, held 75 mV above Vdsat, would get a fifth to a quarter of
 their gds and the gain would read 4 dB high.
 
-The unity-gain frequency and the phase margin use gm / (2 pi f 1.6 pF) with
+The open-loop gain above the dominant pole is gm / (2 pi f 1.6 pF), with
 the poles of the fold node (gm of the PMOS cascode over the Cgg of the
 cascode and the booster input and the drains of the pair and the source)
-and of the sink top node. The unity-gain frequency is where the gain falls
-to 1, and the phase margin is 180 degrees plus the phase where it falls to
-1/0.19. The booster doublets are not modelled.
+and of the sink top node. The record gives gm / (2 pi 1.6 pF) as gbw_hz.
+Its ugf_hz is the unity-gain frequency of the loop at beta = 0.19, where
+the gain falls to 1/0.19, and the phase margin is 180 degrees plus the phase
+there. The boosters' own loops are not modelled.
 
 .. list-table::
    :header-rows: 1
@@ -573,34 +594,38 @@ to 1, and the phase margin is 180 degrees plus the phase where it falls to
      - DC gain (dB)
      - PMOS-cascode booster (dB)
      - NMOS-cascode booster (dB)
-     - unity gain (MHz)
+     - gm/(2 pi 1.6 pF) (MHz)
      - fold pole (MHz)
      - sink pole (MHz)
+     - loop unity gain (MHz)
      - phase margin (deg)
    * - tt
-     - 93.1
+     - 93.0
      - 43.3
-     - 29.6
-     - 424
-     - 508
-     - 1014
-     - 71.5
+     - 29.2
+     - 600
+     - 529
+     - 1336
+     - 111
+     - 73.4
    * - ss_cold
-     - 88.2
-     - 33.3
-     - 32.0
-     - 489
-     - 599
-     - 1116
-     - 71.5
+     - 89.0
+     - 34.2
+     - 31.6
+     - 690
+     - 625
+     - 1486
+     - 128
+     - 73.5
    * - ff_hot
-     - 88.5
-     - 42.5
-     - 27.2
-     - 377
-     - 430
-     - 932
-     - 70.9
+     - 88.3
+     - 42.3
+     - 26.9
+     - 540
+     - 448
+     - 1220
+     - 100
+     - 72.7
 
 
 Hand against simulation
@@ -608,18 +633,23 @@ Hand against simulation
 
 ``tests/test_sizing_simulation.py`` compares the hand figures at tt with
 ngspice on the kit's models, at one point each, with a tolerance that
-catches a factor of 2. The first deck holds one input device of the record
-at its operating point (gate at vcmi, drain at the fold level, 400 uA
-drawn from the source through a current source, the source at AC ground)
-for .op and .noise. The second is the main folded cascode of the record,
-both sides, with each booster an ideal amplifier of the hand gain, an ideal
-800 uA tail, the PMOS sources biased by a replica finger servoed to the fold
-level, and the sinks by an ideal common-mode loop. Its differential loop is
-closed at DC through 1 GH, and each output carries 1.6 pF. The ota_ac
-testbench of ota_core is not yet part of this comparison.
+catches a factor of 2. It runs three decks:
+
+- One input device of the record at its operating point (gate at vcmi, drain
+  at the fold level, 400 uA drawn from its source, the source at AC ground),
+  for .op and .noise.
+- The main folded cascode of the record, both sides, with each booster an
+  ideal amplifier of the hand gain, an ideal 800 uA tail, the PMOS sources
+  biased by a replica finger servoed to the fold level and the sinks by an
+  ideal common-mode loop, the differential loop closed at DC through 1 GH,
+  and 1.6 pF on each output.
+- The ota_ac testbench (``benches/ota_ac.sp``) on the ota_core schematic
+  written from the record, as ``signoff sim`` runs it at tt. Its bias
+  replicas and levels follow the record, which ``tests/test_sizing_simulation.py``
+  and ``tests/test_ota.py`` check.
 
 The figures below were made by ``python3 -m pytest tests/test_sizing_simulation.py``
-on the committed record. The two ngspice runs take 22 s of CPU.
+on the committed record. The three ngspice runs take 36 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -648,23 +678,39 @@ on the committed record. The two ngspice runs take 22 s of CPU.
      - 2.42 nV/rtHz
      - 2.41 nV/rtHz
      - 0.7 to 1.4 in power
-   * - fold node, sink top, output common mode
+   * - fold node, sink top, output common mode, ideal boosters
      - 1.482 V, 0.187 V, 0.750 V
      - 1.482 V, 0.187 V, 0.750 V (.op)
      - 10 mV
-   * - DC gain
-     - 93.1 dB
-     - 92.8 dB (.ac at 1 Hz)
+   * - DC gain, ideal boosters
+     - 93.0 dB
+     - 92.7 dB (.ac at 1 Hz)
      - 3 dB
-   * - unity-gain frequency with 1.6 pF
-     - 545 MHz
+   * - gm / (2 pi 1.6 pF) against the 0 dB crossing, ideal boosters
+     - 600 MHz
      - 590 MHz (.ac)
      - 25 %
+   * - loop unity gain at beta = 0.19, ideal boosters
+     - 114 MHz
+     - 112 MHz (.ac)
+     - 25 %
+   * - DC gain, ota_ac
+     - 93.0 dB
+     - 91.9 dB (dc_gain_db)
+     - 3 dB
+   * - loop unity gain at beta = 0.19, ota_ac
+     - 114 MHz
+     - 123 MHz (crossover_hz)
+     - 25 %
 
-The schematic carries no junction areas, so the hand unity-gain frequency
-is taken here without the drain allowance (545 MHz). The deck's ideal
-boosters leave out the NMOS-cascode booster's input capacitance on the sink
-node, which puts the simulated figure 8 % higher.
+The schematic carries no junction areas, so the hand poles are taken here
+without the drain allowance, which moves the loop unity gain from 111 MHz to
+114 MHz. Two figures of ota_ac are not compared. Its 0 dB crossing (361 MHz
+against 600 MHz for gm / (2 pi 1.6 pF)) and its phase margin (73.6 degrees
+against 85.4 degrees from the hand poles without the drain allowance) both
+carry the phase and the attenuation that the booster loops add near their
+own bandwidth, which the hand equations leave out. The 73.4 degrees of the
+record include the drain allowance and agree with ota_ac only by chance.
 
 Limits of the hand equations
 ----------------------------
@@ -679,3 +725,7 @@ Limits of the hand equations
 - The settling error is that of a single pole after a slewing step. The
   booster doublets and the non-dominant poles only enter through the phase
   margin, which is why the time constant is held at half the allowed one.
+- The PMOS-cascode boosters come out at 1.1 uA an input with devices down to
+  0.55 um wide, where the table's 10 um devices describe them less well and
+  mismatch moves the fold level most. The mismatch runs of ota_ac will show
+  how far.
