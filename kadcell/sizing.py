@@ -615,8 +615,9 @@ def booster_parts(parts, group, current):
 
 def size_booster(table, design, group, target_hz, corner):
     """Smallest input current that puts the booster's unity-gain frequency at target_hz. The cascode's
-    source follows its gate with gain gm/(gm + gmb + gds), so the booster drives only that share's
-    remainder of the cascode's Cgs, besides the rest of its Cgg and the drains of its own outputs."""
+    source follows its gate with gain gm/(gm + gmb + gds), so the booster moves only the rest of the
+    cascode's Cgs (GATE_SOURCE_SHARE of its Cgg), besides the other part of the Cgg and the drains of
+    its own outputs."""
     parts = design.parts
     role = "pcascode" if group == "pbooster" else "ncascode"
     outputs = ("cascode", "sink") if group == "pbooster" else ("input", "load")
@@ -645,7 +646,8 @@ def choose_mirror(table, part, target_hz):
         op = point(table, trial, "tt")
         if op.gm / (2 * math.pi * 2 * op.cgg) >= MIRROR_MARGIN * target_hz:
             return replace(part, l=length)
-    raise SizingError(f"no {part.kind} length puts a mirror pole {MIRROR_MARGIN:g} times above {target_hz:.3g} Hz")
+    raise SizingError(f"no {part.kind} length puts a mirror pole {MIRROR_MARGIN:g} times above "
+                      f"{target_hz:.3g} Hz")
 
 
 def choose_nbooster_input(table, design, corners):

@@ -336,3 +336,21 @@ def test_committed_sizing_has_no_miss(committed):
     design, results, limits = committed
     assert sizing.misses(results) == []
     assert sizing.budget_misses(results, limits) == []
+
+
+def test_mirror_is_the_longest_that_keeps_its_pole_above_twice_the_booster(committed):
+    design, results, limits = committed
+    table = sizing.devices.load()
+    target = design.choices["booster_target_hz"]
+    lengths = sorted({key[2] for key in table.curves if key[1] == NMOS})
+
+    def pole(length):
+        op = sizing.point(table, Part(NMOS, length, 10e-6, 2.0).sized(), "tt")
+        return op.gm / (2 * math.pi * 2 * op.cgg)
+
+    chosen = design.parts[("pbooster", "sink")].l
+    assert pole(chosen) >= 2 * target
+    longer = [length for length in lengths if length > chosen]
+    assert longer and pole(longer[0]) < 2 * target
+    with pytest.raises(SizingError, match="mirror pole"):
+        sizing.choose_mirror(table, Part(NMOS, None, None, 2.0), 1e12)
