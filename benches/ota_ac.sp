@@ -1,5 +1,5 @@
 * ota_ac: open-loop gain and phase of ota_core, differential loop closed at DC only
-.param vcmi=1.0 vocm=0.75 fold_drop=0.318 sink_top=0.187 boost_drop=0.35 casc_shift=0.3
+.param vcmi=1.0 vocm=0.75 fold_drop=0.318 sink_top=0.187 boost_drop=0.172 casc_shift=0.321
 .param cload=1.6p swing=0
 
 Xdut inp inn outp outn vcmfb vbn vbp vbp_boost vbp_casc_boost vref_fold vref_sink vdd vss ota_core
@@ -29,7 +29,7 @@ Bcmfb vcmfb 0 V = 0.9 + 0.9*tanh(1000*((v(outp) + v(outn))/2 - v(vocm)))
 .param pair_w=5.5 pair_l=0.5 pair_id={400u/24}
 .param tail_w=5.8 tail_l=1 tail_id={800u/42}
 .param source_w=6 source_l=2 source_id={550u/72}
-.param boost_w=4.8 boost_l=0.5 boost_id={38.095u/4}
+.param boost_w=4.3 boost_l=0.5 boost_id={2.135u/1}
 
 Vfoldlevel foldlevel 0 {vdd-fold_drop}
 Vcmi vcmi_node 0 {vcmi}
@@ -59,9 +59,9 @@ Choldnp xdut.ngate_p 0 1e-18
 Choldnn xdut.ngate_n 0 1e-18
 
 * the operating point is found in one Newton run from here, where gmin stepping takes 30 s a run
-.nodeset v(outp)=0.75 v(outn)=0.75 v(inp)=1.0 v(inn)=1.0 v(vcmfb)=0.69 v(vbn)=0.69 v(vbp)=0.56 v(vbp_boost)=0.66
-.nodeset v(xdut.fold_p)=1.48 v(xdut.fold_n)=1.48 v(xdut.sink_p)=0.19 v(xdut.sink_n)=0.19 v(xdut.tail)=0.22
-.nodeset v(xdut.pgate_p)=0.65 v(xdut.pgate_n)=0.65 v(xdut.ngate_p)=0.9 v(xdut.ngate_n)=0.9
+.nodeset v(outp)=0.75 v(outn)=0.75 v(inp)=1.0 v(inn)=1.0 v(vcmfb)=0.68 v(vbn)=0.74 v(vbp)=0.50 v(vbp_boost)=0.77
+.nodeset v(xdut.fold_p)=1.48 v(xdut.fold_n)=1.48 v(xdut.sink_p)=0.19 v(xdut.sink_n)=0.19 v(xdut.tail)=0.24
+.nodeset v(xdut.pgate_p)=0.54 v(xdut.pgate_n)=0.54 v(xdut.ngate_p)=0.91 v(xdut.ngate_n)=0.91
 
 * window of the operating-point differential output
 Vwindow window 0 0

@@ -131,8 +131,8 @@ driven by a behavioural source, limited to the rails, that servoes a replica
 finger of the device it biases until that finger carries its share of the
 current at the drain voltage it has in the core. The tail replica stands
 under an input-pair finger at vcmi, so it sees the tail voltage of the core.
-vbp_casc_boost is held 0.3 V below vbp_boost, vref_fold at the record's fold
-level below vdd and vref_sink at its sink level. The replica sizes and the
+vbp_casc_boost is held 0.321 V below vbp_boost, vref_fold at the record's fold
+level below vdd and vref_sink at its sink level, the tt levels of the record. The replica sizes and the
 levels are parameters at the top of the deck, and ``tests/test_ota.py``
 requires them to equal the record's. With the present record the tail
 carries 2.6 % more than its 800 uA at tt, because its replica is one finger

@@ -230,9 +230,9 @@ print @m.xdut.xpb_input_out_p.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xnb_input_out
 """
 
 
-WINDOW_MISS = pytest.mark.xfail(strict=True, reason=(
-    "the hand sizing puts both booster bandwidths above the non-dominant pole (about 850 MHz against 660 MHz "
-    "at tt) and the PMOS-cascode booster's loop peaks by 10 dB; listed as open:miss:booster_window"))
+ESTIMATE_MISS = pytest.mark.xfail(strict=True, reason=(
+    "on the hand record the gm-over-C estimate of the PMOS-cascode booster gives about 173 MHz where ota_ac "
+    "measures about 267 MHz; listed as open:miss:pbooster_bandwidth_estimate"))
 RECORDS = {"hand": RECORD, "provisional": PROVISIONAL}
 
 
@@ -256,7 +256,7 @@ def test_bench_at_tt_meets_the_gain(tt_runs, record):
     assert 60 < values["phase_margin_deg"] < 90
 
 
-@pytest.mark.parametrize("record", [pytest.param("hand", marks=WINDOW_MISS), "provisional"])
+@pytest.mark.parametrize("record", RECORDS)
 @pytest.mark.parametrize("booster", ["pbooster", "nbooster"])
 def test_booster_lies_between_the_closed_loop_band_and_the_non_dominant_pole(tt_runs, record, booster):
     _, values, _ = tt_runs[record]
@@ -266,13 +266,14 @@ def test_booster_lies_between_the_closed_loop_band_and_the_non_dominant_pole(tt_
     assert values[f"{booster}_peak_db"] < 3
 
 
-@pytest.mark.parametrize("booster, cascode, sensing", [("pbooster_hz", "pcascode_p", "pb_input_out_p"),
-                                                       ("nbooster_hz", "ncascode_p", "nb_input_out_p")])
-def test_booster_bandwidth_agrees_with_gm_over_c(tt_runs, booster, cascode, sensing):
-    # the cascode follows its gate with gain gm/(gm + gmbs + gds), which bootstraps its gate-source part;
-    # the provisional sizing is used because its booster loops are damped enough for the 3 dB point to
-    # stand for the unity-gain frequency
-    _, values, device = tt_runs["provisional"]
+@pytest.mark.parametrize("record, booster, cascode, sensing", [
+    ("provisional", "pbooster_hz", "pcascode_p", "pb_input_out_p"),
+    ("provisional", "nbooster_hz", "ncascode_p", "nb_input_out_p"),
+    pytest.param("hand", "pbooster_hz", "pcascode_p", "pb_input_out_p", marks=ESTIMATE_MISS),
+    ("hand", "nbooster_hz", "ncascode_p", "nb_input_out_p")])
+def test_booster_bandwidth_agrees_with_gm_over_c(tt_runs, record, booster, cascode, sensing):
+    # the cascode follows its gate with gain gm/(gm + gmbs + gds), which bootstraps its gate-source part
+    _, values, device = tt_runs[record]
     follow = device[cascode, "gm"] / (device[cascode, "gm"] + device[cascode, "gmbs"] + device[cascode, "gds"])
     load = device[cascode, "cgd"] + device[cascode, "cgb"] + (1 - follow) * device[cascode, "cgs"]
     estimate = device[sensing, "gm"] * follow / (2 * math.pi * load)
