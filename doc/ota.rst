@@ -203,31 +203,15 @@ It gives 179 MHz against the simulated 231 MHz for the PMOS-cascode booster
 (1.2 dB of peaking) and 341 MHz against 303 MHz for the other, within the
 35 % that the test allows.
 
-The record from ``make hand`` misses the window at every corner. Both
-boosters lie above pole2_hz, and the PMOS-cascode booster's loop peaks by
-10 to 12.7 dB, a phase margin near 20 degrees. The open-loop response of the
-stage flattens near 7 dB between 250 and 600 MHz, where its phase turns
-upward, although the phase margin at the crossover stays at 87 degrees.
-The causes lie in the booster rule of the hand sizing, and ``kadcell/ota.py``
-builds what the record says.
-
-- The PMOS-cascode booster's tail takes whole fingers of the main tail at
-  19 uA each, and the 10 uA floor for each input asks for two, so each input
-  carries 19 uA at 2 uA/um. Its gm of 0.32 mS on the 41 fF that the hand
-  equations take as the load gives 1.23 GHz by those same equations, against
-  the 238 MHz target.
-- The NMOS-cascode booster is sized on the whole Cgg of the NMOS cascode
-  (265 fF with the drains), which gives 262 MHz. The cascode's source follows
-  its gate with a gain of about 0.83, so most of Cgs is bootstrapped, and the
-  simulated load is about a third of that.
-
-The provisional record shows one way to meet the window. Its PMOS-cascode
-booster input is 1/2 um in strong inversion at 10 uA, which brings the gm
-down to 45 uS, and its NMOS cascode is 120 um wide, whose larger gate slows
-the other booster. The record, its sizes and the test that runs it are kept
-in ``tests/cases/ota/provisional.json`` and ``tests/test_ota.py``. The
-failing case stays in ``tests/test_ota.py`` as an expected failure and in
-``signoff/pending`` as open:miss:booster_window.
+The record from ``make hand`` meets the window at every corner and in every
+one of the 40 samples (see Results). The booster rule of the hand sizing
+sets each booster on the cascode's gate load with the bootstrapped part of
+Cgs left out, at 0.5 uA/um. On this record the gm/C estimate of the
+PMOS-cascode booster gives about 173 MHz where the bench measures about
+267 MHz at tt. That case stays in ``tests/test_ota.py`` as an expected
+failure and in ``signoff/pending`` as open:miss:pbooster_bandwidth_estimate.
+The provisional record, kept in ``tests/cases/ota/provisional.json``, meets
+the window too and is run by the same tests.
 
 Results
 -------
@@ -251,65 +235,65 @@ agrees with it at the corners.
      - ff_hot
      - 40 samples, least to greatest
    * - dc_gain_db
-     - 95.0
-     - 92.1
-     - 90.2
-     - 92.5 to 96.6
+     - 92.5
+     - 85.1
+     - 90.7
+     - 89.4 to 94.9
    * - ugf_hz (MHz)
-     - 668
-     - 755
-     - 606
-     - 631 to 698
+     - 359
+     - 416
+     - 318
+     - 339 to 380
    * - crossover_hz (MHz)
-     - 116
-     - 134
-     - 104
-     - 111 to 120
+     - 126
+     - 147
+     - 111
+     - 117 to 133
    * - phase_margin_deg
-     - 87.6
-     - 87.5
-     - 87.3
-     - 87.4 to 87.7
+     - 72.3
+     - 69.8
+     - 72.7
+     - 66.6 to 76.1
    * - pbooster_hz (MHz)
-     - 852
-     - 951
-     - 760
-     - 784 to 901
+     - 269
+     - 271
+     - 250
+     - 227 to 299
    * - pbooster_peak_db
-     - 10.0
-     - 12.7
-     - 11.6
-     - 7.9 to 11.7
-   * - nbooster_hz (MHz)
-     - 836
-     - 942
-     - 763
-     - 809 to 875
-   * - nbooster_peak_db
      - 1.8
+     - 1.2
      - 1.9
-     - 1.6
-     - 1.4 to 2.1
+     - 0.0 to 4.0
+   * - nbooster_hz (MHz)
+     - 376
+     - 447
+     - 332
+     - 356 to 396
+   * - nbooster_peak_db
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0 to 0.2
    * - pole2_hz (MHz)
-     - 657
-     - 752
-     - 589
-     - 592 to 703
+     - 675
+     - 763
+     - 605
+     - 584 to 753
    * - vod_mv
      - 0.0
      - 0.0
-     - 0.0
-     - -12.8 to 12.1
+     - -0.0
+     - -12.4 to 11.9
    * - pgate_p (V)
      - 0.579
-     - 0.190
+     - 0.195
      - 1.000
-     - 0.548 to 0.603
+     - 0.532 to 0.611
    * - ngate_p (V)
      - 0.902
      - 0.959
-     - 0.856
-     - 0.883 to 0.920
+     - 0.855
+     - 0.882 to 0.921
    * - vds_tail (V)
      - 0.241
      - 0.195
@@ -317,56 +301,57 @@ agrees with it at the corners.
      - 0.236 to 0.246
    * - vsd_source_p (V)
      - 0.317
-     - 0.314
+     - 0.310
      - 0.320
-     - 0.301 to 0.335
+     - 0.298 to 0.345
    * - vsd_pcascode_p (V)
      - 0.733
-     - 0.556
-     - 0.911
-     - 0.714 to 0.751
+     - 0.560
+     - 0.910
+     - 0.705 to 0.753
    * - vds_ncascode_p (V)
-     - 0.567
+     - 0.568
      - 0.567
      - 0.568
-     - 0.552 to 0.580
+     - 0.551 to 0.581
    * - vds_sink_p (V)
      - 0.182
      - 0.183
      - 0.182
-     - 0.171 to 0.195
+     - 0.170 to 0.196
    * - vds_pb_tail_p (V)
-     - 0.668
-     - 0.465
-     - 0.863
-     - 0.660 to 0.674
+     - 0.725
+     - 0.524
+     - 0.921
+     - 0.710 to 0.734
    * - vsd_pb_source_p (V)
-     - 0.259
-     - 0.264
-     - 0.253
-     - 0.243 to 0.274
+     - 0.244
+     - 0.248
+     - 0.246
+     - 0.203 to 0.273
    * - vsd_pb_cascode_p (V)
-     - 0.963
-     - 1.166
-     - 0.727
-     - 0.938 to 1.009
+     - 0.977
+     - 1.177
+     - 0.734
+     - 0.944 to 1.049
    * - vsd_nb_tail_p (V)
-     - 0.546
-     - 0.276
-     - 0.803
-     - 0.541 to 0.552
+     - 0.545
+     - 0.275
+     - 0.801
+     - 0.539 to 0.551
    * - vsd_nb_input_p (V)
-     - 0.352
-     - 0.385
-     - 0.322
-     - 0.340 to 0.367
+     - 0.354
+     - 0.387
+     - 0.323
+     - 0.340 to 0.369
 
-dc_gain holds 70 dB with 20.2 dB to spare at ff_hot and 22.5 dB in the
-worst sample. The largest operating-point output is 12.8 mV, a quarter of
-the window.
+dc_gain holds 70 dB with 15.1 dB to spare at ss_cold and 19.4 dB in the
+worst sample. The largest operating-point output over the samples is
+12.4 mV, a quarter of the window. The PMOS-cascode booster peaks by 4.0 dB
+in its worst sample and by at most 1.9 dB at the corners.
 
-Device margins (Vds less the model's Vdsat) were read once from the same
-decks on the schematic with the devices' own operating-point values, which
+Device margins (Vds less the model's Vdsat) were read once, on an earlier
+hand record, from the same decks on the schematic with the devices' own operating-point values, which
 the extracted netlist will not keep. The least are 52 mV for the PMOS
 source at ff_hot, 55 mV for the NMOS sink at ff_hot, 62 mV for the
 NMOS-cascode booster tail at ss_cold and 69 mV for the tail at ss_cold, all
@@ -386,7 +371,7 @@ signoff, where the window measure fails as it should and the other figures
 still print. The gain was 84.7, 84.3 and 81.4 dB (tt, ss_cold, ff_hot). At
 ss_cold the PMOS cascode on the high output kept 0.217 V and the NMOS
 cascode on the low output 0.188 V. This was not repeated on the present
-record.
+record, and neither were the device margins above.
 
 What was not run
 ----------------
