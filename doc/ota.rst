@@ -386,6 +386,6 @@ settling and the noise of this sizing are left to the MDAC benches. The
 corner crossings outside CI were not run.
 
 Under mismatch the 1 Hz response of the fold node to vref_fold moves away
-from its corner value (-1.2 to +0.8 dB with the present record, -3.1 to
+from its corner value (-1.2 to +0.8 dB with an earlier hand record, -3.1 to
 +1.5 dB with the provisional one), and the cause of the values above 0 dB
 was not found. pbooster_hz is taken 3 dB below the 1 Hz value of each run.
