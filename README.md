@@ -2,7 +2,7 @@
 
 kadcell is a Python library of SKY130 layout primitives. Each primitive is a class that takes its sizes and writes two views from one description: a Magic Tcl script that draws the layout and a SPICE subcircuit that serves as the LVS schematic. The first block built from them will be the front-end stage of a 12-bit pipeline ADC, a 3-bit non-flip-around MDAC with an inter-stage gain of 3.9, calibrated in the digital domain from the histogram of a Gaussian-noise input.
 
-Only the first primitives exist so far. The guard ring, the interdigitated input pair and the common-centroid MiM capacitor array are drawn, and are clean in DRC and LVS inside sign-off. [doc/primitives.rst](doc/primitives.rst) describes the cells and their ports. The OTA core exists as a schematic written from its sizing record, and its open-loop testbench `ota_ac` runs on that schematic ([doc/ota.rst](doc/ota.rst)). The OTA layout, the switches and the stage itself are listed as open items in `signoff/pending`.
+The primitives drawn so far are the guard ring, the interdigitated input pair, the cascoded current mirror and the common-centroid MiM capacitor array. Each is clean in DRC and LVS inside sign-off at the stage's size and at a small and a large size ([doc/primitives.rst](doc/primitives.rst)). The OTA core exists as a schematic written from its hand sizing record ([doc/hand_sizing.rst](doc/hand_sizing.rst)), and its open-loop testbench `ota_ac` runs on that schematic ([doc/ota.rst](doc/ota.rst)). The OTA layout, the CMFB, the bias block and the stage itself are listed as open items in `signoff/pending`.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ On a fresh machine two commands, run from the project root, do all of the set-up
 | `make signoff` | installs the pinned packages, builds every layout and netlist from source, and runs `signoff run signoff/frontend.toml` |
 | `make test` | installs the pinned packages and runs the tests with pytest |
 
-`.ci/run` runs both and then prints the open items. The Python packages are pinned in `pyproject.toml` and go into a virtual environment under `build/venv`. The Debian packages are pinned in `scripts/install-system`. The EDA tools and the process kit come with the machine image and are not installed by the project, so `scripts/install-system` fails when one of them is missing.
+`.ci/run` runs both and then prints the open items. Two more steps write committed design data and are not run in CI: `make tables` sweeps the kit's nfet_01v8 and pfet_01v8 into `design/device_table.csv` ([doc/device_tables.rst](doc/device_tables.rst)), and `make hand` turns the specification and those tables into the OTA sizing record `design/ota_start.json`. The Python packages are pinned in `pyproject.toml` and go into a virtual environment under `build/venv`. The Debian packages are pinned in `scripts/install-system`. The EDA tools and the process kit come with the machine image and are not installed by the project, so `scripts/install-system` fails when one of them is missing.
 
 | Tool | Use |
 |---|---|
