@@ -262,7 +262,7 @@ MOBILITY = 0.030197
 OXIDE_PERMITTIVITY = 3.9 * 8.854e-12
 
 
-def lone_switch(corner, width, length, gate, source, folder):
+def lone_switch(corner, width, length, gate, source, folder, multiplier=1):
     """Threshold and resistance of a lone nfet_01v8 at the switch's gate and source voltages, from .op."""
     lines = [
         f"* threshold of the main switch at {corner['name']}",
@@ -271,7 +271,7 @@ def lone_switch(corner, width, length, gate, source, folder):
         f"vg g 0 {gate:.6f}",
         f"vs s 0 {source:.6f}",
         f"vd d 0 {source + 1e-4:.6f}",
-        f"x1 d g s 0 sky130_fd_pr__nfet_01v8 w={width:g} l={length:g}",
+        f"x1 d g s 0 sky130_fd_pr__nfet_01v8 w={width:g} l={length:g} m={multiplier:g}",
         ".control",
         "set num_threads=1",
         "op",
