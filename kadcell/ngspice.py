@@ -14,6 +14,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^(\S+)\s*=\s*({NUMBER})\s*$")
 ERRORS = re.compile(r"^\s*(error|fatal)\b|\berror:|could not find|unknown subckt|singular matrix|"
                     r"timestep too small|no convergence|failed", re.IGNORECASE)
+# ngspice tries the next method after these and reports an error if every one fails
+FALLBACKS = re.compile(r"^\s*warning: ((dynamic |true )?gmin|source) stepping failed\s*$", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
@@ -78,7 +80,7 @@ def run(text, folder, name="deck"):
 
 def check(output):
     """Refuse an output in which ngspice reports an error."""
-    problems = [line.strip() for line in output.splitlines() if ERRORS.search(line)]
+    problems = [line.strip() for line in output.splitlines() if ERRORS.search(line) and not FALLBACKS.match(line)]
     if problems:
         raise SimulationError(f"ngspice reported: {problems[0]}")
 

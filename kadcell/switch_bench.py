@@ -17,7 +17,8 @@ PROBE_START = 22
 LOAD = 0.6e-12
 LSB = 2.0 / 4096
 SINE = {"level": 0.9, "amplitude": 0.5, "frequency": 10e6}
-CLOCK = {"delay": 1.0, "high": 21.9, "period": 50.0, "hold": 5.0}
+# the first on-phase follows a whole off-phase, so the boost capacitor starts charged as in operation
+CLOCK = {"delay": 28.0, "high": 21.9, "period": 50.0, "hold": 5.0}
 TG_LENGTH = 0.15
 MOS = re.compile(r"sky130_fd_pr__([np])fet_01v8")
 
@@ -101,12 +102,17 @@ def gate_area(found):
 
 
 def main_switch(found, ports):
-    """The widest NMOS whose channel joins the input and output ports."""
+    """The NMOS fingers that join the input and output ports on one gate net, widest group first."""
     ends = {ports["input"], ports["output"]}
-    candidates = [entry for entry in found if entry[1] == "n" and {entry[2][0], entry[2][2]} == ends]
-    if not candidates:
+    groups = {}
+    for name, kind, nodes, width, length, multiple in found:
+        if kind == "n" and {nodes[0], nodes[2]} == ends:
+            key = (nodes[1], width, length)
+            groups.setdefault(key, []).append((name, multiple))
+    if not groups:
         raise SimulationError("no NMOS joins the input and output ports")
-    return max(candidates, key=lambda entry: entry[3] * entry[5])
+    (gate, width, length), members = max(groups.items(), key=lambda item: item[0][1] * sum(m for _, m in item[1]))
+    return {"name": members[0][0], "gate": gate, "w": width, "l": length, "m": sum(m for _, m in members)}
 
 
 def ron_deck(cell, netlist, ports, corner, levels, tg_width, gate):
@@ -183,7 +189,7 @@ def on_resistance(cell, netlist, corner, folder, levels=LEVELS):
     area = gate_area(found)
     tg_width = round(area / (3 * TG_LENGTH) / 0.005) * 0.005
     switch = main_switch(found, ports)
-    gate = switch[2][1]
+    gate = switch["gate"]
     output = ngspice.run(ron_deck(cell, netlist, ports, corner, levels, tg_width, gate), folder, "switch_ron")
     names = [f"{kind}_{level:.1f}" for level in levels for kind in ("drop_bs", "drop_tg", "gate")]
     values = ngspice.figures(output, names)
@@ -196,7 +202,7 @@ def on_resistance(cell, netlist, corner, folder, levels=LEVELS):
                 raise SimulationError(f"{kind} at {level} V gives a resistance of {row[kind]:.4g} Ohm")
         rows.append(row)
     summary = {"cell": cell, "corner": corner["name"], "gate_area_um2": area, "tg_width_um": tg_width,
-               "switch": {"name": switch[0], "w": switch[3], "l": switch[4], "m": switch[5]}, "rows": rows}
+               "switch": switch, "rows": rows}
     (Path(folder) / "figures.json").write_text(json.dumps(summary, indent=1) + "\n")
     return summary
 
@@ -220,7 +226,7 @@ def tracking_deck(cell, netlist, ports, corner, phases, samples):
         "set num_threads=1",
         f"foreach phase {' '.join(f'{phase:g}' for phase in phases)}",
         f"  alter @vin[sin] = [ {SINE['level']} {SINE['amplitude']} {SINE['frequency']:g} 0 0 $phase ]",
-        f"  tran 0.02n {samples * CLOCK['period']}n",
+        f"  tran 0.02n {CLOCK['delay'] + samples * CLOCK['period']}n",
     ]
     for sample in range(samples):
         instant = sampling_instant(sample)
@@ -239,6 +245,25 @@ def sampling_instant(sample):
     return CLOCK["delay"] + 0.1 + CLOCK["high"] + 0.05 + sample * CLOCK["period"]
 
 
+def sine(instant_ns, phase):
+    angle = 2 * math.pi * SINE["frequency"] * instant_ns * 1e-9 + math.radians(phase)
+    return SINE["level"] + SINE["amplitude"] * math.sin(angle)
+
+
+def aperture(errors):
+    """Split the held errors into a fixed delay after the clock edge, a pedestal and what is left."""
+    best = None
+    for step in range(-2000, 3001):
+        delay = step * 1e-3
+        misses = [entry["input"] + entry["error"] - sine(sampling_instant(entry["sample"]) + delay, entry["phase"])
+                  for entry in errors]
+        pedestal = sum(misses) / len(misses)
+        residual = max(abs(miss - pedestal) for miss in misses)
+        if best is None or residual < best[2]:
+            best = (delay, pedestal, residual)
+    return {"delay_ns": best[0], "pedestal": best[1], "residual": best[2]}
+
+
 def tracking(cell, netlist, corner, folder, phases=(0, 45, 90, 135), samples=4):
     netlist = Path(netlist).resolve()
     ports = wiring(netlist, cell)
@@ -251,7 +276,8 @@ def tracking(cell, netlist, corner, folder, phases=(0, 45, 90, 135), samples=4):
             held, true = values[f"held_{sample}_{phase:g}"], values[f"true_{sample}_{phase:g}"]
             errors.append({"phase": phase, "sample": sample, "input": true, "error": held - true})
     worst = max(errors, key=lambda entry: abs(entry["error"]))
-    summary = {"cell": cell, "corner": corner["name"], "samples": errors, "worst": worst}
+    summary = {"cell": cell, "corner": corner["name"], "samples": errors, "worst": worst,
+               **aperture(errors)}
     (Path(folder) / "tracking.json").write_text(json.dumps(summary, indent=1) + "\n")
     return summary
 
@@ -317,7 +343,9 @@ def main(argv=None):
                 worst = summary["worst"]
                 print(f"{args.cell} at {corner['name']}: tracking error {1000 * worst['error']:+.3f} mV "
                       f"({worst['error'] / LSB:+.2f} LSB) at {worst['input']:.3f} V, the worst of "
-                      f"{len(summary['samples'])} samples of a 10 MHz sine")
+                      f"{len(summary['samples'])} samples of a 10 MHz sine; as a delay of "
+                      f"{summary['delay_ns']:.3f} ns after the clock edge, a pedestal of "
+                      f"{1000 * summary['pedestal']:+.3f} mV and {1000 * summary['residual']:.3f} mV left")
             if args.bench == "tracking":
                 continue
             summary = on_resistance(args.cell, netlist, corner, ROOT / args.out / args.cell / corner["name"])

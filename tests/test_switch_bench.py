@@ -32,8 +32,15 @@ def test_main_switch_is_the_widest_in_either_order(tmp_path, first, second):
     found = switch_bench.devices(write(tmp_path, text), "sw")
     ports = switch_bench.wiring(write(tmp_path, text), "sw")
     switch = switch_bench.main_switch(found, ports)
-    assert switch[3] == 4.0
-    assert switch[0] == ("X0" if first == "w=4" else "X1")
+    assert switch["w"] == 4.0
+    assert switch["name"] == ("X0" if first == "w=4" else "X1")
+
+
+def test_main_switch_sums_its_fingers(tmp_path):
+    text = NETLIST.replace("X1 out g2 vin", "X1 out g vin").replace("+ w=4", "+ w=2")
+    found = switch_bench.devices(write(tmp_path, text), "sw")
+    switch = switch_bench.main_switch(found, switch_bench.wiring(write(tmp_path, text), "sw"))
+    assert (switch["w"], switch["m"], switch["gate"]) == (2.0, 2, "g")
 
 
 def test_garbled_size_is_refused(tmp_path):
@@ -76,5 +83,28 @@ def test_unknown_corner_is_refused():
 
 
 def test_sampling_instants_sit_on_the_falling_edge():
-    assert switch_bench.sampling_instant(0) == pytest.approx(23.05)
+    assert switch_bench.sampling_instant(0) == pytest.approx(50.05)
     assert switch_bench.sampling_instant(2) - switch_bench.sampling_instant(1) == pytest.approx(50.0)
+
+
+def test_convergence_fallbacks_pass_and_errors_do_not():
+    ngspice.check("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+                  "Note: Transient op finished successfully\n")
+    with pytest.raises(SimulationError, match="reported"):
+        ngspice.check("Warning: source stepping failed\nError: transient op failed\n")
+    with pytest.raises(SimulationError, match="reported"):
+        ngspice.check("Warning: gmin stepping failed twice over\n")
+
+
+@pytest.mark.parametrize("delay, pedestal", [(0.8, -0.004), (-0.3, 0.002)])
+def test_aperture_recovers_a_delay_and_a_pedestal(delay, pedestal):
+    errors = []
+    for phase in (0, 45, 90, 135):
+        for sample in range(4):
+            true = switch_bench.sine(switch_bench.sampling_instant(sample), phase)
+            held = switch_bench.sine(switch_bench.sampling_instant(sample) + delay, phase) + pedestal
+            errors.append({"phase": phase, "sample": sample, "input": true, "error": held - true})
+    fit = switch_bench.aperture(errors)
+    assert fit["delay_ns"] == pytest.approx(delay, abs=0.002)
+    assert fit["pedestal"] == pytest.approx(pedestal, abs=1e-5)
+    assert fit["residual"] < 1e-4
