@@ -4,6 +4,7 @@ from kadcell.cascode_mirror import CascodeMirror
 from kadcell.guard_ring import GuardRingCell
 from kadcell.input_pair import InputPair
 from kadcell.mim_array import MimArray
+from kadcell.switches import BootstrapSwitch, BottomPlateSwitch
 
 CELLS = [
     InputPair("input_pair", w=96.0, l=0.5, fingers=16, dummies=1),
@@ -20,6 +21,13 @@ CELLS = [
     MimArray("mim_array", "design/arrays/mim_array.map", unit=7.6),
     MimArray("mim_array_small", "design/arrays/mim_array_small.map", unit=2.0),
     MimArray("mim_array_large", "design/arrays/mim_array_large.map", unit=10.0),
+    BootstrapSwitch("bootstrap_switch", w=16.0, boost=14.0, drive=2.0),
+    BootstrapSwitch("bootstrap_switch_small", w=1.0, boost=4.0, drive=0.5),
+    BootstrapSwitch("bootstrap_switch_large", w=32.0, boost=24.0, drive=4.0),
+    BottomPlateSwitch("bottom_plate_switch", group=0.6),
+    BottomPlateSwitch("bottom_plate_switch_fixed", group=0.48, fixed=True),
+    BottomPlateSwitch("bottom_plate_switch_small", group=0.24, boost=6.0, drive=0.75),
+    BottomPlateSwitch("bottom_plate_switch_large", group=1.2, boost=14.0, drive=2.0),
 ]
 
 
