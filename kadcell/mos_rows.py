@@ -338,20 +338,20 @@ class TwoRows:
         self._tracks(layout, tracks, track_y)
         self._trunks(layout, needs, trunks, levels, track_y)
 
-        labelled = set()
+        # each port is labelled once, on a track of its net or else on its rail
+        places = {}
         for kind in ("n", "p"):
             for net, (x0, x1), level in tracks[kind]:
-                if net in ports and net not in labelled:
-                    y = track_y[kind][level]
-                    layout.label(net, "m2", x0, y - TRACK // 2, x1, y + TRACK // 2)
-                    labelled.add(net)
+                y = track_y[kind][level]
+                places.setdefault(net, ("m2", x0, y - TRACK // 2, x1, y + TRACK // 2))
         for net, x0, x1, y0, y1 in self.rail_rects(levels):
-            if net in ports and net not in labelled:
-                layout.label(net, "m1", x0, y0, x1, y1)
-                labelled.add(net)
-        missing = [net for net in ports if net not in labelled]
+            places.setdefault(net, ("m1", x0, y0, x1, y1))
+        missing = [net for net in ports if net not in places]
         if missing:
             raise ValueError(f"ports with no metal to label: {', '.join(missing)}")
+        for net in ports:
+            layer, *box = places[net]
+            layout.label(net, layer, *box)
         return levels
 
     def _track_levels(self, kind, levels):
