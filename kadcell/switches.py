@@ -34,6 +34,11 @@ SIZES = {
 }
 LENGTHS = {"input": 0.5}
 
+# the clock chain keeps its size at any drive; what it drives grows with the switch
+CHAIN = {"inv1n", "inv1p", "inv2n", "inv2p", "inv3n", "inv3p", "inv4n", "inv4p", "inv6n", "inv6p",
+         "inv7n", "inv7p"}
+CHAIN_NETS = {"phib", "phid", "phie", "phif", "phi2b", "phi2d"}
+
 # side in um of the MOS capacitors on each logic net; the first inverters of a clock see its own edge
 LOADS = {"phib": 2.5, "phi2b": 2.5, "phid": 2.2, "phie": 2.2, "phif": 2.2, "phi2d": 2.2}
 LOAD = 1.0
@@ -64,6 +69,13 @@ def _positive(owner, name, value):
         raise ValueError(f"{owner}: {name} ({value!r}) must be a positive number")
 
 
+def _on_grid(owner, name, value):
+    _positive(owner, name, value)
+    nm = value * 1000
+    if abs(nm - round(nm)) > 1e-6 or round(nm) % 5:
+        raise ValueError(f"{owner}: {name} = {value} um is off the 5 nm grid")
+
+
 class Parts:
     """Devices named after SIZES, scaled by drive, with load capacitors from LOADS."""
 
@@ -75,7 +87,7 @@ class Parts:
     def mos(self, name, kind, drain, gate, source, body):
         if name not in self.sizes:
             raise ValueError(f"no size for device {name}")
-        scale = 1.0 if name == "input" else self.drive
+        scale = 1.0 if name == "input" or name in CHAIN else self.drive
         width = _width(self.sizes[name] * scale)
         return Mos(name, kind, drain, gate, source, body, width, LENGTHS.get(name, 0.15), _split(width))
 
@@ -86,7 +98,7 @@ class Parts:
     def load(self, net):
         # an NMOS and a PMOS capacitor hold the net against Miller overshoot at either level; their area
         # follows the drive, so the logic keeps its speed
-        side = _grid(max(MIN_CAP, self.loads.get(net, LOAD) * math.sqrt(self.drive)))
+        side = _grid(max(MIN_CAP, self.loads.get(net, LOAD) * (1.0 if net in CHAIN_NETS else math.sqrt(self.drive))))
         return [Mos(f"capn_{net}", "n", "vss", net, "vss", "vss", side, side, _split(side)),
                 Mos(f"capp_{net}", "p", "vdd", net, "vdd", "vdd", side, side, _split(side))]
 
@@ -104,7 +116,7 @@ class Parts:
                 self.mos(f"{name}pb", "p", net, output_input, "vdd", "vdd")]
 
 
-def bootstrap_groups(parts, vin, outputs, phi, switch_w, switch_l, between=()):
+def bootstrap_groups(parts, vin, outputs, phi, switch_w, switch_l, before=(), between=()):
     """Device groups of a bootstrapped NMOS switch from vin to each output, on while phi is high.
 
     The clock logic comes first, then the groups given in between, then the
@@ -133,7 +145,7 @@ def bootstrap_groups(parts, vin, outputs, phi, switch_w, switch_l, between=()):
         name = "switch" if len(outputs) == 1 else f"switch{index}"
         last.append(p.switch(name, vin, "gate", output, switch_w, switch_l))
     last += [p.mos("charge", "p", "top", "gate", "vdd", "top"), p.mos("connect", "p", "gate", "pgate", "top", "top")]
-    return logic + list(between) + core + [last]
+    return list(before) + logic + list(between) + core + [last]
 
 
 class SwitchCell:
@@ -246,7 +258,7 @@ class BootstrapSwitch(SwitchCell):
     ports = ("vin", "out", "phi", "vdd", "vss")
 
     def __post_init__(self):
-        _positive(self.name, "w", self.w)
+        _on_grid(self.name, "w", self.w)
         _positive(self.name, "l", self.l)
         self._check()
 
@@ -280,7 +292,7 @@ class BottomPlateSwitch(SwitchCell):
         _positive(self.name, "group", self.group)
         for name in ("input_w", "reference_n", "reference_p"):
             if getattr(self, name) is not None:
-                _positive(self.name, name, getattr(self, name))
+                _on_grid(self.name, name, getattr(self, name))
         self._check()
 
     @property
@@ -317,5 +329,6 @@ class BottomPlateSwitch(SwitchCell):
                        p.nand("pgate", "d", "phi2d", "pref"),
                        [p.switch("refn", "bp", "ngate", "vrefn", reference_n, 0.15),
                         Mos("refp", "p", "bp", "pref", "vrefp", "vdd", reference_p, 0.15, _split(reference_p))]]
-        # the phase 2 logic and the reference switches sit before the gate devices, away from pgate
-        return bootstrap_groups(p, "vin", plates, "phi1", input_w, 0.15, phase2)
+        # the phase 2 logic comes first and the reference switches sit before the gate devices, so that
+        # neither the phase 2 nets nor the plate run along the nets of the boost logic
+        return bootstrap_groups(p, "vin", plates, "phi1", input_w, 0.15, phase2[:-1], phase2[-1:])

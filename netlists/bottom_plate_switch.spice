@@ -1,5 +1,21 @@
 * bottom_plate_switch, written by kadcell.build from kadcell/catalog.py
 .subckt bottom_plate_switch vin bp vrefp vrefn d phi1 phi2 vdd vss
+Xinv6n phi2b phi2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+Xinv6p phi2b phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2
+Xcapn_phi2b vss phi2b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2.5
+Xcapp_phi2b vdd phi2b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2.5
+Xinv7n phi2d phi2b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+Xinv7p phi2d phi2b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2
+Xcapn_phi2d vss phi2d vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2.2
+Xcapp_phi2d vdd phi2d vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2.2
+Xngatena ngate phi2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xngatenb ngate d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xngatepa ngatemid d vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+Xngatepb ngate phi2b ngatemid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+Xpgatenb pgatemid d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+Xpgatena pref phi2d pgatemid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+Xpgatepa pref d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+Xpgatepb pref phi2d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 Xinv1n phib phi1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 Xinv1p phib phi1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2
 Xcapn_phib vss phib vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2.5
@@ -32,22 +48,6 @@ Xinv5n gdown hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 Xinv5p gdown hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 Xcapn_gdown vss gdown vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 Xcapp_gdown vdd gdown vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
-Xinv6n phi2b phi2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-Xinv6p phi2b phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2
-Xcapn_phi2b vss phi2b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2.5
-Xcapp_phi2b vdd phi2b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2.5
-Xinv7n phi2d phi2b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-Xinv7p phi2d phi2b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2
-Xcapn_phi2d vss phi2d vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2.2
-Xcapp_phi2d vdd phi2d vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2.2
-Xngatena ngate phi2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xngatenb ngate d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xngatepa ngatemid d vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-Xngatepb ngate phi2b ngatemid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-Xpgatenb pgatemid d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-Xpgatena pref phi2d pgatemid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-Xpgatepa pref d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-Xpgatepb pref phi2d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 Xrefn bp ngate vrefn vss sky130_fd_pr__nfet_01v8 w=2.55 l=0.15 m=4
 Xrefp bp pref vrefp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=15
 Xdischarge mid gdown vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15

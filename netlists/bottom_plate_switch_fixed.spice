@@ -1,5 +1,13 @@
 * bottom_plate_switch_fixed, written by kadcell.build from kadcell/catalog.py
 .subckt bottom_plate_switch_fixed vin bpp bpn vrefp vrefn phi1 phi2 vdd vss
+Xinv6n phi2b phi2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+Xinv6p phi2b phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2
+Xcapn_phi2b vss phi2b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2.5
+Xcapp_phi2b vdd phi2b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2.5
+Xinv7n ngate phi2b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+Xinv7p ngate phi2b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2
+Xcapn_ngate vss ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+Xcapp_ngate vdd ngate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
 Xinv1n phib phi1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 Xinv1p phib phi1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2
 Xcapn_phib vss phib vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2.5
@@ -32,14 +40,6 @@ Xinv5n gdown hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 Xinv5p gdown hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 Xcapn_gdown vss gdown vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 Xcapp_gdown vdd gdown vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
-Xinv6n phi2b phi2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-Xinv6p phi2b phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2
-Xcapn_phi2b vss phi2b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2.5
-Xcapp_phi2b vdd phi2b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2.5
-Xinv7n ngate phi2b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-Xinv7p ngate phi2b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2
-Xcapn_ngate vss ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
-Xcapp_ngate vdd ngate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
 Xrefn bpn ngate vrefn vss sky130_fd_pr__nfet_01v8 w=2.04 l=0.15 m=2
 Xrefp bpp phi2b vrefp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=6
 Xdischarge mid gdown vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15

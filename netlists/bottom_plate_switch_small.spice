@@ -1,27 +1,43 @@
 * bottom_plate_switch_small, written by kadcell.build from kadcell/catalog.py
 .subckt bottom_plate_switch_small vin bp vrefp vrefn d phi1 phi2 vdd vss
-Xinv1n phib phi1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-Xinv1p phib phi1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
-Xcapn_phib vss phib vss vss sky130_fd_pr__nfet_01v8 w=2.165 l=2.165
-Xcapp_phib vdd phib vdd vdd sky130_fd_pr__pfet_01v8 w=2.165 l=2.165
+Xinv6n phi2b phi2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+Xinv6p phi2b phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2
+Xcapn_phi2b vss phi2b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2.5
+Xcapp_phi2b vdd phi2b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2.5
+Xinv7n phi2d phi2b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+Xinv7p phi2d phi2b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2
+Xcapn_phi2d vss phi2d vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2.2
+Xcapp_phi2d vdd phi2d vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2.2
+Xngatena ngate phi2b vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
+Xngatenb ngate d vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
+Xngatepa ngatemid d vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+Xngatepb ngate phi2b ngatemid vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+Xpgatenb pgatemid d vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
+Xpgatena pref phi2d pgatemid vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
+Xpgatepa pref d vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+Xpgatepb pref phi2d vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+Xinv1n phib phi1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+Xinv1p phib phi1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2
+Xcapn_phib vss phib vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2.5
+Xcapp_phib vdd phib vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2.5
 Xadownnb adownmid phi1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
 Xadownna adown phif adownmid vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
 Xadownpa adown phi1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
 Xadownpb adown phif vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
 Xcapn_adown vss adown vss vss sky130_fd_pr__nfet_01v8 w=0.865 l=0.865
 Xcapp_adown vdd adown vdd vdd sky130_fd_pr__pfet_01v8 w=0.865 l=0.865
-Xinv2n phid phib vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-Xinv2p phid phib vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
-Xcapn_phid vss phid vss vss sky130_fd_pr__nfet_01v8 w=1.905 l=1.905
-Xcapp_phid vdd phid vdd vdd sky130_fd_pr__pfet_01v8 w=1.905 l=1.905
-Xinv3n phie phid vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-Xinv3p phie phid vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
-Xcapn_phie vss phie vss vss sky130_fd_pr__nfet_01v8 w=1.905 l=1.905
-Xcapp_phie vdd phie vdd vdd sky130_fd_pr__pfet_01v8 w=1.905 l=1.905
-Xinv4n phif phie vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-Xinv4p phif phie vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
-Xcapn_phif vss phif vss vss sky130_fd_pr__nfet_01v8 w=1.905 l=1.905
-Xcapp_phif vdd phif vdd vdd sky130_fd_pr__pfet_01v8 w=1.905 l=1.905
+Xinv2n phid phib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+Xinv2p phid phib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2
+Xcapn_phid vss phid vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2.2
+Xcapp_phid vdd phid vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2.2
+Xinv3n phie phid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+Xinv3p phie phid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2
+Xcapn_phie vss phie vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2.2
+Xcapp_phie vdd phie vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2.2
+Xinv4n phif phie vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+Xinv4p phif phie vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2
+Xcapn_phif vss phif vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2.2
+Xcapp_phif vdd phif vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2.2
 Xholdnb holdmid phib vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
 Xholdna hold phie holdmid vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
 Xholdpa hold phib vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
@@ -32,22 +48,6 @@ Xinv5n gdown hold vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
 Xinv5p gdown hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
 Xcapn_gdown vss gdown vss vss sky130_fd_pr__nfet_01v8 w=0.865 l=0.865
 Xcapp_gdown vdd gdown vdd vdd sky130_fd_pr__pfet_01v8 w=0.865 l=0.865
-Xinv6n phi2b phi2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-Xinv6p phi2b phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
-Xcapn_phi2b vss phi2b vss vss sky130_fd_pr__nfet_01v8 w=2.165 l=2.165
-Xcapp_phi2b vdd phi2b vdd vdd sky130_fd_pr__pfet_01v8 w=2.165 l=2.165
-Xinv7n phi2d phi2b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-Xinv7p phi2d phi2b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
-Xcapn_phi2d vss phi2d vss vss sky130_fd_pr__nfet_01v8 w=1.905 l=1.905
-Xcapp_phi2d vdd phi2d vdd vdd sky130_fd_pr__pfet_01v8 w=1.905 l=1.905
-Xngatena ngate phi2b vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
-Xngatenb ngate d vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
-Xngatepa ngatemid d vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-Xngatepb ngate phi2b ngatemid vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-Xpgatenb pgatemid d vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-Xpgatena pref phi2d pgatemid vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-Xpgatepa pref d vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-Xpgatepb pref phi2d vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
 Xrefn bp ngate vrefn vss sky130_fd_pr__nfet_01v8 w=2.04 l=0.15 m=2
 Xrefp bp pref vrefp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=6
 Xdischarge mid gdown vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
