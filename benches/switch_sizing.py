@@ -125,6 +125,8 @@ def parse(text, names):
     values = {}
     for line in text.splitlines():
         match = MEASURE.match(line.strip())
+        if not match and line.split("=")[0].strip() in names and "=" in line:
+            raise BenchError(f"garbled figure: {line.strip()!r}")
         if match and match.group(1) in names:
             if match.group(1) in values:
                 raise BenchError(f"{match.group(1)} printed twice")
@@ -161,6 +163,25 @@ def figures(values, d, vin, group):
         "acquisition_error_uv": error * 1e6,
         "acquisition_limit_uv": (VREFP - VREFN) / 2 ** BITS * 1e6,
     }
+
+
+def problems(result, single):
+    """What one run misses: the reference time constant, the clearance, the acquisition, and the agreement
+    of the reference resistance with a lone device of the model."""
+    found = []
+    if result["tau_reference_ns"] > REFERENCE_TAU_MAX * 1e9:
+        found.append(f"reference time constant {result['tau_reference_ns']:.4f} ns is above "
+                     f"{REFERENCE_TAU_MAX * 1e9:g} ns")
+    if result["clearance_ns"] <= 0:
+        found.append("the reference switch turns on before the input switch is off")
+    if result["acquisition_error_uv"] > result["acquisition_limit_uv"]:
+        found.append(f"the plate misses {BITS}-bit accuracy at the sampling instant "
+                     f"({result['acquisition_error_uv']:.1f} uV against {result['acquisition_limit_uv']:.1f} uV)")
+    # the cell and a lone device must agree well within a factor of two
+    if not 0.8 < result["r_reference_ohm"] / single < 1.25:
+        found.append(f"reference resistance {result['r_reference_ohm']:.1f} Ohm against {single:.1f} Ohm "
+                     "for the lone device")
+    return found
 
 
 def run(cell, corner, netlist, folder, d, vin, group):
@@ -242,20 +263,8 @@ def main(argv=None):
                       f"{single:7.1f} {result['tau_reference_ns']:8.4f} {result['r_input_ohm']:7.1f} "
                       f"{result['tau_input_ns']:7.4f} {result['acquisition_error_uv']:7.2f} "
                       f"{result['off_delay_ns']:6.3f} {result['on_delay_ns']:6.3f} {result['clearance_ns']:6.3f}")
-                # the cell and a lone device of the model must agree well within a factor of two
-                if not 0.8 < result["r_reference_ohm"] / single < 1.25:
-                    print(f"{name} {label}: reference resistance {result['r_reference_ohm']:.1f} Ohm against "
-                          f"{single:.1f} Ohm for the lone device")
-                    failed = True
-                if result["tau_reference_ns"] * 1e-9 > REFERENCE_TAU_MAX:
-                    print(f"{name} {label}: reference time constant above {REFERENCE_TAU_MAX * 1e9:g} ns")
-                    failed = True
-                if result["clearance_ns"] <= 0:
-                    print(f"{name} {label}: the reference switch turns on before the input switch is off")
-                    failed = True
-                if result["acquisition_error_uv"] > result["acquisition_limit_uv"]:
-                    print(f"{name} {label}: the plate misses {BITS}-bit accuracy at the sampling instant "
-                          f"({result['acquisition_limit_uv']:.1f} uV)")
+                for problem in problems(result, single):
+                    print(f"{name} {label}: {problem}")
                     failed = True
     except (BenchError, OSError) as error:
         print(f"switch_sizing: {error}", file=sys.stderr)

@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -31,6 +32,8 @@ PERIODS = 3
 
 ROW = re.compile(r"^(\S+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s*$")
 FIGURE = re.compile(r"^(worst_device|worst_voltage) = (\S+)\s*$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+CROSSCHECK = 2e-3
 
 
 class BenchError(RuntimeError):
@@ -99,6 +102,12 @@ def nets(text, name):
     return ports, sorted(inner - set(ports))
 
 
+def outputs(cell):
+    if isinstance(cell, BootstrapSwitch):
+        return ["out"]
+    return ["bpp", "bpn"] if cell.fixed else ["bp"]
+
+
 def deck(cell, case, stimulus, instance, netlist):
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
@@ -124,6 +133,9 @@ def deck(cell, case, stimulus, instance, netlist):
         "set filetype=ascii",
         f"tran {STEP:g} {stop:g}",
         "write run.raw",
+        # ngspice's own view of the switch gate, against which the check's figure is compared
+        *[f"let gate_{net} = vecmax(abs(v(xdut.gate) - v({net})))" for net in ["vin"] + outputs(cell)],
+        *[f"print gate_{net}" for net in ["vin"] + outputs(cell)],
         ".endc",
         ".end",
         "",
@@ -169,6 +181,25 @@ def judge(run, limit):
     return result.returncode, table, figures
 
 
+def crosscheck(run, table, known, nets):
+    """The check's largest gate voltage of the switches against ngspice's, in V."""
+    log = (run.folder / "run.log").read_text()
+    found = []
+    for net in nets:
+        match = re.search(rf"^gate_{net} = ({NUMBER})\s*$", log, re.M)
+        if not match:
+            raise BenchError(f"{run.cell} {run.case}: ngspice printed no gate_{net}")
+        found.append(float(match.group(1)))
+    rows = [max(vgs, vgd) for device, (vgs, vgd, _) in table.items() if known.get(device, "").startswith("switch")]
+    if not rows:
+        raise BenchError(f"{run.cell} {run.case}: no switch device found in the check's table")
+    checked, simulated = max(rows), max(found)
+    if abs(checked - simulated) > CROSSCHECK:
+        raise BenchError(f"{run.cell} {run.case}: the check gives the switch {checked:.4f} V, "
+                         f"ngspice {simulated:.4f} V")
+    return checked, simulated
+
+
 def names(schematic, extracted):
     """Schematic name of every device of the extracted netlist, matched by model, gate and channel nets."""
     by_nets = {}
@@ -194,6 +225,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/bench/switch_stress")
     parser.add_argument("--limit", type=float, default=1.98)
     parser.add_argument("--show", type=int, default=5, help="devices listed for each run, worst first")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each")
     args = parser.parse_args(argv)
 
     status = 0
@@ -215,9 +247,11 @@ def main(argv=None):
                 path.write_text(deck(cell, case, stimulus, instance, netlist))
                 runs.append(Run(name, case, folder, path, netlist))
 
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            list(pool.map(simulate, runs))
+
         print(f"{'cell':28} {'run':6} {'worst device':18} {'schematic':14} {'vgs':>6} {'vgd':>6} {'vds':>6}")
         for run in runs:
-            simulate(run)
             code, table, figures = judge(run, args.limit)
             status = max(status, code)
             known = names(ROOT / args.schematic.format(cell=run.cell), run.netlist)
@@ -225,6 +259,8 @@ def main(argv=None):
             for index, (device, (vgs, vgd, vds)) in enumerate(ordered):
                 label = f"{run.cell:28} {run.case:6}" if index == 0 else " " * 35
                 print(f"{label} {device:18} {known.get(device, 'unmatched'):14} {vgs:6.3f} {vgd:6.3f} {vds:6.3f}")
+            checked, simulated = crosscheck(run, table, known, ["vin"] + outputs(catalog.find(run.cell)))
+            print(f"{run.cell}.{run.case}.switch_gate_v = {checked:.4f} (ngspice {simulated:.4f})")
             print(f"{run.cell}.{run.case}.worst_voltage = {figures['worst_voltage']}")
     except (BenchError, OSError) as error:
         print(f"switch_stress: {error}", file=sys.stderr)
