@@ -3,10 +3,11 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 STAMP = $(VENV)/.installed
 CONFIG = signoff/frontend.toml
+SWITCHES = bootstrap_switch bottom_plate_switch bottom_plate_switch_fixed
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup views test signoff clean
+.PHONY: all setup views test signoff stress sizing clean
 
 all: signoff
 
@@ -26,6 +27,14 @@ test: $(STAMP)
 
 signoff: views
 	signoff run $(CONFIG)
+
+stress: views
+	signoff extract $(CONFIG) $(SWITCHES)
+	$(PYTHON) benches/switch_stress.py --jobs 2 $(SWITCHES)
+
+sizing: views
+	signoff extract $(CONFIG) bottom_plate_switch
+	$(PYTHON) benches/switch_sizing.py bottom_plate_switch
 
 clean:
 	rm -rf build spec
