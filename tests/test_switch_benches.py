@@ -1,0 +1,214 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+from kadcell import catalog
+from kadcell.switches import BootstrapSwitch, BottomPlateSwitch
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "switch_stress"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import switch_sizing  # noqa: E402
+import switch_stress  # noqa: E402
+
+NETS = ["time", "vin", "out", "phi", "vdd", "xdut.gate", "xdut.phib"]
+
+
+def raw_text(columns, cut=0):
+    names = list(columns)
+    points = len(columns["time"])
+    lines = ["Title: * pair", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{'time' if name == 'time' else f'v({name})'}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{columns[names[0]][point]:.15e}")
+        lines += [f"\t{columns[name][point]:.15e}" for name in names[1:]]
+    text = "\n".join(lines) + "\n"
+    return text[:len(text) - cut] if cut else text
+
+
+def waves(gate_peak, phib_peak=1.98):
+    return {"time": [0.0, 1e-9, 2e-9], "vin": [0.9, 1.4, 0.9], "out": [0.9, 1.4, 0.9], "phi": [0.0, 1.98, 0.0],
+            "vdd": [1.98] * 3, "xdut.gate": [0.0, 1.4 + gate_peak, 0.0], "xdut.phib": [1.98, 0.0, phib_peak]}
+
+
+def make_run(tmp_path, columns, cut=0):
+    folder = tmp_path / "run"
+    folder.mkdir(parents=True)
+    (folder / "run.raw").write_text(raw_text(columns, cut))
+    deck = folder / "deck.sp"
+    deck.write_text("* pair bench\nxdut vin out phi vdd 0 pair\n.end\n")
+    return switch_stress.Run("pair", "sine", folder, deck, CASES / "extracted.spice")
+
+
+def test_sine_peaks_at_the_chosen_instant():
+    for peak in (23.15e-9, 1.05e-9):
+        phase = math.radians(switch_stress.sine_phase(peak))
+        value = 0.9 + 0.5 * math.sin(2 * math.pi * switch_stress.SIGNAL * peak + phase)
+        assert value == pytest.approx(1.4, abs=1e-9)
+
+
+def test_cases_of_each_cell_kind():
+    single = switch_stress.cases(BootstrapSwitch("b"))
+    assert [case for case, _, _ in single] == ["sine"]
+    assert "cload out 0 6e-13" in single[0][1]
+    pair = switch_stress.cases(BottomPlateSwitch("g"))
+    assert [case for case, _, _ in pair] == ["d0", "d1"]
+    assert "vd d 0 0" in pair[0][1] and "vd d 0 1.98" in pair[1][1]
+    assert pair[0][2] == "xdut vin bp vrefp vrefn d phi1 phi2 vdd 0 g"
+    fixed = switch_stress.cases(BottomPlateSwitch("f", fixed=True))
+    assert [case for case, _, _ in fixed] == ["fixed"]
+    assert {"cloadp bpp 0 3e-13", "cloadn bpn 0 3e-13"} <= set(fixed[0][1])
+    with pytest.raises(switch_stress.BenchError, match="input_pair is neither"):
+        switch_stress.cases(catalog.find("input_pair"))
+
+
+def test_nets_of_the_extracted_cell():
+    ports, inner = switch_stress.nets((CASES / "extracted.spice").read_text(), "pair")
+    assert ports == ["vin", "out", "phi", "vdd", "vss"]
+    assert inner == ["bottom", "gate", "phib", "top"]
+    with pytest.raises(switch_stress.BenchError, match="no subcircuit other"):
+        switch_stress.nets("* empty\n", "other")
+
+
+def test_extracted_devices_take_their_schematic_names():
+    found = switch_stress.names(CASES / "schematic.spice", CASES / "extracted.spice")
+    assert found == {"xdut.x0": "switch", "xdut.x1": "switch", "xdut.x2": "inv1n", "xdut.x3": "inv1p"}
+
+
+def test_just_past_the_limit_fails_and_at_the_limit_passes(tmp_path):
+    code, table, figures = switch_stress.judge(make_run(tmp_path / "a", waves(1.70, phib_peak=1.981)), 1.98)
+    assert code == 1
+    assert figures["worst_device"] == "xdut.x2" and figures["worst_voltage"] == "1.9810"
+    assert table["xdut.x0"][:2] == (1.7, 1.7)
+    code, _, figures = switch_stress.judge(make_run(tmp_path / "b", waves(1.70, phib_peak=1.98)), 1.98)
+    assert code == 0 and figures["worst_voltage"] == "1.9800"
+
+
+def test_garbled_or_missing_waveform_cannot_be_judged(tmp_path):
+    run = make_run(tmp_path, waves(1.7), cut=40)
+    with pytest.raises(switch_stress.BenchError, match="cannot judge.*cut short"):
+        switch_stress.judge(run, 1.98)
+    (run.folder / "run.raw").unlink()
+    with pytest.raises(switch_stress.BenchError, match="cannot judge.*no waveform"):
+        switch_stress.judge(run, 1.98)
+
+
+def gate_log(folder, **values):
+    (folder / "run.log").write_text("".join(f"gate_{net} = {value}\n" for net, value in values.items()))
+
+
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_crosscheck_takes_the_larger_switch_in_either_order(tmp_path, order):
+    run = switch_stress.Run("pair", "sine", tmp_path, tmp_path / "deck.sp", tmp_path / "net.spice")
+    rows = [("xdut.x0", (1.70, 1.60, 0.5)), ("xdut.x1", (1.60, 1.72, 0.5))]
+    table = dict(rows if order == "first" else rows[::-1])
+    known = {"xdut.x0": "switch", "xdut.x1": "switch", "xdut.x2": "inv1n"}
+    gate_log(tmp_path, vin=1.7205, out=1.61)
+    assert switch_stress.crosscheck(run, table, known, ["vin", "out"]) == (1.72, 1.7205)
+
+
+def test_crosscheck_refuses_a_disagreement_or_a_missing_figure(tmp_path):
+    run = switch_stress.Run("pair", "sine", tmp_path, tmp_path / "deck.sp", tmp_path / "net.spice")
+    table = {"xdut.x0": (1.70, 1.60, 0.5)}
+    known = {"xdut.x0": "switch"}
+    gate_log(tmp_path, vin=1.7021, out=1.6)
+    with pytest.raises(switch_stress.BenchError, match="the check gives the switch 1.7000 V, ngspice 1.7021 V"):
+        switch_stress.crosscheck(run, table, known, ["vin", "out"])
+    gate_log(tmp_path, vin=1.7019, out=1.6)
+    switch_stress.crosscheck(run, table, known, ["vin", "out"])
+    gate_log(tmp_path, vin=1.7)
+    with pytest.raises(switch_stress.BenchError, match="printed no gate_out"):
+        switch_stress.crosscheck(run, table, known, ["vin", "out"])
+    with pytest.raises(switch_stress.BenchError, match="no switch device"):
+        switch_stress.crosscheck(run, table, {"xdut.x0": "inv1n"}, ["vin"])
+
+
+def test_stress_bench_refuses_unknown_cells_and_missing_netlists(tmp_path, capsys):
+    assert switch_stress.main(["nokit_switch", "--out", str(tmp_path)]) == 2
+    assert "no cell named 'nokit_switch'" in capsys.readouterr().err
+    assert switch_stress.main(["bootstrap_switch", "--netlist", str(tmp_path / "none.spice"),
+                               "--out", str(tmp_path)]) == 2
+    assert "no netlist at" in capsys.readouterr().err
+
+
+# sizing bench
+
+MEASURED = {"sample": 1.39998, "ref_before": 0.4, "ref_during": 0.3985, "in_before": 1.4, "in_during": 1.397,
+            "phi1_off": 34.65e-9, "gate_off": 35.5e-9, "phi2_on": 36.15e-9, "ref_on": 36.6e-9}
+
+
+def printed(values, skip=None):
+    return "".join(f"{name} = {value:.6e}\n" for name, value in values.items() if name != skip)
+
+
+def test_sizing_figures_from_the_measures():
+    result = switch_sizing.figures(switch_sizing.parse(printed(MEASURED), list(MEASURED)), 0, 1.4, 0.6e-12)
+    assert result["reference"] == "vrefn"
+    assert result["r_reference_ohm"] == pytest.approx(150.0)
+    assert result["tau_reference_ns"] == pytest.approx(0.09)
+    assert result["r_input_ohm"] == pytest.approx(300.0)
+    assert result["acquisition_error_uv"] == pytest.approx(20.0, abs=1e-6)
+    assert result["acquisition_limit_uv"] == pytest.approx(1e6 / 8192)
+    assert result["clearance_ns"] == pytest.approx(1.5 + 0.45 - 0.85)
+
+
+@pytest.mark.parametrize("text, message", [
+    (printed(MEASURED, skip="gate_off"), "1 figures missing, first gate_off"),
+    (printed(MEASURED) + "sample = 1.4\n", "sample printed twice"),
+    (printed(MEASURED).replace("1.397000e+00", "nan"), "garbled figure: 'in_during = nan'"),
+    (printed(MEASURED).replace("1.397000e+00", "1e999"), "in_during is inf"),
+    ("Error: no such vector xdut.gate\n" + printed(MEASURED), "ngspice reported: Error: no such vector"),
+])
+def test_sizing_refuses_garbled_output(text, message):
+    with pytest.raises(switch_sizing.BenchError, match=message):
+        switch_sizing.parse(text, list(MEASURED))
+
+
+def test_sizing_refuses_a_plate_that_the_probe_raises():
+    values = dict(MEASURED, ref_during=0.4001)
+    with pytest.raises(switch_sizing.BenchError, match="did not hold it"):
+        switch_sizing.figures(values, 0, 1.4, 0.6e-12)
+
+
+def good_result(**changes):
+    result = {"tau_reference_ns": 0.09, "clearance_ns": 0.8, "acquisition_error_uv": 20.0,
+              "acquisition_limit_uv": 122.07, "r_reference_ohm": 150.0}
+    result.update(changes)
+    return result
+
+
+@pytest.mark.parametrize("changes, message", [
+    (dict(tau_reference_ns=0.1001), "reference time constant 0.1001 ns is above 0.1 ns"),
+    (dict(clearance_ns=0.0), "turns on before the input switch is off"),
+    (dict(acquisition_error_uv=122.08), "misses 13-bit accuracy"),
+    (dict(r_reference_ohm=150.0 * 1.251), "against 150.0 Ohm for the lone device"),
+    (dict(r_reference_ohm=150.0 * 0.799), "against 150.0 Ohm for the lone device"),
+])
+def test_sizing_limits(changes, message):
+    assert switch_sizing.problems(good_result(), 150.0) == []
+    assert switch_sizing.problems(good_result(tau_reference_ns=0.0999, clearance_ns=0.001,
+                                              acquisition_error_uv=122.06), 150.0) == []
+    found = switch_sizing.problems(good_result(**changes), 150.0)
+    assert len(found) == 1 and message in found[0]
+
+
+def test_sizing_corner_and_cell_errors(tmp_path, capsys):
+    assert switch_sizing.load_corner("ss_cold")["vdd"] == 1.62
+    with pytest.raises(switch_sizing.BenchError, match="names no corner nokit_corner"):
+        switch_sizing.load_corner("nokit_corner")
+    with pytest.raises(switch_sizing.BenchError, match="cannot read the corners"):
+        switch_sizing.load_corner("ss_cold", tmp_path / "none.toml")
+    broken = tmp_path / "broken.toml"
+    broken.write_text('[[corner]]\nname = "ss_cold"\nprocess = "ss"\n')
+    with pytest.raises(switch_sizing.BenchError, match="incomplete"):
+        switch_sizing.load_corner("ss_cold", broken)
+    assert switch_sizing.main(["bottom_plate_switch_fixed", "--out", str(tmp_path)]) == 2
+    assert "not a bottom-plate switch with a d input" in capsys.readouterr().err
+    assert switch_sizing.main(["bottom_plate_switch", "--netlist", str(tmp_path / "none.spice"),
+                               "--out", str(tmp_path)]) == 2
+    assert "no netlist at" in capsys.readouterr().err
