@@ -108,3 +108,39 @@ def test_aperture_recovers_a_delay_and_a_pedestal(delay, pedestal):
     assert fit["delay_ns"] == pytest.approx(delay, abs=0.002)
     assert fit["pedestal"] == pytest.approx(pedestal, abs=1e-5)
     assert fit["residual"] < 1e-4
+
+
+@pytest.fixture(scope="module")
+def switch_at_tt(tmp_path_factory):
+    netlist = ngspice.ROOT / "netlists" / "bootstrap_switch.spice"
+    corner = ngspice.pick(["tt"])[0]
+    folder = tmp_path_factory.mktemp("switch_ron")
+    summary = switch_bench.on_resistance("bootstrap_switch", netlist, corner, folder, levels=[0.9])
+    switch = summary["switch"]
+    row = summary["rows"][0]
+    lone = switch_bench.lone_switch(corner, switch["w"], switch["l"], row["gate"], 0.9, folder / "lone",
+                                    multiplier=switch["m"])
+    return summary, row, lone
+
+
+def test_on_resistance_agrees_with_the_operating_point(switch_at_tt):
+    _, row, lone = switch_at_tt
+    assert row["bs"] == pytest.approx(lone["resistance"], rel=0.03)
+
+
+def test_on_resistance_agrees_with_the_hand_value(switch_at_tt):
+    summary, row, lone = switch_at_tt
+    switch = summary["switch"]
+    hand = switch_bench.hand_on_resistance(switch["w"] * switch["m"], switch["l"], row["gate"] - 0.9, lone["vth"])
+    print(f"\nron at 0.9 V, tt: {row['bs']:.1f} Ohm measured, {lone['resistance']:.1f} Ohm from .op, "
+          f"{hand:.1f} Ohm by 1/(mu Cox W/L (Vgs - Vth))")
+    assert hand == pytest.approx(row["bs"], rel=0.35)
+
+
+def test_hand_value_refuses_an_off_switch_and_another_length():
+    with pytest.raises(SimulationError, match="not on"):
+        switch_bench.hand_on_resistance(16, 0.15, 0.5, 0.6)
+    with pytest.raises(SimulationError, match="L = 0.15 um"):
+        switch_bench.hand_on_resistance(16, 0.5, 1.5, 0.6)
+    assert 2 * switch_bench.hand_on_resistance(16, 0.15, 1.6, 0.6) == pytest.approx(
+        switch_bench.hand_on_resistance(16, 0.15, 1.1, 0.6))
