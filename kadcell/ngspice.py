@@ -13,7 +13,7 @@ LIMITS = ROOT / "signoff" / "frontend.limits.toml"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^(\S+)\s*=\s*({NUMBER})\s*$")
 ERRORS = re.compile(r"^\s*(error|fatal)\b|\berror:|could not find|unknown subckt|singular matrix|"
-                    r"timestep too small|no convergence|failed", re.IGNORECASE)
+                    r"timestep too small|no convergence|failed|not available|no such vector", re.IGNORECASE)
 # ngspice tries the next method after these and reports an error if every one fails
 FALLBACKS = re.compile(r"^\s*warning: ((dynamic |true )?gmin|source) stepping failed\s*$", re.IGNORECASE)
 

@@ -1,59 +1,25 @@
 import math
 import os
-import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from kadcell import devices, sizing
+from kadcell import devices, ngspice, sizing
+from kadcell.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-LINE = re.compile(rf"^(\S+)\s+=\s+({NUMBER})\s*$")
-ERRORS = re.compile(r"^\s*(error|fatal)\b|\berror:|could not find|unknown subckt|singular matrix|"
-                    r"timestep too small|no convergence|failed|not available|no such vector", re.IGNORECASE)
 NMOS_MODEL = "sky130_fd_pr__nfet_01v8"
 PMOS_MODEL = "sky130_fd_pr__pfet_01v8"
 
 
-class SimulationError(RuntimeError):
-    pass
-
-
-def models():
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise SimulationError("PDK_ROOT is not set")
-    path = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise SimulationError(f"no model library at {path}")
-    return path
+models = ngspice.model_library
 
 
 def parse(text, names):
     """Figures printed as 'name = number': every name once, finite, and no ngspice error."""
-    problems = [line.strip() for line in text.splitlines() if ERRORS.search(line)]
-    if problems:
-        raise SimulationError(f"ngspice reported: {problems[0]}")
-    wanted = {name.lower() for name in names}
-    values = {}
-    for line in text.splitlines():
-        match = LINE.match(line.strip())
-        if match and match.group(1).lower() in wanted:
-            key = match.group(1).lower()
-            if key in values:
-                raise SimulationError(f"{key} printed twice")
-            value = float(match.group(2))
-            if not math.isfinite(value):
-                raise SimulationError(f"{key} is {value}")
-            values[key] = value
-        elif "=" in line and line.split("=")[0].strip().lower() in wanted:
-            raise SimulationError(f"garbled figure: {line.strip()!r}")
-    missing = [name for name in names if name.lower() not in values]
-    if missing:
-        raise SimulationError(f"{len(missing)} figures missing, first {missing[0]}")
-    return values
+    ngspice.check(text)
+    return ngspice.figures(text, names)
 
 
 def simulate(text, folder, names, init=()):
