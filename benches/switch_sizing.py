@@ -29,6 +29,8 @@ REFERENCE_TAU_MAX = 0.1e-9
 PHI2 = (1e-9, 36.1e-9)
 PHI1 = (12.5e-9, 59.75e-9)
 GATE_OFF = 0.3
+# the top plate opens with phi1e, this much before phi1 falls, and freezes the sample there
+EARLY = 0.5e-9
 PROBE_REFERENCE = (48e-9, 56e-9)
 PROBE_INPUT = (71e-9, 79e-9)
 STOP = 82e-9
@@ -99,8 +101,9 @@ def deck(cell, corner, netlist, d, vin, group):
         "xdut " + " ".join("0" if port == "vss" else port for port in cell.ports) + f" {cell.name}",
         ".control",
         "set num_threads=1",
+        "set numdgt=10",
         "tran 5p " + f"{STOP:g}",
-        f"meas tran sample find v(bp) at={PHI1[0] + 1.5 * EDGE + PHASE:g}",
+        f"meas tran sample find v(bp) at={PHI1[0] + 1.5 * EDGE + PHASE - EARLY:g}",
         f"meas tran ref_before find v(bp) at={PROBE_REFERENCE[0] - 0.1e-9:g}",
         f"meas tran ref_during find v(bp) at={PROBE_REFERENCE[1] - 0.1e-9:g}",
         f"meas tran in_before find v(bp) at={PROBE_INPUT[0] - 0.1e-9:g}",
@@ -110,6 +113,9 @@ def deck(cell, corner, netlist, d, vin, group):
         f"meas tran phi2_on when v(phi2)={vdd / 2:g} rise=2",
         f"meas tran ref_on when v(xdut.pref)={vdd / 2:g} fall=2" if d else
         f"meas tran ref_on when v(xdut.ngate)={vdd / 2:g} rise=2",
+        # meas prints seven digits, so the small difference is printed on its own
+        f"let acquisition = abs(sample - {vin:g})",
+        "print acquisition",
         ".endc",
         ".end",
         "",
@@ -140,7 +146,7 @@ def parse(text, names):
     return values
 
 
-def figures(values, d, vin, group):
+def figures(values, d, group):
     """On-resistances, time constants and the acquisition error of one run."""
     reference = VREFP if d else VREFN
     r_reference = (values["ref_before"] - values["ref_during"]) / PROBE
@@ -148,7 +154,7 @@ def figures(values, d, vin, group):
     if r_reference <= 0 or r_input <= 0:
         raise BenchError(f"probe current raised the plate (reference {r_reference:g}, input {r_input:g} Ohm), "
                          "so a switch did not hold it")
-    error = abs(values["sample"] - vin)
+    error = values["acquisition"]
     off = values["gate_off"] - values["phi1_off"]
     on = values["ref_on"] - values["phi2_on"]
     return {
@@ -198,8 +204,8 @@ def run(cell, corner, netlist, folder, d, vin, group):
     if result.returncode:
         raise BenchError(f"ngspice exited with {result.returncode}, see {folder / 'run.log'}")
     names = ["sample", "ref_before", "ref_during", "in_before", "in_during", "phi1_off", "gate_off", "phi2_on",
-             "ref_on"]
-    return figures(parse(result.stdout + result.stderr, names), d, vin, group)
+             "ref_on", "acquisition"]
+    return figures(parse(result.stdout + result.stderr, names), d, group)
 
 
 def single_device(cell, corner, folder, d):

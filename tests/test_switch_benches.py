@@ -139,7 +139,7 @@ def test_stress_bench_refuses_unknown_cells_and_missing_netlists(tmp_path, capsy
 # sizing bench
 
 MEASURED = {"sample": 1.39998, "ref_before": 0.4, "ref_during": 0.3985, "in_before": 1.4, "in_during": 1.397,
-            "phi1_off": 34.65e-9, "gate_off": 35.5e-9, "phi2_on": 36.15e-9, "ref_on": 36.6e-9}
+            "phi1_off": 34.65e-9, "gate_off": 35.5e-9, "phi2_on": 36.15e-9, "ref_on": 36.6e-9, "acquisition": 2e-5}
 
 
 def printed(values, skip=None):
@@ -147,7 +147,7 @@ def printed(values, skip=None):
 
 
 def test_sizing_figures_from_the_measures():
-    result = switch_sizing.figures(switch_sizing.parse(printed(MEASURED), list(MEASURED)), 0, 1.4, 0.6e-12)
+    result = switch_sizing.figures(switch_sizing.parse(printed(MEASURED), list(MEASURED)), 0, 0.6e-12)
     assert result["reference"] == "vrefn"
     assert result["r_reference_ohm"] == pytest.approx(150.0)
     assert result["tau_reference_ns"] == pytest.approx(0.09)
@@ -172,7 +172,7 @@ def test_sizing_refuses_garbled_output(text, message):
 def test_sizing_refuses_a_plate_that_the_probe_raises():
     values = dict(MEASURED, ref_during=0.4001)
     with pytest.raises(switch_sizing.BenchError, match="did not hold it"):
-        switch_sizing.figures(values, 0, 1.4, 0.6e-12)
+        switch_sizing.figures(values, 0, 0.6e-12)
 
 
 def good_result(**changes):
