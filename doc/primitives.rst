@@ -506,6 +506,262 @@ next to the array, cpc and cnc outermost) see more ground than the others.
 The extraction takes 4 s and the deck 10 s of CPU, most of it in loading the
 models.
 
+Two-row circuits
+----------------
+
+``TwoRows`` in ``kadcell/mos_rows.py`` draws small circuits of nfet_01v8 and
+pfet_01v8, such as the switch drivers below. Each device sits on a diffusion
+of its own with its fingers side by side, and its gates are joined by a poly
+bar that is contacted once, left of the diffusion. The NMOS devices form a
+row with its channel below, the PMOS devices a row with its channel above,
+and the p+ tap of the NMOS row and the n+ taps of the PMOS wells lie between
+the rows under met1 rails. A PMOS device sits in the n-well of its body net.
+Each body net has one well, 1.27 um or more from the next.
+
+Source and drain strips on the row's rail net run in li and met1 to the
+rail. Every other strip, and every gate, runs in met1 into the channel and
+ends with a via on a met2 track of its net. Tracks share a level where their
+spans leave room (left-edge packing), 0.6 um apart. A net that has pins in
+both channels, or a pin in a channel and a rail of its own, is joined by one
+met3 trunk that crosses the rows. Trunks stand 0.64 um apart and keep clear
+of the vias of their own tracks.
+
+Devices are given in groups. The NMOS and PMOS devices of a group start at
+the same x, so that the nets of one gate stay short. A group must not mix
+PMOS bodies, and the groups of one well must follow each other. Ports are
+labelled on a met2 track of their net, or on the met1 rail for vdd and vss,
+and a port that has no metal is refused.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device field
+     - Meaning
+     - Limit
+   * - kind
+     - ``"n"`` or ``"p"``
+     -
+   * - drain, gate, source, body
+     - nets; an nfet body is vss
+     - named
+   * - w
+     - total width, um
+     - fingers of 0.42 um to 3 um on the 5 nm grid
+   * - l
+     - length, um
+     - at least 0.15 um on the 5 nm grid
+   * - fingers
+     - gates on the diffusion
+     - 1 or more
+
+The schematic lists each device once, with the finger width and ``m`` set to
+the number of fingers.
+
+Bootstrapped switch
+-------------------
+
+``BootstrapSwitch`` is an NMOS switch from vin to out whose gate is held
+about one supply above vin while phi is high. The cell makes its own
+inverted clock, and a boost capacitor (a square cap_mim_m3_1) stands at the
+right of the two transistor rows. The capacitor's top plate is the net top,
+its bottom plate the net bottom.
+
+While phi is low, ground holds bottom at vss and charge, a PMOS device whose
+gate is the switch gate, holds top at vdd, so the capacitor charges to the
+supply. The gate is held at vss by discharge through protect, and release
+holds pgate, the gate of connect, at vdd. When phi rises, start pulls pgate
+towards bottom, release and discharge turn off, and connect joins top to the
+gate, which rises to about the supply with bottom still at vss. Only then
+does ground let go of bottom. Input, whose gate is the switch gate, joins
+bottom to vin, so top and the gate ride one boost above vin, and follow
+keeps pgate on bottom, so that connect stays on with its gate one boost
+below its source. When phi falls, ground pulls bottom to vss first, and the
+gate follows top down to about the boost. Release then lifts pgate, which
+turns connect off, and discharge pulls the gate to vss.
+
+The order of these steps comes from a chain of four inverters with load
+capacitors, phib (the inverted clock), phid, phie and phif, each one stage
+later than the one before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Logic
+     - After phi rises
+     - After phi falls
+   * - hold (gate of release)
+     - nand(phib, phie)
+     - rises at stage 2
+     - falls at stage 4
+   * - gdown (gate of discharge)
+     - not hold
+     - falls at stage 3
+     - rises at stage 5
+   * - phid (gate of start)
+     - phi delayed
+     - rises at stage 2
+     - falls at stage 2
+   * - adown (gate of ground)
+     - nand(phi, phif)
+     - falls at stage 5
+     - rises at stage 1
+
+The devices that protect the others are these:
+
+- protect, an NMOS device with its gate at vdd, stands between the gate and
+  discharge. It keeps mid at vdd less a threshold while the gate is boosted,
+  and because bottom falls before discharge turns on, the gate is at the
+  boost (about 1.7 V at ff_hot), not at vin plus the boost, when mid is
+  pulled down.
+- charge and connect sit in an n-well of their own that is tied to top, so
+  that their junctions stay reverse-biased when top rises above vdd.
+- input is 0.84 um wide and 0.5 um long, so bottom, and with it the gate,
+  takes about half a nanosecond at ff_hot to rise by a volt. The switch
+  brings out along before the gate is fully boosted, which keeps the gate
+  within 1.98 V of out when out starts a volt below vin.
+- ground is 9 um wide at drive 1, so that bottom stays near vss while the
+  gate draws its charge from the capacitor, and it lets go of bottom four
+  stages after phi rises, once the gate has risen. A bottom plate left
+  floating during that charge is pulled below vss, and pgate with it.
+- Each clock net carries an NMOS and a PMOS capacitor, and only phib sees the
+  clock edge itself, to keep the Miller overshoot of the nets small.
+- In every two-input stack the input that turns off first sits at the rail,
+  so that the node inside the stack follows the output and never floats
+  beyond a rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Level
+     - Use
+   * - vin
+     - 0.4 V to 1.4 V
+     - switch terminal that the gate follows
+   * - out
+     - 0.4 V to 1.4 V
+     - other switch terminal
+   * - phi
+     - 0 V or vdd, 100 ps edges
+     - switch on while high
+   * - vdd, vss
+     - 1.62 V to 1.98 V, 0 V
+     - supply
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Limit
+   * - w, l
+     - switch width and length, um
+     - w on the 5 nm grid, l at least 0.15 um
+   * - boost
+     - side of the square MiM boost capacitor, um
+     - 2 um to 30 um on the 5 nm grid
+   * - drive
+     - scale of the devices that move the gate and the bottom plate, and of the
+       gates that drive them; the inverter chain keeps its size
+     - positive
+   * - sizes, loads
+     - widths of named devices at drive 1, and sides of the load capacitors
+       of named clock nets, in place of the defaults in ``SIZES`` and ``LOADS``
+     - known names, positive values
+
+The device voltages of the signed-off sizes at ff_hot are reported in
+``doc/switch_stress.rst``.
+
+Bottom-plate switch
+-------------------
+
+``BottomPlateSwitch`` holds the switches of the bottom plate of one DAC
+group. In phase 1 a bootstrapped input switch, built as above, joins vin to
+the plate bp. In phase 2 an NMOS switch joins the plate to vrefn when d is 0
+and a PMOS switch joins it to vrefp when d is 1. Their gates are ngate =
+nor(phi2b, d) and pref = nand(phi2d, d), where phi2b is phi2 inverted and
+phi2d is phi2 inverted twice, both with load capacitors. d must be stable
+before phi2 rises. It sits at the rail in both stacks, because it is held
+through each phase and a stack node that floats beside a held input must
+not be pushed beyond a rail. The phase 2 logic comes first in the rows and
+the reference switches stand just before the devices that move the gate, so
+that neither the phase 2 nets nor the plate run along the boost logic.
+
+The switch widths follow the group capacitance. The reference switches keep
+the plate's time constant under 0.1 ns at ss_cold, against the 1.5 ns
+closed-loop time constant of the stage, and the input switch keeps its own
+under 0.2 ns, so that the plate acquires a 1 V step to far better than 13
+bits in the 22 ns of phase 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Width per pF of group capacitance
+   * - input (bootstrapped NMOS)
+     - 8 um
+   * - reference to vrefn (NMOS)
+     - 17 um
+   * - reference to vrefp (PMOS)
+     - 75 um
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Level
+     - Use
+   * - vin
+     - 0.4 V to 1.4 V
+     - stage input, one side
+   * - bp
+     - 0.4 V to 1.4 V
+     - bottom plate of the group
+   * - vrefp, vrefn
+     - 1.4 V, 0.4 V
+     - references
+   * - d
+     - 0 V or vdd
+     - thermometer bit of the group, stable before phi2 rises
+   * - phi1, phi2
+     - 0 V or vdd, non-overlapping
+     - sample and amplify phases
+   * - vdd, vss
+     - 1.62 V to 1.98 V, 0 V
+     - supply
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Limit
+   * - group
+     - group capacitance, pF
+     - positive
+   * - input_w, reference_n, reference_p
+     - switch widths in um in place of those that follow the group
+     - on the 5 nm grid
+   * - boost, drive, sizes, loads
+     - as for the bootstrapped switch
+     -
+   * - fixed
+     - the cell of the fixed group
+     - ``True`` or ``False``
+
+Two of the four units of the fixed group go to vrefp and two to vrefn in
+phase 2, so the group is not one plate but two. ``fixed=True`` gives a cell
+with two plates, bpp and bpn, of half the group capacitance each. One
+bootstrap driver serves two input switches from vin, one to each plate, and
+bpp has only the PMOS switch to vrefp while bpn has only the NMOS switch to
+vrefn, both turned on by phi2 alone. The cell has no d. It is preferred to
+two instances of the ordinary cell with d tied, because it needs one boost
+capacitor and one clock chain instead of two, and no reference switch hangs
+unused on a plate. Note that ``mim_array`` joins the four fixed units of each
+side on one bottom-plate net (cpf, cnf); its map must split them into two
+nets of two units to serve this cell.
+
 Signed-off sizes
 ----------------
 
@@ -557,6 +813,27 @@ Signed-off sizes
    * - mim_array_large
      - 11 x 19 units of 10 um, 144 active in 20 groups, one ring of dummies
      - 48966
+   * - bootstrap_switch
+     - w = 16 um, boost 14 um, drive 2; the summing-node switch
+     - 1179.0
+   * - bootstrap_switch_small
+     - w = 1 um, boost 4 um, drive 0.5
+     - 691.8
+   * - bootstrap_switch_large
+     - w = 32 um, boost 24 um, drive 4
+     - 2511.9
+   * - bottom_plate_switch
+     - 0.6 pF group (five units): input 4.8 um, references 10.2 um and 45 um, boost 10 um
+     - 1307.9
+   * - bottom_plate_switch_fixed
+     - 0.48 pF fixed group in two halves: inputs 1.92 um, references 4.08 um and 18 um, boost 10 um
+     - 1194.0
+   * - bottom_plate_switch_small
+     - 0.24 pF group, boost 6 um, drive 0.75
+     - 1128.7
+   * - bottom_plate_switch_large
+     - 1.2 pF group, boost 14 um, drive 2
+     - 1751.6
 
 The mirror sizes give the ratio list and the unit's mirror and cascode
 devices as W/L in um. The areas are the figures CELL.area_um2 printed by
