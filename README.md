@@ -2,7 +2,7 @@
 
 kadcell is a Python library of SKY130 layout primitives. Each primitive is a class that takes its sizes and writes two views from one description: a Magic Tcl script that draws the layout and a SPICE subcircuit that serves as the LVS schematic. The first block built from them will be the front-end stage of a 12-bit pipeline ADC, a 3-bit non-flip-around MDAC with an inter-stage gain of 3.9, calibrated in the digital domain from the histogram of a Gaussian-noise input.
 
-Only the first primitives exist so far. The guard ring, the interdigitated input pair and the common-centroid MiM capacitor array are drawn, and are clean in DRC and LVS inside sign-off. The OTA, the switches and the stage itself are listed as open items in `signoff/pending`. [doc/primitives.rst](doc/primitives.rst) describes the cells and their ports.
+Only the first primitives exist so far. The guard ring, the interdigitated input pair, the cascoded mirrors, the common-centroid MiM capacitor array, the bootstrapped switch and the bottom-plate switch are drawn, and are clean in DRC and LVS inside sign-off. The OTA and the stage itself are listed as open items in `signoff/pending`. [doc/primitives.rst](doc/primitives.rst) describes the cells and their ports.
 
 ## Set-up
 
@@ -38,7 +38,7 @@ The verdict at this stage is SIGNOFF OPEN. The cells pass drc, lvs and pex, the 
 | `rules/guard_ring.lydrc` | the project's KLayout rule deck for guard rings around the input pair |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest tests, with planted faults under `tests/faults/` |
-| `doc/` | reference pages: the primitives, the design review, the rules for parts not built yet |
+| `doc/` | reference pages: the primitives, the design review, the rules for parts not built yet, the mirror and switch testbenches |
 | `design/` | design data with the scripts that write it: the group maps of the capacitor arrays and their measured capacitances |
 | `benches/` | ngspice decks run on extracted netlists |
 | `build/` | generated Tcl, Magic cells, GDS and logs (not committed) |
