@@ -225,7 +225,8 @@ def single_device(cell, corner, folder, d):
         f"vg gate 0 {gate:g}",
         f"vb body 0 {body:g}",
         f"x1 drain gate source body {model} w={device.finger / 1000:g} l={device.l:g} m={device.fingers}",
-        ".control", "set num_threads=1", "op", f"let single = {abs(step):g}/abs(i(vd))", "print single", ".endc", ".end", ""]))
+        ".control", "set num_threads=1", "op", f"let single = {abs(step):g}/abs(i(vd))", "print single",
+        ".endc", ".end", ""]))
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                             stdin=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from kadcell.layout import Layout, to_nm
+from kadcell.layout import to_nm
 from kadcell.spice import Subckt
 
 MODELS = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
@@ -28,7 +28,6 @@ TAP_CONTACT_INSET = 120
 TAP_LI_INSET = 40
 TAP_TO_WELL = 600
 WELL_ENCLOSURE = 180
-MIDDLE = TAP_TO_WELL + WELL_ENCLOSURE
 
 VIA1 = 260
 VIA2 = 280
@@ -90,14 +89,6 @@ class Mos:
         return [self.source if index % 2 == 0 else self.drain for index in range(self.fingers + 1)]
 
 
-def fingers_for(width, most=MAX_FINGER / 1000):
-    """The fewest fingers that keep each finger of a width (um) within the largest finger."""
-    count = 1
-    while width * 1000 / count > most * 1000 + 1e-6:
-        count += 1
-    return count
-
-
 @dataclass
 class Island:
     """One device on its own diffusion, placed in a row."""
@@ -110,19 +101,19 @@ class Island:
 class TwoRows:
     """NMOS row over its channel at the bottom, PMOS row under its channel at the top.
 
-    Devices come in groups; the NMOS and PMOS devices of a group start at the
-    same x, so that the nets of a gate stay short. Every source and drain strip
-    on the row's rail net runs to the rail between the rows; every other strip
-    and every gate runs to a met2 track in the row's channel. A net found in
-    both channels, or in a channel and on a rail, joins through a met3 trunk
-    that crosses the rows. PMOS devices sit in one n-well for each body net,
-    and the groups of one well must follow each other.
+    Devices come in groups, and the NMOS and PMOS devices of a group start at
+    the same x so that the nets of a gate stay short. A source or drain strip
+    on the rail of its row runs to that rail between the rows. Every other
+    strip and every gate runs to a met2 track in the channel of its row. A net
+    found in both channels, or in a channel and on a rail, is joined by a met3
+    trunk that crosses the rows. PMOS devices sit in one n-well for each body
+    net, and the groups of one well must follow each other.
     """
 
-    def __init__(self, groups, rails=("vss", "vdd")):
+    def __init__(self, groups, rail="vss"):
         self.groups = [list(group) for group in groups]
         self.devices = [device for group in self.groups for device in group]
-        self.rail_n, self.rail_p = rails
+        self.rail_n = rail
         names = [device.name for device in self.devices]
         doubles = sorted({name for name in names if names.count(name) > 1})
         if doubles:
@@ -196,9 +187,6 @@ class TwoRows:
 
     def _strip_centre(self, island, index):
         return island.x0 + index * self.pitch(island.mos) + STRIP // 2
-
-    def rail_nets(self):
-        return [self.rail_n] + [body for body, _, _ in self.wells]
 
     def rail_spans(self):
         """x extent of the rail of each net, well by well."""
@@ -355,7 +343,7 @@ class TwoRows:
         return levels
 
     def _track_levels(self, kind, levels):
-        """Centre y of every track level; level 0 is the one next to the row."""
+        """Centre y of every track level, level 0 next to the row."""
         low, high = levels["channel_" + kind]
         count = (high - low) // TRACK_PITCH
         if kind == "n":
@@ -408,10 +396,10 @@ class TwoRows:
         layout.paint("li", pad_x0, middle - half, pad_x0 + PAD, middle + half)
         layout.paint("mcon", cx - half, middle - half, cx + half, middle + half)
         layout.paint("m1", pad_x0, bar[0], pad_x0 + PAD, bar[1])
-        level = self._level(kind, device.gate, cx)
+        level = self.level_of(kind, device.gate, cx)
         self._stub(layout, kind, cx, bar, track_y[level], M1_STRIP)
 
-        # source and drain strips: to the rail or down to the channel
+        # source and drain strips to the rail or to the channel
         for index, net in enumerate(device.strips()):
             cx = self._strip_centre(island, index)
             layout.paint(contact, cx - half, y0 + DIFF_CONTACT_ENCLOSURE, cx + half, y1 - DIFF_CONTACT_ENCLOSURE)
@@ -428,13 +416,11 @@ class TwoRows:
                     layout.paint("m1", cx - m_half, rail[1], cx + m_half, y1)
             else:
                 layout.paint("li", cx - half, li_low, cx + half, li_high)
-                level = self._level(kind, net, cx)
+                level = self.level_of(kind, net, cx)
                 self._stub(layout, kind, cx, (y0, y1), track_y[level], M1_STRIP)
 
     def level_of(self, kind, net, x):
-        return self._level(kind, net, x)
-
-    def _level(self, kind, net, x):
+        """Track level of a net in a channel at x."""
         for name, (x0, x1), level in self.tracks[kind]:
             if name == net and x0 <= x <= x1:
                 return level
@@ -477,13 +463,12 @@ class TwoRows:
                 layout.paint("m2", x0, y - TRACK // 2, x1, y + TRACK // 2)
 
     def _trunks(self, layout, needs, trunks, levels, track_y):
-        rails = {net: (x0, x1, y0, y1) for net, x0, x1, y0, y1 in self.rail_rects(levels)}
         for net, x in trunks.items():
             entry = needs[net]
             ys = []
             for kind in ("n", "p"):
                 if entry[kind]:
-                    y = track_y[kind][self._level(kind, net, x)]
+                    y = track_y[kind][self.level_of(kind, net, x)]
                     ys.append(y)
                     _via(layout, "via2", x, y, VIA2)
             for rail in entry["rails"]:
@@ -491,7 +476,8 @@ class TwoRows:
                 y = (y0 + y1) // 2
                 ys.append(y)
                 _via(layout, "via2", x, y, VIA2)
-                layout.paint("m2", x - VIA2 // 2 - LANDING_END, y - TRACK // 2, x + LANDING - TRACK // 2, y + TRACK // 2)
+                layout.paint("m2", x - VIA2 // 2 - LANDING_END, y - TRACK // 2, x + LANDING - TRACK // 2,
+                             y + TRACK // 2)
                 _via(layout, "via1", x + LANDING - TRACK, y, VIA1)
             half = TRUNK // 2
             layout.paint("m3", x - half, min(ys) - TRUNK_END, x + half, max(ys) + TRUNK_END)

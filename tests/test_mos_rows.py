@@ -12,7 +12,8 @@ def inverter(name, source, net, body="vdd"):
 
 def two_stages():
     return [inverter("a", "x", "y"), inverter("b", "y", "z"),
-            [Mos("boost", "p", "z", "y", "top", "top", 2.0, 0.15, 2), Mos("pull", "n", "top", "vdd", "z", "vss", 1.0, 0.5)]]
+            [Mos("boost", "p", "z", "y", "top", "top", 2.0, 0.15, 2),
+             Mos("pull", "n", "top", "vdd", "z", "vss", 1.0, 0.5)]]
 
 
 @pytest.mark.parametrize("kwargs, message", [
