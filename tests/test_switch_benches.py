@@ -1,4 +1,5 @@
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -212,3 +213,15 @@ def test_sizing_corner_and_cell_errors(tmp_path, capsys):
     assert switch_sizing.main(["bottom_plate_switch", "--netlist", str(tmp_path / "none.spice"),
                                "--out", str(tmp_path)]) == 2
     assert "no netlist at" in capsys.readouterr().err
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the clock nets of the driver overshoot their rails at the clock edges, which puts the "
+                          "devices on them over 1.98 V at ff_hot; listed as open:miss:switch_device_voltage")
+def test_bootstrap_switch_keeps_every_device_within_the_limit(tmp_path, monkeypatch):
+    for command in ([sys.executable, "-m", "kadcell.build", "bootstrap_switch"],
+                    ["signoff", "extract", "signoff/frontend.toml", "bootstrap_switch"]):
+        subprocess.run(command, cwd=ROOT, check=True, capture_output=True, text=True)
+    # one period holds both edges of the switch, so the run is cut to one to save time
+    monkeypatch.setattr(switch_stress, "PERIODS", 1)
+    assert switch_stress.main(["bootstrap_switch", "--out", str(tmp_path)]) == 0
