@@ -29,6 +29,31 @@ On a fresh machine two commands, run from the project root, do all of the set-up
 
 The verdict at this stage is SIGNOFF OPEN. The cells pass drc, lvs and pex, the guard-ring fault is caught, and the rows of the specification stay open because the OTA, the stage and the calibration model are not built yet.
 
+## Running a testbench
+
+Testbenches run on the extracted netlist of a cell, so the views come first. `make views` writes the Tcl, the Magic cells, the GDS and the SPICE schematics, and `signoff extract signoff/frontend.toml CELL ...` writes the extracted netlist of each named cell to `build/extracted/CELL.spice` in a few seconds.
+
+A bench that is a `[[bench]]` of `signoff/frontend.toml` runs through `signoff sim`, which supplies the models, the corner, the supply and the cells:
+
+    signoff sim signoff/frontend.toml ota_ac --schematic --corner ss_cold
+
+`--schematic` runs the bench on the netlist under `netlists/`, which is the only choice while a cell has no layout. The command prints every figure of the bench and judges the rows that read it, with the 40 mismatch samples of a row that asks for them, and keeps each run's deck and log under `build/signoff/frontend.sim.BENCH/`. It is not a sign-off.
+
+The other benches are scripts under `benches/` that read `build/extracted/CELL.spice` and print a table. They exit with 0 when every figure passes, 1 when a figure fails and 2 when the bench cannot run.
+
+| Command | Bench |
+|---|---|
+| `make stress` | device voltages of the switch cells at ff_hot (`benches/switch_stress.py`) |
+| `make sizing` | on-resistances and acquisition of the bottom-plate switch at ss_cold (`benches/switch_sizing.py`) |
+| `build/venv/bin/python benches/mirror_dc.py cascode_mirror_n cascode_mirror_p` | output currents and saturation margins of the mirrors at three corners |
+| `build/venv/bin/python -m kadcell.mim_caps mim_array` | group, coupling and ground capacitances of the MiM array |
+
+## Adding a primitive
+
+A primitive is a dataclass in `kadcell/` with a `name` field and two methods. `layout()` returns a `kadcell.layout.Layout` of rectangles and port labels in nm on the 5 nm grid, painted on Magic's layer names, and `schematic()` returns a `kadcell.spice.Subckt` with the same ports, which serves as the LVS schematic. Sizes that cannot be drawn are refused in `__post_init__` with a `ValueError` that names the cell and the size.
+
+Each size that the project signs off is an entry of `CELLS` in `kadcell/catalog.py` and a name in the `[library]` cells of `signoff/frontend.toml`, and `tests/test_catalog.py` fails when the two lists differ. A primitive is signed off at the size the stage uses and at one small and one large size. `make views` then builds it, and `signoff run signoff/frontend.toml` judges its DRC, LVS and extraction. Its tests go in `tests/`, with the sizes just inside and just past each limit that `__post_init__` enforces.
+
 ## Layout of the repository
 
 | Path | Content |
