@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -13,25 +14,29 @@ from kadcell.layout import Layout
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def gate_centres(pair):
-    layout = pair.layout()
-    diff = layout.on("ndiff")[0]
-    gates = sorted((r for r in layout.on("poly") if r.y0 < diff.y1 and r.y1 > diff.y0),
-                   key=lambda r: r.x0)
-    return [(g.x0 + g.x1) / 2 for g in gates]
+PAIRS = [cell for cell in catalog.CELLS if isinstance(cell, InputPair)]
 
 
-@pytest.mark.parametrize("cell", [c for c in catalog.CELLS if isinstance(c, InputPair)], ids=lambda c: c.name)
-def test_pair_sides_share_a_centroid(cell):
-    centres = gate_centres(cell)
-    nets = cell.gate_nets()
-    assert len(centres) == len(nets)
-    side_a = [x for x, net in zip(centres, nets) if net == "A"]
-    side_b = [x for x, net in zip(centres, nets) if net == "B"]
-    assert len(side_a) == len(side_b) == cell.fingers
-    assert sum(side_a) / len(side_a) == pytest.approx(sum(side_b) / len(side_b), abs=1e-6)
-    assert nets[:cell.dummies] == ["dummy"] * cell.dummies
-    assert nets[-cell.dummies:] == ["dummy"] * cell.dummies
+@pytest.fixture(scope="module")
+def pair_gds(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pairs")
+    result = subprocess.run([sys.executable, "-m", "kadcell.build", "--out", str(folder), "--netlists",
+                             str(folder / "netlists"), "--jobs", "2", *(cell.name for cell in PAIRS)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "gds"
+
+
+@pytest.mark.parametrize("cell", PAIRS, ids=lambda c: c.name)
+def test_pair_sides_share_a_centroid(pair_gds, cell):
+    result = subprocess.run([sys.executable, "-m", "kadcell.pair_centroid", str(pair_gds / f"{cell.name}.gds")],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    for port in ("ga", "gb"):
+        assert re.search(rf"^[AB]\s+{port}\s+{cell.fingers}\s", output, re.M), output
+    assert re.search(rf"^dummy\s+-\s+{2 * cell.dummies}$", output, re.M), output
+    assert "pair centroid: pass" in output
 
 
 def test_abba_order():
