@@ -96,6 +96,62 @@ The strip between gates is 0.29 um, widened where a gate is shorter than its
      - met1
      - guard ring, body and dummies
 
+Centroid check
+~~~~~~~~~~~~~~
+
+``kadcell.pair_centroid`` judges the drawn pair, not ``gate_nets()``. It reads
+the GDS with KLayout, takes every gate finger (poly over diffusion) and traces
+its poly through the poly contacts, li, mcon and the metals above to the met1
+labels ga and gb. A finger that reaches ga is on side A, one that reaches gb
+is on side B, and one that reaches neither is a dummy. The centroid of a side
+is that of its gate area. The check fails (exit 1) when the sides have
+unequal finger counts, when a finger reaches both ports, or when the two
+centroids are more than 0.01 um apart. An exact ABBA drawing puts them on
+the same point, while the smallest error of the order, a finger swapped
+with its neighbour of the other side, moves them apart by two finger pitches
+divided by the fingers of a side, 0.08 um in input_pair_large. A file that
+cannot be read, holds no gate or lacks the ga or gb label exits 2.
+
+.. code-block:: none
+
+   python3 -m kadcell.pair_centroid build/gds/input_pair.gds [--limit UM]
+
+The figures below were printed by
+``python3 -m kadcell.pair_centroid build/gds/CELL.gds`` for each cell, on the
+views that ``make views`` builds from this source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Fingers a side
+     - Dummy gates
+     - Centroid of each side, x and y (um)
+     - Distance (um)
+   * - input_pair
+     - 16
+     - 2
+     - 13.5750, 3.0000
+     - 0.0000
+   * - input_pair_small
+     - 4
+     - 2
+     - 2.4000, 1.0000
+     - 0.0000
+   * - input_pair_large
+     - 32
+     - 4
+     - 44.0050, 3.0000
+     - 0.0000
+
+The deliberate test bug ``tests/faults/input_pair_aabb.patch`` draws the
+units in the order AABB in ``layout()`` only. On that copy the check puts
+side B of input_pair 3.16 um to the right of side A, four finger pitches of
+0.79 um, and fails. The figure was printed by the fault ``input_pair_aabb``
+of ``signoff run signoff/frontend.toml --only faults``, and
+``tests/test_pair_centroid.py`` applies the patch to a copy and compares it
+with the pitch.
+
 Cascoded current mirror
 -----------------------
 
