@@ -407,7 +407,16 @@ also spreads the units. Two units of one side do not share a column or touch,
 corners included, a group has no more units in a row than its size
 over the number of rows (rounded up), and in the stage and large maps the mean
 square distance of a group's units from the centre lies within 20 % of that of
-all the places. The stage map takes 4 s to solve.
+all the places. The solver prints the CPU time of each map. In two runs of
+``python3 design/arrays/solve.py`` it printed 0.08 s and 0.09 s for the
+stage map and 0.66 s and 1.10 s for the large one.
+
+The fixed units of a side are two groups of two, one for the plate that goes
+to vrefp in phase 2 (token pfp, net cpfp on side p) and one for the plate that
+goes to vrefn (pfn, cpfn), because ``bottom_plate_switch_fixed`` drives the two
+halves of the fixed group to different references. Each of these groups is
+one pair motif, so its two units are point-symmetric about the array centre.
+The stage and large maps split their fixed units in the same way.
 
 Placement check
 ~~~~~~~~~~~~~~~
@@ -426,8 +435,8 @@ Stage array
 ``mim_array`` is the capacitor array of the front-end stage. Its map has 7
 rows of 15 places, with the centre column as dummies, inside one ring, so the
 cell has 9 rows of 17 units of 7.6 um: 98 active units and 55 dummies. Each
-side has seven DAC groups of five units, a fixed group of four and a Cf group
-of ten. The channels hold seven track levels and are 6.62 um tall.
+side has seven DAC groups of five units, two fixed groups of two and a Cf
+group of ten. The channels hold seven track levels and are 6.62 um tall.
 
 .. list-table::
    :header-rows: 1
@@ -441,9 +450,12 @@ of ten. The channels hold seven track levels and are 6.62 um tall.
    * - cp0 to cp6, cn0 to cn6
      - met2
      - bottom plates of the seven DAC groups of each side, switched by d[6:0]
-   * - cpf, cnf
+   * - cpfp, cnfp
      - met2
-     - bottom plates of the four fixed units of each side
+     - bottom plates of the fixed units that go to vrefp in phase 2, two a side
+   * - cpfn, cnfn
+     - met2
+     - bottom plates of the fixed units that go to vrefn in phase 2, two a side
    * - cpc, cnc
      - met2
      - bottom plates of the Cf units, to voutp and voutn
@@ -470,40 +482,103 @@ takes the stage weights.
      - Side n
    * - DAC group, 5 units (fF)
      - 627.92 to 628.25
-     - 627.75 to 628.17
-   * - fixed group, 4 units (fF)
-     - 502.36
-     - 502.47
+     - 627.82 to 628.17
+   * - fixed group to vrefp, 2 units (fF)
+     - 251.22
+     - 251.22
+   * - fixed group to vrefn, 2 units (fF)
+     - 251.17
+     - 251.27
    * - Cf group, 10 units (fF)
-     - 1256.24
-     - 1255.98
+     - 1256.23
+     - 1255.75
    * - Cs/Cf
      - 3.8997
-     - 3.9001
+     - 3.9008
    * - summing node to ground (fF)
-     - 57.25
-     - 58.70
+     - 57.33
+     - 58.78
    * - summing node to the other side's bottom plates, summed (fF)
-     - 12.57
-     - 12.79
+     - 12.54
+     - 12.71
    * - between sump and sumn (fF)
      - 64.66
      - 64.66
    * - bottom plates to ground (fF)
-     - 14.74 to 46.43
-     - 14.54 to 55.99
+     - 8.71 to 44.46
+     - 8.72 to 54.01
 
-A unit measures 125.61 fF on average, against 120.13 fF from the kit's model
+Before the fixed units were split, each side had one fixed net of four units
+(cpf, cnf). The table below compares the figures that the split moves. The
+earlier column was measured with the same two commands on the layout of
+commit a88f84f, rebuilt with ``python3 -m kadcell.build mim_array`` in a copy
+of that commit, and equals the table committed there. Cs is the sum of the
+sampling groups of side p (every group on sump but cpc), and the summing-node
+parasitic is the figure that ``kadcell.sizing`` reads from the table through
+``load_array`` (sump to ground, plus its couplings, with the coupling to sumn
+counted twice).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity (fF)
+     - One fixed net a side
+     - Two fixed nets a side
+   * - fixed units of side p, 4 in all
+     - 502.36
+     - 502.39
+   * - fixed units of side n, 4 in all
+     - 502.47
+     - 502.49
+   * - fixed bottom plates of side p to ground, summed
+     - 14.74
+     - 18.58
+   * - fixed bottom plates of side n to ground, summed
+     - 14.54
+     - 18.64
+   * - sump to the fixed bottom plates of side n
+     - 1.03
+     - 1.04
+   * - sumn to the fixed bottom plates of side p
+     - 0.92
+     - 0.97
+   * - sump to ground
+     - 57.25
+     - 57.33
+   * - sumn to ground
+     - 58.70
+     - 58.78
+   * - Cs of side p
+     - 4898.90
+     - 4898.89
+   * - Cf of side p
+     - 1256.24
+     - 1256.23
+   * - summing-node parasitic of side p
+     - 199.14
+     - 199.19
+
+The split adds two bottom-plate nets, each with a met3 vertical at both edges
+of the array and a met2 bus below it, so the cell grows from 24581 um2 to
+25147 um2 and the fixed plates of a side gain about 4 fF to ground. The
+summing nodes gain 0.08 fF to ground. The solver also places several other
+groups anew, and with their tracks and bank slots the group capacitances move
+by 0.23 fF at most (cnc) and the bottom plates to ground by up to 2.07 fF
+(cp6). Cs and Cf of side p, which the hand sizing reads, move by 0.01 fF.
+Of the figures in ``design/ota_start.json``, ``make hand`` then moves only
+the flicker noise at ff_hot, from 39.3 to 39.4 uV.
+
+A unit measures 125.61 fF on average, against 120.12 fF from the kit's model
 at tt, 2 fF/um2 x (w + 0.15 um)(l + 0.15 um). Most of the difference comes
 from Magic, which counts the met4 over the bottom plate inside each unit as
 wiring (57.8 um2 at 84 aF/um2, 4.85 fF). In silicon the capm top plate lies
 between the two at the potential of the met4. The term is the same in every
 unit, so it leaves the ratios of the groups unchanged. The DAC groups of one
-side differ by up to 0.5 fF (0.08 %), from the tracks and neighbours that each
-unit happens to have. The two extremes of each bottom-plate bank (cp0 and cn0
+side differ by up to 0.35 fF (0.06 %), from the tracks and neighbours that
+each unit happens to have. The two extremes of each bottom-plate bank (cp0 and cn0
 next to the array, cpc and cnc outermost) see more ground than the others.
 
-The extraction takes 4 s and the deck 10 s of CPU, most of it in loading the
+The extraction took 3 s and the deck 10 s of CPU, most of it in loading the
 models.
 
 Two-row circuits
@@ -758,12 +833,15 @@ bpp has only the PMOS switch to vrefp while bpn has only the NMOS switch to
 vrefn, both turned on by phi2 alone. The cell has no d. It is preferred to
 two instances of the ordinary cell with d tied, because it needs one boost
 capacitor and one clock chain instead of two, and no reference switch hangs
-unused on a plate. Note that ``mim_array`` joins the four fixed units of each
-side on one bottom-plate net (cpf, cnf); its map must split them into two
-nets of two units to serve this cell.
+unused on a plate. ``mim_array`` gives the fixed units of each side as two
+bottom-plate nets of two units (cpfp and cpfn on side p), one for each plate
+of this cell.
 
 Signed-off sizes
 ----------------
+
+The areas are the area_um2 figures printed by
+``signoff run signoff/frontend.toml --only drc,lvs``.
 
 .. list-table::
    :header-rows: 1
@@ -805,14 +883,14 @@ Signed-off sizes
      - p, 3:6:12:9, 12/2 and 8/0.5, 3 rows, 2 dummies at each end
      - 2821.3
    * - mim_array
-     - 9 x 17 units of 7.6 um, 98 active in 18 groups, one ring of dummies
-     - 24581
+     - 9 x 17 units of 7.6 um, 98 active in 20 groups, one ring of dummies
+     - 25147
    * - mim_array_small
      - 4 x 7 units of 2 um, 8 active in 4 groups, one ring of dummies
      - 820.0
    * - mim_array_large
-     - 11 x 19 units of 10 um, 144 active in 20 groups, one ring of dummies
-     - 48966
+     - 11 x 19 units of 10 um, 144 active in 22 groups, one ring of dummies
+     - 49770
    * - bootstrap_switch
      - w = 16 um, boost 14 um, drive 2; the summing-node switch
      - 1179.0

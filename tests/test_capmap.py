@@ -26,7 +26,7 @@ def test_committed_maps_pass(name):
 
 def test_stage_map_report():
     result = check(STAGE)
-    assert "18 groups, 7 rows x 15 columns" in result.stdout
+    assert "20 groups, 7 rows x 15 columns" in result.stdout
     assert "pc      cpc      sump        10   0.000   0.000" in result.stdout
     assert "worst group p0: 0.000 pitch, limit 0.010" in result.stdout
 

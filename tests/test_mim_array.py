@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from kadcell import catalog
+from kadcell import catalog, sizing
 from kadcell.capmap import MapError, read_map
 from kadcell.mim_array import MimArray
 
@@ -63,6 +63,31 @@ def test_stage_groups_sit_as_far_out_as_the_array():
         assert abs(spread - mean) <= mean / 5, token
 
 
+@pytest.mark.parametrize("name", ["mim_array", "mim_array_large"])
+def test_fixed_units_are_two_point_symmetric_pairs_a_side(name):
+    # one pair of each side goes to vrefp and the other to vrefn in phase 2, so they are separate nets
+    capmap = read_map(ARRAYS / f"{name}.map")
+    height, width = capmap.shape
+    fixed = {token: group.bottom for token, group in capmap.groups.items() if token[1:] in ("fp", "fn")}
+    assert fixed == {"pfp": "cpfp", "nfp": "cnfp", "pfn": "cpfn", "nfn": "cnfn"}
+    for token in fixed:
+        (x0, y0), (x1, y1) = capmap.units(token)
+        assert (x0 + x1, y0 + y1) == (width - 1, height - 1), token
+
+
+def test_sizing_counts_both_fixed_nets_as_sampling():
+    groups = {}
+    for line in sizing.ARRAY_CAPS.read_text().splitlines():
+        words = line.split(",")
+        if words[0] == "group" and words[2] == "sump":
+            groups[words[1]] = float(words[4]) * 1e-15
+    assert {"cpfp", "cpfn"} <= set(groups) and "cpf" not in groups
+    array = sizing.load_array()
+    assert array["cf"] == pytest.approx(groups["cpc"], abs=1e-19)
+    sampling = sum(groups[f"cp{index}"] for index in range(7)) + groups["cpfp"] + groups["cpfn"]
+    assert array["cs"] == pytest.approx(sampling, abs=1e-19)
+
+
 def test_solver_writes_the_committed_maps(tmp_path):
     result = subprocess.run([sys.executable, str(ARRAYS / "solve.py"), "--out", str(tmp_path)],
                             cwd=ROOT, capture_output=True, text=True, timeout=300)
@@ -74,9 +99,10 @@ def test_solver_writes_the_committed_maps(tmp_path):
 def test_stage_schematic():
     lines = catalog.find("mim_array").schematic().text("test").splitlines()
     assert lines[1] == (".subckt mim_array sump sumn cp0 cn0 cp1 cn1 cp2 cn2 cp3 cn3 cp4 cn4 cp5 cn5 "
-                        "cp6 cn6 cpf cnf cpc cnc vss")
+                        "cp6 cn6 cpfp cnfp cpfn cnfn cpc cnc vss")
     assert "Xp0 sump cp0 sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 m=5" in lines
-    assert "Xnf sumn cnf sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 m=4" in lines
+    assert "Xnfp sumn cnfp sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 m=2" in lines
+    assert "Xpfn sump cpfn sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 m=2" in lines
     assert "Xpc sump cpc sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 m=10" in lines
     # 7 dummies in the centre column and 48 in the ring of 9 x 17 places
     assert "Xdummy vss vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 m=55" in lines

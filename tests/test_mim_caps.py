@@ -122,7 +122,7 @@ def test_unit_matches_the_model(measured):
     array, capmap, rows = measured
     hand = hand_unit(array.unit, array.unit)
     groups = [row for row in rows if row[0] == "group"]
-    assert len(groups) == 18
+    assert len(groups) == 20
     for _, bottom, top, units, farad in groups:
         assert 1.0 * hand < farad / units < 1.1 * hand, bottom
 

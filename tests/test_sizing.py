@@ -287,7 +287,7 @@ def test_broken_limits_fail(tmp_path, edit, message):
 
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("group,cpc,sump", "group,cpx,sumx"), "lacks the Cf group"),
-    (lambda text: text.replace("ground,sump,,,57.25", "ground,sump,,,five"), "unread row"),
+    (lambda text: text.replace("ground,sump,,,57.33", "ground,sump,,,five"), "unread row"),
     (lambda text: "", "lacks"),
 ])
 def test_broken_array_fails(tmp_path, edit, message):

@@ -28,13 +28,14 @@ class Spec:
 
 ARRAYS = [
     Spec("mim_array", 7, 7,
-         (("0", 5), ("1", 5), ("2", 5), ("3", 5), ("4", 5), ("5", 5), ("6", 5), ("f", 4), ("c", 10)), 0.2,
-         "stage array, seven DAC groups of five, four fixed units and ten Cf units a side"),
+         (("0", 5), ("1", 5), ("2", 5), ("3", 5), ("4", 5), ("5", 5), ("6", 5), ("fp", 2), ("fn", 2), ("c", 10)),
+         0.2, "stage array, seven DAC groups of five, a fixed pair for each reference and ten Cf units a side"),
     Spec("mim_array_small", 2, 2, (("a", 2), ("b", 2)), None,
          "small array, two groups of two units a side"),
     Spec("mim_array_large", 9, 8,
-         (("0", 7), ("1", 7), ("2", 7), ("3", 7), ("4", 7), ("5", 7), ("6", 7), ("7", 7), ("f", 4), ("c", 12)),
-         0.2, "large array, eight DAC groups of seven, four fixed units and twelve Cf units a side"),
+         (("0", 7), ("1", 7), ("2", 7), ("3", 7), ("4", 7), ("5", 7), ("6", 7), ("7", 7), ("fp", 2), ("fn", 2),
+          ("c", 12)),
+         0.2, "large array, eight DAC groups of seven, a fixed pair for each reference and twelve Cf units a side"),
 ]
 
 
