@@ -429,6 +429,32 @@ be read. The default limit of 0.01 pitch fails a group of fewer than 100 units
 that has one unit moved by one place. Every group of the three committed maps
 has an error of zero.
 
+This check reads the map only. The drawn array is checked by
+``python3 -m kadcell.array_centroid GDS --map MAP [--rings N] [--limit L]``,
+which takes every capm shape of the GDS as a unit and finds the net of its
+bottom plate by tracing the met3 under it through via2 and met2 to the met2
+and met3 labels. The map only tells it which bottom-plate net belongs to which
+group and how many units the group has. The centroid of each group is the
+mean of the centres of its capm shapes, and its offset is measured from the
+centre of the drawn grid in the pitches of that grid, with the same error,
+worst group and default limit as above. The check fails when the limit is
+exceeded, when a group has a different number of units from the map, or when
+a dummy place of the rings or of the map holds no capm or a capm whose bottom
+plate is not on the dummy net. The last test is needed because LVS drops the
+shorted dummies and cannot see one that is missing. A GDS or map that cannot
+be read, a bottom plate on no labelled net or on a net that the map does not
+name, and capm shapes off an even grid exit with 2.
+
+The three committed arrays pass, as built by ``python3 -m kadcell.build``.
+``tests/test_array_centroid.py`` moves single capm shapes of a GDS copy to
+exactly the limit and just past it, deletes dummies and active units, and
+applies ``tests/faults/mim_units_swapped.patch``, a planted layout fault that
+swaps a p1 and a p2 unit of the top row of ``mim_array``. The schematic and
+the map are untouched by it, and the check reports p1 and p2 0.400 pitch off
+the centre, as the map gives (two columns over five units). The fault is also
+an entry of ``signoff/frontend.toml`` and is caught by
+``signoff run signoff/frontend.toml --only faults``.
+
 Stage array
 ~~~~~~~~~~~
 
