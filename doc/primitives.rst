@@ -37,6 +37,96 @@ device to compare, so the box holds one transistor of the ring's well type
    * - d, g, s
      - drain, gate and source of the enclosed device
 
+Rule deck
+~~~~~~~~~
+
+The project's own KLayout deck ``rules/guard_ring.lydrc`` reads the drawn
+GDS of one cell (``klayout -b -r rules/guard_ring.lydrc -rd
+gds=build/gds/CELL.gds``). Every NMOS gate must lie in the hole of a closed
+p+ ring and every PMOS gate in the hole of a closed n+ ring in an n-well.
+A side of a ring is the strip of tap straight outward of one edge of its
+hole, so the corner squares belong to no side. Every side of every ring
+needs at least one licon, and each side of a ring whose hole holds a gate
+must also meet the rules below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Limit
+   * - met1 strap
+     - met1 covers the ring's centre line over the whole side, from corner
+       centre to corner centre, so that the strap is a closed loop. A met1
+       edge that lies on the line does not cover it.
+   * - li strap
+     - li covers the centre line in the same way
+   * - licon
+     - at least 2.4 per um of side, counting licon covered by li
+   * - mcon
+     - at least 2.2 per um of side, counting mcon covered by li and met1
+
+A 0.41 um ring holds one row of contacts, and the kit allows at most one
+licon per 0.34 um and one mcon per 0.36 um. On a side of length L such a row
+holds at least floor((L - 0.17 um) / pitch) contacts wherever Magic's contact
+grid falls, which meets both minimums on any side of 2.55 um or more. A long
+side can therefore lack about one contact in five and still pass. This is
+intended, because the met1 strap carries the ring current along the side.
+The deck counts the contacts of a side but does not check how they are
+spread, so the allowed shortfall can lie in one bare run of tap (a listed
+miss in ``tests/test_guard_ring_deck.py``).
+
+The deck prints the length and the contact counts of each side, then one
+line for each rule that fails, with the worst side (the fewest contacts per
+um, or the longest gap in a strap). It exits with 1 when a rule fails and
+also when it cannot run. The counts of the signed-off rings were printed by
+the deck on each cell after ``make views``, and the minimum is the count
+that the deck requires for the side's length.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Side
+     - licon (minimum)
+     - mcon (minimum)
+   * - input_pair
+     - 27.95 um, top and bottom
+     - 82 (68)
+     - 77 (62)
+   * - input_pair
+     - 7.80 um, left and right
+     - 23 (19)
+     - 21 (18)
+   * - input_pair_small
+     - 5.60 um, top and bottom
+     - 16 (14)
+     - 15 (13)
+   * - input_pair_small
+     - 3.80 um, left and right
+     - 11 (10)
+     - 10 (9)
+   * - input_pair_large
+     - 88.81 um, top and bottom
+     - 261 (214)
+     - 246 (196)
+   * - input_pair_large
+     - 7.80 um, left and right
+     - 23 (19)
+     - 21 (18)
+   * - guard_ring_p, guard_ring_n
+     - 12.00 um, top and bottom
+     - 35 (29)
+     - 33 (27)
+   * - guard_ring_p, guard_ring_n
+     - 6.00 um, left and right
+     - 17 (15)
+     - 16 (14)
+
+``tests/test_guard_ring_deck.py`` edits copies of these cells with
+``klayout.db`` and runs the deck on each, with one case at each limit, which
+passes, and one a step past it, which fails. The steps are one licon or
+mcon fewer on a side and a 5 nm gap in a strap.
+
 Input pair
 ----------
 
