@@ -245,7 +245,7 @@ def main(argv=None):
                           f"{row['cascode_margin_mv']:6.0f}{row['mirror_margin_mv']:6.0f}")
     except (BenchError, OSError) as error:
         print(f"mirror_dc: {error}", file=sys.stderr)
-        return 1
+        return 2
     return 0
 
 

@@ -6,22 +6,20 @@ Run from the project root: make tables (python3 design/device_table.py --workers
 
 import argparse
 import math
-import os
 import re
-import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from kadcell import ngspice  # noqa: E402
 from kadcell.devices import COLUMNS, DEVICES  # noqa: E402
+from kadcell.ngspice import SimulationError  # noqa: E402
 
 SCRIPT = "python3 design/device_table.py"
-LIMITS = ROOT / "signoff" / "frontend.limits.toml"
 OUTPUT = "design/device_table.csv"
 RUNS = ROOT / "build" / "device_table"
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -43,48 +41,14 @@ DRAIN_TOLERANCE = 1e-3
 CURRENT_TOLERANCE = 1e-4
 
 MODEL = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130_fd_pr__pfet_01v8"}
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-LINE = re.compile(rf"^(\S+) = ({NUMBER})\s*$")
-ERRORS = re.compile(r"^\s*(error|fatal)\b|\berror:|could not find|unknown subckt|singular matrix|"
-                    r"timestep too small|no convergence|failed|not available|no such vector", re.IGNORECASE)
 
 # ngspice falls back from dynamic to true gmin stepping on some PMOS operating points, so this warning is
-# let through and the drain, current and gate checks of every point judge the result
+# let through and the drain, current and gate checks of every point judge the result. Any other stepping
+# failure is refused.
 RECOVERED = re.compile(r"^\s*warning: dynamic gmin stepping failed\s*$", re.IGNORECASE)
 
 OP_VALUES = ("drain", "gate", "id", "gm", "gds", "vth", "vdsat", "cgg")
 NOISE_VALUES = ("frequency_low", "frequency_high", "total_low", "total_high", "flicker_low", "flicker_high")
-
-
-class SweepError(RuntimeError):
-    pass
-
-
-def load_corners(path=LIMITS):
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SweepError(f"cannot read the corners from {path}: {error}") from None
-    corners = {}
-    for entry in data.get("corner", []):
-        try:
-            corners[entry["name"]] = {"name": entry["name"], "process": entry["process"],
-                                      "vdd": float(entry["vdd"]), "temp": float(entry["temp"])}
-        except (KeyError, TypeError, ValueError) as error:
-            raise SweepError(f"corner entry {entry!r} in {path} is incomplete: {error}") from None
-    if not corners:
-        raise SweepError(f"{path} names no corner")
-    return corners
-
-
-def models():
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise SweepError("PDK_ROOT is not set")
-    library = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        raise SweepError(f"no model library at {library}")
-    return library
 
 
 def bias(device, corner, vds=VDS):
@@ -103,7 +67,7 @@ def probe(device, index, value):
 
 
 def deck(device, corner, vds=VDS, lengths=LENGTHS_UM, densities=DENSITIES, width=WIDTH_UM, library=None):
-    library = library or models()
+    library = library or ngspice.model_library()
     levels = bias(device, corner, vds)
     model = MODEL[device]
     lines = [
@@ -169,29 +133,7 @@ def expected_names(lengths=LENGTHS_UM, densities=DENSITIES):
 
 
 def parse(text, names):
-    problems = [line.strip() for line in text.splitlines() if ERRORS.search(line) and not RECOVERED.match(line)]
-    if problems:
-        raise SweepError(f"ngspice reported: {problems[0]}")
-    wanted = set(names)
-    values = {}
-    for line in text.splitlines():
-        line = line.strip()
-        key = line.split(" = ")[0] if " = " in line else None
-        if key not in wanted:
-            continue
-        match = LINE.match(line)
-        if not match:
-            raise SweepError(f"garbled figure: {line!r}")
-        if key in values:
-            raise SweepError(f"{key} printed twice")
-        value = float(match.group(2))
-        if not math.isfinite(value):
-            raise SweepError(f"{key} is {value}")
-        values[key] = value
-    missing = [key for key in names if key not in values]
-    if missing:
-        raise SweepError(f"{len(missing)} figures missing, first {missing[0]}")
-    return values
+    return ngspice.read(text, names, RECOVERED)
 
 
 def figures(device, corner, length, density, values, vds=VDS, width=WIDTH_UM):
@@ -202,14 +144,14 @@ def figures(device, corner, length, density, values, vds=VDS, width=WIDTH_UM):
 
     drain_error = values["drain"] - levels["drain"]
     if abs(drain_error) > DRAIN_TOLERANCE:
-        raise SweepError(f"{where}: the servo left the drain {drain_error * 1e3:.2f} mV off")
+        raise SimulationError(f"{where}: the servo left the drain {drain_error * 1e3:.2f} mV off")
     if abs(values["gate"] - levels["centre"]) > SERVO_REACH * SERVO_SPAN:
-        raise SweepError(f"{where}: the servo reached its limit with the gate at {values['gate']:.3f} V")
+        raise SimulationError(f"{where}: the servo reached its limit with the gate at {values['gate']:.3f} V")
     current = abs(values["id"])
     if abs(current - target) > CURRENT_TOLERANCE * target:
-        raise SweepError(f"{where}: drain current {current:.6e} A against {target:.6e} A")
+        raise SimulationError(f"{where}: drain current {current:.6e} A against {target:.6e} A")
     if abs(values["frequency_low"] / FLICKER_HZ - 1) > 1e-6 or abs(values["frequency_high"] / WHITE_HZ - 1) > 1e-6:
-        raise SweepError(f"{where}: noise at {values['frequency_low']:g} and {values['frequency_high']:g} Hz")
+        raise SimulationError(f"{where}: noise at {values['frequency_low']:g} and {values['frequency_high']:g} Hz")
 
     drain_source = abs(values["drain"] - levels["source"])
     vdsat = abs(values["vdsat"])
@@ -243,7 +185,7 @@ def figures(device, corner, length, density, values, vds=VDS, width=WIDTH_UM):
     }
     for key, value in row.items():
         if key not in ("corner", "device") and not (math.isfinite(value) and value > 0):
-            raise SweepError(f"{where}: {key} is {value}")
+            raise SimulationError(f"{where}: {key} is {value}")
     return row
 
 
@@ -258,27 +200,15 @@ def rows_of(device, corner, values, vds=VDS, lengths=LENGTHS_UM, densities=DENSI
                 break
             curve.append(row)
         if len(curve) < 2:
-            raise SweepError(f"{device} L = {length:g} um at {corner['name']} is out of saturation from "
-                             f"{densities[len(curve)]:g} uA/um, which leaves fewer than two points")
+            raise SimulationError(f"{device} L = {length:g} um at {corner['name']} is out of saturation from "
+                                  f"{densities[len(curve)]:g} uA/um, which leaves fewer than two points")
         rows += curve
     return rows
 
 
 def run(device, corner, folder, vds=VDS):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck(device, corner, vds))
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                                stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise SweepError("ngspice is not on the PATH") from None
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode:
-        raise SweepError(f"ngspice exited with {result.returncode}, see {folder / 'run.log'}")
-    values = parse(result.stdout + result.stderr, expected_names())
-    return rows_of(device, corner, values, vds)
+    output = ngspice.run(deck(device, corner, vds), folder, "deck", RECOVERED)
+    return rows_of(device, corner, parse(output, expected_names()), vds)
 
 
 def format_row(row):
@@ -312,17 +242,13 @@ def main(argv=None):
 
     try:
         if args.workers < 1:
-            raise SweepError("--workers must be at least 1")
+            raise SimulationError("--workers must be at least 1")
         if args.vds <= 0:
-            raise SweepError("--vds must be positive")
-        corners = load_corners()
-        chosen = args.corners.split(",")
-        unknown = [corner for corner in chosen if corner not in corners]
-        if unknown:
-            raise SweepError(f"unknown corner {unknown[0]} (corners: {', '.join(corners)})")
-        models()
+            raise SimulationError("--vds must be positive")
+        chosen = ngspice.pick(args.corners.split(","))
+        ngspice.model_library()
 
-        jobs = [(device, corners[corner]) for corner in chosen for device in DEVICES]
+        jobs = [(device, corner) for corner in chosen for device in DEVICES]
         start = time.time()
         with ThreadPoolExecutor(max_workers=args.workers) as pool:
             futures = [pool.submit(run, device, corner, RUNS / f"{corner['name']}_{device}", args.vds)
@@ -334,9 +260,9 @@ def main(argv=None):
                 print(f"{device} at {corner['name']}: {len(found)} points")
         write(rows, ROOT / args.out, command, args.vds)
         print(f"wrote {args.out}: {len(rows)} points in {time.time() - start:.0f} s")
-    except (SweepError, OSError) as error:
+    except (SimulationError, OSError) as error:
         print(f"device_table: {error}", file=sys.stderr)
-        return 1
+        return 2
     return 0
 
 

@@ -7,7 +7,7 @@ extract`` writes. For each corner of the locked limits it writes one ngspice
 deck into a folder of its own (``build/bench/mirror_dc/CELL/CORNER``), runs
 it in batch on one thread and reads the figures back. A missing netlist, an
 ngspice error, or a figure that is missing, printed twice or not a number
-ends the run with exit status 1.
+ends the run with exit status 2.
 
 Testbench
 ---------

@@ -8,26 +8,20 @@ the driven port and that port, or the whole capacitance of the driven port.
 """
 
 import argparse
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-from kadcell import catalog
+from kadcell import catalog, ngspice
+from kadcell.ngspice import SimulationError
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = ngspice.ROOT
 FREQUENCY = 1e6
 CORNER = "tt"
-MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+# the committed deck names the library through the variable, so that it runs on any installation of the kit
+PORTABLE_LIBRARY = f"$PDK_ROOT/{ngspice.LIBRARY}"
 AREA_CAP = 2e-15
 WIDTH_GROWTH = 0.15
-LINE = re.compile(r"^cap (\S+) (\S+) = (\S+)$")
 SYMMETRY = 0.005
-
-
-class MeasureError(RuntimeError):
-    pass
 
 
 def hand_unit(w, l):
@@ -35,23 +29,12 @@ def hand_unit(w, l):
     return AREA_CAP * (w + WIDTH_GROWTH) * (l + WIDTH_GROWTH)
 
 
-def extracted_ports(netlist, cell):
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise MeasureError(f"no extracted netlist at {netlist}; "
-                           f"run signoff extract signoff/frontend.toml {cell}")
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise MeasureError(f"{netlist} holds no subcircuit {cell}")
-
-
-def deck(cell, ports, netlist):
+def deck(cell, ports, netlist, library=PORTABLE_LIBRARY):
+    corner = ngspice.pick([CORNER])[0]
     names = " ".join(ports)
     lines = [f"* {cell}: capacitances between ports and to ground at {CORNER}, "
              f"written by python3 -m kadcell.mim_caps {cell}",
-             f".lib {MODELS} {CORNER}",
+             f".lib {library} {corner['process']}",
              f".include {netlist}",
              f"Xarray {names} {cell}"]
     lines += [f"V{port} {port} 0 dc 0 ac 0" for port in ports]
@@ -73,55 +56,30 @@ def deck(cell, ports, netlist):
     return "\n".join(lines)
 
 
-def run(text, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "mim_cap.sp"
-    path.write_text(text)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", str(path.resolve())], cwd=ROOT, env=env,
-                                capture_output=True, text=True, timeout=600)
-    except FileNotFoundError:
-        raise MeasureError("ngspice is not on PATH") from None
-    output = result.stdout + result.stderr
-    (folder / "mim_cap.log").write_text(output)
-    problems = [line for line in output.splitlines()
-                if re.search(r"\berror\b", line, re.IGNORECASE) or "could not find" in line.lower()]
-    if result.returncode or problems:
-        detail = "; ".join(problems[:3]) or f"exit {result.returncode}"
-        raise MeasureError(f"ngspice failed ({detail}), see {folder / 'mim_cap.log'}")
-    return output
+def name(drive, port):
+    return f"cap {drive} {port}"
 
 
 def parse(output, ports):
     """Capacitance matrix in F: [drive, port] between two ports, [port, port] the total of a port."""
-    found = {}
     for line in output.splitlines():
-        match = LINE.match(line.strip())
-        if not match:
-            continue
-        drive, port, value = match.groups()
-        if drive not in ports or port not in ports:
-            raise MeasureError(f"ngspice printed a capacitance for an unknown port: {line.strip()}")
-        if (drive, port) in found:
-            raise MeasureError(f"ngspice printed {drive} to {port} twice")
-        try:
-            farad = float(value)
-        except ValueError:
-            raise MeasureError(f"cannot read {value!r} in {line.strip()!r}") from None
-        # a source's current flows out of the driven port and into every other one
-        found[(drive, port)] = -farad if drive == port else farad
-    missing = [f"{drive}-{port}" for drive in ports for port in ports if (drive, port) not in found]
-    if missing:
-        raise MeasureError(f"ngspice printed no capacitance for {len(missing)} pairs, first {missing[0]}")
+        words = line.split()
+        if len(words) >= 3 and words[0] == "cap" and not {words[1], words[2]} <= set(ports):
+            raise SimulationError(f"ngspice printed a capacitance for an unknown port: {line.strip()}")
+    values = ngspice.read(output, [name(drive, port) for drive in ports for port in ports])
+    found = {}
+    for drive in ports:
+        for port in ports:
+            # a source's current flows out of the driven port and into every other one
+            farad = values[name(drive, port).lower()]
+            found[(drive, port)] = -farad if drive == port else farad
     for drive in ports:
         for port in ports:
             if drive < port:
                 one, other = found[(drive, port)], found[(port, drive)]
                 if abs(one - other) > SYMMETRY * max(abs(one), abs(other), 1e-18):
-                    raise MeasureError(f"{drive} to {port} reads {one:.4g} F one way and "
-                                       f"{other:.4g} F the other")
+                    raise SimulationError(f"{drive} to {port} reads {one:.4g} F one way and "
+                                          f"{other:.4g} F the other")
     return found
 
 
@@ -156,17 +114,17 @@ def write_csv(rows, path, origin):
 def measure(cell, netlist=None, folder=None):
     array = catalog.find(cell)
     if not hasattr(array, "capmap"):
-        raise MeasureError(f"{cell} is not a MiM array")
+        raise SimulationError(f"{cell} is not a MiM array")
     netlist = Path(netlist) if netlist else Path("build") / "extracted" / f"{cell}.spice"
     folder = Path(folder) if folder else ROOT / "build" / "mim_cap" / cell
     absolute = netlist if netlist.is_absolute() else ROOT / netlist
-    ports = extracted_ports(absolute, cell)
+    ports = ngspice.subckt_ports(absolute, cell)
     capmap = array.capmap()
     wanted = capmap.top_nets() + capmap.bottom_nets() + [capmap.dummy_net]
     if sorted(ports) != sorted(wanted):
-        raise MeasureError(f"the extracted {cell} has ports {' '.join(ports)}, "
-                           f"the map names {' '.join(wanted)}")
-    output = run(deck(cell, ports, netlist.as_posix()), folder)
+        raise SimulationError(f"the extracted {cell} has ports {' '.join(ports)}, "
+                              f"the map names {' '.join(wanted)}")
+    output = ngspice.run(deck(cell, ports, absolute.as_posix(), ngspice.model_library()), folder, "mim_cap")
     matrix = parse(output, ports)
     return array, capmap, table(capmap, matrix, ports)
 
@@ -188,8 +146,8 @@ def main(argv=None):
             Path(args.deck).write_text(deck(args.cell, ports, netlist))
             return 0
         array, capmap, rows = measure(args.cell, args.netlist)
-    except (MeasureError, KeyError) as error:
-        print(f"mim_caps: error: {error.args[0]}", file=sys.stderr)
+    except (SimulationError, KeyError, OSError) as error:
+        print(f"mim_caps: error: {error.args[0] if isinstance(error, KeyError) else error}", file=sys.stderr)
         return 2
 
     hand = hand_unit(array.unit, array.unit)

@@ -9,9 +9,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "frontend.limits.toml"
+LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(rf"^(\S+)\s*=\s*({NUMBER})\s*$")
+# a name may hold spaces but no equals sign
+FIGURE = re.compile(rf"^([^=\s](?:[^=]*[^=\s])?)\s*=\s*({NUMBER})\s*$")
 ERRORS = re.compile(r"^\s*(error|fatal)\b|\berror:|could not find|unknown subckt|singular matrix|"
                     r"timestep too small|no convergence|failed|not available|no such vector", re.IGNORECASE)
 # ngspice tries the next method after these and reports an error if every one fails
@@ -52,13 +54,13 @@ def model_library():
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SimulationError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    path = Path(root) / LIBRARY
     if not path.is_file():
         raise SimulationError(f"no model library at {path}")
     return path
 
 
-def run(text, folder, name="deck"):
+def run(text, folder, name="deck", allowed=FALLBACKS):
     """Run one deck in batch on one thread in its own folder and return what ngspice printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -74,13 +76,13 @@ def run(text, folder, name="deck"):
     (folder / f"{name}.log").write_text(output)
     if result.returncode:
         raise SimulationError(f"ngspice exited with {result.returncode}, see {folder / (name + '.log')}")
-    check(output)
+    check(output, allowed)
     return output
 
 
-def check(output):
-    """Refuse an output in which ngspice reports an error."""
-    problems = [line.strip() for line in output.splitlines() if ERRORS.search(line) and not FALLBACKS.match(line)]
+def check(output, allowed=FALLBACKS):
+    """Refuse an output in which ngspice reports an error, other than the warnings that allowed matches."""
+    problems = [line.strip() for line in output.splitlines() if ERRORS.search(line) and not allowed.match(line)]
     if problems:
         raise SimulationError(f"ngspice reported: {problems[0]}")
 
@@ -107,6 +109,11 @@ def figures(output, names):
     if missing:
         raise SimulationError(f"{len(missing)} figures missing, first {missing[0]}")
     return values
+
+
+def read(output, names, allowed=FALLBACKS):
+    check(output, allowed)
+    return figures(output, names)
 
 
 def subckt_ports(netlist, cell):

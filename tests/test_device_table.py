@@ -6,15 +6,15 @@ from pathlib import Path
 
 import pytest
 
-from kadcell import devices
+from kadcell import devices, ngspice
 from kadcell.devices import TableError
+from kadcell.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "device_table"
 sys.path.insert(0, str(ROOT / "design"))
 
 import device_table  # noqa: E402
-from device_table import SweepError  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 TT = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27.0}
@@ -205,7 +205,7 @@ def test_parse_takes_the_recovered_gmin_stepping():
      "ngspice reported"),
 ])
 def test_parse_fails_on_missing_or_garbled_output(mangle, message):
-    with pytest.raises(SweepError, match=message):
+    with pytest.raises(SimulationError, match=message):
         device_table.parse(mangle(printed(NAMES)), NAMES)
 
 
@@ -258,7 +258,7 @@ def test_figures_use_the_corner_temperature():
     ({"total_high": 1e-25}, "gamma is"),
 ])
 def test_figures_refuse_a_point_the_servo_did_not_reach(changes, message):
-    with pytest.raises(SweepError, match=message):
+    with pytest.raises(SimulationError, match=message):
         device_table.figures("nfet_01v8", TT, 0.5, 5.0, point(**changes))
 
 
@@ -291,7 +291,7 @@ def test_rows_stop_at_the_first_point_out_of_saturation():
 
 
 def test_rows_need_two_points_in_saturation():
-    with pytest.raises(SweepError, match="out of saturation from 2 uA/um"):
+    with pytest.raises(SimulationError, match="out of saturation from 2 uA/um"):
         device_table.rows_of("nfet_01v8", TT, sweep_values([0.1, 0.6, 0.2, 0.2]), lengths=(0.5,),
                              densities=DENSITIES)
 
@@ -308,30 +308,49 @@ def test_written_table_reads_back(tmp_path):
 
 
 def test_corners_come_from_the_locked_limits(tmp_path):
-    corners = device_table.load_corners()
+    corners = ngspice.corners()
     assert corners["ss_cold"] == {"name": "ss_cold", "process": "ss", "vdd": 1.62, "temp": -40.0}
-    assert set(corners) == {"tt", "ss_cold", "ff_hot"}
+    assert set(corners) == set(device_table.CORNERS)
     broken = tmp_path / "limits.toml"
     broken.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\n')
-    with pytest.raises(SweepError, match="incomplete"):
-        device_table.load_corners(broken)
+    with pytest.raises(SimulationError, match="incomplete"):
+        ngspice.corners(broken)
 
 
 def test_sweep_fails_without_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(SweepError, match="ngspice is not on the PATH"):
+    with pytest.raises(SimulationError, match="ngspice is not on the PATH"):
         device_table.run("nfet_01v8", TT, tmp_path / "run")
 
 
-def test_sweep_fails_without_the_kit(monkeypatch):
+def test_sweep_fails_without_the_kit(monkeypatch, capsys):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(SweepError, match="PDK_ROOT is not set"):
-        device_table.models()
+    with pytest.raises(SimulationError, match="PDK_ROOT is not set"):
+        device_table.deck("nfet_01v8", TT)
+    assert device_table.main(["--corners", "tt"]) == 2
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
 
 
 def test_command_refuses_an_unknown_corner(capsys):
-    assert device_table.main(["--corners", "tt,nokit"]) == 1
+    assert device_table.main(["--corners", "tt,nokit"]) == 2
     assert "unknown corner nokit" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--workers", "0"], "--workers must be at least 1"),
+    (["--vds", "0"], "--vds must be positive"),
+])
+def test_command_refuses_bad_options(arguments, message, capsys):
+    assert device_table.main(arguments) == 2
+    assert message in capsys.readouterr().err
+
+
+def test_command_that_ngspice_fails_exits_with_status_2(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    monkeypatch.setattr(device_table, "RUNS", tmp_path / "runs")
+    assert device_table.main(["--corners", "tt", "--out", str(tmp_path / "table.csv")]) == 2
+    assert "ngspice is not on the PATH" in capsys.readouterr().err
+    assert not (tmp_path / "table.csv").exists()
 
 
 # committed table
@@ -378,7 +397,7 @@ PLAIN_VALUES = ("id", "gm", "gds", "vth", "vdsat", "cgg")
 
 
 def plain_deck(corner, entries):
-    library = device_table.models()
+    library = ngspice.model_library()
     lines = [f"* plain operating point of device table entries at {corner['name']}",
              f".lib \"{library}\" {corner['process']}",
              f".temp {corner['temp']:g}",
@@ -413,7 +432,7 @@ def plain_deck(corner, entries):
 @pytest.fixture(scope="module")
 def plain(tmp_path_factory):
     table = committed()
-    corners = device_table.load_corners()
+    corners = ngspice.corners()
     runs = []
     for corner_name, points in CHECKS.items():
         corner = corners[corner_name]

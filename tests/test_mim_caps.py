@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from kadcell import mim_caps
-from kadcell.mim_caps import MeasureError, deck, hand_unit, parse
+from kadcell import catalog, mim_caps, ngspice
+from kadcell.mim_caps import deck, hand_unit, parse
+from kadcell.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "mim_array"
@@ -29,46 +30,74 @@ def test_parse_reads_the_matrix():
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda values: values.pop(("b", "a")), "no capacitance for 1 pairs"),
+    (lambda values: values.pop(("b", "a")), "1 figures missing, first cap b a"),
     (lambda values: values.update({("a", "b"): 1.01e-12}), "reads 1.01e-12 F one way"),
-    (lambda values: values.update({("a", "b"): "nan?"}), "cannot read"),
+    (lambda values: values.update({("a", "b"): "nan?"}), "garbled figure: 'cap a b = nan\\?'"),
+    (lambda values: values.update({("a", "b"): "1e999"}), "cap a b is inf"),
     (lambda values: values.update({("a", "c"): 1e-12}), "unknown port"),
 ])
 def test_parse_refuses_bad_output(change, message):
     values = matrix()
     change(values)
-    with pytest.raises(MeasureError, match=message):
+    with pytest.raises(SimulationError, match=message):
         parse(output(values), ["a", "b"])
 
 
 def test_parse_refuses_a_repeated_line():
-    with pytest.raises(MeasureError, match="twice"):
+    with pytest.raises(SimulationError, match="cap a b printed twice"):
         parse(output(matrix()) + "\ncap a b = 1e-12", ["a", "b"])
 
 
 def test_parse_refuses_empty_output():
-    with pytest.raises(MeasureError, match="no capacitance for 4 pairs"):
+    with pytest.raises(SimulationError, match="4 figures missing"):
         parse("", ["a", "b"])
 
 
+def test_parse_refuses_an_ngspice_error():
+    with pytest.raises(SimulationError, match="ngspice reported: Error: no such vector"):
+        parse("Error: no such vector va#branch\n" + output(matrix()), ["a", "b"])
+
+
 def test_missing_netlist_is_refused(tmp_path):
-    with pytest.raises(MeasureError, match="run signoff extract signoff/frontend.toml mim_array"):
+    with pytest.raises(SimulationError, match="run signoff extract signoff/frontend.toml mim_array"):
         mim_caps.measure(CELL, tmp_path / "nokit.spice", tmp_path)
     result = subprocess.run([sys.executable, "-m", "kadcell.mim_caps", CELL, "--netlist",
                              str(tmp_path / "nokit.spice")], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 2
-    assert "no extracted netlist" in result.stderr
+    assert "no netlist at" in result.stderr
 
 
-def test_wrong_cell_is_refused(tmp_path):
-    with pytest.raises(MeasureError, match="not a MiM array"):
+def test_wrong_cell_is_refused(tmp_path, capsys):
+    with pytest.raises(SimulationError, match="not a MiM array"):
         mim_caps.measure("input_pair", tmp_path / "nokit.spice", tmp_path)
+    assert mim_caps.main(["input_pair"]) == 2
+    assert "not a MiM array" in capsys.readouterr().err
+    assert mim_caps.main(["nokit_array"]) == 2
+    assert "nokit_array" in capsys.readouterr().err
+
+
+def test_netlist_with_other_ports_is_refused(tmp_path):
+    netlist = tmp_path / "nokit.spice"
+    netlist.write_text(f".subckt {CELL} sump sumn vss\n.ends\n")
+    with pytest.raises(SimulationError, match="the extracted mim_array has ports sump sumn vss"):
+        mim_caps.measure(CELL, netlist, tmp_path)
 
 
 def test_ngspice_error_is_reported(tmp_path):
-    text = deck(CELL, ["sump", "vss"], (tmp_path / "nokit.spice").as_posix())
-    with pytest.raises(MeasureError, match="ngspice failed"):
-        mim_caps.run(text, tmp_path)
+    text = deck(CELL, ["sump", "vss"], (tmp_path / "nokit.spice").as_posix(), ngspice.model_library())
+    with pytest.raises(SimulationError, match="ngspice (reported|exited)"):
+        ngspice.run(text, tmp_path, "mim_cap")
+
+
+def test_ngspice_error_exits_with_status_2(tmp_path, monkeypatch, capsys):
+    netlist = tmp_path / "nokit.spice"
+    capmap = catalog.find(CELL).capmap()
+    ports = capmap.top_nets() + capmap.bottom_nets() + [capmap.dummy_net]
+    netlist.write_text(f".subckt {CELL} {' '.join(ports)}\nXbroken sump {ports[-1]} nokit_cap\n.ends\n")
+    monkeypatch.setattr(mim_caps, "ROOT", tmp_path)
+    assert mim_caps.main([CELL, "--netlist", str(netlist)]) == 2
+    assert re.search("ngspice (reported|exited)", capsys.readouterr().err)
+    assert (tmp_path / "build" / "mim_cap" / CELL / "mim_cap.log").is_file()
 
 
 def test_committed_deck_is_current(tmp_path):

@@ -147,11 +147,11 @@ def test_deck_holds_outputs_and_refuses_unknown_ones():
 
 
 def test_missing_netlist_or_pdk_fails(monkeypatch, capsys):
-    assert mirror_dc.main(["cascode_mirror_n", "--netlist", "build/none/{cell}.spice"]) == 1
+    assert mirror_dc.main(["cascode_mirror_n", "--netlist", "build/none/{cell}.spice"]) == 2
     assert "no netlist" in capsys.readouterr().err
-    assert mirror_dc.main(["nokit_mirror"]) == 1
-    assert mirror_dc.main(["cascode_mirror_n", "--corners", "tt,nokit"]) == 1
-    assert mirror_dc.main(["cascode_mirror_n", "--hold", "out1"]) == 1
+    assert mirror_dc.main(["nokit_mirror"]) == 2
+    assert mirror_dc.main(["cascode_mirror_n", "--corners", "tt,nokit"]) == 2
+    assert mirror_dc.main(["cascode_mirror_n", "--hold", "out1"]) == 2
     monkeypatch.delenv("PDK_ROOT", raising=False)
     stacks = mirror_dc.read_stacks(case_text(), ONE_TO_ONE)
     with pytest.raises(BenchError, match="PDK_ROOT"):
