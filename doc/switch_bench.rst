@@ -204,6 +204,46 @@ run gave 63.0 Ohm measured, 63.0 Ohm from .op and 51.8 Ohm by the formula,
 which leaves out the source and drain resistance and the mobility's fall at
 high gate drive.
 
+Input switch of the bottom-plate switch
+---------------------------------------
+
+``benches/switch_sizing.py`` measures the on-resistance of the input switch
+of bottom_plate_switch at ss_cold (R in) from the drop of the plate under a
+10 uA probe drawn late in the second phi1. In the run at vin = 0.9 V (d = 0)
+the bench also reads the switch gate at the end of that probe window and
+sets one nfet_01v8 of the drawn size beside the cell: 2 fingers of
+2.4/0.15 um, the source at vin, the drain 10 mV above it, the body at ground
+as drawn and the gate at the voltage that the cell's own boost reached. The
+lone device takes the measured drive rather than vin + vdd, because the boost
+capacitor shares its charge with the gate's parasitics and the gate ends
+about 0.25 V short of vin + vdd. R in must lie within 0.8 and 1.25 times the
+resistance Vds/Id of the lone device, the window of the reference switches,
+or the bench exits with status 1.
+
+.. list-table:: Input switch of bottom_plate_switch at ss_cold (ss, 1.62 V, -40 C)
+   :header-rows: 1
+
+   * - vin (V)
+     - Gate during the probe (V)
+     - R in, cell (Ohm)
+     - Lone device (Ohm)
+     - Ratio
+   * - 0.9
+     - 2.269
+     - 259.5
+     - 263.9
+     - 0.983
+
+The same runs give 301.7 Ohm at vin = 1.4 V and 223.6 Ohm at vin = 0.4 V,
+with the gate at 2.743 V and 1.789 V. The comparison is made at 0.9 V only.
+
+``tests/test_switch_sizing.py`` checks the comparison just past each edge of
+the window and inside it, the decks of the lone devices, the reading of the
+gate voltage (missing, garbled or printed twice fails), and the exit status
+of the bench. CI runs no transient of this bench, because ``make sizing``
+takes about 100 s of CPU for its three runs, or some 35 s a run, so the
+figures above come from ``make sizing`` only.
+
 Device voltages
 ---------------
 
@@ -246,5 +286,6 @@ The figures above were made on the cell of this source, extracted with::
     signoff extract signoff/frontend.toml bootstrap_switch
     python3 -m kadcell.switch_bench bootstrap_switch
     make stress
+    make sizing
 
 The mismatch samples and the corner crossings outside CI were not run.

@@ -189,9 +189,10 @@ capacitance.
 
 The bench fails when tau ref exceeds 0.1 ns, when clear is not positive,
 when the error exceeds 122 uV, or when R ref and the single device differ by
-more than a factor of 1.25. The runs are: up (d = 0, vin = 1.4 V, a 1 V step
-from vrefn), down (d = 1, vin = 0.4 V, a 1 V step from vrefp) and middle
-(d = 0, vin = 0.9 V).
+more than a factor of 1.25. In the middle run R in is held to the same
+window against a lone input switch (doc/switch_bench.rst). The runs are:
+up (d = 0, vin = 1.4 V, a 1 V step from vrefn), down (d = 1, vin = 0.4 V,
+a 1 V step from vrefp) and middle (d = 0, vin = 0.9 V).
 
 The figures below were made by this command on the netlists extracted as
 above::

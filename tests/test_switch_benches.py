@@ -12,7 +12,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "switch_stress"
 sys.path.insert(0, str(ROOT / "benches"))
 
-import switch_sizing  # noqa: E402
 import switch_stress  # noqa: E402
 
 NETS = ["time", "vin", "out", "phi", "vdd", "xdut.gate", "xdut.phib"]
@@ -133,84 +132,6 @@ def test_stress_bench_refuses_unknown_cells_and_missing_netlists(tmp_path, capsy
     assert switch_stress.main(["nokit_switch", "--out", str(tmp_path)]) == 2
     assert "no cell named 'nokit_switch'" in capsys.readouterr().err
     assert switch_stress.main(["bootstrap_switch", "--netlist", str(tmp_path / "none.spice"),
-                               "--out", str(tmp_path)]) == 2
-    assert "no netlist at" in capsys.readouterr().err
-
-
-# sizing bench
-
-MEASURED = {"sample": 1.39998, "ref_before": 0.4, "ref_during": 0.3985, "in_before": 1.4, "in_during": 1.397,
-            "phi1_off": 34.65e-9, "gate_off": 35.5e-9, "phi2_on": 36.15e-9, "ref_on": 36.6e-9, "acquisition": 2e-5}
-
-
-def printed(values, skip=None):
-    return "".join(f"{name} = {value:.6e}\n" for name, value in values.items() if name != skip)
-
-
-def test_sizing_figures_from_the_measures():
-    result = switch_sizing.figures(switch_sizing.parse(printed(MEASURED), list(MEASURED)), 0, 0.6e-12)
-    assert result["reference"] == "vrefn"
-    assert result["r_reference_ohm"] == pytest.approx(150.0)
-    assert result["tau_reference_ns"] == pytest.approx(0.09)
-    assert result["r_input_ohm"] == pytest.approx(300.0)
-    assert result["acquisition_error_uv"] == pytest.approx(20.0, abs=1e-6)
-    assert result["acquisition_limit_uv"] == pytest.approx(1e6 / 8192)
-    assert result["clearance_ns"] == pytest.approx(1.5 + 0.45 - 0.85)
-
-
-@pytest.mark.parametrize("text, message", [
-    (printed(MEASURED, skip="gate_off"), "1 figures missing, first gate_off"),
-    (printed(MEASURED) + "sample = 1.4\n", "sample printed twice"),
-    (printed(MEASURED).replace("1.397000e+00", "nan"), "garbled figure: 'in_during = nan'"),
-    (printed(MEASURED).replace("1.397000e+00", "1e999"), "in_during is inf"),
-    ("Error: no such vector xdut.gate\n" + printed(MEASURED), "ngspice reported: Error: no such vector"),
-])
-def test_sizing_refuses_garbled_output(text, message):
-    with pytest.raises(switch_sizing.BenchError, match=message):
-        switch_sizing.parse(text, list(MEASURED))
-
-
-def test_sizing_refuses_a_plate_that_the_probe_raises():
-    values = dict(MEASURED, ref_during=0.4001)
-    with pytest.raises(switch_sizing.BenchError, match="did not hold it"):
-        switch_sizing.figures(values, 0, 0.6e-12)
-
-
-def good_result(**changes):
-    result = {"tau_reference_ns": 0.09, "clearance_ns": 0.8, "acquisition_error_uv": 20.0,
-              "acquisition_limit_uv": 122.07, "r_reference_ohm": 150.0}
-    result.update(changes)
-    return result
-
-
-@pytest.mark.parametrize("changes, message", [
-    (dict(tau_reference_ns=0.1001), "reference time constant 0.1001 ns is above 0.1 ns"),
-    (dict(clearance_ns=0.0), "turns on before the input switch is off"),
-    (dict(acquisition_error_uv=122.08), "misses 13-bit accuracy"),
-    (dict(r_reference_ohm=150.0 * 1.251), "against 150.0 Ohm for the lone device"),
-    (dict(r_reference_ohm=150.0 * 0.799), "against 150.0 Ohm for the lone device"),
-])
-def test_sizing_limits(changes, message):
-    assert switch_sizing.problems(good_result(), 150.0) == []
-    assert switch_sizing.problems(good_result(tau_reference_ns=0.0999, clearance_ns=0.001,
-                                              acquisition_error_uv=122.06), 150.0) == []
-    found = switch_sizing.problems(good_result(**changes), 150.0)
-    assert len(found) == 1 and message in found[0]
-
-
-def test_sizing_corner_and_cell_errors(tmp_path, capsys):
-    assert switch_sizing.load_corner("ss_cold")["vdd"] == 1.62
-    with pytest.raises(switch_sizing.BenchError, match="names no corner nokit_corner"):
-        switch_sizing.load_corner("nokit_corner")
-    with pytest.raises(switch_sizing.BenchError, match="cannot read the corners"):
-        switch_sizing.load_corner("ss_cold", tmp_path / "none.toml")
-    broken = tmp_path / "broken.toml"
-    broken.write_text('[[corner]]\nname = "ss_cold"\nprocess = "ss"\n')
-    with pytest.raises(switch_sizing.BenchError, match="incomplete"):
-        switch_sizing.load_corner("ss_cold", broken)
-    assert switch_sizing.main(["bottom_plate_switch_fixed", "--out", str(tmp_path)]) == 2
-    assert "not a bottom-plate switch with a d input" in capsys.readouterr().err
-    assert switch_sizing.main(["bottom_plate_switch", "--netlist", str(tmp_path / "none.spice"),
                                "--out", str(tmp_path)]) == 2
     assert "no netlist at" in capsys.readouterr().err
 
