@@ -31,8 +31,6 @@ STOP = 82e-9
 
 # (run, d, vin): the input steps a full volt from the reference that d selects
 RUNS = [("up", 0, 1.4), ("down", 1, 0.4), ("middle", 0, 0.9)]
-# the run whose input switch is set beside a lone device
-INPUT_COMPARED = "middle"
 
 # a lone device of the drawn size, with 10 mV across it, must agree with the cell within these ratios
 LONE_STEP = 0.01
@@ -224,12 +222,9 @@ def main(argv=None):
                 folder = ROOT / args.out / name / args.corner / label
                 result = measure(cell, corner, netlist, ports, folder, d, vin, group)
                 single = reference_device(cell, corner, folder / "lone_reference", d)
-                single_input = None
-                if label == INPUT_COMPARED:
-                    single_input = input_device(cell, corner, folder / "lone_input", vin, result["gate_input_v"])
-                lone_input = f"{single_input:7.1f}" if single_input is not None else f"{'-':>7}"
+                single_input = input_device(cell, corner, folder / "lone_input", vin, result["gate_input_v"])
                 print(f"{name:26} {label:7} {result['reference']:5} {result['r_reference_ohm']:7.1f} "
-                      f"{single:7.1f} {result['tau_reference_ns']:8.4f} {result['r_input_ohm']:7.1f} {lone_input} "
+                      f"{single:7.1f} {result['tau_reference_ns']:8.4f} {result['r_input_ohm']:7.1f} {single_input:7.1f} "
                       f"{result['gate_input_v']:6.3f} {result['tau_input_ns']:7.4f} "
                       f"{result['acquisition_error_uv']:7.2f} {result['off_delay_ns']:6.3f} "
                       f"{result['on_delay_ns']:6.3f} {result['clearance_ns']:6.3f}")

@@ -5,7 +5,8 @@ Switch testbenches
 that ``signoff extract`` writes. For each corner of the locked limits it
 writes one ngspice deck into a folder of its own under ``build/bench/switch``
 and runs it on one thread. An ngspice error, a missing or garbled figure, or
-a port of the cell that the bench cannot place ends the run with status 1.
+a port of the cell that the bench cannot place ends the run with status 2.
+The bench judges no figure against a limit, so it never ends with status 1.
 
 On-resistance
 -------------
@@ -209,18 +210,17 @@ Input switch of the bottom-plate switch
 
 ``benches/switch_sizing.py`` measures the on-resistance of the input switch
 of bottom_plate_switch at ss_cold (R in) from the drop of the plate under a
-10 uA probe drawn late in the second phi1. In the run at vin = 0.9 V (d = 0)
-the bench also reads the switch gate at the end of that probe window and
-sets one nfet_01v8 of the drawn size beside the cell: 2 fingers of
-2.4/0.15 um, the source at vin, the drain 10 mV above it, the body at ground
-as drawn and the gate at the voltage that the cell's own boost reached. The
-lone device takes the measured drive rather than vin + vdd, because the boost
-capacitor shares its charge with the gate's parasitics and the gate ends
-about 0.25 V short of vin + vdd. R in must lie within 0.8 and 1.25 times the
-resistance Vds/Id of the lone device, the window of the reference switches,
-or the bench exits with status 1.
+10 uA probe drawn late in the second phi1. In each run the bench also reads
+the switch gate at the end of that probe window and sets one nfet_01v8 of the
+drawn size beside the cell: 2 fingers of 2.4/0.15 um, the source at vin, the
+drain 10 mV above it, the body at ground as drawn and the gate at the voltage
+that the cell's own boost reached. The lone device takes the measured drive
+rather than vin + vdd, because the boost capacitor shares its charge with the
+gate's parasitics and the gate ends 0.23 to 0.28 V short of vin + vdd. R in
+must lie within 0.8 and 1.25 times the resistance Vds/Id of the lone device,
+the window of the reference switches, or the bench exits with status 1.
 
-.. list-table:: Input switch of bottom_plate_switch at ss_cold (ss, 1.62 V, -40 C)
+.. list-table:: Input switch of bottom_plate_switch at ss_cold (ss, 1.62 V, -40 C), from ``make sizing``
    :header-rows: 1
 
    * - vin (V)
@@ -228,14 +228,23 @@ or the bench exits with status 1.
      - R in, cell (Ohm)
      - Lone device (Ohm)
      - Ratio
+   * - 1.4
+     - 2.743
+     - 301.7
+     - 307.8
+     - 0.980
    * - 0.9
      - 2.269
      - 259.5
      - 263.9
      - 0.983
+   * - 0.4
+     - 1.789
+     - 223.6
+     - 227.0
+     - 0.985
 
-The same runs give 301.7 Ohm at vin = 1.4 V and 223.6 Ohm at vin = 0.4 V,
-with the gate at 2.743 V and 1.789 V. The comparison is made at 0.9 V only.
+R in is highest at 1.4 V, where the body effect of the switch is largest.
 
 ``tests/test_switch_sizing.py`` checks the comparison just past each edge of
 the window and inside it, the decks of the lone devices, the reading of the

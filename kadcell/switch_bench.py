@@ -356,7 +356,7 @@ def main(argv=None):
                 print(f"{row['level']:9.1f} {row['gate']:9.3f} {row['bs']:19.1f} {row['tg']:24.4g}")
     except (SimulationError, OSError) as error:
         print(f"switch_bench: {error}", file=sys.stderr)
-        return 1
+        return 2
     return 0
 
 

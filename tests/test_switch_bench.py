@@ -144,3 +144,11 @@ def test_hand_value_refuses_an_off_switch_and_another_length():
         switch_bench.hand_on_resistance(16, 0.5, 1.5, 0.6)
     assert 2 * switch_bench.hand_on_resistance(16, 0.15, 1.6, 0.6) == pytest.approx(
         switch_bench.hand_on_resistance(16, 0.15, 1.1, 0.6))
+
+
+def test_bench_that_cannot_run_exits_2(tmp_path, capsys):
+    assert switch_bench.main(["bootstrap_switch", "--netlist", str(tmp_path / "none.spice"),
+                              "--out", str(tmp_path)]) == 2
+    assert "no netlist" in capsys.readouterr().err
+    assert switch_bench.main(["bootstrap_switch", "--corners", "nokit_corner", "--out", str(tmp_path)]) == 2
+    assert "unknown corner nokit_corner" in capsys.readouterr().err

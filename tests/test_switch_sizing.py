@@ -154,7 +154,7 @@ def test_bench_passes_with_every_figure_inside(tmp_path, monkeypatch, capsys):
     assert switch_sizing.main(["bottom_plate_switch", "--netlist", str(SCHEMATIC), "--out", str(tmp_path)]) == 0
     rows = [line.split() for line in capsys.readouterr().out.splitlines() if line.startswith("bottom_plate")]
     assert [row[1] for row in rows] == ["up", "down", "middle"]
-    assert [row[7] for row in rows] == ["-", "-", "300.0"]
+    assert [row[7] for row in rows] == ["300.0"] * 3
 
 
 def test_bench_fails_with_status_1_on_a_figure(tmp_path, monkeypatch, capsys):
@@ -162,7 +162,7 @@ def test_bench_fails_with_status_1_on_a_figure(tmp_path, monkeypatch, capsys):
     assert switch_sizing.main(["bottom_plate_switch", "--netlist", str(SCHEMATIC), "--out", str(tmp_path)]) == 1
     out = capsys.readouterr().out
     assert "bottom_plate_switch middle: input resistance 300.0 Ohm against 238.1 Ohm for the lone device" in out
-    assert out.count("input resistance") == 1
+    assert out.count("input resistance") == 3
 
 
 def test_bench_that_cannot_run_exits_with_status_2(tmp_path, capsys):
