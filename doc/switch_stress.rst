@@ -3,7 +3,7 @@ Switch device voltages and sizing
 
 Two testbenches run on the netlists that ``signoff extract`` writes for the
 switch cells. ``benches/switch_stress.py`` runs a transient at ff_hot and
-judges the voltage across every device with the project's device-voltage
+judges the voltages of every device with the project's device-voltage
 check. ``benches/switch_sizing.py`` measures the on-resistances, the
 acquisition and the turn-off timing of a bottom-plate switch at ss_cold.
 Each writes its decks into a folder of its own under ``build/bench``, runs
@@ -14,12 +14,13 @@ twice.
 Device-voltage testbench
 ------------------------
 
-The deck loads the ff section of the kit's combined model library at 1.98 V
-and 85 C. Its MiM capacitance is nominal, while the locked ff_hot corner has
-the capacitors low. A larger boost capacitor gives a larger boost, so the
-deck errs towards more stress. The clocks run at 20 MS/s with 22 ns phases
-and 100 ps edges, and the run lasts three periods (150 ns) in steps of at
-most 2 ps.
+The deck takes the ff_hot corner from the locked limits (ff, 1.98 V, 85 C)
+and loads its section of the kit's combined model library through
+``kadcell.ngspice``, which also runs ngspice. Its MiM capacitance is
+nominal, while the locked ff_hot corner has the capacitors low. A larger
+boost capacitor gives a larger boost, so the deck errs towards more stress.
+The clocks run at 20 MS/s with 22 ns phases and 100 ps edges, and the run
+lasts three periods (150 ns) in steps of at most 2 ps.
 
 .. list-table::
    :header-rows: 1
@@ -42,117 +43,220 @@ most 2 ps.
      - d = 0 and d = 1 (one run for the fixed cell)
 
 Each run writes an ASCII waveform of every net of the cell and is judged by
-``python3 -m kadcell.device_voltages RAW DECK NETLIST --limit 1.98``. The
-bench then names each extracted device after the schematic device with the
-same model, gate and channel nets. As a second reading of the waveform,
-ngspice prints the largest |v(gate) - v(vin)| and |v(gate) - v(out)| of its
-own vectors, and the bench fails when these differ by more than 2 mV from
-the largest Vgs or Vgd that the check gives the switch.
+``python3 -m kadcell.device_voltages RAW DECK NETLIST --limit 1.98 --forward 0.3``.
+The bench names each extracted device after the schematic device with the
+same model, gate and channel nets, and exits with 1 when the check finds a
+figure over its limit and with 2 when a run or the check cannot be completed.
 
-The figures below were made by these commands, run from the project root on
-the views built from this source (``make stress`` runs the first three
-cells)::
+Device-voltage check
+~~~~~~~~~~~~~~~~~~~~
 
-    signoff extract signoff/frontend.toml bootstrap_switch bottom_plate_switch bottom_plate_switch_fixed \
-        bootstrap_switch_small bootstrap_switch_large bottom_plate_switch_small bottom_plate_switch_large
-    python3 benches/switch_stress.py --jobs 3 bootstrap_switch bottom_plate_switch bottom_plate_switch_fixed \
-        bootstrap_switch_small bootstrap_switch_large bottom_plate_switch_small bottom_plate_switch_large
+The check reads every MOS instance of the deck and of the netlists given
+after it, with its four terminals in the order drain, gate, source and body,
+and follows the subcircuits down to the devices. A waveform is required for
+every terminal net. The first line of the deck is its title and is never
+read as a netlist line, while the included netlists have no title line. On
+a ``.subckt`` line, ``params:`` and the words after it are parameters and
+not ports. The figures of each device are the largest over the run:
 
-.. list-table:: largest device voltage at ff_hot, limit 1.98 V
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Limit (V)
+   * - vgs, vgd, vds
+     - \|Vg - Vs\|, \|Vg - Vd\|, \|Vd - Vs\|
+     - 1.98
+   * - vdb, vsb
+     - reverse bias of the drain-body and source-body junctions (Vd - Vb of
+       an nfet, Vb - Vd of a pfet)
+     - 1.98
+   * - fwd
+     - forward bias of either junction
+     - 0.3
+   * - vgb
+     - \|Vg - Vb\| at the instants where the channel is off, shown as ``-``
+       when it is never off
+     - 1.98
+
+The channel counts as off while the gate is less than vth above the lower
+of drain and source (nfet), or less than vth below the higher of the two
+(pfet). The terminal that acts as source is taken at each instant, because
+the netlist's order of drain and source carries no meaning for these
+symmetric devices. While the channel is on, the inverted channel holds the
+oxide to the gate-source and gate-drain voltages, which are judged anyway,
+so a bootstrapped gate near vin + vdd is not judged against the body.
+
+A higher vth counts more instants as off and judges the gate-body voltage
+more often. The check therefore takes vth = 1.098 V (nfet) and 1.471 V
+(pfet), the largest values that the kit's models give any 01v8 device size
+of the three switch cells at the three locked corners, with the drain at the
+source and the source-body junction reverse-biased by 1.98 V, the most the
+check lets pass. Both come from ss_cold, the nfet from w = 0.42 um,
+l = 0.15 um and the pfet from w = 2.5 um, l = 2.5 um. At ff_hot without
+body bias the largest values are 0.707 V and 0.919 V. ``--vth nfet V`` and
+``--vth pfet V`` override them. The values were printed by::
+
+    build/venv/bin/python benches/switch_stress.py --thresholds \
+        bootstrap_switch bottom_plate_switch bottom_plate_switch_fixed
+
+which reads the BSIM4 ``vth`` of one device of each size at each corner from
+an operating point, and ``test_thresholds_of_the_check_bound_the_kit``
+repeats the run and compares.
+
+The check exits with 1 when any figure is over its limit and lists each such
+figure with its two nets. It exits with 2 when it cannot judge, for example
+on a missing waveform or net, an instance that names no known subcircuit or
+device, or a MOS instance with other than four terminals. The worst device
+is the one whose figure lies furthest past, or nearest to, its own limit.
+
+As a second reading of the waveform, ngspice prints the largest
+\|v(gate) - v(vin)\| and \|v(gate) - v(out)\| of its own vectors, and the
+largest v(top) - v(vdd), which is the reverse bias of the source-body
+junction of the charge device (its source on vdd, its body on top). The
+bench fails when either differs by more than 2 mV from the check's largest
+Vgs or Vgd of the switch, or from its largest vdb or vsb of charge.
+
+Results at ff_hot
+~~~~~~~~~~~~~~~~~
+
+``make stress`` extracts the three cells and runs::
+
+    build/venv/bin/python benches/switch_stress.py --jobs 2 \
+        bootstrap_switch bottom_plate_switch bottom_plate_switch_fixed
+
+It exits with 1, and took 5.4 minutes of CPU and 2.8 minutes of wall time
+with the build of the views and the extraction. The bench counts as boosted
+the switch devices and every device with a terminal on the gate net: charge,
+connect, follow, input, protect and switch.
+
+.. list-table:: make stress, limit 1.98 V, forward 0.3 V
    :header-rows: 1
 
    * - Cell
      - Run
-     - Worst device
-     - Worst voltage (V)
-     - Switch gate to vin or out (V), check and ngspice
+     - Devices over
+     - Largest clock-net figure (V)
+     - protect vdb (V)
+     - switch vgb (V)
+     - charge fwd (V)
+     - Switch gate, check and ngspice (V)
+     - charge vsb, check and ngspice (V)
    * - bootstrap_switch
      - sine
-     - inv4p, inv4n (phif)
-     - 2.0206
+     - 69 of 70
+     - 2.0206, inv4p vgs (phie, phif)
+     - 3.101
+     - 2.466
+     - 0.258
      - 1.7270, 1.7272
+     - 1.1230, 1.1234
    * - bottom_plate_switch
      - d0
-     - capn_gdown, discharge, ngatena (gdown, ngate)
-     - 2.0135
+     - 66 of 87
+     - 2.0135, inv5n vds (gdown)
+     - 3.026
+     - 2.450
+     - 0.276
      - 1.6910, 1.6913
+     - 1.0460, 1.0465
    * - bottom_plate_switch
      - d1
-     - capn_gdown, discharge (gdown)
-     - 2.0135
+     - 81 of 87
+     - 2.0135, inv5n vds (gdown)
+     - 3.020
+     - 2.496
+     - 0.276
      - 1.6850, 1.6848
+     - 1.0400, 1.0398
    * - bottom_plate_switch_fixed
      - fixed
-     - capn_phid, inv2n (phid)
-     - 2.0195
+     - 65 of 68
+     - 2.0195, inv3n vgs (phid)
+     - 3.022
+     - 2.493, 2.076
+     - 0.274
      - 1.6870, 1.6870
-   * - bootstrap_switch_small
-     - sine
-     - inv2n, capn_phid (phid)
-     - 2.0181
-     - 1.7390, 1.7387
-   * - bootstrap_switch_large
-     - sine
-     - inv4p, inv4n (phif)
-     - 2.0466
-     - 1.8320, 1.8318
-   * - bottom_plate_switch_small
-     - d0, d1
-     - ngatena, inv5n
-     - 2.0165, 2.0145
-     - 1.7170, 1.4660
-   * - bottom_plate_switch_large
-     - d0, d1
-     - ngatena, inv4n
-     - 2.0137, 2.0120
-     - 1.7460, 1.7380
+     - 1.0420, 1.0416
 
-Every cell exceeds the limit, by 12 mV to 67 mV, and always in the same way.
-The worst device of every run hangs on a clock net of the driver (named in
-parentheses) that swings from rail to rail. At the edge that starts its
-transition, such a net is first pushed beyond its rail through the gate-drain
-capacitance of its own driver and through the wiring from neighbouring nets,
-for a few tens of picoseconds. At ff_hot the supply is 1.98 V, equal to the
-limit, so any overshoot above vdd or below vss puts every device with one
-terminal on the net and another on the far rail over the limit. The load
-capacitors on the clock nets reduce the overshoot, at the cost of delay, but
-no load removes it. These devices therefore cannot be held within 1.98 V at
-ff_hot as the check is written.
+The same bench was run on the stage-size variants, which ``make stress``
+does not run, after extracting them with ``signoff extract``::
 
-The devices that see the boosted voltages stay well inside the limit. The
-check's table of the stage-size runs (``check.log`` in each run folder)
-gives these largest values:
+    build/venv/bin/python benches/switch_stress.py --jobs 2 bootstrap_switch_small \
+        bootstrap_switch_large bottom_plate_switch_small bottom_plate_switch_large
 
-.. list-table:: largest of Vgs, Vgd and Vds at ff_hot (V)
+.. list-table:: stage-size variants, limit 1.98 V, forward 0.3 V
    :header-rows: 1
 
-   * - Device
-     - bootstrap_switch
-     - bottom_plate_switch d0
-     - bottom_plate_switch d1
-   * - switch
-     - 1.727
-     - 1.691
-     - 1.685
-   * - input
-     - 1.923
-     - 1.816
-     - 1.810
-   * - protect
-     - 1.992
-     - 1.989
-     - 1.989
-   * - refn, refp
-     -
-     - 1.613, 1.608
-     - 1.448, 1.577
+   * - Cell
+     - Run
+     - Largest clock-net figure (V)
+     - protect vdb (V)
+     - switch vgb (V)
+     - charge fwd (V)
+   * - bootstrap_switch_small
+     - sine
+     - 2.0181, start vgb (phid)
+     - 2.587
+     - 2.492
+     - 0.576
+   * - bootstrap_switch_large
+     - sine
+     - 2.0466, inv4p vgs (phie, phif)
+     - 3.212
+     - 2.457
+     - 0.199 (connect)
+   * - bottom_plate_switch_small
+     - d0, d1
+     - 2.0165, 2.0145
+     - 2.765, 2.757
+     - 2.314, 2.496
+     - 0.440, 0.440
+   * - bottom_plate_switch_large
+     - d0, d1
+     - 2.0137, 2.0120
+     - 3.076, 3.069
+     - 2.461, 2.496
+     - 0.248, 0.254
 
-Protect reaches 1.99 V only between its gate at vdd and the gate net pushed
-below vss at the clock edge. Its drain-source voltage stays at 1.48 V to
-1.56 V in these runs.
+Every run fails. The figures over the limit are of four kinds.
 
-The four runs of the stage sizes take 5 minutes of CPU, the eleven runs
-above 15 minutes.
+Clock-edge overshoot. The worst figure of the driver hangs on a clock net
+(named in parentheses) that swings from rail to rail. At the edge that
+starts its transition, such a net is first pushed beyond its rail through
+the gate-drain capacitance of its own driver and through the wiring from
+neighbouring nets, for a few tens of picoseconds. At ff_hot the supply is
+1.98 V, equal to the limit, so any overshoot above vdd or below vss puts
+every device with one terminal on the net and another on the far rail over
+the limit, in every figure that joins the two, the junctions included. The
+excess is 12.0 mV to 46.6 mV over the seven cells (13.5 mV to 40.6 mV in
+``make stress``). In bootstrap_switch the gate net dips 12 mV below vss and
+pgate rises 15 mV above vdd at clock edges, so the boosted devices charge,
+connect, follow and protect exceed the limit by up to 15 mV in the same way.
+The load capacitors on the clock nets reduce the overshoot, at the cost of
+delay, but no load removes it.
+
+Drain junction of protect. The drain of protect is on the gate net and its
+body on vss, so its drain-body junction is reverse-biased by the whole
+boosted gate voltage: 3.02 V to 3.10 V in ``make stress`` and 2.59 V to
+3.21 V over the seven cells. Its gate-body voltage while off stays at
+1.980 V, vdd against vss.
+
+Gate-body voltage of the switch at turn-off. The switch opens with vin near
+its 1.4 V peak. From the instant its gate falls below vin + vth the channel
+counts as off, while the gate is still about 1.4 V + vth above the body, so
+vgb reaches 2.45 V to 2.50 V (2.08 V on the second switch of the fixed cell
+and 2.31 V in the d0 run of bottom_plate_switch_small). The figure exceeds
+1.98 V for any vth above 0.58 V, and the kit's own ff_hot threshold of the
+0.15 um nfet is 0.66 V to 0.71 V before body bias.
+
+Forward bias of charge. The body of charge is on top and its source on vdd.
+Just after the switch opens, the bottom plate is pulled to vss and top falls
+below vdd until charge recharges it, which forward-biases the source-body
+junction by 0.258 V in bootstrap_switch and up to 0.276 V in the other two
+cells of ``make stress``. The small cells, with their smaller boost
+capacitor, reach 0.440 V and 0.576 V, over the 0.3 V limit.
 
 Sizing testbench
 ----------------
