@@ -106,7 +106,7 @@ an operating point, and ``test_thresholds_of_the_check_bound_the_kit``
 repeats the run and compares.
 
 The check exits with 1 when any figure is over its limit and lists each such
-figure with its two nets. It exits with 2 when it cannot judge, for example
+figure with its nets. It exits with 2 when it cannot judge, for example
 on a missing waveform or net, an instance that names no known subcircuit or
 device, or a MOS instance with other than four terminals. The worst device
 is the one whose figure lies furthest past, or nearest to, its own limit.
@@ -115,8 +115,9 @@ As a second reading of the waveform, ngspice prints the largest
 \|v(gate) - v(vin)\| and \|v(gate) - v(out)\| of its own vectors, and the
 largest v(top) - v(vdd), which is the reverse bias of the source-body
 junction of the charge device (its source on vdd, its body on top). The
-bench fails when either differs by more than 2 mV from the check's largest
-Vgs or Vgd of the switch, or from its largest vdb or vsb of charge.
+bench fails (exit status 2) when either differs by more than 2 mV from the
+check's largest Vgs or Vgd of the switch, or from its largest vdb or vsb of
+charge.
 
 Results at ff_hot
 ~~~~~~~~~~~~~~~~~
