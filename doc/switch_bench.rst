@@ -256,35 +256,10 @@ figures above come from ``make sizing`` only.
 Device voltages
 ---------------
 
-``make stress`` extracts bootstrap_switch and bottom_plate_switch and runs
-``benches/switch_stress.py``: a transient at ff_hot (ff, 1.98 V, 85 C) with
-the 0.9 V +- 0.5 V 10 MHz input sampled onto 0.6 pF at 20 MS/s and 100 ps
-clock edges, for bottom_plate_switch with d at 0 and at 1. The project's
-check ``python3 -m kadcell.device_voltages`` reads each waveform and takes
-the largest gate-source, gate-drain and drain-source voltage of every device
-against 1.98 V.
-
-.. list-table:: Worst device voltage at ff_hot
-   :header-rows: 1
-
-   * - Run
-     - Worst device (schematic name)
-     - Voltage (V)
-   * - bootstrap_switch, sine
-     - inv4p, clock-chain inverter
-     - 2.021
-   * - bottom_plate_switch, d = 0
-     - capn_gdown and discharge, gate pull-down
-     - 2.014
-   * - bottom_plate_switch, d = 1
-     - capn_gdown, gate pull-down
-     - 2.014
-
-The boosted devices stay within the limit. The excess comes from the
-clock-chain inverters and the gate pull-down, whose nodes overshoot the
-rails by 20 to 40 mV through their gate-drain capacitance at the 100 ps
-edges. Both cells therefore miss the limit, and the case is listed in
-``signoff/pending`` as open:miss:switch_device_voltage.
+``make stress`` runs the switch cells at ff_hot and judges every device,
+junctions and gate-body voltage included, with ``kadcell/device_voltages.py``.
+Its rules, figures and listed misses are on the page Device voltages of the
+switch cells.
 
 Runs
 ----
@@ -294,7 +269,6 @@ The figures above were made on the cell of this source, extracted with::
     python3 -m kadcell.build bootstrap_switch
     signoff extract signoff/frontend.toml bootstrap_switch
     python3 -m kadcell.switch_bench bootstrap_switch
-    make stress
     make sizing
 
 The mismatch samples and the corner crossings outside CI were not run.
