@@ -258,8 +258,8 @@ Device voltages
 
 ``make stress`` runs the switch cells at ff_hot and judges every device,
 junctions and gate-body voltage included, with ``kadcell/device_voltages.py``.
-Its rules, figures and listed misses are on the page Device voltages of the
-switch cells.
+Its rules, figures and listed misses are on the page Switch device voltages
+and sizing.
 
 Runs
 ----
