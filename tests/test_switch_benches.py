@@ -246,3 +246,29 @@ def test_bootstrap_switch_keeps_every_device_within_the_limit(stress_run):
     status, _ = stress_run
     assert status == 0
 
+
+
+@pytest.fixture(scope="module")
+def small_stress_run(tmp_path_factory):
+    for command in ([sys.executable, "-m", "kadcell.build", "bootstrap_switch_small"],
+                    ["signoff", "extract", "signoff/frontend.toml", "bootstrap_switch_small"]):
+        subprocess.run(command, cwd=ROOT, check=True, capture_output=True, text=True)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(switch_stress, "PERIODS", 1)
+        status, reports = switch_stress.bench(["bootstrap_switch_small", "--out",
+                                               str(tmp_path_factory.mktemp("stress_small"))])
+    if status not in (0, 1):
+        raise RuntimeError(f"the stress bench cannot run (exit status {status})")
+    return reports[0]
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="top falls below vdd after the switch opens and forward-biases the source-body junction "
+                          "of charge by about 0.58 V at ff_hot in bootstrap_switch_small; listed as "
+                          "open:miss:switch_charge_forward")
+def test_small_switch_keeps_the_charge_junction_reverse_biased(small_stress_run):
+    report = small_stress_run
+    charge = [name for name, known in report.known.items() if known == "charge"]
+    if not charge:
+        raise RuntimeError("the extracted bootstrap_switch_small has no device named charge")
+    assert max(report.table[name]["fwd"] for name in charge) <= dv.FORWARD
