@@ -1,6 +1,7 @@
 import math
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -9,6 +10,10 @@ from kadcell import devices, ngspice, sizing
 from kadcell.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "design"))
+
+import hand_constants  # noqa: E402
+
 NMOS_MODEL = "sky130_fd_pr__nfet_01v8"
 PMOS_MODEL = "sky130_fd_pr__pfet_01v8"
 
@@ -49,6 +54,34 @@ def hand():
     design, results, limits = sizing.run()
     ops = sizing.operating_points(devices.load(), design, "tt")
     return design, results, limits, ops
+
+
+@pytest.fixture(scope="module")
+def schematic_drains(tmp_path_factory):
+    """Drain capacitance per um on the fold node and the sink top as the kit gives the schematic's devices,
+    which carry no drain areas, at their tt operating point."""
+    found = hand_constants.measure(tmp_path_factory.mktemp("drains"), sections=("drain",))
+    return hand_constants.node_allowances(found, "bare")
+
+
+def schematic_poles(design, ops, drains):
+    return {"fold_hz": sizing.poles(design, ops, drain_cap=drains["fold"])["fold_hz"],
+            "sink_hz": sizing.poles(design, ops, drain_cap=drains["sink"])["sink_hz"]}
+
+
+def excess_phase_frequency(gm, found_poles, degrees=45.0):
+    """Frequency where the hand open-loop phase lies degrees beyond -90, or inf where it never does."""
+    phase = lambda frequency: sizing.open_loop(gm, sizing.RECORD_LOAD, found_poles, frequency)[1]
+    low, high = 1e6, 1e12
+    if phase(high) > -90 - degrees:
+        return math.inf
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if phase(middle) > -90 - degrees:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
 
 
 # input device
@@ -99,25 +132,30 @@ def pair_run(hand, tmp_path_factory):
     return simulate(pair_deck(design, results["tt"]["levels"]), folder, PAIR_NAMES)
 
 
-def test_pair_gm_against_op(hand, pair_run):
+def test_pair_gm_against_op(hand, pair_run, compared):
     design, results, limits, ops = hand
     simulated, calculated = pair_run["gm_s"], results["tt"]["gm_s"]
+    compared("gm of one input device", 1e3 * calculated, 1e3 * simulated, "mS", "10 %")
     assert calculated == pytest.approx(simulated, rel=0.10)
 
 
-def test_pair_source_level_against_op(hand, pair_run):
+def test_pair_source_level_against_op(hand, pair_run, compared):
     # the tail node carries the body effect of the pair, which the table (vsb = 0) does not hold
     design, results, limits, ops = hand
+    compared("tail node", results["tt"]["levels"]["tail"], pair_run["source_v"], "V", "15 mV")
     assert results["tt"]["levels"]["tail"] == pytest.approx(pair_run["source_v"], abs=0.015)
 
 
 @pytest.mark.parametrize("index", range(len(FREQUENCIES)))
-def test_pair_noise_density_against_noise(hand, pair_run, index):
+def test_pair_noise_density_against_noise(hand, pair_run, index, compared):
     design, results, limits, ops = hand
     frequency = FREQUENCIES[index]
     assert pair_run[f"frequency_{index}"] == pytest.approx(frequency)
     simulated = pair_run[f"density_{index}"]
     calculated = sizing.pair_noise_density(ops, limits.corners["tt"], frequency)
+    label = f"{frequency / 1e6:g} MHz" if frequency >= 1e6 else f"{frequency / 1e3:g} kHz"
+    compared(f"input noise of one input device at {label}", 1e9 * math.sqrt(calculated),
+             1e9 * math.sqrt(simulated), "nV/rtHz", "0.7 to 1.4 in power")
     assert 0.7 < calculated / simulated < 1.4, f"{frequency:g} Hz: hand {calculated:.3e}, .noise {simulated:.3e} V^2/Hz"
 
 
@@ -203,36 +241,43 @@ def ota_run(hand, tmp_path_factory):
     return simulate(folded_cascode_deck(design, results["tt"]["levels"], gains, vbp), folder, OTA_NAMES)
 
 
-def test_folded_cascode_sits_at_the_hand_levels(hand, ota_run):
+def test_folded_cascode_sits_at_the_hand_levels(hand, ota_run, compared):
     design, results, limits, ops = hand
     level = results["tt"]["levels"]
+    compared("fold node", level["fold"], ota_run["fold_v"], "V", "10 mV")
+    compared("sink top", level["sink_top"], ota_run["sink_v"], "V", "10 mV")
     assert ota_run["fold_v"] == pytest.approx(level["fold"], abs=0.01)
     assert ota_run["sink_v"] == pytest.approx(level["sink_top"], abs=0.01)
     assert ota_run["output_cm_v"] == pytest.approx(sizing.VOCM, abs=0.01)
     assert abs(ota_run["source_id"]) == pytest.approx(design.parts[("main", "source")].current, rel=0.02)
 
 
-def test_dc_gain_against_ac(hand, ota_run):
+def test_dc_gain_against_ac(hand, ota_run, compared):
     # 3 dB either way: a factor of 2 in gain is 6 dB
     design, results, limits, ops = hand
+    compared("dc gain, ideal boosters", results["tt"]["gain"]["dc_gain_db"], ota_run["dc_gain_db"], "dB", "3 dB")
     assert results["tt"]["gain"]["dc_gain_db"] == pytest.approx(ota_run["dc_gain_db"], abs=3.0)
 
 
-def test_unity_gain_against_ac(hand, ota_run):
-    # the schematic carries no junction areas, so the hand poles drop the drain allowance here
+def test_unity_gain_against_ac(hand, ota_run, schematic_drains, compared):
     design, results, limits, ops = hand
-    found_poles = sizing.poles(design, ops, drain_cap=0.0)
+    found_poles = schematic_poles(design, ops, schematic_drains)
     gm = results["tt"]["gm_s"]
     calculated = sizing.loop_unity_gain(gm, sizing.RECORD_BETA, sizing.RECORD_LOAD, found_poles)
+    product = sizing.bandwidth_product(gm, sizing.RECORD_LOAD)
+    compared("loop unity gain at beta 0.19, ideal boosters", calculated / 1e6, ota_run["crossover_hz"] / 1e6,
+             "MHz", "25 %")
+    compared("gm/(2 pi 1.6 pF) against the 0 dB crossing, ideal boosters", product / 1e6, ota_run["ugf_hz"] / 1e6,
+             "MHz", "25 %")
     assert calculated == pytest.approx(ota_run["crossover_hz"], rel=0.25)
-    assert sizing.bandwidth_product(gm, sizing.RECORD_LOAD) == pytest.approx(ota_run["ugf_hz"], rel=0.25)
+    assert product == pytest.approx(ota_run["ugf_hz"], rel=0.25)
 
 
 # ota_ac on the ota_core schematic
 
 BENCH = ROOT / "benches" / "ota_ac.sp"
 NETLIST = ROOT / "netlists" / "ota_core.spice"
-BENCH_NAMES = ["dc_gain_db", "crossover_hz", "phase_margin_deg", "ugf_hz", "vod_mv"]
+BENCH_NAMES = ["dc_gain_db", "crossover_hz", "phase_margin_deg", "ugf_hz", "vod_mv", "pole2_hz"]
 
 
 def bench_deck():
@@ -262,18 +307,60 @@ def test_bench_follows_the_hand_levels(hand):
     assert float(params["casc_shift"]) == pytest.approx(level["vbp_boost"] - level["vbp_casc_boost"], abs=0.001)
 
 
-def test_dc_gain_against_ota_ac(hand, bench_run):
+@pytest.fixture(scope="module")
+def loaded_sink_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ota_ac_tt_sink")
+    deck = bench_deck().replace("\n.control", "\ncsinkp xdut.sink_p 0 1p\ncsinkn xdut.sink_n 0 1p\n.control", 1)
+    return simulate(deck, folder, BENCH_NAMES, init=["set ngbehavior=hsa"])
+
+
+def test_dc_gain_against_ota_ac(hand, bench_run, compared):
     design, results, limits, ops = hand
     assert abs(bench_run["vod_mv"]) < 1
+    compared("dc gain", results["tt"]["gain"]["dc_gain_db"], bench_run["dc_gain_db"], "dB", "3 dB")
     assert results["tt"]["gain"]["dc_gain_db"] == pytest.approx(bench_run["dc_gain_db"], abs=3.0)
 
 
-def test_unity_gain_against_ota_ac(hand, bench_run):
-    # the loop's unity gain at beta 0.19 is the bench's crossover; the schematic has no junction areas
+def test_unity_gain_against_ota_ac(hand, bench_run, schematic_drains, compared):
+    # the loop's unity gain at beta 0.19 is the bench's crossover
     design, results, limits, ops = hand
-    found_poles = sizing.poles(design, ops, drain_cap=0.0)
+    found_poles = schematic_poles(design, ops, schematic_drains)
     calculated = sizing.loop_unity_gain(results["tt"]["gm_s"], sizing.RECORD_BETA, sizing.RECORD_LOAD, found_poles)
+    compared("loop unity gain at beta 0.19", calculated / 1e6, bench_run["crossover_hz"] / 1e6, "MHz", "25 %")
     assert calculated == pytest.approx(bench_run["crossover_hz"], rel=0.25)
+
+
+def test_phase_margin_against_ota_ac(hand, bench_run, schematic_drains, compared):
+    design, results, limits, ops = hand
+    found_poles = schematic_poles(design, ops, schematic_drains)
+    calculated = sizing.phase_margin(results["tt"]["gm_s"], sizing.RECORD_BETA, sizing.RECORD_LOAD, found_poles)
+    compared("phase margin at beta 0.19", calculated, bench_run["phase_margin_deg"], "deg", "5 deg")
+    assert calculated == pytest.approx(bench_run["phase_margin_deg"], abs=5.0)
+
+
+def test_fold_pole_against_ota_ac(hand, bench_run, schematic_drains, compared):
+    # with every booster output held, a single fold pole gives its 45 degrees at pole2_hz
+    design, results, limits, ops = hand
+    calculated = schematic_poles(design, ops, schematic_drains)["fold_hz"]
+    compared("fold pole against pole2_hz", calculated / 1e6, bench_run["pole2_hz"] / 1e6, "MHz", "25 %")
+    assert calculated == pytest.approx(bench_run["pole2_hz"], rel=0.25)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the hand phase counts the sink top as a pole of the signal path, and 1 pF more on "
+                          "the sink nodes of ota_ac moves pole2_hz by 0.3 %; listed as open:miss:hand_sink_pole")
+def test_second_pole_against_ota_ac(hand, bench_run, schematic_drains, compared):
+    design, results, limits, ops = hand
+    calculated = excess_phase_frequency(results["tt"]["gm_s"], schematic_poles(design, ops, schematic_drains))
+    compared("45 degrees of excess phase against pole2_hz", calculated / 1e6, bench_run["pole2_hz"] / 1e6, "MHz",
+             "25 %")
+    assert calculated == pytest.approx(bench_run["pole2_hz"], rel=0.25)
+
+
+def test_sink_top_is_no_pole_of_the_signal_path(bench_run, loaded_sink_run, compared):
+    compared("pole2_hz with 1 pF more on each sink node", bench_run["pole2_hz"] / 1e6,
+             loaded_sink_run["pole2_hz"] / 1e6, "MHz", "2 %", names=("ota_ac", "loaded"))
+    assert loaded_sink_run["pole2_hz"] == pytest.approx(bench_run["pole2_hz"], rel=0.02)
 
 
 # the checks themselves
@@ -300,3 +387,128 @@ def test_parse_fails_on_missing_or_garbled_output(text, message):
 def test_a_deck_that_cannot_run_fails(tmp_path):
     with pytest.raises(SimulationError):
         simulate("* broken\nx1 a b nosuchcell\n.end\n", tmp_path, ["gm_s"])
+
+
+def test_excess_phase_frequency_finds_a_single_pole():
+    gm = 6e-3
+    assert excess_phase_frequency(gm, {"fold_hz": 5e8}) == pytest.approx(5e8, rel=1e-6)
+    assert excess_phase_frequency(gm, {}) == math.inf
+
+
+# the constants script
+
+def made_points():
+    parts = {
+        "pair": sizing.Part(sizing.NMOS, 0.5, 400e-6, 3.0, 24, 132.0),
+        "source": sizing.Part(sizing.PMOS, 2.0, 550e-6, 1.3, 72, 432.0),
+        "sink": sizing.Part(sizing.NMOS, 1.0, 150e-6, 1.5, 18, 97.2),
+    }
+    ends = {"pair": (1.48, 0.24), "source": (1.48, 1.8), "sink": (0.19, 0.0)}
+    return {role: {"part": part, "finger": round(part.w / part.fingers, 3), "drain": ends[role][0],
+                   "source": ends[role][1]} for role, part in parts.items()}
+
+
+@pytest.mark.parametrize("sections", [hand_constants.SECTIONS, ("body",), ("flicker",), ("drain",)])
+def test_constants_deck_prints_every_figure_it_reads(sections):
+    text = hand_constants.deck(made_points(), 1.8, sections, library="models.lib")
+    lets = {line.split()[1] for line in text.splitlines() if line.startswith("let ")}
+    printed = {word for line in text.splitlines() if line.startswith("print ") for word in line.split()[1:]}
+    names = hand_constants.expected_names(sections)
+    assert names and len(set(names)) == len(names)
+    assert set(names) <= lets & printed
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_body_coefficient_recovers_k(sense):
+    terms = [math.sqrt(sizing.BODY_PHI + vsb) - math.sqrt(sizing.BODY_PHI) for vsb in hand_constants.BODY_VSB]
+    gates = [0.9 + sense * 0.41 * term for term in terms]
+    assert hand_constants.body_coefficient(gates) == pytest.approx(0.41)
+
+
+def test_body_coefficient_needs_every_body_level():
+    with pytest.raises(SimulationError, match="gate voltages"):
+        hand_constants.body_coefficient([0.7, 0.72])
+
+
+def test_flicker_exponent_reads_the_slope():
+    assert hand_constants.flicker_exponent(1e-12, 1e-12 * 10 ** -0.84) == pytest.approx(0.84)
+    assert hand_constants.flicker_exponent(1e-12 * 10 ** -0.84, 1e-12) == pytest.approx(-0.84)
+
+
+@pytest.mark.parametrize("low, high", [(0.0, 1e-13), (1e-13, 0.0), (-1e-12, 1e-13), (1e-12, -1e-13)])
+def test_flicker_exponent_refuses_a_density_that_is_not_positive(low, high):
+    with pytest.raises(SimulationError, match="not both positive"):
+        hand_constants.flicker_exponent(low, high)
+
+
+@pytest.mark.parametrize("offset", [1.001e-3, -1.001e-3])
+def test_servo_level_just_past_its_tolerance_fails(offset):
+    hand_constants.check_level("main.pair", 1.482 + 0.999e-3 * math.copysign(1, offset), 1.482)
+    with pytest.raises(SimulationError, match="servo left the drain"):
+        hand_constants.check_level("main.pair", 1.482 + offset, 1.482)
+
+
+def test_noise_point_off_its_frequency_fails():
+    hand_constants.check_frequency("main.pair", 1e3, 1e3)
+    with pytest.raises(SimulationError, match="noise point"):
+        hand_constants.check_frequency("main.pair", 1.001e3, 1e3)
+
+
+@pytest.mark.parametrize("pair, source", [(1e-15, 3e-15), (3e-15, 1e-15)])
+def test_node_allowance_is_weighted_by_width(pair, source):
+    points = made_points()
+    found = {"points": points, "drain_cap": {("pair", "bare"): pair, ("source", "bare"): source,
+                                             ("sink", "bare"): 2e-15}}
+    widths = points["pair"]["part"].w, points["source"]["part"].w
+    allowances = hand_constants.node_allowances(found)
+    assert allowances["fold"] == pytest.approx((pair * widths[0] + source * widths[1]) / sum(widths))
+    assert allowances["sink"] == pytest.approx(2e-15)
+
+
+def constants_output(points, change=None):
+    values = {}
+    for role, point in points.items():
+        values[f"parts_{role}"] = 6e-16
+        for variant in hand_constants.VARIANTS:
+            values[f"level_{role}_{variant}"] = point["drain"]
+            values[f"cap_{role}_{variant}"] = 4e-15
+    values.update(change or {})
+    return "".join(f"{name} = {value:.6e}\n" for name, value in values.items())
+
+
+@pytest.mark.parametrize("change, message", [
+    ({}, None),
+    ({"cap_source_bare": -4e-15}, "not positive"),
+    ({"level_sink_junction": 0.3}, "servo left the drain"),
+])
+def test_constants_judge_what_ngspice_printed(monkeypatch, tmp_path, change, message):
+    points = made_points()
+    monkeypatch.setattr(hand_constants, "hand_points", lambda: (points, 1.8))
+    monkeypatch.setattr(hand_constants.ngspice, "run",
+                        lambda text, folder, name: constants_output(points, change))
+    if message is None:
+        found = hand_constants.measure(tmp_path, ("drain",), library="models.lib")
+        assert found["drain_cap"][("pair", "bare")] == pytest.approx(4e-15 / points["pair"]["finger"])
+        return
+    with pytest.raises(SimulationError, match=message):
+        hand_constants.measure(tmp_path, ("drain",), library="models.lib")
+
+
+def test_constants_with_a_figure_missing_fail(monkeypatch, tmp_path):
+    points = made_points()
+    monkeypatch.setattr(hand_constants, "hand_points", lambda: (points, 1.8))
+    text = "".join(line + "\n" for line in constants_output(points).splitlines() if "cap_pair_bare" not in line)
+    monkeypatch.setattr(hand_constants.ngspice, "run", lambda *args: text)
+    with pytest.raises(SimulationError, match="missing, first cap_pair_bare"):
+        hand_constants.measure(tmp_path, ("drain",), library="models.lib")
+
+
+def test_constants_refuse_an_unknown_section(tmp_path):
+    with pytest.raises(SimulationError, match="unknown section"):
+        hand_constants.measure(tmp_path, ("nokit",))
+
+
+def test_constants_script_that_cannot_run_exits_2(monkeypatch, tmp_path, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert hand_constants.main(["--folder", str(tmp_path), "--only", "drain"]) == 2
+    assert "PDK_ROOT" in capsys.readouterr().err
