@@ -34,6 +34,11 @@ tables:
 hand:
 	$(PYTHON_BASE) -m kadcell.sizing
 
+# the device table of doc/ota.rst, to be run after make hand writes a new record
+.PHONY: ota-table
+ota-table:
+	$(PYTHON_BASE) -m kadcell.ota --table doc/ota_devices.inc
+
 signoff: views
 	signoff run $(CONFIG)
 

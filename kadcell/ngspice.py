@@ -58,12 +58,12 @@ def model_library():
     return path
 
 
-def run(text, folder, name="deck"):
+def run(text, folder, name="deck", init=()):
     """Run one deck in batch on one thread in its own folder and return what ngspice printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *init]) + "\n")
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env, capture_output=True,

@@ -1,7 +1,9 @@
 """Gain-boosted folded-cascode OTA core, netlisted from the sizing record."""
 
+import argparse
 import json
 import math
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -25,6 +27,25 @@ LEVELS = ["vcmi", "vocm", "fold", "sink_top"]
 
 MIN_L = 0.15
 MIN_FINGER_W = 0.42
+
+RECORD = "design/ota_start.json"
+TABLE = "doc/ota_devices.inc"
+TABLE_ROWS = [
+    ("main", "pair", "input pair, a side", "nfet_01v8"),
+    ("main", "tail", "tail", "nfet_01v8"),
+    ("main", "source", "PMOS source, a side", "pfet_01v8"),
+    ("main", "pcascode", "PMOS cascode, a side", "pfet_01v8"),
+    ("main", "ncascode", "NMOS cascode, a side", "nfet_01v8"),
+    ("main", "sink", "NMOS sink, a side", "nfet_01v8"),
+    ("pbooster", "input", "PMOS-cascode booster input", "nfet_01v8"),
+    ("pbooster", "tail", "PMOS-cascode booster tail", "nfet_01v8"),
+    ("pbooster", "source", "PMOS-cascode booster source", "pfet_01v8"),
+    ("pbooster", "cascode", "PMOS-cascode booster cascode", "pfet_01v8"),
+    ("pbooster", "sink", "PMOS-cascode booster mirror", "nfet_01v8"),
+    ("nbooster", "input", "NMOS-cascode booster input", "pfet_01v8"),
+    ("nbooster", "tail", "NMOS-cascode booster tail", "pfet_01v8"),
+    ("nbooster", "load", "NMOS-cascode booster mirror", "nfet_01v8"),
+]
 
 
 class RecordError(ValueError):
@@ -157,3 +178,50 @@ class OtaCore:
                 add(f"nb_input_{branch}_{side}", PMOS, drain, gate, tail, nbooster["input"])
                 add(f"nb_load_{branch}_{side}", NMOS, drain, diode, "vss", nbooster["load"])
         return circuit
+
+
+def device_table(devices, record=RECORD):
+    """The device table of doc/ota.rst, in reStructuredText, from the devices of a sizing record."""
+    lines = [
+        f".. written by make ota-table (python3 -m kadcell.ota --record {record} --table {TABLE})",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Device",
+        "     - Type",
+        "     - W/L (um)",
+        "     - Fingers",
+        "     - Current at tt (uA)",
+    ]
+    for group, role, label, kind in TABLE_ROWS:
+        device = devices[group][role]
+        lines += [
+            f"   * - {label}",
+            f"     - {kind}",
+            f"     - {device.w:g}/{device.l:g}",
+            f"     - {device.fingers}",
+            f"     - {device.id * 1e6:.3g}",
+        ]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kadcell.ota", description="write the OTA device table")
+    parser.add_argument("--record", default=RECORD, help=f"sizing record (default {RECORD})")
+    parser.add_argument("--table", default=TABLE, help=f"table to write (default {TABLE})")
+    args = parser.parse_args(argv)
+    record = Path(args.record)
+    try:
+        devices = read_record(record if record.is_absolute() else ROOT / record)["devices"]
+    except RecordError as error:
+        print(f"ota: {error}", file=sys.stderr)
+        return 2
+    table = Path(args.table)
+    (table if table.is_absolute() else ROOT / table).write_text(device_table(devices, args.record))
+    print(f"wrote {args.table} from {args.record}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

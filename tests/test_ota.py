@@ -3,15 +3,21 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from kadcell import build, catalog
 from kadcell import ota
+from kadcell.ngspice import SimulationError
 from kadcell.ota import OtaCore, RecordError, read_record
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import ota_op  # noqa: E402
+
 RECORD = ROOT / "design" / "ota_start.json"
 DECK = ROOT / "benches" / "ota_ac.sp"
 CASES = ROOT / "tests" / "cases" / "ota"
@@ -138,6 +144,69 @@ def test_build_stops_on_a_missing_record(tmp_path, monkeypatch, capsys):
     code = build.main(["ota_core", "--out", str(tmp_path), "--netlists", str(tmp_path / "netlists")])
     assert code == 1
     assert "ota_core: cannot read the OTA sizing record" in capsys.readouterr().err
+
+
+# device table of doc/ota.rst
+
+TABLE = ROOT / "doc" / "ota_devices.inc"
+
+
+def table_rows(text):
+    """The table's rows as lists of cells, header first."""
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("   * - "):
+            rows.append([line[len("   * - "):]])
+        elif line.startswith("     - "):
+            rows[-1].append(line[len("     - "):])
+    return rows
+
+
+def test_committed_device_table_is_the_generated_one():
+    assert TABLE.read_text() == ota.device_table(read_record(RECORD)["devices"]), \
+        "doc/ota_devices.inc is stale: run make ota-table"
+    assert ".. include:: ota_devices.inc" in (ROOT / "doc" / "ota.rst").read_text()
+
+
+@pytest.mark.parametrize("record", [RECORD, PROVISIONAL])
+def test_device_table_holds_every_device_of_the_record(record):
+    devices = read_record(record)["devices"]
+    rows = table_rows(ota.device_table(devices))
+    assert rows[0] == ["Device", "Type", "W/L (um)", "Fingers", "Current at tt (uA)"]
+    assert len(rows) - 1 == sum(len(roles) for roles in devices.values())
+    for (group, role, label, kind), row in zip(ota.TABLE_ROWS, rows[1:]):
+        device = devices[group][role]
+        assert row[0] == label
+        assert row[1] == ("pfet_01v8" if (group, role) in PMOS_ROLES else "nfet_01v8"), label
+        width, length = map(float, row[2].split("/"))
+        assert (width, length, int(row[3])) == (device.w, device.l, device.fingers), label
+        assert float(row[4]) == pytest.approx(device.id * 1e6, rel=5e-3), label
+
+
+def test_device_table_follows_a_changed_record(tmp_path):
+    path = write_record(tmp_path, lambda r: r["pbooster"]["input"].update(w=9.6, fingers=2, id=19e-6))
+    text = ota.device_table(read_record(path)["devices"])
+    assert text != TABLE.read_text()
+    row = next(row for row in table_rows(text) if row[0] == "PMOS-cascode booster input")
+    assert row[2:] == ["9.6/0.5", "2", "19"]
+
+
+def test_table_command_writes_the_table(tmp_path, capsys):
+    out = tmp_path / "table.inc"
+    assert ota.main(["--record", str(PROVISIONAL), "--table", str(out)]) == 0
+    assert out.read_text() == ota.device_table(read_record(PROVISIONAL)["devices"], str(PROVISIONAL))
+    assert out.read_text().startswith(".. written by make ota-table")
+
+
+def test_table_command_without_a_record_exits_2(tmp_path, capsys):
+    out = tmp_path / "table.inc"
+    assert ota.main(["--record", str(tmp_path / "none.json"), "--table", str(out)]) == 2
+    assert "cannot read the OTA sizing record" in capsys.readouterr().err
+    assert not out.exists()
+    garbled = write_record(tmp_path, lambda r: r["nbooster"].pop("load"))
+    assert ota.main(["--record", str(garbled), "--table", str(out)]) == 2
+    assert "nbooster.load" in capsys.readouterr().err
+    assert not out.exists()
 
 
 def deck_params():
@@ -290,3 +359,77 @@ def test_operating_point_window(tmp_path, swing, passes):
     else:
         assert re.search(r"meas dc vod_found .* failed!", log)
         assert "vod_mv" not in values
+
+
+# operating-point script
+
+NETLIST_TEXT = """* ota_core
+.subckt other a b
+Xnot_read a b c d sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends
+.subckt ota_core inp inn outp outn vdd vss
+Xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5.8 l=1 m=42
+Xsource_p fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 m=72
+.ends
+"""
+
+
+def test_op_script_reads_the_devices_of_ota_core_only():
+    assert ota_op.devices(NETLIST_TEXT) == [("tail", "sky130_fd_pr__nfet_01v8"), ("source_p", "sky130_fd_pr__pfet_01v8")]
+
+
+@pytest.mark.parametrize("text, message", [
+    (NETLIST_TEXT.replace("Xsource_p fold_p", "Rsource_p fold_p"), "unread line"),
+    (NETLIST_TEXT.replace("sky130_fd_pr__pfet_01v8 w=6", "nokit_pfet w=6"), "unread line"),
+    (NETLIST_TEXT.replace(".subckt ota_core", ".subckt ota_other"), "holds no device"),
+])
+def test_op_script_refuses_a_netlist_it_cannot_read(text, message):
+    with pytest.raises(SimulationError, match=message):
+        ota_op.devices(text)
+
+
+def test_op_script_sets_the_swing_and_drops_the_control_block():
+    body = ota_op.circuit(DECK.read_text(), 0.73)
+    assert ".control" not in body and "meas" not in body
+    assert re.search(r"^\.param .*\bswing=0\.73\b", body, re.M)
+    with pytest.raises(SimulationError, match="no control block"):
+        ota_op.circuit("* title\n.param swing=0\n.end\n", 0.73)
+    with pytest.raises(SimulationError, match="on 0 lines"):
+        ota_op.circuit("* title\n.param cload=1p\n.control\n.endc\n", 0.73)
+
+
+@pytest.mark.parametrize("tail, source", [(0.30, 0.25), (0.25, 0.30)])
+def test_op_script_puts_the_least_margin_first(tail, source):
+    found = ota_op.devices(NETLIST_TEXT)
+    values = {"vds_tail": tail, "vdsat_tail": 0.2, "vds_source_p": -source, "vdsat_source_p": -0.2}
+    rows = ota_op.margins(values, found)
+    assert rows[0][0] == pytest.approx(min(tail, source) - 0.2)
+    assert rows[0][1] == ("tail" if tail < source else "source_p")
+
+
+@pytest.mark.parametrize("margin, status", [(0.0499, 1), (0.0501, 0)])
+def test_op_script_fails_a_device_just_under_50_mv(monkeypatch, capsys, margin, status):
+    result = {"tail_a": 820e-6, "vod_v": 0.0, "dc_gain_db": 92.5, "vds": {},
+              "margins": [(margin, "source_p"), (0.2, "tail")]}
+    monkeypatch.setattr(ota_op, "run_corner", lambda corner, swing, folder: result)
+    assert ota_op.main(["--corners", "tt"]) == status
+    assert ("miss: source_p at tt" in capsys.readouterr().out) == (status == 1)
+
+
+def test_op_script_that_cannot_run_exits_2(monkeypatch, tmp_path, capsys):
+    assert ota_op.main(["--corners", "nokit"]) == 2
+    assert "unknown corner nokit" in capsys.readouterr().err
+    monkeypatch.setattr(ota_op, "NETLIST", tmp_path / "none.spice")
+    assert ota_op.main(["--corners", "tt", "--folder", str(tmp_path)]) == 2
+    assert "no netlist" in capsys.readouterr().err
+
+
+def test_op_script_agrees_with_ota_ac_at_tt(tt_runs, tmp_path):
+    # same circuit and models as the bench, so the gain and the tail voltage agree closely
+    _, values, _ = tt_runs["hand"]
+    corner = ota_op.ngspice.pick(["tt"])[0]
+    result = ota_op.run_corner(corner, 0.0, tmp_path)
+    assert result["dc_gain_db"] == pytest.approx(values["dc_gain_db"], abs=0.05)
+    assert result["vds"]["tail"] == pytest.approx(values["vds_tail"], abs=1e-3)
+    assert abs(result["vod_v"]) < 1e-3
+    assert result["tail_a"] == pytest.approx(read_record(RECORD)["devices"]["main"]["tail"].id, rel=0.05)
