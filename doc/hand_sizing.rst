@@ -237,9 +237,9 @@ level.
 Gate-source voltages carry the body effect of their own source voltage,
 with the body at vss for NMOS and at vdd for PMOS, as the schematic
 generator connects them. The device tables hold vsb = 0, so Vgs rises by
-k (sqrt(0.9 V + vsb) - sqrt(0.9 V)), with k fitted to .op of the kit's
-models at tt (W = 10 um, vsb from 0 to 0.5 V): 0.32, 0.405 and 0.44 for NMOS
-from 0.15, 0.5 and 1 um, and 0.35 and 0.49 for PMOS from 0.15 and 0.25 um.
+k (sqrt(0.9 V + vsb) - sqrt(0.9 V)). ``kadcell/sizing.py`` takes k from
+the length: 0.32, 0.405 and 0.44 for NMOS from 0.15, 0.5 and 1 um, and 0.35
+and 0.49 for PMOS from 0.15 and 0.25 um.
 
 .. list-table::
    :header-rows: 1
@@ -288,6 +288,52 @@ from 0.15, 0.5 and 1 um, and 0.35 and 0.49 for PMOS from 0.15 and 0.25 um.
      - 0.453
      - 0.170
      - 0.731
+
+``python3 design/hand_constants.py`` fits the body coefficient k to the
+kit at tt, by least squares through the origin, on a 10 um device held at
+Vds = 0.5 V (the table's) at three current densities, with vsb from 0 to
+0.5 V in 0.1 V steps. Each value that the sizing takes lies within the
+spread of the three fits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - L (um)
+     - k at 0.5 uA/um
+     - k at 2 uA/um
+     - k at 5 uA/um
+     - k in the sizing
+   * - nfet_01v8
+     - 0.15
+     - 0.323
+     - 0.320
+     - 0.317
+     - 0.32
+   * - nfet_01v8
+     - 0.5
+     - 0.416
+     - 0.409
+     - 0.405
+     - 0.405
+   * - nfet_01v8
+     - 1
+     - 0.448
+     - 0.441
+     - 0.436
+     - 0.44
+   * - pfet_01v8
+     - 0.15
+     - 0.391
+     - 0.367
+     - 0.347
+     - 0.35
+   * - pfet_01v8
+     - 0.25
+     - 0.496
+     - 0.478
+     - 0.464
+     - 0.49
 
 Headroom
 --------
@@ -451,14 +497,19 @@ feedback factor beta and effective load Ceff of the settling budget:
 - OTA flicker: 2 sum (gm\ :sub:`i` / gm\ :sub:`in`)\ :sup:`2` K\ :sub:`i` /
   (W\ :sub:`i` L\ :sub:`i`) times the integral of (1 kHz / f)\ :sup:`a` from
   1 kHz to the closed-loop bandwidth beta gm / (2 pi Ceff), divided by
-  (beta G)\ :sup:`2`. K is the table's flicker density at 1 kHz per um2. The
-  kit's flicker falls more slowly than 1/f: a is 0.84 for NMOS and 0.97 for
-  PMOS (the slope of .noise from 1 to 10 kHz on the lengths used here),
-  which gives 2.9 times the power of a 1/f integral for the NMOS devices.
+  (beta G)\ :sup:`2`. K is the table's flicker density at 1 kHz per um2.
+  The sizing takes a as 0.84 for NMOS and 0.97 for PMOS.
+
+``python3 design/hand_constants.py`` reads a as the slope of each main
+device's 1/f noise from 1 to 10 kHz, one finger at its tt operating point.
+It gives 0.84 for the input device (5.5/0.5) and for the sink (5.4/1),
+which is the sizing's NMOS value, and 1.00 for the PMOS source (6/2). The
+sizing's PMOS value of 0.97 therefore overstates the source's flicker term
+somewhat, on the safe side.
 
 The cascodes, the boosters and the phase-1 term (OTA noise across the
-output short) are not in the hand budget. The mdac_noise bench measures all
-of them.
+output short) are not in the hand budget. The MDAC noise bench, which is
+not built yet, is to measure them.
 
 .. list-table::
    :header-rows: 1
@@ -511,8 +562,8 @@ input pair's Cgg and a 20 fF allowance for the summing-node switch.
 - error left at 22 ns: min(1, SR tau / 0.73 V) exp(-(22 ns - max(0, slewing
   time - tau)) / tau)
 
-Drains take 0.75 fF per um of width (the junction of a 0.29 um diffusion and
-the overlap, from the kit at tt).
+Drains take 0.75 fF per um of width, an allowance for the overlap and the
+junction of a 0.29 um drain diffusion.
 
 .. list-table::
    :header-rows: 1
@@ -562,6 +613,42 @@ the overlap, from the kit at tt).
      - 2.08
      - 7.8e-05
 
+``python3 design/hand_constants.py`` measures the drain capacitance of one
+finger of each main device at its tt operating point, from the admittance
+at 1 MHz with the gate, source and body at AC ground (fF/um):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Drain (V)
+     - Overlap and junction
+     - Whole drain, 0.29 um diffusion
+     - Whole drain, no drain areas
+   * - main.pair
+     - 1.482
+     - 0.640
+     - 0.639
+     - 0.358
+   * - main.source
+     - 1.482
+     - 0.558
+     - 0.997
+     - 0.712
+   * - main.sink
+     - 0.187
+     - 0.847
+     - 1.356
+     - 0.962
+
+The whole drain adds the intrinsic drain charge, which is large in the
+long source and in the sink near the edge of saturation. Weighted by width,
+the fold node's drains come to 0.91 fF/um with drain areas, so the
+allowance understates the fold node of a drawn layout by about a fifth.
+The schematic's devices carry no drain areas, and there the fold node's
+drains come to 0.63 fF/um and the sink's to 0.96 fF/um. These two are the
+allowances of the comparison with ota_ac below.
+
 Gain and bandwidth
 ------------------
 
@@ -585,7 +672,9 @@ cascode and the booster input and the drains of the pair and the source)
 and of the sink top node. The record gives gm / (2 pi 1.6 pF) as gbw_hz.
 Its ugf_hz is the unity-gain frequency of the loop at beta = 0.19, where
 the gain falls to 1/0.19, and the phase margin is 180 degrees plus the phase
-there. The boosters' own loops are not modelled.
+there. The boosters' own loops are not modelled. The sink top node lies
+outside the signal path, so its pole should not enter the phase (see the
+comparison with ota_ac below).
 
 .. list-table::
    :header-rows: 1
@@ -633,7 +722,7 @@ Hand against simulation
 
 ``tests/test_sizing_simulation.py`` compares the hand figures at tt with
 ngspice on the kit's models, at one point each, with a tolerance that
-catches a factor of 2. It runs three decks:
+catches a factor of 2. It runs four decks:
 
 - One input device of the record at its operating point (gate at vcmi, drain
   at the fold level, 400 uA drawn from its source, the source at AC ground),
@@ -647,9 +736,18 @@ catches a factor of 2. It runs three decks:
   written from the record, as ``signoff sim`` runs it at tt. Its bias
   replicas and levels follow the record, which ``tests/test_sizing_simulation.py``
   and ``tests/test_ota.py`` check.
+- The same testbench with 1 pF added to each sink node.
 
-The figures below were made by ``python3 -m pytest tests/test_sizing_simulation.py``
-on the committed record. The three ngspice runs take 36 s of CPU.
+The hand poles are taken with the drain capacitance that the schematic's
+devices have, 0.63 fF/um on the fold node and 0.96 fF/um on the sink top,
+which the test measures with ``design/hand_constants.py`` (Settling above).
+The record's own figures use the 0.75 fF/um allowance, which gives a phase
+margin of 73.4 degrees.
+
+Every run of the test prints its figures in a section named "hand against
+simulation" at the end of the pytest output. The figures below were made by
+``python3 -m pytest tests/test_sizing_simulation.py`` on the committed
+record. The decks take about 45 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -678,9 +776,9 @@ on the committed record. The three ngspice runs take 36 s of CPU.
      - 2.42 nV/rtHz
      - 2.41 nV/rtHz
      - 0.7 to 1.4 in power
-   * - fold node, sink top, output common mode, ideal boosters
-     - 1.482 V, 0.187 V, 0.750 V
-     - 1.482 V, 0.187 V, 0.750 V (.op)
+   * - fold node and sink top, ideal boosters
+     - 1.482 V, 0.187 V
+     - 1.482 V, 0.187 V (.op)
      - 10 mV
    * - DC gain, ideal boosters
      - 93.0 dB
@@ -691,26 +789,54 @@ on the committed record. The three ngspice runs take 36 s of CPU.
      - 590 MHz (.ac)
      - 25 %
    * - loop unity gain at beta = 0.19, ideal boosters
-     - 114 MHz
+     - 112 MHz
      - 112 MHz (.ac)
      - 25 %
    * - DC gain, ota_ac
      - 93.0 dB
-     - 91.9 dB (dc_gain_db)
+     - 92.5 dB (dc_gain_db)
      - 3 dB
    * - loop unity gain at beta = 0.19, ota_ac
-     - 114 MHz
-     - 123 MHz (crossover_hz)
+     - 112 MHz
+     - 126 MHz (crossover_hz)
      - 25 %
+   * - phase margin at beta = 0.19, ota_ac
+     - 74.7 degrees
+     - 72.3 degrees (phase_margin_deg)
+     - 5 degrees
+   * - fold pole, ota_ac with the booster outputs held
+     - 622 MHz
+     - 675 MHz (pole2_hz)
+     - 25 %
+   * - 45 degrees of excess phase from both hand poles, ota_ac with the
+       booster outputs held
+     - 350 MHz
+     - 675 MHz (pole2_hz)
+     - 25 %, listed miss
 
-The schematic carries no junction areas, so the hand poles are taken here
-without the drain allowance, which moves the loop unity gain from 111 MHz to
-114 MHz. Two figures of ota_ac are not compared. Its 0 dB crossing (361 MHz
-against 600 MHz for gm / (2 pi 1.6 pF)) and its phase margin (73.6 degrees
-against 85.4 degrees from the hand poles without the drain allowance) both
-carry the phase and the attenuation that the booster loops add near their
-own bandwidth, which the hand equations leave out. The 73.4 degrees of the
-record include the drain allowance and agree with ota_ac only by chance.
+pole2_hz is where the open-loop phase of ota_ac, with every booster output
+held at AC ground, lies 45 degrees beyond -90. A single pole gives 45
+degrees at its own frequency, and the hand fold pole lands within 8 % of
+it. The hand phase also counts a pole at the sink top, which puts the
+45-degree point at 350 MHz, half the simulated one. The sink top is not a
+node of the signal path. With 1 pF more on each sink node, pole2_hz moves
+from 675.4 MHz to 677.6 MHz. The test of the 45-degree point is kept as an
+expected failure (open:miss:hand_sink_pole in ``signoff/pending``).
+
+The hand phase margin agrees with ota_ac within 2.4 degrees all the same.
+The sink pole costs the hand phase several degrees that the real loop does
+not lose, and the booster loops, which the hand equations leave out, cost
+the real loop phase that the hand one does not count, so the two errors
+partly cancel. A single pole at pole2_hz would leave ota_ac 79 degrees at
+its crossover (90 degrees less atan(126/675)). The phase margin test
+therefore checks the hand arithmetic, and is no evidence that the hand
+equations model the boosters. With the sign of the pole phase flipped in a
+scratch copy of ``kadcell/sizing.py``, the test read 105.3 degrees and
+failed.
+
+The 0 dB crossing of ota_ac is not compared. It lies at 359 MHz (ugf_hz in
+``doc/ota.rst``) against 600 MHz for gm / (2 pi 1.6 pF), because the
+booster loops also lose gain near their own bandwidth.
 
 Limits of the hand equations
 ----------------------------
@@ -718,13 +844,17 @@ Limits of the hand equations
 - The device tables are at Vds = 0.5 V and vsb = 0. The body effect and the
   gds of devices near the edge of saturation come from the two corrections
   above, both fitted to the kit at tt and used at every corner.
-- The flicker exponents hold for the lengths used here. The kit's NMOS
-  cards range from 0.84 to 1.25 by bin.
+- The flicker exponents are those of the main devices' lengths and finger
+  widths, and other bins of the kit may differ.
 - The switch, CMFB and drain capacitances are allowances until those parts
-  are drawn and extracted.
+  are drawn and extracted. The drain allowance leaves out the intrinsic
+  drain charge of the source and the sink (Settling above).
+- The phase counts the sink top pole, which lies outside the signal path,
+  and leaves out the phase of the booster loops.
 - The settling error is that of a single pole after a slewing step. The
-  booster doublets and the non-dominant poles only enter through the phase
-  margin, which is why the time constant is held at half the allowed one.
+  booster doublets are left out, and the non-dominant poles only enter
+  through the phase margin, which is why the time constant is held at half
+  the allowed one.
 - The PMOS-cascode boosters come out at 1.1 uA an input with devices down to
   0.55 um wide, where the table's 10 um devices describe them less well and
   mismatch moves the fold level most. The mismatch runs of ota_ac will show

@@ -194,7 +194,8 @@ were held there in this run::
 The cascoded tail does not fit under the input pair at ss_cold. Its two
 devices need 0.21 V of Vdsat where the pair leaves 0.18 V, so the tail
 cascode is in triode, the tail current is 3.2 % low and the tail's output
-resistance falls to 2 kOhm. No unit size cures this, because even in weak
+resistance falls to 2 kOhm (0.0020 MOhm in the rout column of out1 that the
+command above prints). No unit size cures this, because even in weak
 inversion each device needs about 0.08 V at -40 C before the 50 mV margin.
 The remedy lies in the OTA: a higher vcmi, a wider pair with a lower Vgs,
 or a tail without a cascode. ``tests/test_mirror_dc.py`` keeps the check as

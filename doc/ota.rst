@@ -48,65 +48,24 @@ Devices
 
 W is the total width of one device, drawn as fingers of W/fingers in
 parallel. Side devices exist once on each side, and each booster exists
-once on each side. The sizes are those of the present record.
+once on each side. A booster's input, source, cascode and mirror devices
+appear once in each of its two branches, and its tail once.
 
-.. list-table::
-   :header-rows: 1
+The table below is written from the sizing record by ``make ota-table``
+(``python3 -m kadcell.ota``), which must be run again whenever ``make
+hand`` writes a new record. ``tests/test_ota.py`` fails when the committed
+table differs from what the command writes from the committed record.
 
-   * - Device
-     - Type
-     - W/L (um)
-     - Fingers
-     - Current at tt (uA)
-   * - input pair, a side
-     - nfet_01v8
-     - 132/0.5
-     - 24
-     - 400
-   * - tail
-     - nfet_01v8
-     - 243.6/1
-     - 42
-     - 800
-   * - PMOS source, a side
-     - pfet_01v8
-     - 432/2
-     - 72
-     - 550
-   * - PMOS cascode, a side
-     - pfet_01v8
-     - 30/0.15
-     - 6
-     - 150
-   * - NMOS cascode, a side
-     - nfet_01v8
-     - 75.6/0.5
-     - 14
-     - 150
-   * - NMOS sink, a side
-     - nfet_01v8
-     - 97.2/1
-     - 18
-     - 150
-   * - PMOS-cascode booster: input, tail, source, cascode, mirror
-     - n, n, p, p, n
-     - 9.6/0.5, 11.6/1, 19.2/0.5, 9.6/0.5, 9.6/1
-     - 2, 2, 4, 2, 2
-     - 19, 38, 38, 19, 19
-   * - NMOS-cascode booster: input, tail, mirror
-     - p, p, n
-     - 89.25/0.35, 42/2, 13.5/1
-     - 15, 7, 3
-     - 26.7, 53.5, 26.7
+.. include:: ota_devices.inc
 
 The PMOS-cascode booster is a folded cascode with an NMOS input. One input
 senses the fold node and the other takes vref_fold. The sensing input folds
 into the output branch, so a rising fold node pulls the cascode gate down and
 the cascode takes more current. The mirror at the bottom has its diode on the
 reference branch, and only its output device lies below the output, which
-sits at 0.19 V at ss_cold. The NMOS-cascode booster is a PMOS-input pair
-with an NMOS mirror load, whose sensing input drives the output branch, so
-a rising sink drain pulls the NMOS cascode gate down.
+sits at 0.195 V at ss_cold (pgate_p in Results). The NMOS-cascode booster
+is a PMOS-input pair with an NMOS mirror load, whose sensing input drives
+the output branch, so a rising sink drain pulls the NMOS cascode gate down.
 
 ota_ac testbench
 ----------------
@@ -134,9 +93,10 @@ under an input-pair finger at vcmi, so it sees the tail voltage of the core.
 vbp_casc_boost is held 0.321 V below vbp_boost, vref_fold at the record's fold
 level below vdd and vref_sink at its sink level, the tt levels of the record. The replica sizes and the
 levels are parameters at the top of the deck, and ``tests/test_ota.py``
-requires them to equal the record's. With the present record the tail
-carries 2.6 % more than its 800 uA at tt, because its replica is one finger
-narrowed to the pair finger's current.
+requires them to equal the record's. The tail replica is one tail finger
+narrowed to the current of one pair finger. On the present record the tail
+carries 2.6 % more than its 800 uA at tt, 3.8 % more at ss_cold and 1.4 %
+more at ff_hot, as printed by ``python3 benches/ota_op.py`` (see Results).
 
 .. list-table::
    :header-rows: 1
@@ -188,11 +148,13 @@ L, so the 3 dB frequency of that response is close to the booster's
 unity-gain frequency when the loop is well damped, and the peak of the
 response shows how well damped it is. The main non-dominant pole is read
 with the booster outputs held, because the boosters act on the fold and
-sink nodes only below their own bandwidth. The fold and sink poles lie close
-together (near 1.2 GHz each with the provisional sizes), so pole2_hz, where the two together give 45 degrees, is the
-lower and stricter bound. A booster meets the window when crossover_hz <
-pbooster_hz (nbooster_hz) < pole2_hz, and ``tests/test_ota.py`` also asks
-for less than 3 dB of peaking.
+sink nodes only below their own bandwidth. With the booster outputs held,
+the fold node is the only node of the signal path between the input pair
+and the outputs, so pole2_hz is the fold pole. The sink top lies outside
+the signal path. ``tests/test_sizing_simulation.py`` adds 1 pF to each sink
+node, and pole2_hz moves from 675 MHz to 678 MHz at tt. A booster meets
+the window when crossover_hz < pbooster_hz (nbooster_hz) < pole2_hz, and
+``tests/test_ota.py`` also asks for less than 3 dB of peaking.
 
 The check was compared at one point with gm/C from the operating point,
 where gm is that of the sensing input times the cascode's gate-to-source
@@ -350,28 +312,34 @@ worst sample. The largest operating-point output over the samples is
 12.4 mV, a quarter of the window. The PMOS-cascode booster peaks by 4.0 dB
 in its worst sample and by at most 1.9 dB at the corners.
 
-Device margins (Vds less the model's Vdsat) were read once, on an earlier
-hand record, from the same decks on the schematic with the devices' own operating-point values, which
-the extracted netlist will not keep. The least are 52 mV for the PMOS
-source at ff_hot, 55 mV for the NMOS sink at ff_hot, 62 mV for the
-NMOS-cascode booster tail at ss_cold and 69 mV for the tail at ss_cold, all
-above the 50 mV rule at the output common mode.
+``benches/ota_op.py`` runs the circuit of the ota_ac deck on the schematic
+with a control block of its own, and prints the tail current, the DC gain
+and the margin of every device (Vds less the model's Vdsat, read from the
+schematic's devices, which the extracted netlist will not keep). It exits
+with status 1 when a device keeps less than 50 mV. The figures below were
+made on the present record by::
 
-When the provisional record was ``design/ota_start.json``, the same command
-gave dc_gain_db of 85.1, 85.6 and 81.7 dB (tt, ss_cold, ff_hot) and 84.1 to
-87.0 dB over the 40 samples, pbooster_hz of 231, 281 and 192 MHz, nbooster_hz
-of 303, 354 and 271 MHz, crossover_hz of 108, 127 and 96 MHz and pole2_hz of
-674, 767 and 610 MHz, with a phase margin of 73.8 degrees at least. Each
-booster stayed at least 1.8 times above the crossover and 1.9 times below
-pole2_hz in every sample.
+    python3 -m kadcell.build ota_core
+    python3 benches/ota_op.py
+    python3 benches/ota_op.py --swing 0.73
 
-With ``.param swing=0.73`` appended, which puts the outputs at 1.115 V and
-0.385 V, the deck with the provisional record was run in ngspice outside
-signoff, where the window measure fails as it should and the other figures
-still print. The gain was 84.7, 84.3 and 81.4 dB (tt, ss_cold, ff_hot). At
-ss_cold the PMOS cascode on the high output kept 0.217 V and the NMOS
-cascode on the low output 0.188 V. This was not repeated on the present
-record, and neither were the device margins above.
+With the outputs at vocm, the least margins are 52 mV for the PMOS sources
+at ff_hot, 54 mV for the NMOS sinks at ff_hot, 53 mV for the NMOS-cascode
+booster tails at ss_cold and 69 mV for the tail at ss_cold.
+
+With ``--swing 0.73`` the loop holds the outputs at 1.115 V and 0.385 V,
+the ends of the residue swing. The DC gain there is 91.4, 81.0 and 89.3 dB
+(tt, ss_cold, ff_hot). The least margin is 52 mV, held by the PMOS cascode
+of the high output at ss_cold and by the PMOS sources at ff_hot, so every
+device keeps the 50 mV rule at both ends of the swing.
+
+When the provisional record was ``design/ota_start.json``, the signoff sim
+command at the top of this section gave dc_gain_db of 85.1, 85.6 and
+81.7 dB (tt, ss_cold, ff_hot) and 84.1 to 87.0 dB over the 40 samples,
+pbooster_hz of 231, 281 and 192 MHz, nbooster_hz of 303, 354 and 271 MHz,
+crossover_hz of 108, 127 and 96 MHz and pole2_hz of 674, 767 and 610 MHz,
+with a phase margin of 73.8 degrees at least. Each booster stayed at least
+1.8 times above the crossover and 1.9 times below pole2_hz in every sample.
 
 What was not run
 ----------------
