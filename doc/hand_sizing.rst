@@ -539,7 +539,7 @@ not built yet, is to measure them.
      - 56.8
      - 88.1
      - 3.47
-     - 39.3
+     - 39.4
      - 112.0
      - 38.0
 
