@@ -228,3 +228,126 @@ and the row of its own is written with the bench that measures it.
        well as in slope.
      - not built yet
      - ``frontend:spec:residue_gain*`` (future row residue_gain_dac_levels)
+
+Review of the first build
+-------------------------
+
+A review of the first build planted layout faults in copies of the
+generators and read the project's own checks against the verification
+rules. Every fault of its random draw was caught, but the cases below got
+through or were found by reading the checks. Each was repaired without
+weakening a design or easing a limit. Where the repair found a new
+weakness, it stands in ``signoff/pending`` as a listed miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The input pair drawn AABB in ``layout()`` only, with ``gate_nets()``
+       left ABBA, passed DRC, LVS, the guard-ring deck and every input-pair
+       test, because the centroid test labelled each gate from
+       ``gate_nets()``. The side centroids of input_pair are then 3.16 um
+       apart.
+     - serious
+     - ``kadcell/pair_centroid.py`` traces the net of every gate finger in
+       the GDS (poly, licon, li, mcon and met1 to the ga and gb labels) and
+       fails when the side centroids are more than 0.01 um apart. The
+       AABB drawing is kept as ``tests/faults/input_pair_aabb.patch``.
+     - ``tests/test_pair_centroid.py`` (the patched copy fails with 3.16 um),
+       ``test_pair_sides_share_a_centroid`` on every built input pair, and
+       the ``[[fault]]`` entry input_pair_aabb.
+   * - 2
+     - Two units of groups p1 and p2 swapped in the drawn array only passed
+       DRC, LVS and every array test, because the centroid check read the
+       map file. The two centroids move by 0.4 unit pitch.
+     - serious
+     - ``kadcell/array_centroid.py`` takes every drawn capm, finds the net of
+       its bottom plate through met3, via2 and met2, and judges each group's
+       centroid and unit count and the dummy places from the GDS alone. The
+       swap is kept as ``tests/faults/mim_units_swapped.patch``.
+     - ``tests/test_array_centroid.py`` (the patched copy fails with 0.400
+       pitch, a deleted dummy fails), and the ``[[fault]]`` entry
+       mim_units_swapped.
+   * - 3
+     - ``rules/guard_ring.lydrc`` passed a ring with every mcon removed, its
+       met1 cut back and 4 of its licons left.
+     - serious
+     - The deck requires a met1 and an li strap over the whole length of
+       every side, at least 2.4 licon and 2.2 mcon per um of side. The
+       minimums follow from one row of contacts at the kit's pitch on any
+       side of 2.55 um or more.
+     - ``tests/test_guard_ring_deck.py``, with the stripped ring and a case
+       at and just past each minimum. The deck does not judge the spacing of
+       the contacts along a side (open:miss:guard_ring_contact_spread).
+   * - 4
+     - ``kadcell/device_voltages.py`` ignored the body: a pfet with source,
+       gate and drain at 1.9 V and its body at -1.5 V passed. It also read a
+       deck's title line as a netlist line and would count ``params:`` as a
+       port.
+     - serious
+     - The check reads all four terminals and judges both junctions
+       (reverse at most 1.98 V, forward at most 0.3 V) and gate-body while
+       the channel is off, with thresholds taken at their largest over the
+       kit's corners. On the switch cells at ff_hot it finds the drain-body
+       junction of protect at up to 3.21 V, the switch gate-body at up to
+       2.50 V at turn-off and the charge junction forward-biased by 0.58 V
+       in bootstrap_switch_small.
+     - ``tests/test_device_voltages.py``, with the issue's pfet and a case
+       just past each limit in both senses, and ``make stress``. The new
+       findings are open:miss:switch_protect_junction,
+       open:miss:switch_gate_body_off and open:miss:switch_charge_forward.
+   * - 5
+     - The stress test was an xfail around an exit status of 0, so a bench
+       that could not run (status 2) was booked as the expected failure.
+     - minor
+     - The bench runs once in a fixture that errors on any status other
+       than 0 or 1. One test asserts status 1, the exact list of over-limit
+       nets and the boosted devices' over-limit figures. Strict xfails keep
+       the misses listed.
+     - ``tests/test_switch_benches.py``.
+   * - 6
+     - The hand phase margin was never compared with a simulation. With the
+       pole phase's sign flipped every sizing and OTA test still passed.
+     - minor
+     - The hand margin at tt, with the drain capacitance that the
+       schematic's devices carry, is compared with ota_ac within 5 degrees
+       (74.7 against 72.3 degrees). With the sign flipped the hand value is
+       105.3 degrees and the test fails.
+     - ``test_phase_margin_against_ota_ac`` in
+       ``tests/test_sizing_simulation.py``. The hand equations count the
+       sink top as a pole of the signal path (open:miss:hand_sink_pole).
+   * - 7
+     - R in, tau in and the switching instants of the sizing bench were
+       tested only as arithmetic on made-up numbers.
+     - minor
+     - At each input level the bench reads the switch gate during the
+       probe and compares R in with one nfet_01v8 of the drawn size at that
+       gate voltage, within 0.8 to 1.25 as for the reference switches. At
+       ss_cold the ratios are 0.980, 0.983 and 0.985.
+     - ``tests/test_switch_sizing.py`` and ``make sizing``.
+   * - 8
+     - Nothing checked that every cell of ``kadcell/catalog.py`` is in the
+       ``[library]`` list of ``signoff/frontend.toml``, so a forgotten cell
+       would never be signed off.
+     - minor
+     - A test compares the two lists both ways, and an undrawn cell must be
+       a ``[[cell]]`` entry with no layout.
+     - ``tests/test_catalog.py``, with a configuration that drops a cell.
+   * - 9
+     - The four fixed units of each side were one net, while
+       bottom_plate_switch_fixed drives one plate to vrefp and one to vrefn.
+       Wired as drawn, the stage would short the references in phase 2.
+     - fatal
+     - The fixed units are two groups of two a side (cpfp and cpfn, cnfp and
+       cnfn), each point-symmetric about the centre, in both the stage and
+       the large array. ``design/mim_array_caps.csv`` was measured again on
+       the extracted array.
+     - ``test_fixed_units_are_two_point_symmetric_pairs_a_side`` in
+       ``tests/test_mim_array.py``, DRC and LVS of the arrays in ``signoff
+       run``.
