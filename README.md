@@ -2,7 +2,7 @@
 
 kadcell is a Python library of SKY130 layout primitives. Each primitive is a class that takes its sizes and writes two views from one description: a Magic Tcl script that draws the layout and a SPICE subcircuit that serves as the LVS schematic. The first block built from them will be the front-end stage of a 12-bit pipeline ADC, a 3-bit non-flip-around MDAC with an inter-stage gain of 3.9, calibrated in the digital domain from the histogram of a Gaussian-noise input.
 
-The primitives drawn so far are the guard ring, the interdigitated input pair, the cascoded current mirror, the common-centroid MiM capacitor array, the bootstrapped switch and the bottom-plate switch. Each is clean in DRC and LVS inside sign-off at the stage's size and at a small and a large size ([doc/primitives.rst](doc/primitives.rst)). The OTA core exists as a schematic written from its hand sizing record ([doc/hand_sizing.rst](doc/hand_sizing.rst)), and its open-loop testbench `ota_ac` runs on that schematic ([doc/ota.rst](doc/ota.rst)). The OTA layout, the CMFB, the bias block and the stage itself are listed as open items in `signoff/pending`.
+The primitives drawn so far are the guard ring, the interdigitated input pair, the cascoded current mirror, the common-centroid MiM capacitor array, the bootstrapped switch and the bottom-plate switch. Each is clean in DRC and LVS inside sign-off at the stage's size and at a small and a large size ([doc/primitives.rst](doc/primitives.rst)). The matching of the input pair and of the capacitor array is judged on the drawn GDS by `python3 -m kadcell.pair_centroid` and `python3 -m kadcell.array_centroid`, and the guard rings by the KLayout deck `rules/guard_ring.lydrc`. The OTA core exists as a schematic written from its hand sizing record ([doc/hand_sizing.rst](doc/hand_sizing.rst)), and its open-loop testbench `ota_ac` runs on that schematic ([doc/ota.rst](doc/ota.rst)). The OTA layout, the CMFB, the bias block and the stage itself are listed as open items in `signoff/pending`.
 
 ## Set-up
 
@@ -19,7 +19,7 @@ On a fresh machine two commands, run from the project root, do all of the set-up
 |---|---|
 | `signoff` | the project's sign-off (DRC, LVS, extraction, specification, faults, lock) |
 | Magic 8.3 | draws the layouts in batch from the generated Tcl |
-| KLayout 0.30 | runs the project's guard-ring rule deck |
+| KLayout 0.30 | runs the project's guard-ring rule deck, and its Python module (klayout on PyPI) reads the GDS for the matching checks |
 | netgen, ngspice 45 | used by `signoff` |
 | sky130A under `$PDK_ROOT` | the process kit |
 
@@ -27,7 +27,7 @@ On a fresh machine two commands, run from the project root, do all of the set-up
 
 `signoff run signoff/frontend.toml` judges every listed cell and every row of the specification. Its last line is the verdict, and only a last line of SIGNOFF PASS means that the stage is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints at the end of every run. The specification and the list of open items are locked: `signoff/frontend.limits.toml` is a copy of the locked limits, and the project's `signoff/pending` may only drop or narrow the locked rows.
 
-The verdict at this stage is SIGNOFF OPEN. The cells pass drc, lvs and pex, the guard-ring fault is caught, and the rows of the specification stay open because the OTA, the stage and the calibration model are not built yet.
+The verdict at this stage is SIGNOFF OPEN. The cells pass drc, lvs and pex, the three planted layout faults (guard ring removed, input pair drawn AABB, two capacitor units swapped) are caught, and the rows of the specification stay open because the OTA, the stage and the calibration model are not built yet.
 
 ## Running a testbench
 
