@@ -12,22 +12,17 @@ import argparse
 import sys
 from dataclasses import dataclass
 from fractions import Fraction
-from pathlib import Path
+
+import klayout.db as db
 
 from kadcell.capmap import LIMIT, MapError, read_map
-
-MET2 = (69, 20)
-MET2_LABEL = (69, 5)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-MET3_LABEL = (70, 5)
-CAPM = (89, 44)
+from kadcell.gds import LayoutError, index, read_top
 
 # columns and rows may stray from an even pitch by this much, in database units
 GRID_TOLERANCE = 5
 
 
-class CheckError(RuntimeError):
+class CheckError(LayoutError):
     pass
 
 
@@ -66,39 +61,21 @@ class Verdict:
 
 def read_units(path):
     """Bottom-plate net and doubled centre (x, y), in database units, of every capm shape."""
-    try:
-        import klayout.db as db
-    except ImportError:
-        raise CheckError("the klayout Python module is not installed") from None
+    layout, top = read_top(path)
+    layers = {name: index(layout, name) for name in ("met2", "met2_label", "via2", "met3", "met3_label", "capm")}
 
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: not a readable GDS ({str(error).splitlines()[0]})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"{path}: {len(tops)} top cells, expected one")
-    top = tops[0]
-    index = {name: layout.layer(*pair) for name, pair in
-             (("met2", MET2), ("met2_label", MET2_LABEL), ("via2", VIA2), ("met3", MET3),
-              ("met3_label", MET3_LABEL), ("capm", CAPM))}
-
-    capms = db.Region(top.begin_shapes_rec(index["capm"]))
+    capms = db.Region(top.begin_shapes_rec(layers["capm"]))
     shapes = list(capms.each_merged())
     if not shapes:
         raise CheckError(f"{path}: no capm shapes in {top.name}")
 
     # bottom plates only: met4 and via3 would join every top plate to its plate below
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    met2 = extractor.make_polygon_layer(index["met2"], "met2")
-    via2 = extractor.make_polygon_layer(index["via2"], "via2")
-    met3 = extractor.make_polygon_layer(index["met3"], "met3")
-    met2_label = extractor.make_text_layer(index["met2_label"], "met2_label")
-    met3_label = extractor.make_text_layer(index["met3_label"], "met3_label")
+    met2 = extractor.make_polygon_layer(layers["met2"], "met2")
+    via2 = extractor.make_polygon_layer(layers["via2"], "via2")
+    met3 = extractor.make_polygon_layer(layers["met3"], "met3")
+    met2_label = extractor.make_text_layer(layers["met2_label"], "met2_label")
+    met3_label = extractor.make_text_layer(layers["met3_label"], "met3_label")
     for layer in (met2, via2, met3):
         extractor.connect(layer)
     extractor.connect(met2, via2)
@@ -275,7 +252,7 @@ def main(argv=None):
         capmap = read_map(args.map)
         units, side, dbu = read_units(args.gds)
         verdict = judge(units, side, capmap, args.rings, args.limit)
-    except (MapError, CheckError) as error:
+    except (MapError, LayoutError) as error:
         print(f"array_centroid: error: {error}", file=sys.stderr)
         return 2
 

@@ -3,9 +3,10 @@
 import argparse
 import sys
 from fractions import Fraction
-from pathlib import Path
 
 import klayout.db as db
+
+from kadcell.gds import LAYERS, LayoutError, index, read_top
 
 # an exact ABBA drawing gives zero, and an A finger swapped with its B
 # neighbour moves the sides 2 pitches / 32 = 0.08 um apart in input_pair_large
@@ -13,38 +14,12 @@ LIMIT = "0.01"
 
 PORTS = {"A": "ga", "B": "gb"}
 
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-MET1_LABEL = (68, 5)
-
 # poly up to met5, each layer joined to the next
-STACK = [POLY, LICON, LI, MCON, MET1, (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (71, 44), (72, 20)]
+STACK = ["poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5"]
 
 
-class CannotJudge(Exception):
+class CannotJudge(LayoutError):
     pass
-
-
-def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CannotJudge(f"no file at {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CannotJudge(f"cannot read {path}: {str(error).splitlines()[0]}") from None
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        raise CannotJudge(f"{path} has {len(tops)} top cells, expected one")
-    top = tops[0]
-    layout.flatten(top.cell_index(), -1, True)
-    return layout, top
 
 
 def moments(polygon):
@@ -68,13 +43,14 @@ def moments(polygon):
 
 def fingers(path):
     """Side ('A', 'B', 'dummy' or 'both') and moments of every gate finger."""
-    layout, top = read(path)
-    shapes = {pair: db.Region(top.begin_shapes_rec(layout.layer(*pair))) for pair in (DIFF, POLY)}
-    gates = (shapes[DIFF] & shapes[POLY]).merged()
+    layout, top = read_top(path, flat=True)
+    shapes = {name: db.Region(top.begin_shapes_rec(index(layout, name))) for name in ("diff", "poly")}
+    gates = (shapes["diff"] & shapes["poly"]).merged()
     if gates.is_empty():
-        raise CannotJudge(f"{path} has no gate (poly {POLY[0]}/{POLY[1]} over diffusion {DIFF[0]}/{DIFF[1]})")
+        poly, diff = LAYERS["poly"], LAYERS["diff"]
+        raise CannotJudge(f"{path} has no gate (poly {poly[0]}/{poly[1]} over diffusion {diff[0]}/{diff[1]})")
 
-    labels = db.Texts(top.begin_shapes_rec(layout.layer(*MET1_LABEL)))
+    labels = db.Texts(top.begin_shapes_rec(index(layout, "met1_label")))
     names = {text.string for text in labels.each()}
     missing = [port for port in PORTS.values() if port not in names]
     if missing:
@@ -82,20 +58,20 @@ def fingers(path):
 
     # connectivity of the drawn shapes
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    conductors = [extractor.make_polygon_layer(layout.layer(*pair), f"{pair[0]}_{pair[1]}") for pair in STACK]
-    text = extractor.make_text_layer(layout.layer(*MET1_LABEL), "met1_label")
-    diff = extractor.make_polygon_layer(layout.layer(*DIFF), "diff")
-    tap = extractor.make_polygon_layer(layout.layer(*TAP), "tap")
+    conductors = [extractor.make_polygon_layer(index(layout, name), name) for name in STACK]
+    text = extractor.make_text_layer(index(layout, "met1_label"), "met1_label")
+    diff = extractor.make_polygon_layer(index(layout, "diff"), "diff")
+    tap = extractor.make_polygon_layer(index(layout, "tap"), "tap")
     source_drain = diff - conductors[0]
     extractor.register(source_drain, "source_drain")
-    licon = conductors[STACK.index(LICON)]
+    licon = conductors[STACK.index("licon")]
     for region in conductors + [source_drain, tap]:
         extractor.connect(region)
     for lower, upper in zip(conductors, conductors[1:]):
         extractor.connect(lower, upper)
     extractor.connect(source_drain, licon)
     extractor.connect(tap, licon)
-    extractor.connect(conductors[STACK.index(MET1)], text)
+    extractor.connect(conductors[STACK.index("met1")], text)
     extractor.extract_netlist()
     circuit = extractor.netlist().circuit_by_name(top.name)
     if circuit is None:
@@ -174,7 +150,7 @@ def main(argv=None):
 
     try:
         status, lines, failures = judge(args.gds, args.limit)
-    except CannotJudge as error:
+    except LayoutError as error:
         print(f"pair centroid: cannot judge: {error}", file=sys.stderr)
         return 2
     except Exception as error:

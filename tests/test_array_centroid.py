@@ -178,8 +178,8 @@ def test_joined_labels_cannot_be_judged(built, tmp_path):
 
 
 @pytest.mark.parametrize("gds, capmap, message", [
-    ("nokit_missing.gds", STAGE_MAP, "no such GDS file"),
-    ("garbled.gds", STAGE_MAP, "not a readable GDS"),
+    ("nokit_missing.gds", STAGE_MAP, "no GDS file at"),
+    ("garbled.gds", STAGE_MAP, "as GDS"),
     ("mim_array.gds", CASES / "nokit_missing.map", "no such map file"),
     ("mim_array.gds", CASES / "mim_ragged.map", "row of 2 units"),
     ("mim_array.gds", ARRAYS / "mim_array_small.map", "which the map"),

@@ -11,14 +11,12 @@ import klayout.db as db
 import klayout.rdb as rdb
 import pytest
 
+from kadcell.gds import LAYERS
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "rules" / "guard_ring.lydrc"
 
-TAP = (65, 44)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
+TAP, LICON, LI, MCON, MET1 = (LAYERS[name] for name in ("tap", "licon", "li", "mcon", "met1"))
 NSDM = (93, 44)
 PSDM = (94, 20)
 

@@ -228,7 +228,7 @@ def test_finger_on_both_ports_fails(gds, tmp_path):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("missing", "no file at"),
+    ("missing", "no GDS file at"),
     ("garbled", "cannot read"),
     ("truncated", "cannot read"),
     ("empty", "cannot read"),

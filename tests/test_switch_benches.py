@@ -203,19 +203,23 @@ BOOSTED_OVER = {
 }
 
 
-@pytest.fixture(scope="module")
-def stress_run(tmp_path_factory):
-    for command in ([sys.executable, "-m", "kadcell.build", "bootstrap_switch"],
-                    ["signoff", "extract", "signoff/frontend.toml", "bootstrap_switch"]):
+def one_period(cell, folder):
+    for command in ([sys.executable, "-m", "kadcell.build", cell],
+                    ["signoff", "extract", "signoff/frontend.toml", cell]):
         subprocess.run(command, cwd=ROOT, check=True, capture_output=True, text=True)
     # one period holds both edges of the switch, so the run is cut to one to save time
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(switch_stress, "PERIODS", 1)
-        status, reports = switch_stress.bench(["bootstrap_switch", "--out", str(tmp_path_factory.mktemp("stress"))])
+        status, reports = switch_stress.bench([cell, "--out", str(folder)])
     # not an assertion, so that a bench that cannot run errors instead of passing as an expected failure
     if status not in (0, 1):
-        raise RuntimeError(f"the stress bench cannot run (exit status {status})")
+        raise RuntimeError(f"the stress bench cannot run on {cell} (exit status {status})")
     return status, reports[0]
+
+
+@pytest.fixture(scope="module")
+def stress_run(tmp_path_factory):
+    return one_period("bootstrap_switch", tmp_path_factory.mktemp("stress"))
 
 
 def test_bootstrap_switch_fails_on_the_listed_nets(stress_run):
@@ -250,16 +254,7 @@ def test_bootstrap_switch_keeps_every_device_within_the_limit(stress_run):
 
 @pytest.fixture(scope="module")
 def small_stress_run(tmp_path_factory):
-    for command in ([sys.executable, "-m", "kadcell.build", "bootstrap_switch_small"],
-                    ["signoff", "extract", "signoff/frontend.toml", "bootstrap_switch_small"]):
-        subprocess.run(command, cwd=ROOT, check=True, capture_output=True, text=True)
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(switch_stress, "PERIODS", 1)
-        status, reports = switch_stress.bench(["bootstrap_switch_small", "--out",
-                                               str(tmp_path_factory.mktemp("stress_small"))])
-    if status not in (0, 1):
-        raise RuntimeError(f"the stress bench cannot run (exit status {status})")
-    return reports[0]
+    return one_period("bootstrap_switch_small", tmp_path_factory.mktemp("stress_small"))[1]
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
