@@ -1,6 +1,4 @@
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -21,27 +19,11 @@ PMOS_MODEL = "sky130_fd_pr__pfet_01v8"
 models = ngspice.model_library
 
 
-def parse(text, names):
-    """Figures printed as 'name = number': every name once, finite, and no ngspice error."""
-    ngspice.check(text)
-    return ngspice.figures(text, names)
+parse = ngspice.read
 
 
 def simulate(text, folder, names, init=()):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *init]) + "\n")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                                stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise SimulationError("ngspice is not on the PATH") from None
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
-    if result.returncode:
-        raise SimulationError(f"ngspice exited with {result.returncode}, see {folder / 'run.log'}")
-    return parse(output, names)
+    return ngspice.figures(ngspice.run(text, folder, init=init), names)
 
 
 def instance(name, drain, gate, source, body, model, part):
