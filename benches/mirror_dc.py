@@ -146,10 +146,7 @@ def expected_names(cell, stacks):
     return names
 
 
-def parse(text, names):
-    """Values printed as 'name = number'; every name exactly once, finite, and no ngspice error."""
-    ngspice.check(text)
-    return ngspice.figures(text, names)
+parse = ngspice.read
 
 
 def figures(cell, stacks, values, bias):
@@ -218,11 +215,7 @@ def main(argv=None):
                 hold[name] = float(volts)
             except ValueError:
                 raise BenchError(f"--hold {item!r} is not OUTPUT=VOLTS") from None
-        corners = load_corners()
-        chosen = args.corners.split(",")
-        unknown = [name for name in chosen if name not in corners]
-        if unknown:
-            raise BenchError(f"unknown corner {unknown[0]} (corners: {', '.join(corners)})")
+        chosen = ngspice.pick(args.corners.split(","))
         for name in args.cells:
             try:
                 cell = catalog.find(name)
@@ -234,8 +227,8 @@ def main(argv=None):
             print(f"{name}: unit current {UNIT_CURRENT * 1e6:g} uA")
             print(f"{'corner':8} {'vin':>6} {'output':7} {'ratio':>5} {'held':>6} {'I (uA)':>9} {'error %':>8} "
                   f"{'rout (MOhm)':>11} {'gm ro ro':>9} {'vdsat sum':>9} {'margins (mV)':>12}")
-            for corner_name in chosen:
-                corner = dict(corners[corner_name], name=corner_name)
+            for corner in chosen:
+                corner_name = corner["name"]
                 summary = run(cell, corner, netlist, ROOT / args.out / name / corner_name, hold=hold,
                               cascode=args.vcasc)
                 for row in summary["outputs"]:
