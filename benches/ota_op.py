@@ -120,7 +120,7 @@ def tail_current(record_path=RECORD):
 def run_corner(corner, swing, folder, library=None):
     if not NETLIST.is_file():
         raise SimulationError(f"no netlist at {NETLIST}; run make views")
-    netlist_text, bench_text = NETLIST.read_text(), BENCH.read_text()
+    netlist_text, bench_text = NETLIST.read_text(), ngspice.bench_text(BENCH)
     found = devices(netlist_text)
     # signoff runs its benches with HSPICE compatibility on, and without it the kit's models give this bench
     # 0.5 dB less gain at ss_cold

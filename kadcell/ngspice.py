@@ -116,6 +116,28 @@ def read(output, names, allowed=FALLBACKS):
     return figures(output, names)
 
 
+def bench_text(path, root=ROOT):
+    """A testbench with every '.include $ROOT/...' line replaced by the file it names, as signoff reads it."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SimulationError(f"cannot read the testbench {path}: {error.strerror or error}") from None
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/"):
+            included = Path(root) / words[1][len("$ROOT/"):]
+            try:
+                lines.append(included.read_text().rstrip("\n"))
+            except OSError as error:
+                raise SimulationError(f"{path.name} includes {words[1]}, which cannot be read: "
+                                      f"{error.strerror or error}") from None
+        else:
+            lines.append(line)
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
+
+
 def subckt_ports(netlist, cell):
     netlist = Path(netlist)
     if not netlist.is_file():

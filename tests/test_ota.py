@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from kadcell import build, catalog
+from kadcell import build, catalog, ngspice
 from kadcell import ota
 from kadcell.ngspice import SimulationError
 from kadcell.ota import OtaCore, RecordError, read_record
@@ -211,7 +211,7 @@ def test_table_command_without_a_record_exits_2(tmp_path, capsys):
 
 def deck_params():
     found = {}
-    for line in DECK.read_text().splitlines():
+    for line in ngspice.bench_text(DECK).splitlines():
         if line.startswith(".param"):
             found |= dict(pair.split("=", 1) for pair in line.split()[1:])
     return found
@@ -277,7 +277,7 @@ def run_bench(folder, extra="", record=RECORD):
     netlist = OtaCore("ota_core", str(record)).schematic().text("test")
     params = replica_params(json.loads(Path(record).read_text()))
     extra = "".join(f".param {name}={value:.6g}\n" for name, value in params.items()) + extra
-    body = DECK.read_text().split("\n", 1)[1].replace("\n.end\n", "\n")
+    body = ngspice.bench_text(DECK).split("\n", 1)[1].replace("\n.end\n", "\n")
     (folder / "deck.sp").write_text(f"* ota_ac under test\n{model_header('tt')}\n.temp 27\n.param vdd=1.8\n"
                                     f"{netlist}{body}{extra}\n.end\n")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
@@ -389,7 +389,7 @@ def test_op_script_refuses_a_netlist_it_cannot_read(text, message):
 
 
 def test_op_script_sets_the_swing_and_drops_the_control_block():
-    body = ota_op.circuit(DECK.read_text(), 0.73)
+    body = ota_op.circuit(ngspice.bench_text(DECK), 0.73)
     assert ".control" not in body and "meas" not in body
     assert re.search(r"^\.param .*\bswing=0\.73\b", body, re.M)
     with pytest.raises(SimulationError, match="no control block"):

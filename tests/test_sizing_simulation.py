@@ -265,7 +265,7 @@ BENCH_NAMES = ["dc_gain_db", "crossover_hz", "phase_margin_deg", "ugf_hz", "vod_
 def bench_deck():
     """The ota_ac testbench at tt as signoff runs it on the schematic: models, corner, supply, the
     netlist that make views writes from the sizing record, and the deck without its title line."""
-    body = BENCH.read_text().split("\n", 1)[1]
+    body = ngspice.bench_text(BENCH).split("\n", 1)[1]
     return "\n".join(["* ota_ac on the ota_core schematic, tt", f".lib \"{models()}\" tt", ".temp 27",
                       ".param vdd=1.8", NETLIST.read_text(), body])
 
@@ -279,7 +279,7 @@ def bench_run(tmp_path_factory):
 def test_bench_follows_the_hand_levels(hand):
     design, results, limits, ops = hand
     params = {}
-    for line in BENCH.read_text().splitlines():
+    for line in ngspice.bench_text(BENCH).splitlines():
         if line.startswith(".param"):
             params.update(pair.split("=") for pair in line.split()[1:])
     level = results["tt"]["levels"]
