@@ -10,71 +10,81 @@
      - Current at tt (uA)
    * - input pair, a side
      - nfet_01v8
-     - 132/0.5
-     - 24
+     - 115/0.5
+     - 20
      - 400
    * - tail
      - nfet_01v8
-     - 243.6/1
-     - 42
+     - 283.2/1
+     - 48
      - 800
    * - PMOS source, a side
      - pfet_01v8
-     - 432/2
-     - 72
-     - 550
+     - 360/1
+     - 60
+     - 880
    * - PMOS cascode, a side
      - pfet_01v8
-     - 30/0.15
-     - 6
-     - 150
+     - 96/0.15
+     - 16
+     - 480
    * - NMOS cascode, a side
      - nfet_01v8
-     - 75.6/0.5
-     - 14
-     - 150
+     - 240/0.5
+     - 40
+     - 480
    * - NMOS sink, a side
      - nfet_01v8
-     - 97.2/1
-     - 18
-     - 150
+     - 313.2/1
+     - 54
+     - 480
    * - PMOS-cascode booster input
      - nfet_01v8
-     - 2.15/0.5
-     - 1
-     - 1.07
+     - 29.75/0.5
+     - 5
+     - 14.5
    * - PMOS-cascode booster tail
      - nfet_01v8
-     - 0.65/1
-     - 1
-     - 2.13
+     - 10.3/1
+     - 2
+     - 29.1
    * - PMOS-cascode booster source
      - pfet_01v8
-     - 4.3/0.5
-     - 1
-     - 2.13
+     - 42.8/2
+     - 8
+     - 29.1
    * - PMOS-cascode booster cascode
      - pfet_01v8
-     - 0.55/0.5
-     - 1
-     - 1.07
+     - 7.8/0.5
+     - 2
+     - 14.5
    * - PMOS-cascode booster mirror
      - nfet_01v8
-     - 0.55/0.75
-     - 1
-     - 1.07
+     - 7.8/1
+     - 2
+     - 14.5
    * - NMOS-cascode booster input
      - pfet_01v8
-     - 26.75/0.35
-     - 5
-     - 8.02
+     - 208.25/0.35
+     - 35
+     - 60.5
    * - NMOS-cascode booster tail
      - pfet_01v8
-     - 12.6/2
-     - 3
-     - 16
+     - 49.5/1
+     - 9
+     - 121
    * - NMOS-cascode booster mirror
      - nfet_01v8
-     - 4.05/0.75
+     - 31.2/1
+     - 6
+     - 60.5
+   * - PMOS-cascode booster output to vss, a side, 159 fF
+     - cap_mim_m3_1
+     - 8.76/8.76
      - 1
-     - 8.02
+     - none
+   * - NMOS-cascode booster output to vss, a side, 327 fF
+     - cap_mim_m3_1
+     - 12.63/12.63
+     - 1
+     - none

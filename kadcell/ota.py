@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 NMOS = "sky130_fd_pr__nfet_01v8"
 PMOS = "sky130_fd_pr__pfet_01v8"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 PORTS = ["inp", "inn", "outp", "outn", "vcmfb", "vbn", "vbp", "vbp_boost", "vbp_casc_boost",
          "vref_fold", "vref_sink", "vdd", "vss"]
@@ -27,6 +28,10 @@ LEVELS = ["vcmi", "vocm", "fold", "sink_top"]
 
 MIN_L = 0.15
 MIN_FINGER_W = 0.42
+MIN_MIM_SIDE = 2.0
+MIM_AREA_CAP = 2e-15
+MIM_GROWTH = 0.15
+COMPENSATED = {"pbooster": "pgate", "nbooster": "ngate"}
 
 RECORD = "design/ota_start.json"
 TABLE = "doc/ota_devices.inc"
@@ -46,10 +51,24 @@ TABLE_ROWS = [
     ("nbooster", "tail", "NMOS-cascode booster tail", "pfet_01v8"),
     ("nbooster", "load", "NMOS-cascode booster mirror", "nfet_01v8"),
 ]
+COMPENSATION_ROWS = [
+    ("pbooster", "PMOS-cascode booster output to vss, a side"),
+    ("nbooster", "NMOS-cascode booster output to vss, a side"),
+]
 
 
 class RecordError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    w: float
+    l: float
+
+    @property
+    def capacitance(self):
+        return MIM_AREA_CAP * (self.w + MIM_GROWTH) * (self.l + MIM_GROWTH)
 
 
 @dataclass(frozen=True)
@@ -91,6 +110,33 @@ def _device(entry, where):
     return device
 
 
+def _capacitor(entry, where):
+    """A booster's compensation capacitor, or None where the record has none or 0."""
+    if entry is None or (not isinstance(entry, bool) and isinstance(entry, (int, float)) and entry == 0):
+        return None
+    if not isinstance(entry, dict):
+        raise RecordError(f"{where} must be 0 or an object with w and l")
+    missing = [key for key in ("w", "l") if key not in entry]
+    if missing:
+        raise RecordError(f"{where} has no {', '.join(missing)}")
+    capacitor = Capacitor(_number(entry["w"], f"{where}.w"), _number(entry["l"], f"{where}.l"))
+    for side in ("w", "l"):
+        value = getattr(capacitor, side)
+        if value < MIN_MIM_SIDE - 1e-9:
+            raise RecordError(f"{where}.{side} = {value:g} um is below the {MIN_MIM_SIDE:g} um minimum")
+        if abs(value * 1000 - round(value * 200) * 5) > 1e-6:
+            raise RecordError(f"{where}.{side} = {value:g} um is off the 5 nm grid")
+    if "c_f" in entry:
+        stated = _number(entry["c_f"], f"{where}.c_f")
+        if abs(stated / capacitor.capacitance - 1) > 0.01:
+            raise RecordError(f"{where}.c_f = {stated:g} F does not match its {capacitor.w:g}/{capacitor.l:g} um "
+                              f"({capacitor.capacitance:.4g} F)")
+    unknown = sorted(set(entry) - {"w", "l", "c_f"})
+    if unknown:
+        raise RecordError(f"{where} has an unknown entry {unknown[0]!r}")
+    return capacitor
+
+
 def _section(record, name, where):
     section = record.get(name)
     if not isinstance(section, dict):
@@ -126,7 +172,16 @@ def read_record(path):
     for group, roles in DEVICES.items():
         section = _section(record, group, name)
         devices[group] = {role: _device(section.get(role), f"{name}: {group}.{role}") for role in roles}
-    return {"source": record["source"], "levels": dict(levels), "devices": devices}
+
+    compensation = record.get("compensation", {})
+    if not isinstance(compensation, dict):
+        raise RecordError(f"{name}: compensation must be an object keyed by booster")
+    unknown = sorted(set(compensation) - set(COMPENSATED))
+    if unknown:
+        raise RecordError(f"{name}: compensation names an unknown booster {unknown[0]!r}")
+    capacitors = {group: _capacitor(compensation.get(group), f"{name}: compensation.{group}")
+                  for group in COMPENSATED}
+    return {"source": record["source"], "levels": dict(levels), "devices": devices, "compensation": capacitors}
 
 
 @dataclass
@@ -144,7 +199,8 @@ class OtaCore:
         return list(PORTS)
 
     def schematic(self):
-        devices = read_record(self.record_path())["devices"]
+        found = read_record(self.record_path())
+        devices, capacitors = found["devices"], found["compensation"]
         main, pbooster, nbooster = devices["main"], devices["pbooster"], devices["nbooster"]
         circuit = Subckt(self.name, self.ports())
 
@@ -177,11 +233,19 @@ class OtaCore:
             for branch, gate, drain in (("out", sink, ngate), ("diode", "vref_sink", diode)):
                 add(f"nb_input_{branch}_{side}", PMOS, drain, gate, tail, nbooster["input"])
                 add(f"nb_load_{branch}_{side}", NMOS, drain, diode, "vss", nbooster["load"])
+
+            # the bottom plate goes to vss, where its larger parasitic does no harm
+            for group, prefix in (("pbooster", "pb"), ("nbooster", "nb")):
+                capacitor = capacitors[group]
+                if capacitor:
+                    circuit.mim(f"{prefix}_comp_{side}", MIM, f"{COMPENSATED[group]}_{side}", "vss",
+                                capacitor.w, capacitor.l)
         return circuit
 
 
-def device_table(devices, record=RECORD):
-    """The device table of doc/ota.rst, in reStructuredText, from the devices of a sizing record."""
+def device_table(devices, record=RECORD, capacitors=None):
+    """The device table of doc/ota.rst, in reStructuredText, from the devices of a sizing record and
+    its compensation capacitors."""
     lines = [
         f".. written by make ota-table (python3 -m kadcell.ota --record {record} --table {TABLE})",
         "",
@@ -203,6 +267,16 @@ def device_table(devices, record=RECORD):
             f"     - {device.fingers}",
             f"     - {device.id * 1e6:.3g}",
         ]
+    for group, label in COMPENSATION_ROWS:
+        capacitor = (capacitors or {}).get(group)
+        if capacitor:
+            lines += [
+                f"   * - {label}, {capacitor.capacitance * 1e15:.0f} fF",
+                "     - cap_mim_m3_1",
+                f"     - {capacitor.w:g}/{capacitor.l:g}",
+                "     - 1",
+                "     - none",
+            ]
     return "\n".join(lines) + "\n"
 
 
@@ -213,12 +287,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
     record = Path(args.record)
     try:
-        devices = read_record(record if record.is_absolute() else ROOT / record)["devices"]
+        found = read_record(record if record.is_absolute() else ROOT / record)
     except RecordError as error:
         print(f"ota: {error}", file=sys.stderr)
         return 2
     table = Path(args.table)
-    (table if table.is_absolute() else ROOT / table).write_text(device_table(devices, args.record))
+    (table if table.is_absolute() else ROOT / table).write_text(
+        device_table(found["devices"], args.record, found["compensation"]))
     print(f"wrote {args.table} from {args.record}")
     return 0
 

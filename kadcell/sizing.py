@@ -51,9 +51,33 @@ MIRROR_MARGIN = 2.0
 
 # main branch currents of one side
 PAIR_CURRENT = 400e-6
-SOURCE_CURRENT = 550e-6
+TAIL_CURRENT = 2 * PAIR_CURRENT
+SOURCE_RATIO = 1.1
+SOURCE_STEP = 10e-6
+SOURCE_CURRENT = math.ceil(SOURCE_RATIO * TAIL_CURRENT / SOURCE_STEP - 1e-6) * SOURCE_STEP
+SOURCE_LENGTH = 1.0
 CURRENT_STEP = 0.5e-6
 MIN_BOOSTER_CURRENT = 1e-6
+
+# A booster's noise at the output grows with its unity-gain frequency, so it sits at the low end of its
+# window, twice the closed-loop band at tt, which keeps it above the loop's unity gain at every corner.
+BOOSTER_SPAN = 2.0
+MAX_BOOSTER_CURRENT = 60e-6
+CORE_CURRENT_GOAL = 2.2e-3
+
+# the OTA noise with kT/C that ota_step holds (150 uV less room for the phase-1 term), and the hand goal
+# below it; the boosters grow until the goal is met at every corner
+OTA_NOISE_ROW_UV = 135.0
+OTA_NOISE_GOAL_UV = 130.0
+NOISE_START = 1e3
+NOISE_STOP = 10e9
+NOISE_POINTS = 40
+
+# booster compensation in cap_mim_m3_1, from the kit's 2 fF/um2 and 0.15 um edge growth at tt
+MIM_AREA_CAP = 2e-15
+MIM_GROWTH = 0.15
+MIM_MIN_SIDE = 2.0
+MIM_STEP = 0.01
 
 FINGER_MAX = 6.0
 FINGER_MIN = 0.5
@@ -142,6 +166,7 @@ class Margin:
     device: str
     available: float
     vdsat: float
+    required: float = MARGIN
 
     @property
     def value(self):
@@ -149,7 +174,7 @@ class Margin:
 
     @property
     def missed(self):
-        return self.value < MARGIN - SLACK
+        return self.value < self.required - SLACK
 
 
 @dataclass
@@ -157,6 +182,7 @@ class Design:
     parts: dict
     reference: float = TARGET_MARGIN
     choices: dict = field(default_factory=dict)
+    compensation: dict = field(default_factory=lambda: {"pbooster": 0.0, "nbooster": 0.0})
 
 
 def body_coefficient(part):
@@ -345,6 +371,12 @@ def headroom(design, ops, corner, groups=GROUPS):
             Margin("main", "ncascode at output low", "main.ncascode", level["low"] - level["sink_top"],
                    vdsat("main", "ncascode")),
             Margin("main", "sink", "main.sink", level["sink_top"], vdsat("main", "sink")),
+            # two devices in series on one swing end, each with its own 50 mV, so the pair needs none more
+            Margin("main", "source and pcascode at output high", "main.source+main.pcascode",
+                   corner.vdd - level["high"] - 2 * MARGIN, vdsat("main", "source") + vdsat("main", "pcascode"),
+                   0.0),
+            Margin("main", "sink and ncascode at output low", "main.sink+main.ncascode",
+                   level["low"] - 2 * MARGIN, vdsat("main", "sink") + vdsat("main", "ncascode"), 0.0),
         ]
     if "pbooster" in groups:
         rows += [
@@ -400,13 +432,17 @@ def output_cap(design):
 
 def noise_budget(design, ops, corner, array, limits):
     """Input-referred noise of the stage in uV rms differential: sampled kT/C, OTA thermal and OTA flicker
-    from FLICKER_START to the closed-loop band. The OTA terms come from the input, source and sink devices."""
+    from FLICKER_START to the closed-loop band from the input, source and sink devices, and the noise of
+    each booster as it reaches the output through its cascode."""
     parts = design.parts
     main = {role: ops[("main", role)] for role in ("pair", "source", "sink")}
     pair = main["pair"]
     cs, cf, cp = capacitors(array, corner, pair.cgg)
     settle = settling_budget(cs, cf, cp, output_cap(design), pair.gm, parts[("main", "source")].current,
                              limits.settle_pct)
+    level = levels(design, ops, corner)
+    found_poles = poles(design, ops)
+    caps = node_caps(design, ops)
     kt = BOLTZMANN * (corner.temp + 273.15)
     gain = cs / cf
     beta, load = settle["beta"], settle["load_f"]
@@ -420,11 +456,78 @@ def noise_budget(design, ops, corner, array, limits):
         "thermal_uv": 2 * kt * excess / (beta * load) / gain ** 2,
         "flicker_uv": 2 * flicker / (beta * gain) ** 2,
     }
+    for group, node, pole in (("pbooster", "fold", "fold_hz"), ("nbooster", "sink", "sink_hz")):
+        density = lambda frequency, group=group: booster_density(ops, group, corner, frequency)
+        terms[f"{group}_uv"] = booster_noise(density, caps[node], pair.gm, beta, load, found_poles,
+                                             booster_bandwidth(design, ops, level, corner, group),
+                                             found_poles[pole]) / gain ** 2
     figures = {key: 1e6 * math.sqrt(value) for key, value in terms.items()}
     figures["total_uv"] = 1e6 * math.sqrt(sum(terms.values()))
+    figures["main_uv"] = 1e6 * math.sqrt(sum(terms[key] for key in ("ktc_uv", "thermal_uv", "flicker_uv")))
     figures["gamma_excess"] = excess
     figures["margin_uv"] = limits.noise_uv - figures["total_uv"]
+    figures["row_margin_uv"] = OTA_NOISE_ROW_UV - figures["total_uv"]
     return figures, settle, {"cs_f": cs, "cf_f": cf, "cp_f": cp}
+
+
+BOOSTER_NOISE_ROLES = {"pbooster": ("input", "source", "sink"), "nbooster": ("input", "load")}
+
+
+def booster_density(ops, group, corner, frequency):
+    """Differential input-referred noise density of one booster in V^2/Hz. Each role has a device in the
+    sensing branch and one in the diode branch, and every one of them reaches the booster output in full
+    (the diode branch through the mirror), so each is counted twice and referred by its gm over the input's."""
+    kt = BOLTZMANN * (corner.temp + 273.15)
+    sensing = ops[(group, "input")]
+    total = 0.0
+    for role in BOOSTER_NOISE_ROLES[group]:
+        op = ops[(group, role)]
+        flicker = op.flicker / (op.part.w * op.part.l) * (FLICKER_START / frequency) ** FLICKER_EXPONENT[op.part.kind]
+        total += 2 * (4 * kt * op.gamma * op.gm + op.gm ** 2 * flicker)
+    return total / sensing.gm ** 2
+
+
+def booster_noise(density, node_cap, gm, beta, load, found_poles, booster_hz, node_hz,
+                  start=NOISE_START, stop=NOISE_STOP, points=NOISE_POINTS):
+    """Output noise of the closed loop from both sides' boosters, in V^2 over start to stop, divided by the
+    stage gain only by the caller. The loop of a booster holds its node to the booster's input noise v,
+    with v_node/v = wu wp/(s^2 + s wp + wu wp) for a booster of unity gain wu driving a node whose own pole
+    is wp. The current s C_node v_node passes through the cascode to the output, where the closed loop
+    turns it into 1/(s C_load (1 + beta A)) volts. density(f) is in V^2/Hz, node_cap and load in F."""
+    steps = max(2, round(points * math.log10(stop / start)))
+    unity, own = 2 * math.pi * booster_hz, 2 * math.pi * node_hz
+    total, last = 0.0, None
+    for index in range(steps + 1):
+        frequency = start * (stop / start) ** (index / steps)
+        s = 2j * math.pi * frequency
+        node = unity * own / (s * s + s * own + unity * own)
+        amplifier = gm / (s * load)
+        for pole in found_poles.values():
+            amplifier /= 1 + s / (2 * math.pi * pole)
+        output = s * node_cap * node / (s * load * (1 + beta * amplifier))
+        value = 2 * density(frequency) * abs(output) ** 2
+        if last is not None:
+            total += (frequency - last[0]) * (value + last[1]) / 2
+        last = (frequency, value)
+    return total
+
+
+def booster_load(design, ops, level, corner, group):
+    """Capacitance at a booster's output: the part of the cascode's Cgg that its source does not follow,
+    the drains of the booster's own output devices and the compensation capacitor."""
+    role = "pcascode" if group == "pbooster" else "ncascode"
+    outputs = ("cascode", "sink") if group == "pbooster" else ("input", "load")
+    driven = ops[("main", role)]
+    vsb = corner.vdd - level["fold"] if group == "pbooster" else level["sink_top"]
+    follow = driven.gm / (driven.gm + body_transconductance(driven, vsb) + driven.gds)
+    gate = driven.cgg * (1 - follow * GATE_SOURCE_SHARE)
+    drains = DRAIN_CAP_PER_UM * sum(design.parts[(group, output)].w for output in outputs)
+    return gate + drains + design.compensation[group], follow
+
+
+def booster_bandwidth(design, ops, level, corner, group):
+    load, follow = booster_load(design, ops, level, corner, group)
+    return ops[(group, "input")].gm * follow / (2 * math.pi * load)
 
 
 def flicker_integral(stop, exponent):
@@ -491,15 +594,20 @@ def dc_gain(ops, level):
             "rout_ohm": resistance}
 
 
+def node_caps(design, ops, drain_cap=DRAIN_CAP_PER_UM):
+    """Capacitance of the fold node and of the sink top node, in F."""
+    parts = design.parts
+    return {"fold": (ops[("main", "pcascode")].cgg + ops[("pbooster", "input")].cgg
+                     + drain_cap * (parts[("main", "pair")].w + parts[("main", "source")].w)),
+            "sink": (ops[("main", "ncascode")].cgg + ops[("nbooster", "input")].cgg
+                     + drain_cap * parts[("main", "sink")].w)}
+
+
 def poles(design, ops, drain_cap=DRAIN_CAP_PER_UM):
     """Non-dominant poles at the fold node and at the sink top node, in Hz."""
-    parts = design.parts
-    fold_cap = (ops[("main", "pcascode")].cgg + ops[("pbooster", "input")].cgg
-                + drain_cap * (parts[("main", "pair")].w + parts[("main", "source")].w))
-    sink_cap = (ops[("main", "ncascode")].cgg + ops[("nbooster", "input")].cgg
-                + drain_cap * parts[("main", "sink")].w)
-    return {"fold_hz": ops[("main", "pcascode")].gm / (2 * math.pi * fold_cap),
-            "sink_hz": ops[("main", "ncascode")].gm / (2 * math.pi * sink_cap)}
+    caps = node_caps(design, ops, drain_cap)
+    return {"fold_hz": ops[("main", "pcascode")].gm / (2 * math.pi * caps["fold"]),
+            "sink_hz": ops[("main", "ncascode")].gm / (2 * math.pi * caps["sink"])}
 
 
 def open_loop(gm, load, found_poles, frequency):
@@ -548,6 +656,7 @@ def supply_current(design):
 def largest_density(table, part, feasible):
     """Largest density on the swept range for which feasible(density) holds, by bisection."""
     low, high = density_range(table, part.kind, part.l)
+    low *= 1 + 2 * FINGER_STEP / FINGER_MAX
     if not feasible(low):
         raise SizingError(f"{part.kind} L = {part.l:g} um misses the target margin even at {low:g} uA/um")
     if feasible(high):
@@ -580,14 +689,14 @@ def plan():
     cascode = SOURCE_CURRENT - PAIR_CURRENT
     return {
         ("main", "pair"): Part(NMOS, 0.5, PAIR_CURRENT, None, multiple=4),
-        ("main", "tail"): Part(NMOS, 1.0, 2 * PAIR_CURRENT, None, multiple=2),
-        ("main", "source"): Part(PMOS, 2.0, SOURCE_CURRENT, None, multiple=2),
+        ("main", "tail"): Part(NMOS, 1.0, TAIL_CURRENT, None, multiple=2),
+        ("main", "source"): Part(PMOS, SOURCE_LENGTH, SOURCE_CURRENT, None, multiple=2),
         ("main", "pcascode"): Part(PMOS, 0.15, cascode, 5.0, multiple=2),
         ("main", "ncascode"): Part(NMOS, 0.5, cascode, 2.0, multiple=2),
         ("main", "sink"): Part(NMOS, 1.0, cascode, None, multiple=2),
         ("pbooster", "input"): Part(NMOS, 0.5, None, 0.5),
         ("pbooster", "tail"): Part(NMOS, None, None, None),
-        ("pbooster", "source"): Part(PMOS, 0.5, None, 0.5),
+        ("pbooster", "source"): Part(PMOS, 2.0, None, None),
         ("pbooster", "cascode"): Part(PMOS, 0.5, None, 2.0),
         ("pbooster", "sink"): Part(NMOS, None, None, 2.0),
         ("nbooster", "input"): Part(PMOS, None, None, 2.0),
@@ -613,29 +722,81 @@ def booster_parts(parts, group, current):
     return found
 
 
+def with_booster(design, group, current, compensation=0.0):
+    parts = dict(design.parts)
+    parts.update(booster_parts(parts, group, current))
+    return replace(design, parts=parts, compensation={**design.compensation, group: compensation})
+
+
 def size_booster(table, design, group, target_hz, corner):
-    """Smallest input current that puts the booster's unity-gain frequency at target_hz. The cascode's
-    source follows its gate with gain gm/(gm + gmb + gds), so the booster moves only the rest of the
-    cascode's Cgs (GATE_SOURCE_SHARE of its Cgg), besides the other part of the Cgg and the drains of
-    its own outputs."""
-    parts = design.parts
-    role = "pcascode" if group == "pbooster" else "ncascode"
-    outputs = ("cascode", "sink") if group == "pbooster" else ("input", "load")
-    ops = operating_points(table, design, corner.name)
-    level = levels(design, ops, corner)
-    driven = ops[("main", role)]
-    vsb = corner.vdd - level["fold"] if group == "pbooster" else level["sink_top"]
-    follow = driven.gm / (driven.gm + body_transconductance(driven, vsb) + driven.gds)
-    gate_load = driven.cgg * (1 - follow * GATE_SOURCE_SHARE)
+    """Smallest input current that puts the booster's unity-gain frequency at target_hz without a
+    compensation capacitor. The cascode's source follows its gate with gain gm/(gm + gmb + gds), so the
+    booster moves only the rest of the cascode's Cgs (GATE_SOURCE_SHARE of its Cgg), besides the other
+    part of the Cgg and the drains of its own outputs."""
     current = MIN_BOOSTER_CURRENT
     for _ in range(6):
-        trial = booster_parts(parts, group, current)
-        load = gate_load + DRAIN_CAP_PER_UM * sum(trial[(group, output)].w for output in outputs)
-        booster_input = trial[(group, "input")]
-        gm_id = point(table, booster_input, corner.name).gm / booster_input.current
+        trial = with_booster(design, group, current)
+        ops = operating_points(table, trial, corner.name)
+        load, follow = booster_load(trial, ops, levels(trial, ops, corner), corner, group)
+        gm_id = ops[(group, "input")].gm / trial.parts[(group, "input")].current
         current = max(MIN_BOOSTER_CURRENT,
-                      math.ceil(2 * math.pi * target_hz * load / gm_id / CURRENT_STEP - 1e-6) * CURRENT_STEP)
-    return booster_parts(parts, group, current)
+                      math.ceil(2 * math.pi * target_hz * load / (gm_id * follow) / CURRENT_STEP - 1e-6)
+                      * CURRENT_STEP)
+    return booster_parts(design.parts, group, current)
+
+
+def mim_side(capacitance):
+    """Side of the square cap_mim_m3_1 that gives at least capacitance, or 0 for none."""
+    if capacitance <= 0:
+        return 0.0
+    side = math.sqrt(capacitance / MIM_AREA_CAP) - MIM_GROWTH
+    return max(MIM_MIN_SIDE, math.ceil(side / MIM_STEP - 1e-6) * MIM_STEP)
+
+
+def mim_capacitance(side):
+    return MIM_AREA_CAP * (side + MIM_GROWTH) ** 2 if side > 0 else 0.0
+
+
+def compensate(table, design, group, target_hz, corner):
+    """The booster with the capacitor at its output that brings its unity-gain frequency down to
+    target_hz at tt, or with none where it already lies at or below."""
+    design = with_booster(design, group, design.parts[(group, "input")].current)
+    ops = operating_points(table, design, corner.name)
+    level = levels(design, ops, corner)
+    load, follow = booster_load(design, ops, level, corner, group)
+    wanted = ops[(group, "input")].gm * follow / (2 * math.pi * target_hz)
+    return replace(design, compensation={**design.compensation,
+                                         group: mim_capacitance(mim_side(wanted - load))})
+
+
+def noisier_booster(figures):
+    """The booster with the larger noise term in one corner's noise figures."""
+    return max(("pbooster", "nbooster"), key=lambda name: figures[f"{name}_uv"])
+
+
+def size_for_noise(table, limits, array, design, target_hz):
+    """Raise the booster currents until the OTA noise with kT/C meets OTA_NOISE_GOAL_UV at every corner.
+    Each step grows the booster with the larger share at the worst corner by a quarter and puts the
+    capacitor at its output that holds its unity-gain frequency at target_hz. A step that takes a booster
+    past MAX_BOOSTER_CURRENT or the core past CORE_CURRENT_GOAL stops the search, and the miss is left
+    to the report."""
+    tt = limits.corners["tt"]
+    for _ in range(100):
+        found = {name: noise_budget(design, operating_points(table, design, name), corner, array, limits)[0]
+                 for name, corner in limits.corners.items()}
+        corner, total = worst({name: figures["total_uv"] for name, figures in found.items()}, lowest=False)
+        if total <= OTA_NOISE_GOAL_UV:
+            break
+        group = noisier_booster(found[corner])
+        current = design.parts[(group, "input")].current
+        grown = math.ceil(1.25 * current / CURRENT_STEP) * CURRENT_STEP
+        if grown > MAX_BOOSTER_CURRENT:
+            break
+        trial = compensate(table, with_booster(design, group, grown), group, target_hz, tt)
+        if supply_current(trial) > CORE_CURRENT_GOAL:
+            break
+        design = trial
+    return design
 
 
 def choose_mirror(table, part, target_hz):
@@ -691,6 +852,36 @@ def choose_nbooster_input(table, design, corners):
     return replace(base, l=best[1], density=best[2])
 
 
+def choose_booster_source(table, design, corners):
+    """Density of the PMOS-cascode booster's long sources. Their noise reaches the booster output in
+    proportion to their gm, so the density is the largest that keeps the target margin on every booster
+    row and leaves vbp_casc_boost that margin above vss at every corner."""
+    base = design.parts[("pbooster", "source")]
+
+    def fits(density):
+        parts = dict(design.parts)
+        parts[("pbooster", "source")] = replace(base, density=density)
+        parts.update(booster_parts(parts, "pbooster", MIN_BOOSTER_CURRENT))
+        candidate = replace(design, parts=parts)
+        for name, corner in corners.items():
+            ops = operating_points(table, candidate, name)
+            if levels(candidate, ops, corner)["vbp_casc_boost"] < TARGET_MARGIN - SLACK:
+                return False
+            if any(row.value < TARGET_MARGIN - SLACK
+                   for row in headroom(candidate, ops, corner, groups=("pbooster",))):
+                return False
+        return True
+
+    def sized_fits(density):
+        # sizing rounds the width up, which can take the density just below the swept range
+        try:
+            return fits(density)
+        except SizingError:
+            return False
+
+    return replace(base, density=largest_density(table, base, sized_fits))
+
+
 def size(table, limits, array):
     corners = limits.corners
     parts = plan()
@@ -743,23 +934,21 @@ def size(table, limits, array):
 
     parts[("main", "sink")] = sink.trial(largest_density(table, sink, sink_fits)).sized()
 
-    # boosters: unity-gain frequency at the geometric mean of the closed-loop band and the fold pole
+    # boosters: unity-gain frequency BOOSTER_SPAN times the closed-loop band
     tt = {key: point(table, part, "tt") for key, part in parts.items() if part.density and part.current}
     cs, cf, cp = capacitors(array, corners["tt"], tt[("main", "pair")].cgg)
     budget = settling_budget(cs, cf, cp, output_cap(design), tt[("main", "pair")].gm, SOURCE_CURRENT,
                              limits.settle_pct)
-    fold_cap = tt[("main", "pcascode")].cgg + DRAIN_CAP_PER_UM * (parts[("main", "pair")].w
-                                                                  + parts[("main", "source")].w)
-    fold_pole = tt[("main", "pcascode")].gm / (2 * math.pi * fold_cap)
-    target = math.sqrt(budget["closed_loop_hz"] * fold_pole)
+    target = BOOSTER_SPAN * budget["closed_loop_hz"]
     design.choices["booster_target_hz"] = target
 
     parts[("pbooster", "sink")] = choose_mirror(table, parts[("pbooster", "sink")], target)
     parts[("nbooster", "load")] = choose_mirror(table, parts[("nbooster", "load")], target)
+    parts[("pbooster", "source")] = choose_booster_source(table, design, corners)
     parts.update(size_booster(table, design, "pbooster", target, corners["tt"]))
     parts[("nbooster", "input")] = choose_nbooster_input(table, design, corners)
     parts.update(size_booster(table, design, "nbooster", target, corners["tt"]))
-    return design
+    return size_for_noise(table, limits, array, design, target)
 
 
 # results
@@ -773,6 +962,7 @@ def evaluate(table, limits, array, design):
         found_poles = poles(design, ops)
         gm = ops[("main", "pair")].gm
         level = levels(design, ops, corner)
+        boosters = {group: booster_bandwidth(design, ops, level, corner, group) for group in ("pbooster", "nbooster")}
         results[name] = {
             "levels": level,
             "headroom": headroom(design, ops, corner),
@@ -785,6 +975,7 @@ def evaluate(table, limits, array, design):
             "gbw_hz": bandwidth_product(gm, RECORD_LOAD),
             "ugf_hz": loop_unity_gain(gm, RECORD_BETA, RECORD_LOAD, found_poles),
             "phase_margin_deg": phase_margin(gm, RECORD_BETA, RECORD_LOAD, found_poles),
+            "booster_hz": boosters,
         }
     return results
 
@@ -793,12 +984,44 @@ def misses(results):
     return [(name, row) for name, result in results.items() for row in result["headroom"] if row.missed]
 
 
+def source_ratio(design):
+    return design.parts[("main", "source")].current / design.parts[("main", "tail")].current
+
+
+def design_misses(design):
+    """Rules of the whole design: each source at least SOURCE_RATIO times the tail, and the core current."""
+    found = []
+    ratio = source_ratio(design)
+    if ratio < SOURCE_RATIO - SLACK:
+        found.append(("all", "source ratio", f"{ratio:.3f} times the tail against {SOURCE_RATIO:g}"))
+    current = supply_current(design)
+    if current > CORE_CURRENT_GOAL + SLACK:
+        found.append(("all", "core current", f"{current * 1e3:.3f} mA against {CORE_CURRENT_GOAL * 1e3:g} mA"))
+    return found
+
+
+def window_misses(results):
+    """Corners where a booster's unity-gain frequency leaves the window between the loop's unity gain
+    and the fold pole, the main non-dominant pole."""
+    found = []
+    for name, result in results.items():
+        low, high = result["ugf_hz"], result["poles"]["fold_hz"]
+        for group, value in result["booster_hz"].items():
+            if not low < value < high:
+                found.append((name, f"{group} window", f"{value / 1e6:.0f} MHz outside {low / 1e6:.0f} to "
+                                                       f"{high / 1e6:.0f} MHz"))
+    return found
+
+
 def budget_misses(results, limits):
     """Corners where the noise, the settling error or the DC gain is past its limit, with the figure."""
     found = []
     for name, result in results.items():
         if result["noise"]["total_uv"] > limits.noise_uv:
             found.append((name, "noise", f"{result['noise']['total_uv']:.1f} uV against {limits.noise_uv:g} uV"))
+        if result["noise"]["total_uv"] > OTA_NOISE_ROW_UV:
+            found.append((name, "ota noise", f"{result['noise']['total_uv']:.1f} uV against "
+                                             f"{OTA_NOISE_ROW_UV:g} uV"))
         if result["settling"]["error_pct"] > limits.settle_pct:
             found.append((name, "settling", f"{result['settling']['error_pct']:.3g} % against {limits.settle_pct:g} %"))
         if result["gain"]["dc_gain_db"] < limits.gain_db:
@@ -818,7 +1041,10 @@ def corner_figures(result):
         "gbw_hz": float(f"{result['gbw_hz']:.4g}"),
         "ugf_hz": float(f"{result['ugf_hz']:.4g}"),
         "phase_margin_deg": round(result["phase_margin_deg"], 1),
-        "noise_uv": {key: round(noise[key], 1) for key in ("ktc_uv", "thermal_uv", "flicker_uv", "total_uv")},
+        "noise_uv": {key: round(noise[key], 1) for key in ("ktc_uv", "thermal_uv", "flicker_uv", "pbooster_uv",
+                                                           "nbooster_uv", "total_uv")},
+        "booster_hz": {group: float(f"{value:.4g}") for group, value in result["booster_hz"].items()},
+        "fold_pole_hz": float(f"{result['poles']['fold_hz']:.4g}"),
         "tau_ns": round(1e9 * result["settling"]["tau_s"], 3),
         "margins_mv": {margin_key(row): round(1000 * row.value, 1) for row in result["headroom"]},
         "levels": {key: round(level[key], 3) for key in ("fold", "sink_top", "boost_fold", "tail", "pgate", "ngate",
@@ -835,9 +1061,20 @@ def record(design, results):
     }
     for group in GROUPS:
         found[group] = {role: part.record() for (owner, role), part in design.parts.items() if owner == group}
+    found["compensation"] = {group: compensation_record(value) for group, value in design.compensation.items()}
     found["bias_ports"] = ["vbn", "vbp", "vbp_boost", "vbp_casc_boost", "vref_fold", "vref_sink"]
+    found["source_tail_ratio"] = round(source_ratio(design), 3)
+    found["core_current_ma"] = round(supply_current(design) * 1e3, 3)
     found["figures"] = {name: corner_figures(result) for name, result in results.items()}
     return found
+
+
+def compensation_record(capacitance):
+    """A booster's capacitor as the record holds it: a square cap_mim_m3_1 to vss, or 0 for none."""
+    side = mim_side(capacitance * (1 - 1e-9))
+    if not side:
+        return 0
+    return {"w": side, "l": side, "c_f": float(f"{mim_capacitance(side):.4g}")}
 
 
 def report(design, results, limits, out=sys.stdout):
@@ -852,6 +1089,12 @@ def report(design, results, limits, out=sys.stdout):
     write(f"  gm target {design.choices['gm_target_s'] * 1e3:.2f} mS, booster unity gain "
           f"{design.choices['booster_target_hz'] / 1e6:.0f} MHz, references {1000 * design.reference:.0f} mV "
           f"above their replicas' Vdsat")
+    for group, value in design.compensation.items():
+        entry = compensation_record(value)
+        text = f"{1e15 * entry['c_f']:.1f} fF, cap_mim_m3_1 {entry['w']:g}/{entry['l']:g} um" if entry else "none"
+        write(f"  {group} output to vss: {text}")
+    write(f"  each source {source_ratio(design):.3f} times the tail (at least {SOURCE_RATIO:g}), core current "
+          f"{supply_current(design) * 1e3:.3f} mA (goal at most {CORE_CURRENT_GOAL * 1e3:g} mA)")
     write()
 
     write("levels (V)")
@@ -870,12 +1113,15 @@ def report(design, results, limits, out=sys.stdout):
               + f"  {corner}{flag}")
     write()
 
-    write(f"noise, input referred (uV rms differential), limit {limits.noise_uv:g} uV")
-    write(f"  {'corner':8} {'kT/C':>7} {'thermal':>8} {'gamma(1+nf)':>11} {'flicker':>8} {'total':>7} {'margin':>7}")
+    write(f"noise, input referred (uV rms differential), OTA with kT/C against {OTA_NOISE_ROW_UV:g} uV "
+          f"(ota_step) and {limits.noise_uv:g} uV")
+    write(f"  {'corner':8} {'kT/C':>7} {'thermal':>8} {'gamma(1+nf)':>11} {'flicker':>8} {'main':>7} "
+          f"{'pboost':>7} {'nboost':>7} {'total':>7} {'margin':>7}")
     for name in names:
         noise = results[name]["noise"]
         write(f"  {name:8} {noise['ktc_uv']:7.1f} {noise['thermal_uv']:8.1f} {noise['gamma_excess']:11.2f} "
-              f"{noise['flicker_uv']:8.1f} {noise['total_uv']:7.1f} {noise['margin_uv']:7.1f}")
+              f"{noise['flicker_uv']:8.1f} {noise['main_uv']:7.1f} {noise['pbooster_uv']:7.1f} "
+              f"{noise['nbooster_uv']:7.1f} {noise['total_uv']:7.1f} {noise['row_margin_uv']:7.1f}")
     corner, value = worst({name: results[name]["noise"]["total_uv"] for name in names}, lowest=False)
     write(f"  worst {corner}, {value:.1f} uV")
     write()
@@ -906,10 +1152,18 @@ def report(design, results, limits, out=sys.stdout):
     write(f"  OTA supply current {supply_current(design) * 1e3:.3f} mA")
     write()
 
+    write("booster unity gain (MHz) in its window, the loop unity gain to the fold pole")
+    write(f"  {'corner':8} {'ugf':>7} {'pboost':>7} {'nboost':>7} {'fold':>7}")
+    for name in names:
+        result = results[name]
+        write(f"  {name:8} {result['ugf_hz'] / 1e6:7.1f} {result['booster_hz']['pbooster'] / 1e6:7.1f} "
+              f"{result['booster_hz']['nbooster'] / 1e6:7.1f} {result['poles']['fold_hz'] / 1e6:7.1f}")
+    write()
+
     missed = misses(results)
     for name, row in missed:
         write(f"miss: {row.group} {row.name} at {name}, {1000 * row.value:.1f} mV")
-    over = budget_misses(results, limits)
+    over = budget_misses(results, limits) + window_misses(results) + design_misses(design)
     for name, figure, text in over:
         write(f"miss: {figure} at {name}, {text}")
     write(f"{len(missed)} headroom misses, {len(over)} budget misses")

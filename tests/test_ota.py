@@ -36,10 +36,20 @@ PMOS_ROLES = {("main", "source"), ("main", "pcascode"), ("pbooster", "source"), 
               ("nbooster", "input"), ("nbooster", "tail")}
 
 
+def capacitors(text):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("X") and ota.MIM in line.split():
+            name, top, bottom, model, *sizes = line.split()
+            values = dict(size.split("=") for size in sizes)
+            found[name[1:]] = {"nets": (top, bottom), "w": float(values["w"]), "l": float(values["l"])}
+    return found
+
+
 def devices(text):
     found = {}
     for line in text.splitlines():
-        if line.startswith("X"):
+        if line.startswith("X") and ota.MIM not in line.split():
             name, drain, gate, source, body, model, *sizes = line.split()
             values = dict(size.split("=") for size in sizes)
             found[name[1:]] = {"nets": (drain, gate, source, body), "model": model, "w": float(values["w"]),
@@ -71,6 +81,39 @@ def test_netlist_has_the_devices_of_the_record():
                 assert device["w"] * device["m"] == pytest.approx(entry["w"]), name
                 assert device["l"] == pytest.approx(entry["l"]), name
                 assert device["nets"][3] == ("vdd" if model == ota.PMOS else "vss"), name
+
+
+def test_netlist_has_the_compensation_of_the_record():
+    record = json.loads(RECORD.read_text())
+    found = capacitors(catalog.find("ota_core").schematic().text("test"))
+    expected = {}
+    for group, prefix in (("pbooster", "pb"), ("nbooster", "nb")):
+        entry = record.get("compensation", {}).get(group)
+        if entry:
+            for side in "pn":
+                expected[f"{prefix}_comp_{side}"] = (f"{ota.COMPENSATED[group]}_{side}", "vss", entry["w"], entry["l"])
+    assert {name: (*found[name]["nets"], found[name]["w"], found[name]["l"]) for name in found} == expected
+
+
+@pytest.mark.parametrize("entry", [0, None, "absent"])
+def test_a_record_without_compensation_puts_no_capacitor(tmp_path, entry):
+    def edit(record):
+        if entry == "absent":
+            record.pop("compensation", None)
+        else:
+            record["compensation"] = {"pbooster": entry, "nbooster": entry}
+    path = write_record(tmp_path, edit)
+    text = OtaCore("ota_core", str(path)).schematic().text("test")
+    assert ota.MIM not in text
+    assert set(devices(text)) == {name for group in ROLES.values() for names in group.values() for name in names}
+
+
+def test_a_compensation_capacitor_goes_from_the_booster_output_to_vss(tmp_path):
+    path = write_record(tmp_path, lambda r: r.update(compensation={"pbooster": {"w": 8.22, "l": 8.22}, "nbooster": 0}))
+    found = capacitors(OtaCore("ota_core", str(path)).schematic().text("test"))
+    assert found == {f"pb_comp_{side}": {"nets": (f"pgate_{side}", "vss"), "w": 8.22, "l": 8.22} for side in "pn"}
+    capacitor = read_record(path)["compensation"]["pbooster"]
+    assert capacitor.capacitance == pytest.approx(2e-15 * 8.37 ** 2)
 
 
 def test_committed_netlist_is_the_generated_one():
@@ -110,6 +153,15 @@ def test_boosters_invert_from_the_sensed_node_to_the_cascode_gate():
     (lambda r: r.update(bias_ports=["vbn", "vbp", "vbp_boost", "vbp_cascode", "vref_fold", "vref_sink"]),
      "bias_ports must be"),
     (lambda r: r.update(source=""), "does not say where it came from"),
+    (lambda r: r.update(compensation=[]), "compensation must be an object"),
+    (lambda r: r.update(compensation={"cbooster": 0}), "unknown booster 'cbooster'"),
+    (lambda r: r.update(compensation={"pbooster": 140e-15}), "compensation.pbooster must be 0 or an object"),
+    (lambda r: r.update(compensation={"pbooster": {"w": 8.22}}), "compensation.pbooster has no l"),
+    (lambda r: r.update(compensation={"pbooster": {"w": 8.22, "l": "8.22"}}), "compensation.pbooster.l must be"),
+    (lambda r: r.update(compensation={"pbooster": {"w": 1.99, "l": 8.22}}), "below the 2 um minimum"),
+    (lambda r: r.update(compensation={"pbooster": {"w": 8.2225, "l": 8.22}}), "off the 5 nm grid"),
+    (lambda r: r.update(compensation={"pbooster": {"w": 8.22, "l": 8.22, "c_f": 280e-15}}), "does not match"),
+    (lambda r: r.update(compensation={"pbooster": {"w": 8.22, "l": 8.22, "m": 2}}), "unknown entry 'm'"),
 ])
 def test_garbled_record_is_refused(tmp_path, edit, message):
     path = write_record(tmp_path, edit)
@@ -163,7 +215,8 @@ def table_rows(text):
 
 
 def test_committed_device_table_is_the_generated_one():
-    assert TABLE.read_text() == ota.device_table(read_record(RECORD)["devices"]), \
+    found = read_record(RECORD)
+    assert TABLE.read_text() == ota.device_table(found["devices"], capacitors=found["compensation"]), \
         "doc/ota_devices.inc is stale: run make ota-table"
     assert ".. include:: ota_devices.inc" in (ROOT / "doc" / "ota.rst").read_text()
 
@@ -183,6 +236,14 @@ def test_device_table_holds_every_device_of_the_record(record):
         assert float(row[4]) == pytest.approx(device.id * 1e6, rel=5e-3), label
 
 
+def test_device_table_lists_each_compensation_capacitor(tmp_path):
+    path = write_record(tmp_path, lambda r: r.update(compensation={"pbooster": {"w": 8.22, "l": 8.22}, "nbooster": 0}))
+    found = read_record(path)
+    rows = table_rows(ota.device_table(found["devices"], capacitors=found["compensation"]))
+    added = rows[1 + len(ota.TABLE_ROWS):]
+    assert added == [["PMOS-cascode booster output to vss, a side, 140 fF", "cap_mim_m3_1", "8.22/8.22", "1", "none"]]
+
+
 def test_device_table_follows_a_changed_record(tmp_path):
     path = write_record(tmp_path, lambda r: r["pbooster"]["input"].update(w=9.6, fingers=2, id=19e-6))
     text = ota.device_table(read_record(path)["devices"])
@@ -194,7 +255,8 @@ def test_device_table_follows_a_changed_record(tmp_path):
 def test_table_command_writes_the_table(tmp_path, capsys):
     out = tmp_path / "table.inc"
     assert ota.main(["--record", str(PROVISIONAL), "--table", str(out)]) == 0
-    assert out.read_text() == ota.device_table(read_record(PROVISIONAL)["devices"], str(PROVISIONAL))
+    found = read_record(PROVISIONAL)
+    assert out.read_text() == ota.device_table(found["devices"], str(PROVISIONAL), found["compensation"])
     assert out.read_text().startswith(".. written by make ota-table")
 
 
