@@ -24,6 +24,7 @@ NETLIST = ROOT / "netlists" / "ota_core.spice"
 RECORD = ROOT / "design" / "ota_start.json"
 RUNS = ROOT / "build" / "bench" / "ota_op"
 CELL = "ota_core"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 MARGIN = 0.050
 SHOWN = 4
 
@@ -42,6 +43,9 @@ def devices(netlist_text):
             inside = False
             continue
         if not inside:
+            continue
+        # a booster's compensation capacitor has no saturation margin to judge
+        if words[0][0] in "Xx" and len(words) >= 4 and words[3] == MIM:
             continue
         if words[0][0] not in "Xx" or len(words) < 6 or not words[5].startswith("sky130_fd_pr__"):
             raise SimulationError(f"{NETLIST.name} line {number}: unread line {line.strip()!r}")

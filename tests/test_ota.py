@@ -185,7 +185,10 @@ def test_unreadable_records_are_refused(tmp_path):
 def test_build_writes_the_netlist_and_no_layout(tmp_path):
     code = build.main(["ota_core", "--out", str(tmp_path), "--netlists", str(tmp_path / "netlists")])
     assert code == 0
-    assert (tmp_path / "netlists" / "ota_core.spice").read_text().count("\nX") == 39
+    text = (tmp_path / "netlists" / "ota_core.spice").read_text()
+    assert len(devices(text)) == 39
+    assert len(capacitors(text)) == 2 * sum(1 for entry in json.loads(RECORD.read_text())["compensation"].values()
+                                            if entry)
     assert not (tmp_path / "tcl" / "ota_core.tcl").exists()
     assert not (tmp_path / "gds" / "ota_core.gds").exists()
 
@@ -362,8 +365,8 @@ print @m.xdut.xpb_input_out_p.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xnb_input_out
 
 
 ESTIMATE_MISS = pytest.mark.xfail(strict=True, reason=(
-    "on the hand record the gm-over-C estimate of the PMOS-cascode booster gives about 173 MHz where ota_ac "
-    "measures about 267 MHz; listed as open:miss:pbooster_bandwidth_estimate"))
+    "on the hand record the gm-over-C estimate of the PMOS-cascode booster gives about 192 MHz where ota_ac "
+    "measures about 293 MHz; listed as open:miss:pbooster_bandwidth_estimate"))
 RECORDS = {"hand": RECORD, "provisional": PROVISIONAL}
 
 
@@ -406,7 +409,9 @@ def test_booster_bandwidth_agrees_with_gm_over_c(tt_runs, record, booster, casco
     # the cascode follows its gate with gain gm/(gm + gmbs + gds), which bootstraps its gate-source part
     _, values, device = tt_runs[record]
     follow = device[cascode, "gm"] / (device[cascode, "gm"] + device[cascode, "gmbs"] + device[cascode, "gds"])
-    load = device[cascode, "cgd"] + device[cascode, "cgb"] + (1 - follow) * device[cascode, "cgs"]
+    capacitor = read_record(RECORDS[record])["compensation"][booster.split("_")[0]]
+    load = (device[cascode, "cgd"] + device[cascode, "cgb"] + (1 - follow) * device[cascode, "cgs"]
+            + (capacitor.capacitance if capacitor else 0.0))
     estimate = device[sensing, "gm"] * follow / (2 * math.pi * load)
     print(f"\n{booster}: {values[booster] / 1e6:.0f} MHz simulated, {estimate / 1e6:.0f} MHz from gm over C")
     assert values[booster] == pytest.approx(estimate, rel=0.35)
@@ -438,6 +443,13 @@ Xsource_p fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 m=72
 
 def test_op_script_reads_the_devices_of_ota_core_only():
     assert ota_op.devices(NETLIST_TEXT) == [("tail", "sky130_fd_pr__nfet_01v8"), ("source_p", "sky130_fd_pr__pfet_01v8")]
+
+
+def test_op_script_passes_over_the_compensation_capacitors():
+    text = NETLIST_TEXT.replace(".ends\n", "Xpb_comp_p pgate_p vss sky130_fd_pr__cap_mim_m3_1 w=8.76 l=8.76\n.ends\n")
+    assert ota_op.devices(text) == ota_op.devices(NETLIST_TEXT)
+    with pytest.raises(SimulationError, match="unread line"):
+        ota_op.devices(text.replace("sky130_fd_pr__cap_mim_m3_1", "nokit_cap"))
 
 
 @pytest.mark.parametrize("text, message", [
