@@ -76,8 +76,9 @@ print vds_pb_tail_p vds_pb_tail_n vsd_pb_source_p vsd_pb_source_n vsd_pb_cascode
 print vsd_nb_tail_p vsd_nb_tail_n vsd_nb_input_p vsd_nb_input_n
 
 * the measure finds nothing when the output lies more than 50 mV from the swing, and vod_mv rests on it;
-* the sweep starts one step below -50 mV because meas never finds a crossing in the first step of a sweep
-dc Vwindow -0.06 0.05 0.01
+* the sweep starts one step below -50 mV because meas never finds a crossing in the first step of a sweep,
+* and it has three points only because every point costs a gmin stepping at ss_cold
+dc Vwindow -0.15 0.05 0.1
 meas dc vod_found when v(window)=v(vod)
 let vod_mv = 1000*vod_found
 print vod_mv
@@ -164,7 +165,7 @@ let pgate_n_high = v(xdut.pgate_n)
 let ngate_p_high = v(xdut.ngate_p)
 let ngate_n_high = v(xdut.ngate_n)
 print pgate_p_high pgate_n_high ngate_p_high ngate_n_high
-dc Vwindow -0.06 0.05 0.01
+dc Vwindow -0.15 0.05 0.1
 meas dc vod_high_found when v(window)=v(vod)
 let vod_high_mv = 1000*vod_high_found
 print vod_high_mv
@@ -182,7 +183,7 @@ let pgate_n_low = v(xdut.pgate_n)
 let ngate_p_low = v(xdut.ngate_p)
 let ngate_n_low = v(xdut.ngate_n)
 print pgate_p_low pgate_n_low ngate_p_low ngate_n_low
-dc Vwindow -0.06 0.05 0.01
+dc Vwindow -0.15 0.05 0.1
 meas dc vod_low_found when v(window)=v(vod)
 let vod_low_mv = 1000*vod_low_found
 print vod_low_mv

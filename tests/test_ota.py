@@ -271,13 +271,15 @@ def model_header(process):
     return "\n".join(lines)
 
 
-def run_bench(folder, extra="", record=RECORD):
+def run_bench(folder, extra="", record=RECORD, edit=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     netlist = OtaCore("ota_core", str(record)).schematic().text("test")
     params = replica_params(json.loads(Path(record).read_text()))
     extra = "".join(f".param {name}={value:.6g}\n" for name, value in params.items()) + extra
     body = ngspice.bench_text(DECK).split("\n", 1)[1].replace("\n.end\n", "\n")
+    if edit:
+        body = edit(body)
     (folder / "deck.sp").write_text(f"* ota_ac under test\n{model_header('tt')}\n.temp 27\n.param vdd=1.8\n"
                                     f"{netlist}{body}{extra}\n.end\n")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
@@ -299,9 +301,6 @@ print @m.xdut.xpb_input_out_p.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xnb_input_out
 """
 
 
-ESTIMATE_MISS = pytest.mark.xfail(strict=True, reason=(
-    "on the hand record the gm-over-C estimate of the PMOS-cascode booster gives about 173 MHz where ota_ac "
-    "measures about 267 MHz; listed as open:miss:pbooster_bandwidth_estimate"))
 RECORDS = {"hand": RECORD, "provisional": PROVISIONAL}
 
 
@@ -320,8 +319,8 @@ def tt_runs(tmp_path_factory):
 def test_bench_at_tt_meets_the_gain(tt_runs, record):
     log, values, _ = tt_runs[record]
     assert "failed" not in log and not re.search(r"^\s*Error", log, re.M)
-    assert values["dc_gain_db"] > 70
-    assert abs(values["vod_mv"]) < 1
+    assert min(printed(log, "dc_gain_db")) > 70
+    assert all(abs(values[name]) < 1 for name in SWING_WINDOWS)
     assert 60 < values["phase_margin_deg"] < 90
 
 
@@ -333,12 +332,16 @@ def test_booster_lies_between_the_closed_loop_band_and_the_non_dominant_pole(tt_
           f"MHz peaking {values[f'{booster}_peak_db']:.1f} dB, pole2 {values['pole2_hz'] / 1e6:.0f} MHz")
     assert values["crossover_hz"] < values[f"{booster}_hz"] < values["pole2_hz"]
     assert values[f"{booster}_peak_db"] < 3
+    low, high = values[f"{booster}_window_low"], values[f"{booster}_window_high"]
+    assert low == pytest.approx(values[f"{booster}_hz"] / values["crossover_hz"], rel=1e-4)
+    assert high == pytest.approx(values["pole2_hz"] / values[f"{booster}_hz"], rel=1e-4)
+    assert low > 1 and high > 1
 
 
 @pytest.mark.parametrize("record, booster, cascode, sensing", [
     ("provisional", "pbooster_hz", "pcascode_p", "pb_input_out_p"),
     ("provisional", "nbooster_hz", "ncascode_p", "nb_input_out_p"),
-    pytest.param("hand", "pbooster_hz", "pcascode_p", "pb_input_out_p", marks=ESTIMATE_MISS),
+    ("hand", "pbooster_hz", "pcascode_p", "pb_input_out_p"),
     ("hand", "nbooster_hz", "ncascode_p", "nb_input_out_p")])
 def test_booster_bandwidth_agrees_with_gm_over_c(tt_runs, record, booster, cascode, sensing):
     # the cascode follows its gate with gain gm/(gm + gmbs + gds), which bootstraps its gate-source part
@@ -350,15 +353,60 @@ def test_booster_bandwidth_agrees_with_gm_over_c(tt_runs, record, booster, casco
     assert values[booster] == pytest.approx(estimate, rel=0.35)
 
 
-@pytest.mark.parametrize("swing, passes", [(0.049, True), (-0.049, True), (0.051, False), (-0.051, False),
-                                           (-0.055, False)])
-def test_operating_point_window(tmp_path, swing, passes):
-    log, values = run_bench(tmp_path, f".param swing={swing}")
-    if passes:
-        assert values["vod_mv"] == pytest.approx(1000 * swing, abs=0.5)
-    else:
-        assert re.search(r"meas dc vod_found .* failed!", log)
-        assert "vod_mv" not in values
+def test_booster_gain_does_not_depend_on_what_drives_the_sensed_node(tmp_path, tt_runs):
+    # the fold node driven by a current of its own, the input pair quiet: only the booster reaches its gate
+    def probe_fold(body):
+        body = body.replace("Isinkprobe 0 xdut.sink_p dc 0 ac 0", "Isinkprobe 0 xdut.sink_p dc 0 ac 0\n"
+                            "Ifoldprobe 0 xdut.fold_p dc 0 ac 0")
+        return body.replace("alter @isinkprobe[acmag] = 1\n", "alter @isinkprobe[acmag] = 1\n"
+                            "alter @ifoldprobe[acmag] = 1\nalter @vdrivep[acmag] = 0\nalter @vdriven[acmag] = 0\n")
+    _, values = run_bench(tmp_path, edit=probe_fold)
+    assert values["pbooster_hz"] == pytest.approx(tt_runs["hand"][1]["pbooster_hz"], rel=0.01)
+
+
+SWING_WINDOWS = ["vod_mv", "vod_high_mv", "vod_low_mv"]
+SWING_GAINS = {"dc_gain_vocm_db": 0.0, "dc_gain_high_db": 0.73, "dc_gain_low_db": -0.73}
+
+
+def printed(log, name):
+    return [float(value) for value in re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)]
+
+
+def test_gain_is_printed_at_vocm_and_at_both_ends_of_the_swing(tt_runs, tmp_path):
+    # each value against a fresh deck that holds its swing from the start
+    log, values, _ = tt_runs["hand"]
+    gains = printed(log, "dc_gain_db")
+    assert gains == [values[name] for name in SWING_GAINS]
+    corner = ota_op.ngspice.pick(["tt"])[0]
+    for name, swing in SWING_GAINS.items():
+        alone = ota_op.run_corner(corner, swing, tmp_path / name)["dc_gain_db"]
+        assert values[name] == pytest.approx(alone, abs=0.1), name
+    assert values["dc_gain_high_db"] < values["dc_gain_vocm_db"]
+    assert values["dc_gain_low_db"] < values["dc_gain_vocm_db"]
+
+
+def held_apart(offset, scale=1.0):
+    """The deck with its level sources holding the outputs offset (V) and scale times the swing from their target."""
+    def edit(body):
+        for side, sign in (("p", "-"), ("n", "+")):
+            line = f"Vshift{side} in{side} fb{side} {{vcmi-vocm{sign}swing/2}}"
+            assert line in body
+            body = body.replace(line, f"Vshift{side} in{side} fb{side} {{vcmi-vocm{sign}({scale}*swing+{offset})/2}}")
+        return body
+    return edit
+
+
+@pytest.mark.parametrize("offset, scale, passing", [
+    (0.049, 1.0, SWING_WINDOWS), (-0.049, 1.0, SWING_WINDOWS), (0.051, 1.0, []), (-0.051, 1.0, []),
+    (-0.055, 1.0, []), (0.0, 1.0671, SWING_WINDOWS), (0.0, 1.0699, ["vod_mv"]), (0.0, 0.9301, ["vod_mv"])])
+def test_operating_point_window(tmp_path, offset, scale, passing):
+    log, values = run_bench(tmp_path, edit=held_apart(offset, scale))
+    for name, swing in zip(SWING_WINDOWS, SWING_GAINS.values()):
+        if name in passing:
+            assert values[name] == pytest.approx(1000 * (offset + (scale - 1) * swing), abs=0.5), name
+        else:
+            assert name not in values, name
+    assert len(re.findall(r"^\s*meas dc vod\w*_found .* failed!", log, re.M)) == 3 - len(passing)
 
 
 # operating-point script
@@ -429,7 +477,7 @@ def test_op_script_agrees_with_ota_ac_at_tt(tt_runs, tmp_path):
     _, values, _ = tt_runs["hand"]
     corner = ota_op.ngspice.pick(["tt"])[0]
     result = ota_op.run_corner(corner, 0.0, tmp_path)
-    assert result["dc_gain_db"] == pytest.approx(values["dc_gain_db"], abs=0.05)
+    assert result["dc_gain_db"] == pytest.approx(values["dc_gain_vocm_db"], abs=0.05)
     assert result["vds"]["tail"] == pytest.approx(values["vds_tail"], abs=1e-3)
     assert abs(result["vod_v"]) < 1e-3
     assert result["tail_a"] == pytest.approx(read_record(RECORD)["devices"]["main"]["tail"].id, rel=0.05)

@@ -259,7 +259,7 @@ def test_unity_gain_against_ac(hand, ota_run, schematic_drains, compared):
 
 BENCH = ROOT / "benches" / "ota_ac.sp"
 NETLIST = ROOT / "netlists" / "ota_core.spice"
-BENCH_NAMES = ["dc_gain_db", "crossover_hz", "phase_margin_deg", "ugf_hz", "vod_mv", "pole2_hz"]
+BENCH_NAMES = ["dc_gain_vocm_db", "crossover_hz", "phase_margin_deg", "ugf_hz", "vod_mv", "pole2_hz"]
 
 
 def bench_deck():
@@ -299,8 +299,8 @@ def loaded_sink_run(tmp_path_factory):
 def test_dc_gain_against_ota_ac(hand, bench_run, compared):
     design, results, limits, ops = hand
     assert abs(bench_run["vod_mv"]) < 1
-    compared("dc gain", results["tt"]["gain"]["dc_gain_db"], bench_run["dc_gain_db"], "dB", "3 dB")
-    assert results["tt"]["gain"]["dc_gain_db"] == pytest.approx(bench_run["dc_gain_db"], abs=3.0)
+    compared("dc gain", results["tt"]["gain"]["dc_gain_db"], bench_run["dc_gain_vocm_db"], "dB", "3 dB")
+    assert results["tt"]["gain"]["dc_gain_db"] == pytest.approx(bench_run["dc_gain_vocm_db"], abs=3.0)
 
 
 def test_unity_gain_against_ota_ac(hand, bench_run, schematic_drains, compared):
