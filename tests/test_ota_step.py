@@ -27,7 +27,10 @@ def printed(text):
 
 def case_folder(tmp_path):
     folder = tmp_path / "run"
-    shutil.copytree(CASE, folder, ignore=shutil.ignore_patterns("*.py", "*.md", "post.log"))
+    folder.mkdir()
+    shutil.copyfile(CASE / "run_log.txt", folder / "run.log")
+    for name in (ota_step.WAVE, ota_step.NOISE):
+        shutil.copyfile(CASE / name, folder / name)
     return folder
 
 
@@ -93,7 +96,7 @@ def write_wave(folder, responses):
 def test_case_gives_the_figures_of_its_run(tmp_path, monkeypatch, capsys):
     status, out, _ = run_script(case_folder(tmp_path), monkeypatch, capsys)
     assert status == 0
-    expected = printed((CASE / "post.log").read_text())
+    expected = printed((CASE / "post_log.txt").read_text())
     found = printed(out)
     assert found.keys() == expected.keys()
     for name, value in expected.items():
@@ -101,15 +104,15 @@ def test_case_gives_the_figures_of_its_run(tmp_path, monkeypatch, capsys):
 
 
 def test_ktc_figure_agrees_with_hand(compared):
-    log = ota_step.log_values((CASE / "run.log").read_text(), ["ktc_uv"])
+    log = ota_step.log_values((CASE / "run_log.txt").read_text(), ["ktc_uv"])
     hand = math.sqrt(2 * BOLTZMANN * 300.15 * (CS + CF + CP)) / CS * 1e6
     compared("kT/C at tt", hand, log["ktc_uv"], "uV", "0.1 %")
     assert log["ktc_uv"] == pytest.approx(hand, rel=1e-3)
 
 
 def test_closed_loop_gain_agrees_with_the_capacitor_ratio_and_the_loop_gain(compared):
-    gain = ota_step.log_values((CASE / "run.log").read_text(), ["closed_loop_gain"])["closed_loop_gain"]
-    open_loop = 10 ** (ota_step.log_values((CASE / "ota_ac_tt.log").read_text(), ["dc_gain_db"])["dc_gain_db"] / 20)
+    gain = ota_step.log_values((CASE / "run_log.txt").read_text(), ["closed_loop_gain"])["closed_loop_gain"]
+    open_loop = 10 ** (ota_step.log_values((CASE / "ota_ac_tt_log.txt").read_text(), ["dc_gain_db"])["dc_gain_db"] / 20)
     beta = CF / (CS + CF + CP)
     hand = CS / CF / (1 + 1 / (open_loop * beta))
     compared("closed-loop gain at tt", hand, gain, "V/V", "1e-4 relative")

@@ -44,12 +44,13 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=HERE)
     args = parser.parse_args(argv)
     args.out.mkdir(parents=True, exist_ok=True)
-    for name in ("run.log", "post.log"):
-        shutil.copyfile(args.run / name, args.out / name)
+    # the names end in .txt because the project ignores *.log
+    for name in ("run", "post"):
+        shutil.copyfile(args.run / f"{name}.log", args.out / f"{name}_log.txt")
     (args.out / "ota_step_wave.txt").write_text(trim_wave((args.run / "ota_step_wave.txt").read_text()))
     (args.out / "ota_step_noise.txt").write_text(trim_noise((args.run / "ota_step_noise.txt").read_text()))
     # the run folder's path is no part of the case
-    log = args.out / "run.log"
+    log = args.out / "run_log.txt"
     log.write_text(re.sub(r"/\S*/build/signoff/\S*", "RUN", log.read_text()))
     return 0
 

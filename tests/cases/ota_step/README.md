@@ -1,12 +1,13 @@
 # ota_step cases
 
-run.log, post.log, ota_step_wave.txt and ota_step_noise.txt come from one run of
+run_log.txt, post_log.txt, ota_step_wave.txt and ota_step_noise.txt come from one run of
 `signoff sim signoff/frontend.toml ota_step --schematic --corner tt --samples 0 -j 1` on the hand
 record design/ota_start.json with netlists/cmfb.spice as first committed on i10-cmfb. They were
-written by `python3 tests/cases/ota_step/trim.py RUN_FOLDER`, which copies run.log and post.log,
-keeps in the waveform every sample of the first 35 ns of each amplify phase and every fourth sample
-elsewhere, and keeps in the noise file only the total and one line for each device.
-post.log is what benches/ota_step.py printed on the untrimmed run.
+written by `python3 tests/cases/ota_step/trim.py RUN_FOLDER`. It copies run.log and post.log as
+run_log.txt and post_log.txt (the project ignores *.log), keeps in the waveform every sample of the
+first 35 ns of each amplify phase and every fourth sample elsewhere, and keeps in the noise file
+only the total and one line for each device. post_log.txt is what benches/ota_step.py printed on
+the untrimmed run.
 
-ota_ac_tt.log is the run.log of `signoff sim signoff/frontend.toml ota_ac --schematic --corner tt
+ota_ac_tt_log.txt is the run.log of `signoff sim signoff/frontend.toml ota_ac --schematic --corner tt
 --samples 0 -j 1` on the same record, for the open-loop gain.
