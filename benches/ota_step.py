@@ -18,6 +18,7 @@ NOISE = "ota_step_noise.txt"
 
 SETTLE_BAND = 1e-3
 STEPS = ("full_up", "full_down", "small")
+HEADER = ["time", "vod", "v(phi2)", "v(vdiff)"]
 GROUPS = {
     "main": ("xtail", "xpair_", "xsource_", "xpcascode_", "xncascode_", "xsink_"),
     "pbooster": ("xpb_",),
@@ -67,17 +68,17 @@ def log_values(text, names):
 
 
 def read_wave(text):
-    """Rows of time, differential output and phi2 as wrdata writes them, header first."""
+    """Rows of time, differential output, phi2 and differential drive as wrdata writes them, header first."""
     lines = [line for line in text.splitlines() if line.strip()]
-    if not lines or lines[0].split() != ["time", "vod", "v(phi2)"]:
-        raise BenchError(f"{WAVE} does not start with the header time vod v(phi2)")
+    if not lines or lines[0].split() != HEADER:
+        raise BenchError(f"{WAVE} does not start with the header {' '.join(HEADER)}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         try:
             row = tuple(float(word) for word in line.split())
         except ValueError:
             row = ()
-        if len(row) != 3 or not all(math.isfinite(value) for value in row):
+        if len(row) != len(HEADER) or not all(math.isfinite(value) for value in row):
             raise BenchError(f"{WAVE} line {number} is garbled: {line.strip()!r}")
         if rows and row[0] < rows[-1][0]:
             raise BenchError(f"{WAVE} line {number} goes back in time")
@@ -126,11 +127,15 @@ def settle_time(times, values, final, band):
     return times[last] + fraction * (times[last + 1] - times[last]) - times[0]
 
 
-def step_figures(window):
-    """Settling time (ns), overshoot and undershoot (% of the step) of one amplify phase."""
+def step_figures(window, gain):
+    """Settling time (ns), overshoot and undershoot (% of the step) of one amplify phase, and the error of
+    its final value against the closed-loop gain times the step of the drive."""
     times = [row[0] for row in window]
     values = [row[1] for row in window]
     final = values[-1]
+    expected = -gain * (window[-1][3] - window[0][3])
+    if not expected:
+        raise BenchError(f"the drive does not step in the amplify phase at {times[0] * 1e9:.3f} ns")
     step = final - values[0]
     if abs(step) <= SETTLE_BAND * abs(final) or final == 0:
         raise BenchError(f"no step in the amplify phase at {times[0] * 1e9:.3f} ns")
@@ -140,17 +145,18 @@ def step_figures(window):
     reached = next(index for index, excess in enumerate(beyond) if excess >= 0)
     return {
         "final_v": final,
+        "residue_error_pct": abs(final - expected) / abs(expected) * 100,
         "settle_ns": settle_time(times, values, final, SETTLE_BAND * size) * 1e9,
         "overshoot_pct": max(0.0, max(beyond)) / size * 100,
         "undershoot_pct": max(0.0, -min(beyond[reached:])) / size * 100,
     }
 
 
-def settling(text):
+def settling(text, gain):
     found = windows(read_wave(text))
     if len(found) != len(STEPS):
         raise BenchError(f"{WAVE} holds {len(found)} amplify phases after a rising phi2, not {len(STEPS)}")
-    steps = dict(zip(STEPS, (step_figures(window) for window in found)))
+    steps = dict(zip(STEPS, (step_figures(window, gain) for window in found)))
     if not (steps["full_up"]["final_v"] > 0 > steps["full_down"]["final_v"]):
         raise BenchError("the full steps do not end at opposite ends of the residue")
     if abs(steps["small"]["final_v"]) > 0.5 * min(abs(steps[name]["final_v"]) for name in ("full_up", "full_down")):
@@ -162,6 +168,7 @@ def settling(text):
         figures[f"{name}_overshoot_pct"] = steps[name]["overshoot_pct"]
     figures["full_settle_ns"] = max(steps["full_up"]["settle_ns"], steps["full_down"]["settle_ns"])
     figures["small_undershoot_pct"] = steps["small"]["undershoot_pct"]
+    figures["residue_error_pct"] = max(steps[name]["residue_error_pct"] for name in STEPS)
     return figures
 
 
@@ -219,7 +226,9 @@ def noise(text, gain, ktc_uv):
 def figures(folder):
     log = log_values(read_text(folder, LOG), ["fold_p_min", "fold_n_min", "cm_high", "cm_low", "core_current",
                                                "closed_loop_gain", "ktc_uv"])
-    found = settling(read_text(folder, WAVE))
+    if not log["closed_loop_gain"] > 0:
+        raise BenchError(f"closed-loop gain {log['closed_loop_gain']} is not positive")
+    found = settling(read_text(folder, WAVE), log["closed_loop_gain"])
     found["lowest_fold_v"] = min(log["fold_p_min"], log["fold_n_min"])
     found["cm_excursion_mv"] = max(abs(log["cm_high"]), abs(log["cm_low"])) * 1e3
     found["core_ma"] = log["core_current"] * 1e3

@@ -51,23 +51,29 @@ def edit(path, old, new):
 
 STEP = 20e-12
 PHASE = 60e-9
+EDGE = 100e-12
+GAIN = 3.9
 
 
-def wave_text(responses, vdd=1.8):
+def wave_text(responses, vdd=1.8, residues=None):
     """Phase 2 at the start, then for each response a phase 1 and an amplify phase; a response gives the
-    differential output against the time from the start of its amplify phase."""
-    rows = [(0.0, 0.0, vdd), (10e-9, -0.73, vdd), (10.1e-9, -0.73, 0.0)]
+    differential output against the time from the start of its amplify phase. The drive steps by the
+    residue over -GAIN, and the residue is the response's final value unless given."""
+    residues = residues or [response(PHASE) for response in responses]
+    rows = [(0.0, 0.0, vdd, 0.0), (10e-9, -0.73, vdd, 0.73 / GAIN), (10.1e-9, -0.73, 0.0, 0.73 / GAIN)]
     start = 35e-9
-    for response in responses:
-        rows.append((start - 12e-9, 0.0, 0.0))
-        rows.append((start, 0.0, 0.0))
+    for response, residue in zip(responses, residues):
+        drive = -residue / GAIN
+        rows.append((start - 12e-9, 0.0, 0.0, 0.0))
+        rows.append((start, 0.0, 0.0, 0.0))
         for index in range(1, int(round(PHASE / STEP)) + 1):
             time = index * STEP
-            rows.append((start + time, response(time), vdd if time >= 100e-12 else vdd * time / 100e-12))
-        rows.append((start + PHASE + 100e-12, response(PHASE), 0.0))
+            ramp = min(time / EDGE, 1.0)
+            rows.append((start + time, response(time), vdd * ramp, drive * ramp))
+        rows.append((start + PHASE + EDGE, response(PHASE), 0.0, drive))
         start += PHASE + 25e-9
-    lines = [" time              vod               v(phi2)          "]
-    lines += [f" {time:.10e} {value:.10e} {clock:.10e} " for time, value, clock in rows]
+    lines = [" time              vod               v(phi2)           v(vdiff)         "]
+    lines += [" " + " ".join(f"{value:.10e}" for value in row) + " " for row in rows]
     return "\n".join(lines) + "\n"
 
 
@@ -124,14 +130,15 @@ def test_closed_loop_gain_agrees_with_the_capacitor_ratio_and_the_loop_gain(comp
 @pytest.mark.parametrize("settle, passes", [(16.48e-9, True), (16.52e-9, False)])
 def test_full_step_just_past_the_row(tmp_path, settle, passes):
     steps = [exponential(0.73, settle), exponential(-0.73, 10e-9), exponential(0.073, 10e-9)]
-    found = ota_step.settling(wave_text(steps))
+    found = ota_step.settling(wave_text(steps), GAIN)
     assert found["full_up_settle_ns"] == pytest.approx(settle * 1e9, abs=2e-3)
     assert (found["full_settle_ns"] <= row_limit("settling_ota_step")) == passes
 
 
 @pytest.mark.parametrize("up, down", [(12e-9, 15e-9), (15e-9, 12e-9)])
 def test_full_settling_is_the_worse_direction(up, down):
-    found = ota_step.settling(wave_text([exponential(0.73, up), exponential(-0.73, down), exponential(0.073, 9e-9)]))
+    steps = [exponential(0.73, up), exponential(-0.73, down), exponential(0.073, 9e-9)]
+    found = ota_step.settling(wave_text(steps), GAIN)
     assert found["full_up_settle_ns"] == pytest.approx(up * 1e9, abs=2e-3)
     assert found["full_down_settle_ns"] == pytest.approx(down * 1e9, abs=2e-3)
     assert found["full_settle_ns"] == pytest.approx(15.0, abs=2e-3)
@@ -140,24 +147,40 @@ def test_full_settling_is_the_worse_direction(up, down):
 @pytest.mark.parametrize("dip, passes", [(0.0099, True), (0.0101, False)])
 def test_small_step_undershoot_just_past_the_row(dip, passes):
     steps = [exponential(0.73, 10e-9), exponential(-0.73, 10e-9), dipping(0.073, dip)]
-    found = ota_step.settling(wave_text(steps))
+    found = ota_step.settling(wave_text(steps), GAIN)
     assert found["small_undershoot_pct"] == pytest.approx(dip * 100, abs=1e-3)
     assert (found["small_undershoot_pct"] <= row_limit("settling_small_undershoot")) == passes
 
 
 def test_undershoot_of_a_falling_step_is_a_rise_above_its_final_value():
-    found = ota_step.settling(wave_text([exponential(0.73, 10e-9), exponential(-0.73, 10e-9),
-                                         dipping(-0.073, 0.02)]))
+    steps = [exponential(0.73, 10e-9), exponential(-0.73, 10e-9), dipping(-0.073, 0.02)]
+    found = ota_step.settling(wave_text(steps), GAIN)
     assert found["small_undershoot_pct"] == pytest.approx(2.0, abs=1e-3)
     assert found["small_overshoot_pct"] == 0
 
 
 def test_overshoot_is_the_peak_past_the_final_value():
     ringing = lambda time: 0.73 * (1 - math.exp(-time / 2e-9) * math.cos(2 * math.pi * time / 8e-9))
-    found = ota_step.settling(wave_text([ringing, exponential(-0.73, 10e-9), exponential(0.073, 10e-9)]))
+    found = ota_step.settling(wave_text([ringing, exponential(-0.73, 10e-9), exponential(0.073, 10e-9)]), GAIN)
     peak = max(ringing(index * STEP) for index in range(int(PHASE / STEP)))
     assert found["full_up_overshoot_pct"] == pytest.approx((peak - 0.73) / 0.73 * 100, rel=1e-3)
     assert found["full_down_overshoot_pct"] == 0
+
+
+@pytest.mark.parametrize("error, passes", [(0.0099, True), (0.0101, False)])
+def test_residue_error_just_past_the_row(error, passes):
+    steps = [exponential(0.73, 10e-9), exponential(-0.73 * (1 - error), 10e-9), exponential(0.073, 10e-9)]
+    found = ota_step.settling(wave_text(steps, residues=[0.73, -0.73, 0.073]), GAIN)
+    assert found["residue_error_pct"] == pytest.approx(error * 100, rel=1e-6)
+    assert (found["residue_error_pct"] <= row_limit("settling_ota_step_residue")) == passes
+
+
+@pytest.mark.parametrize("errors", [(0.002, 0.03), (0.03, 0.002)])
+def test_residue_error_is_the_worst_step(errors):
+    steps = [exponential(0.73 * (1 + errors[0]), 10e-9), exponential(-0.73, 10e-9),
+             exponential(0.073 * (1 + errors[1]), 10e-9)]
+    found = ota_step.settling(wave_text(steps, residues=[0.73, -0.73, 0.073]), GAIN)
+    assert found["residue_error_pct"] == pytest.approx(3.0, rel=1e-6)
 
 
 # noise
@@ -212,6 +235,7 @@ def test_noise_just_past_the_row(total_uv, passes):
     ("ota_step_noise.txt", "onoise_total = ", "onoise_totl = ", "lacks onoise_total"),
     ("ota_step_noise.txt", "xpair_p.msky130_fd_pr__nfet_01v8 = ", "xpair_p.msky130_fd_pr__nfet_01v8 = nan", "garbled line"),
     ("ota_step_wave.txt", " time ", " tim ", "does not start with the header"),
+    ("ota_step_wave.txt", " v(vdiff)", "", "does not start with the header"),
     ("ota_step_wave.txt", "e-08 ", "e-08 1.0 ", "is garbled"),
 ])
 def test_garbled_input_cannot_run(tmp_path, monkeypatch, capsys, file, old, new, message):
