@@ -1,0 +1,373 @@
+ota_step testbench
+==================
+
+``benches/ota_step.sp`` is the closed-loop trial bench of ota_core. It places
+ota_core and the cmfb cell in the amplify connection of the stage, with the
+stage's capacitors as ideal capacitors, and settles full-scale and small
+residues after a phase-1 reset. In the same connection it runs .noise of
+the whole core, boosters included. The post script ``benches/ota_step.py``
+reads what the deck leaves in its run folder and prints the settling,
+overshoot, undershoot and noise figures. signoff supplies the models, the
+temperature, the supply {vdd}, the mismatch seed and both cells, and takes
+the bias block from ``benches/ota_bias.inc``, as ota_ac does.
+
+Connection
+----------
+
+inp is the summing node of side p. The OTA inverts from inp to outp
+(ota_ac's gain is -(outp - outn)/(inp - inn)), so Cf runs from outp back to
+inp and the loop is negative. Side n mirrors side p.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Value
+     - Between
+   * - Cs
+     - 4.68 pF
+     - bottom-plate drive botp and summing node inp
+   * - Cf
+     - 1.2 pF
+     - inp and outp
+   * - Cp
+     - 0.3 pF
+     - inp and ground
+   * - load
+     - 0.5 pF
+     - outp and ground
+   * - summing-node switch
+     - 100 Ohm, closed while phi1e is high
+     - inp and vcmi (1.0 V)
+   * - output short
+     - 100 Ohm, closed while phi1 is high
+     - outp and outn
+   * - core supply sense
+     - 0 V source
+     - vdd and the vdd port of ota_core
+   * - cmfb
+     - the cell of ``netlists/cmfb.spice``
+     - outp, outn, vocm, vcm_bias, vcmfb, phi1, phi2
+
+The bottom plates are driven by ideal sources at 0.9 V plus and minus half
+of the differential drive vdiff, so the residue is -(Cs/Cf) times the step
+of vdiff, and vdiff steps by the residue divided by -3.9.
+
+Clocks and sequence
+-------------------
+
+Each clock edge takes 100 ps, each phase 1 lasts 22 ns, and 1.5 ns separate
+a falling edge from the next rising edge of the other clock. phi1e falls
+0.5 ns before phi1. phi1 and phi2 are at vdd when high and also clock the
+cmfb cell. The run starts in phase 2, so the operating point of .ac and
+.noise is the amplify connection.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time (ns)
+     - Phase
+     - Residue
+   * - 0 to 20
+     - phase 2, drive steps at 2 ns
+     - -0.73 V, the opposite end
+   * - 21.5 to 43.5
+     - phase 1
+     - reset
+   * - 45 to 105
+     - phase 2, measured (full_up)
+     - +0.73 V
+   * - 106.5 to 128.5
+     - phase 1
+     - reset
+   * - 130 to 190
+     - phase 2, measured (full_down)
+     - -0.73 V
+   * - 191.5 to 213.5
+     - phase 1
+     - reset
+   * - 215 to 275
+     - phase 2, measured (small)
+     - +73 mV
+
+Every measured phase 2 is held for 60 ns instead of 22 ns, so its final
+value is read from the same run at the end of the hold. The supply current
+is averaged over the cycle from 21.5 ns to 68.5 ns, a full phase 1 and the
+first 22 ns of the full_up step with both non-overlap gaps.
+
+Operating point and common mode
+-------------------------------
+
+The control node vcmfb has only capacitive paths at DC through the cmfb
+cell. For the operating point, an ideal loop drives vcmfb through 1 mS from
+a behavioural source that sets the output common mode to vocm with a gain
+of 900, limited to the rails. The deck reads v(vcmfb) from a first ``op``,
+sets the vcm_bias source (the nominal control bias of the cmfb) to that
+value with ``alter``, and then replaces the gain stage with a source at the
+same value. The transient therefore starts at the equilibrium of the
+switched-capacitor loop, with vcmfb held at that value until the hold is
+released between 1.0 ns and 1.1 ns. The ideal loop itself is not used in
+the transient, because its gain of 900 makes it unstable there.
+
+The summing nodes float in phase 2 at DC. A 1 GH inductor from each output
+to its own summing node, in series with a source of vcmi - vocm, gives them
+a DC path, as in ota_ac. From 1 kHz upward its impedance is more than
+4e4 times that of Cf, so it does not load the loop. No .ic is used.
+
+The bias block's tail servo oscillates in a transient. A 1 nF capacitor from
+each replica drain of ``benches/ota_bias.inc`` to ground makes that node the
+dominant pole of its servo, so every bias holds still during the run.
+
+Every bench-side element named here is ideal: the capacitors, the switches,
+the drive, the inductors and their level shifts, the common-mode loop and
+its hold, the bias servos and the replica capacitors.
+
+Noise
+-----
+
+.noise runs at the operating point of the amplify connection from 1 kHz to
+10 GHz, at 20 points a decade, with the output v(outp, outn) and vdiff as
+the input source. The closed-loop gain is measured from vdiff to the
+output with an .ac run at 1 kHz in the same connection. ngspice integrates
+each device's output noise over the band, and the deck writes these values
+to ``ota_step_noise.txt`` in the run folder.
+
+The post script groups the devices by their instance name under ota_core,
+adds each group in root-sum-square and refers it to the input by the
+measured closed-loop gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+   * - main
+     - xtail, xpair\_\*, xsource\_\*, xpcascode\_\*, xncascode\_\*, xsink\_\*
+   * - pbooster
+     - xpb\_\*, the PMOS-cascode boosters
+   * - nbooster
+     - xnb\_\*, the NMOS-cascode boosters
+   * - rest
+     - every other device, including the cmfb cell and the bias replicas
+
+A device that matches no group is counted in rest. The groups must add up,
+in root-sum-square, to the total that ngspice integrated within 0.1 %, or
+the run cannot be read. The kT/C term is computed in the deck from the same
+capacitor parameters and the circuit temperature as sqrt(2 k T (Cs + Cf +
+Cp)) / Cs, input referred and differential.
+
+Figures
+-------
+
+Each step is measured from the foot of the rising phi2 edge (the start of
+phase 2, where the drive begins to step) to the last sample before phi2
+falls. Its final value is the differential output at that last sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - full_up_settle_ns, full_down_settle_ns, small_settle_ns
+     - time from the start of phase 2 until the differential output last leaves a band of 0.1 % of its final
+       value around that value, interpolated between samples
+   * - full_settle_ns
+     - the greater of full_up_settle_ns and full_down_settle_ns
+   * - full_up_overshoot_pct, full_down_overshoot_pct, small_overshoot_pct
+     - the largest excursion beyond the final value in the direction of the step, in % of the final value
+   * - small_undershoot_pct
+     - after the output first reaches its final value, the largest excursion back short of it, in % of the
+       final value
+   * - full_up_residue_v, full_down_residue_v, small_residue_v
+     - final values (V)
+   * - residue_error_pct
+     - the worst of the three steps of \|final - expected\| / \|expected\|, where expected is the closed-loop
+       gain times the step of vdiff
+   * - lowest_fold_v
+     - the least of fold_p and fold_n from the start of full_up to the end of full_down (V)
+   * - cm_excursion_mv
+     - the largest \|(outp + outn)/2 - vocm\| from the start of full_up to the end of the run
+   * - core_ma
+     - the average current into the vdd port of ota_core over one cycle
+   * - closed_loop_gain
+     - the real part of -(outp - outn)/vdiff at 1 kHz
+   * - main_noise_uv, pbooster_noise_uv, nbooster_noise_uv, rest_noise_uv
+     - each group's integrated output noise over the closed-loop gain (uV rms)
+   * - ota_noise_uv
+     - the integrated output noise of the whole deck over the closed-loop gain
+   * - ktc_uv
+     - the kT/C term
+   * - noise_total_uv
+     - the root-sum-square of ota_noise_uv and ktc_uv
+
+A settling time read on a wrong final value means nothing, so
+residue_error_pct has its own row.
+
+The post script exits with 2, and prints nothing, when run.log,
+``ota_step_wave.txt`` or ``ota_step_noise.txt`` is missing, when a value it
+needs is missing, printed twice, garbled or not finite, when ngspice
+reported an error, when the waveform does not hold exactly three amplify
+phases in the order above, when a phase holds no step of the output or the
+drive, when the closed-loop gain is not positive, and when the noise groups
+do not add up to the total. The rows are judged by signoff.
+
+Rows
+----
+
+Each row is held at every corner and over 40 mismatch samples at tt (its
+_mc twin). Every row is named under the locked row whose part it guards, so
+the pending rows ``frontend:spec:settling*`` and ``frontend:spec:noise*``
+cover them until the layout of ota_core exists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - settling_ota_step
+     - full_settle_ns
+     - at most 16.5 ns, the 22 ns phase less room for the switches and extraction
+   * - settling_ota_step_residue
+     - residue_error_pct
+     - at most 1 %
+   * - settling_small_undershoot
+     - small_undershoot_pct
+     - at most 1 %
+   * - noise_ota_step
+     - noise_total_uv
+     - at most 135 uV, 150 uV less room for the phase-1 term
+
+``tests/test_ota_step.py`` runs the post script on a committed run and on
+synthetic waveforms. It holds a case just past each row in both senses, the
+worse-of-two pick of settling and of the residue error in both orders, a
+device outside every group, noise that does not add up, and missing and
+garbled input. It compares the kT/C figure with sqrt(2 k T (Cs + Cf + Cp))
+/ Cs at tt, and the closed-loop gain with Cs/Cf / (1 + 1/(A beta)), where A
+is ota_ac's dc_gain at tt and beta = Cf/(Cs + Cf + Cp).
+
+Results
+-------
+
+The figures below were made by these commands, run from the project root
+on the hand record (``design/ota_start.json``) and on ``netlists/cmfb.spice``
+as first committed with the cmfb cell::
+
+    signoff sim signoff/frontend.toml ota_step --schematic --corner tt --samples 0 -j 1
+    signoff sim signoff/frontend.toml ota_step --schematic --corner ss_cold --samples 0 -j 1
+    signoff sim signoff/frontend.toml ota_step --schematic --corner ff_hot --samples 0 -j 1
+
+One run took 31.5 s of CPU at tt, 40.4 s at ss_cold and 47.5 s at ff_hot
+(``/usr/bin/time`` around the command, post script included). The
+40-sample runs of the _mc rows were not made.
+
+.. list-table:: ota_step on the schematics of ota_core and cmfb
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - full_up_settle_ns
+     - 30.95
+     - 19.28
+     - 46.22
+   * - full_down_settle_ns
+     - 22.41
+     - 18.95
+     - 24.89
+   * - full_settle_ns
+     - 30.95
+     - 19.28
+     - 46.22
+   * - full_up_overshoot_pct
+     - 15.2
+     - 17.9
+     - 15.7
+   * - full_down_overshoot_pct
+     - 15.9
+     - 16.4
+     - 16.1
+   * - small_settle_ns
+     - 19.37
+     - 21.00
+     - 18.15
+   * - small_overshoot_pct
+     - 6.6
+     - 9.8
+     - 0.0
+   * - small_undershoot_pct
+     - 0.0
+     - 0.0
+     - 0.0
+   * - full_up_residue_v
+     - 0.722
+     - 0.712
+     - 0.725
+   * - full_down_residue_v
+     - -0.630
+     - -0.646
+     - -0.602
+   * - small_residue_v
+     - 0.0389
+     - 0.0499
+     - 0.0325
+   * - residue_error_pct
+     - 46.7
+     - 31.6
+     - 55.4
+   * - lowest_fold_v
+     - 0.339
+     - 0.247
+     - 0.461
+   * - cm_excursion_mv
+     - 842
+     - 640
+     - 1036
+   * - core_ma
+     - 1.131
+     - 1.124
+     - 1.132
+   * - closed_loop_gain
+     - 3.8995
+     - 3.8986
+     - 3.8994
+   * - main_noise_uv
+     - 92.2
+     - 80.6
+     - 101.2
+   * - pbooster_noise_uv
+     - 129.2
+     - 103.4
+     - 147.2
+   * - nbooster_noise_uv
+     - 14.2
+     - 10.8
+     - 18.6
+   * - rest_noise_uv
+     - 0.05
+     - 0.04
+     - 0.06
+   * - ota_noise_uv
+     - 159.3
+     - 131.6
+     - 179.6
+   * - ktc_uv
+     - 48.4
+     - 42.6
+     - 52.8
+   * - noise_total_uv
+     - 166.5
+     - 138.3
+     - 187.2
+
+The cmfb cell does not hold the output common mode in these runs. The
+output common mode leaves vocm by 0.64 V to 1.04 V during the measured
+phases, so the residues end 31 % to 55 % away from the closed-loop gain
+times the drive, and settling_ota_step_residue fails at every corner. The
+settling, overshoot and undershoot figures of these runs describe that
+failure and not the OTA, so settling_ota_step (missed) and
+settling_small_undershoot (met) say nothing yet. The operating point, .ac
+and .noise do not depend on the switching, and the noise figures stand.
+noise_ota_step is missed at every corner, by the PMOS-cascode boosters
+above all. Each row stands under its pending locked row.
