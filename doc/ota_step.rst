@@ -250,14 +250,14 @@ Results
 -------
 
 The figures below were made by these commands, run from the project root
-on the hand record (``design/ota_start.json``) and on ``netlists/cmfb.spice``
-as first committed with the cmfb cell::
+on the hand record (``design/ota_start.json``) and on the cmfb cell whose
+share switches on vcmfb are transmission gates::
 
     signoff sim signoff/frontend.toml ota_step --schematic --corner tt --samples 0 -j 1
     signoff sim signoff/frontend.toml ota_step --schematic --corner ss_cold --samples 0 -j 1
     signoff sim signoff/frontend.toml ota_step --schematic --corner ff_hot --samples 0 -j 1
 
-One run took 31.5 s of CPU at tt, 40.4 s at ss_cold and 47.5 s at ff_hot
+One run took 24.2 s of CPU at tt, 32.5 s at ss_cold and 32.4 s at ff_hot
 (``/usr/bin/time`` around the command, post script included). The
 40-sample runs of the _mc rows were not made.
 
@@ -269,65 +269,53 @@ One run took 31.5 s of CPU at tt, 40.4 s at ss_cold and 47.5 s at ff_hot
      - ss_cold
      - ff_hot
    * - full_up_settle_ns
-     - 30.95
-     - 19.28
-     - 46.22
+     - 16.39
+     - 15.77
+     - 16.78
    * - full_down_settle_ns
-     - 22.41
-     - 18.95
-     - 24.89
+     - 16.39
+     - 15.77
+     - 16.81
    * - full_settle_ns
-     - 30.95
-     - 19.28
-     - 46.22
+     - 16.39
+     - 15.77
+     - 16.81
    * - full_up_overshoot_pct
+     - 11.9
      - 15.2
-     - 17.9
-     - 15.7
+     - 11.4
    * - full_down_overshoot_pct
-     - 15.9
-     - 16.4
-     - 16.1
+     - 11.9
+     - 15.2
+     - 11.4
    * - small_settle_ns
-     - 19.37
-     - 21.00
-     - 18.15
+     - 11.78
+     - 10.86
+     - 12.87
    * - small_overshoot_pct
-     - 6.6
-     - 9.8
-     - 0.0
+     - 0.55
+     - 0.35
+     - 0.58
    * - small_undershoot_pct
-     - 0.0
-     - 0.0
-     - 0.0
-   * - full_up_residue_v
-     - 0.722
-     - 0.712
-     - 0.725
-   * - full_down_residue_v
-     - -0.630
-     - -0.646
-     - -0.602
-   * - small_residue_v
-     - 0.0389
-     - 0.0499
-     - 0.0325
+     - 0.38
+     - 4.75
+     - 0.36
    * - residue_error_pct
-     - 46.7
-     - 31.6
-     - 55.4
+     - 0.002
+     - 0.007
+     - 0.003
    * - lowest_fold_v
-     - 0.339
-     - 0.247
-     - 0.461
+     - 0.331
+     - 0.239
+     - 0.470
    * - cm_excursion_mv
-     - 842
-     - 640
-     - 1036
+     - 85.9
+     - 104.9
+     - 87.3
    * - core_ma
-     - 1.131
-     - 1.124
-     - 1.132
+     - 1.135
+     - 1.130
+     - 1.136
    * - closed_loop_gain
      - 3.8995
      - 3.8986
@@ -361,13 +349,15 @@ One run took 31.5 s of CPU at tt, 40.4 s at ss_cold and 47.5 s at ff_hot
      - 138.3
      - 187.2
 
-The cmfb cell does not hold the output common mode in these runs. The
-output common mode leaves vocm by 0.64 V to 1.04 V during the measured
-phases, so the residues end 31 % to 55 % away from the closed-loop gain
-times the drive, and settling_ota_step_residue fails at every corner. The
-settling, overshoot and undershoot figures of these runs describe that
-failure and not the OTA, so settling_ota_step (missed) and
-settling_small_undershoot (met) say nothing yet. The operating point, .ac
-and .noise do not depend on the switching, and the noise figures stand.
-noise_ota_step is missed at every corner, by the PMOS-cascode boosters
-above all. Each row stands under its pending locked row.
+On the hand record, settling_ota_step is met at tt (16.39 ns) and ss_cold
+(15.77 ns) with little room and missed at ff_hot (16.81 ns), with 11 % to
+15 % of overshoot on the full residue. settling_small_undershoot is missed
+at ss_cold (4.75 %). noise_ota_step is missed at every corner, by the
+PMOS-cascode boosters above all. Each row stands under its pending locked
+row.
+
+An earlier cmfb cell (``netlists/cmfb.spice`` of commit 3164e2f on
+i10-cmfb), whose bootstrapped share switches took their charge
+from vcmfb, let the output common mode leave vocm by 0.64 V to 1.04 V in
+this bench. Its residues ended 31 % to 55 % away from the closed-loop gain
+times the drive, and settling_ota_step_residue failed at every corner.

@@ -2,7 +2,7 @@
 
 run_log.txt, post_log.txt, ota_step_wave.txt and ota_step_noise.txt come from one run of
 `signoff sim signoff/frontend.toml ota_step --schematic --corner tt --samples 0 -j 1` on the hand
-record design/ota_start.json with netlists/cmfb.spice as first committed on i10-cmfb. They were
+record design/ota_start.json with netlists/cmfb.spice of commit ca9ded4 on i10-cmfb. They were
 written by `python3 tests/cases/ota_step/trim.py RUN_FOLDER`. It copies run.log and post.log as
 run_log.txt and post_log.txt (the project ignores *.log), keeps in the waveform every sample of the
 first 35 ns of each amplify phase and every fourth sample elsewhere, and keeps in the noise file
