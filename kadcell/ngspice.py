@@ -10,6 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "frontend.limits.toml"
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+# file-name stems of the resistor and capacitor corners in the combined library
+PARTS = {"typ": ("nom", "typical"), "low": ("low", "low"), "high": ("high", "high")}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # a name may hold spaces but no equals sign
@@ -50,6 +52,22 @@ def pick(names, path=LIMITS):
     return [table[name] for name in names]
 
 
+def corner_parts(name, path=LIMITS):
+    """The resistor and capacitor corners (typ, low or high) that a locked corner names."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SimulationError(f"cannot read the corners from {path}: {error}") from None
+    for entry in data.get("corner", []):
+        if entry.get("name") == name:
+            parts = {part: entry.get(part, "typ") for part in ("res", "cap")}
+            unknown = [value for value in parts.values() if value not in PARTS]
+            if unknown:
+                raise SimulationError(f"corner {name} in {path} names an unknown part corner {unknown[0]!r}")
+            return parts
+    raise SimulationError(f"unknown corner {name}")
+
+
 def model_library():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -58,6 +76,42 @@ def model_library():
     if not path.is_file():
         raise SimulationError(f"no model library at {path}")
     return path
+
+
+def model_header(process, res="typ", cap="typ", library=None):
+    """The library section of a process corner written out, each include with its full path, and its
+    resistor and capacitor files swapped for the corners named."""
+    library = Path(library) if library else model_library()
+    if res not in PARTS or cap not in PARTS:
+        raise SimulationError(f"unknown resistor or capacitor corner {res}/{cap}")
+    # the kit has rescap files for typical/typical and for low and high in every pairing, nothing else
+    if (res == "typ") != (cap == "typ"):
+        raise SimulationError(f"the kit has no models for res {res} with cap {cap}")
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise SimulationError(f"cannot read the model library {library}: {error.strerror or error}") from None
+    section = re.search(rf"^\.lib {re.escape(process)}\s*$(.*?)^\.endl", text, re.S | re.M)
+    if not section:
+        raise SimulationError(f"{library} has no section {process}")
+    swaps = {"parameters_res_nom": f"parameters_res_{PARTS[res][0]}",
+             "parameters_cap_nom": f"parameters_cap_{PARTS[cap][0]}",
+             "res_typical__cap_typical": f"res_{PARTS[res][1]}__cap_{PARTS[cap][1]}"}
+    lines = []
+    for line in section[1].splitlines():
+        if line.startswith(".include "):
+            name = line.split()[1]
+            for old, new in swaps.items():
+                name = name.replace(old, new)
+            path = library.parent / name
+            if not path.is_file():
+                raise SimulationError(f"the {process} section of {library} needs {path}, which does not exist")
+            lines.append(f".include {path}")
+        elif line.startswith(".param"):
+            lines.append(line)
+    if not any(line.startswith(".include") for line in lines):
+        raise SimulationError(f"the {process} section of {library} includes no model")
+    return "\n".join(lines)
 
 
 def run(text, folder, name="deck", allowed=FALLBACKS, init=()):

@@ -190,6 +190,7 @@ class OtaCore:
 
     name: str
     record: str = "design/ota_start.json"
+    compensated: bool = True
 
     def record_path(self):
         path = Path(self.record)
@@ -201,6 +202,8 @@ class OtaCore:
     def schematic(self):
         found = read_record(self.record_path())
         devices, capacitors = found["devices"], found["compensation"]
+        if not self.compensated:
+            capacitors = dict.fromkeys(capacitors)
         main, pbooster, nbooster = devices["main"], devices["pbooster"], devices["nbooster"]
         circuit = Subckt(self.name, self.ports())
 

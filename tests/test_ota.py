@@ -324,18 +324,6 @@ def test_bench_replica_parameters_are_read_correctly():
     assert params["fold_drop"] == pytest.approx(0.3)
 
 
-def model_header(process):
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    section = re.search(rf"^\.lib {process}\s*$(.*?)^\.endl", library.read_text(), re.S | re.M)[1]
-    lines = []
-    for line in section.splitlines():
-        if line.startswith(".include "):
-            lines.append(f".include {library.parent / line.split()[1]}")
-        elif line.startswith(".param"):
-            lines.append(line)
-    return "\n".join(lines)
-
-
 def run_bench(folder, extra="", record=RECORD, edit=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
@@ -345,7 +333,7 @@ def run_bench(folder, extra="", record=RECORD, edit=None):
     body = ngspice.bench_text(DECK).split("\n", 1)[1].replace("\n.end\n", "\n")
     if edit:
         body = edit(body)
-    (folder / "deck.sp").write_text(f"* ota_ac under test\n{model_header('tt')}\n.temp 27\n.param vdd=1.8\n"
+    (folder / "deck.sp").write_text(f"* ota_ac under test\n{ngspice.model_header('tt')}\n.temp 27\n.param vdd=1.8\n"
                                     f"{netlist}{body}{extra}\n.end\n")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
                             env=dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1"))

@@ -1,11 +1,10 @@
 import math
-import re
 import sys
 from pathlib import Path
 
 import pytest
 
-from kadcell import devices, ngspice, sizing
+from kadcell import devices, ngspice, ota_step_run, sizing
 from kadcell.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -499,129 +498,31 @@ def test_constants_script_that_cannot_run_exits_2(monkeypatch, tmp_path, capsys)
 
 # booster noise in the amplify connection
 
-BOOSTER_PREFIXES = {"pbooster": "xpb_", "nbooster": "xnb_"}
-
-
-def amplify_noise_deck(capacitors, load):
-    """ota_core from the record in the amplify connection with ideal capacitors of the hand budget at tt
-    (the input devices' own gates stand in for their part of Cp), an ideal common-mode loop, the summing
-    nodes held at vcmi through 1 GH from the outputs, and .noise of the differential output from 1 kHz
-    to 10 GHz with every device's share."""
-    body = ngspice.bench_text(ROOT / "benches" / "ota_bias.inc")
-    lines = [
-        "* booster noise of ota_core in the amplify connection, tt",
-        f".lib \"{models()}\" tt",
-        ".temp 27",
-        ".param vdd=1.8",
-        NETLIST.read_text(),
-        body,
-        "Xdut inp inn outp outn vcmfb vbn vbp vbp_boost vbp_casc_boost vref_fold vref_sink vdd vss ota_core",
-        "Vdd vdd 0 {vdd}",
-        "Vss vss 0 0",
-        "Vocm vocm 0 {vocm}",
-        "Bcmfb vcmfb 0 V = 0.9 + 0.9*tanh(1000*((v(outp) + v(outn))/2 - v(vocm)))",
-        "Vinp drivep 0 dc 0 ac 0.5",
-        "Vinn driven 0 dc 0 ac 0.5 180",
-    ]
-    for side, inp, out in (("p", "inp", "outp"), ("n", "inn", "outn")):
-        lines += [
-            f"Cs{side} drive{side} {inp} {capacitors['cs_f']:.6g}",
-            f"Cf{side} {out} {inp} {capacitors['cf_f']:.6g}",
-            f"Cp{side} {inp} 0 {capacitors['cp_f']:.6g}",
-            f"Cload{side} {out} 0 {load:.6g}",
-            f"Lhold{side} {out} back{side} 1G",
-            f"Vshift{side} {inp} back{side} {{vcmi-vocm}}",
-        ]
-    lines += [
-        ".nodeset v(outp)=0.75 v(outn)=0.75 v(inp)=1.0 v(inn)=1.0 v(vcmfb)=0.68",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "ac lin 1 1e5 1e5",
-        "let closed_gain = abs(v(outp) - v(outn))",
-        "print closed_gain",
-        "noise v(outp,outn) Vinp dec 20 1k 10G 1",
-        "print all",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
-
-
-def device_noise(output):
-    """Integrated output noise of every transistor in V^2, keyed by its instance. ngspice prints each
-    device's integrated share in V rms, besides the share of each of its noise sources."""
-    found = {}
-    pattern = rf"^onoise_total\.m\.(\S+)\.msky130_fd_pr__[np]fet_01v8\s*=\s*({ngspice.NUMBER})\s*$"
-    for name, value in re.findall(pattern, output, re.M):
-        if name in found:
-            raise SimulationError(f"noise of {name} printed twice")
-        found[name] = float(value) ** 2
-    if not found:
-        raise SimulationError("ngspice printed no device noise")
-    return found
-
-
-def booster_shares(output):
-    """Total OTA noise and each booster's share, referred to the stage input by the closed-loop gain, in uV."""
-    values = ngspice.figures(output, ["closed_gain", "onoise_total"])
-    shares = device_noise(output)
-    gain = values["closed_gain"]
-    found = {"total_uv": 1e6 * values["onoise_total"] / gain, "sum_uv": 1e6 * math.sqrt(sum(shares.values())) / gain}
-    for group, prefix in BOOSTER_PREFIXES.items():
-        found[f"{group}_uv"] = 1e6 * math.sqrt(sum(value for name, value in shares.items()
-                                                   if name.startswith(f"xdut.{prefix}"))) / gain
-    return found
-
-
 @pytest.fixture(scope="module")
-def amplify_run(hand, tmp_path_factory):
-    design, results, limits, ops = hand
-    capacitors = dict(results["tt"]["capacitors"])
-    capacitors["cp_f"] -= ops[("main", "pair")].cgg
-    text = amplify_noise_deck(capacitors, sizing.LOAD + sizing.CMFB_CAP)
-    return booster_shares(ngspice.run(text, tmp_path_factory.mktemp("amplify_noise"), "amplify_noise"))
+def step_run(tmp_path_factory):
+    """ota_step at tt on the hand record, as signoff runs it."""
+    corner = ngspice.pick(["tt"])[0]
+    folder = tmp_path_factory.mktemp("ota_step_tt")
+    figures = ota_step_run.run_corner("ota_step", ROOT / ota_step_run.RECORD, corner, folder)
+    return {name: values[0] for name, values in figures.items()}
 
 
-def test_device_shares_add_up_to_the_total(amplify_run):
-    assert amplify_run["sum_uv"] == pytest.approx(amplify_run["total_uv"], rel=0.01)
+def test_device_shares_add_up_to_the_total(step_run):
+    shares = [step_run[f"{group}_noise_uv"] for group in ("main", "pbooster", "nbooster", "rest")]
+    assert math.sqrt(sum(share ** 2 for share in shares)) == pytest.approx(step_run["ota_noise_uv"], rel=0.01)
 
 
 BOOSTER_NOISE_MISS = pytest.mark.xfail(strict=True, reason=(
     "the hand sink-node capacitance carries the 0.75 fF/um drain allowance of the sink and of the wide "
-    "NMOS-cascode booster input, which the schematic lacks, so the hand term is about 1.8 times the .noise "
+    "NMOS-cascode booster input, which the schematic lacks, so the hand term is about 1.7 times ota_step's "
     "share; listed as open:miss:hand_nbooster_noise"))
 
 
 @pytest.mark.parametrize("group", ["pbooster", pytest.param("nbooster", marks=BOOSTER_NOISE_MISS)])
-def test_booster_noise_against_noise(hand, amplify_run, group, compared):
+def test_booster_noise_against_noise(hand, step_run, group, compared):
     # 0.6 to 1.6 catches a factor of 2 either way
     design, results, limits, ops = hand
-    calculated, simulated = results["tt"]["noise"][f"{group}_uv"], amplify_run[f"{group}_uv"]
-    compared(f"{group} noise, amplify connection", calculated, simulated, "uV", "0.6 to 1.6")
+    calculated, simulated = results["tt"]["noise"][f"{group}_uv"], step_run[f"{group}_noise_uv"]
+    compared(f"{group} noise, ota_step at tt", calculated, simulated, "uV", "0.6 to 1.6",
+             names=("hand", "ota_step"))
     assert 0.6 < calculated / simulated < 1.6
-
-
-@pytest.mark.parametrize("text, message", [
-    ("closed_gain = 3.9\nonoise_total = 4e-4\n", "no device noise"),
-    ("closed_gain = 3.9\nonoise_total = 4e-4\nonoise_total.m.xdut.xpair_p.msky130_fd_pr__nfet_01v8 = 1e-4\n"
-     "onoise_total.m.xdut.xpair_p.msky130_fd_pr__nfet_01v8 = 1e-4\n", "printed twice"),
-    ("onoise_total.m.xdut.xpair_p.msky130_fd_pr__nfet_01v8 = 1e-4\n", "missing"),
-])
-def test_booster_shares_refuse_a_missing_or_garbled_output(text, message):
-    with pytest.raises(SimulationError, match=message):
-        booster_shares(text)
-
-
-def test_booster_shares_on_paper():
-    text = ("closed_gain = 4.0\nonoise_total = 5e-4\n"
-            "onoise_total.m.xdut.xpair_p.msky130_fd_pr__nfet_01v8 = 4e-4\n"
-            "onoise_total.m.xdut.xpb_input_out_p.msky130_fd_pr__nfet_01v8 = 2.4e-4\n"
-            "onoise_total.m.xdut.xpb_sink_out_p.msky130_fd_pr__nfet_01v8 = 1.8e-4\n"
-            "onoise_total.m.xdut.xpb_sink_out_p.msky130_fd_pr__nfet_01v8.id = 1.8e-4\n"
-            "onoise_total.m.xdut.xnb_load_out_p.msky130_fd_pr__nfet_01v8 = 1e-4\n")
-    found = booster_shares(text)
-    assert found["pbooster_uv"] == pytest.approx(1e6 * 3e-4 / 4)
-    assert found["nbooster_uv"] == pytest.approx(1e6 * 1e-4 / 4)
-    assert found["total_uv"] == pytest.approx(125.0)
