@@ -361,3 +361,215 @@ i10-cmfb), whose bootstrapped share switches took their charge
 from vcmfb, let the output common mode leave vocm by 0.64 V to 1.04 V in
 this bench. Its residues ended 31 % to 55 % away from the closed-loop gain
 times the drive, and settling_ota_step_residue failed at every corner.
+
+Runs outside signoff
+--------------------
+
+``python3 -m kadcell.ota_step_run`` runs ota_step, or ota_ac with
+``--bench ota_ac``, on a sizing record given with ``--record`` (default
+``design/ota_start.json``) at the corners given with ``--corners``
+(default tt). The deck of each corner is assembled as signoff assembles it:
+the process section of the kit's combined library with the corner's
+resistor and capacitor files, the corner's temperature and {vdd}, ota_core
+netlisted from the record, every other cell that the bench instantiates
+from ``netlists/`` with its subcells, and the testbench through
+``kadcell.ngspice.bench_text``. ngspice runs it on one thread with
+``set ngbehavior=hsa``, and the post script of ota_step then reads the run
+folder through SIGNOFF_DIR. Each corner has its own run folder under
+``build/runs/BENCH`` (``--folder`` moves it), and ``--jobs`` runs up to
+three corners at once.
+
+``--no-compensation`` netlists ota_core without the record's booster
+compensation capacitors. The record is not changed, and the netlist used is
+written as ``ota_core.spice`` into each run folder. The bias block keeps
+the replica sizes and levels of ``benches/ota_bias.inc``, which follow the
+committed record, so another record must agree with that file.
+
+The figures of each corner are printed and judged against the rows of
+``signoff/frontend.toml`` and its locked limits that hold at that corner
+without mismatch samples. The exit status is 0 when every value meets its
+row, 1 when one does not, and 2 when a record, corner, cell netlist or row
+cannot be read, or ngspice or the post script fails. A row whose figure
+was not printed also gives 2.
+
+On the hand record at tt, the runner and
+``signoff sim signoff/frontend.toml ota_step --schematic --corner tt --samples 0 -j 1``
+agree in every printed digit of full_settle_ns (11.588 ns),
+noise_total_uv (124.8 uV), pbooster_noise_uv (30.668 uV),
+nbooster_noise_uv (18.509 uV), main_noise_uv (109.33 uV) and ota_noise_uv
+(115.05 uV). small_undershoot_pct reads 1.6305e-05 % against 1.6335e-05 %,
+a difference in the waveform's last digits. The same signoff command at
+ss_cold and ff_hot gives full_settle_ns of 10.433 and 12.471 ns and
+noise_total_uv of 108.54 and 139.22 uV, against 10.433, 12.471, 108.54 and
+139.21 from the runner. At ff_hot small_undershoot_pct is 6.2e-07 % from
+signoff and 2.7e-07 % from the runner, both far below any resolution of the
+run. ota_ac by signoff at ss_cold and ff_hot gives the same pbooster_hz,
+nbooster_hz, pole2_hz and dc_gain values as the runner in every printed
+digit.
+
+Booster compensation
+--------------------
+
+The hand record places a cap_mim_m3_1 from each booster output to vss:
+8.76/8.76 um (159 fF) at each PMOS-cascode booster output and 12.63/12.63 um
+(327 fF) at each NMOS-cascode booster output. By the rule of the
+architecture (section OTA), such a capacitor is accepted where ota_step
+shows both steps settling within their rows with it at all three corners.
+
+The figures below were made by ``make compensation``, which runs::
+
+    python3 -m kadcell.ota_step_run --bench ota_step --corners tt,ss_cold,ff_hot --jobs 2
+    python3 -m kadcell.ota_step_run --bench ota_ac --corners tt,ss_cold,ff_hot --jobs 2
+    python3 -m kadcell.ota_step_run --bench ota_step --corners tt,ss_cold,ff_hot --jobs 2 --no-compensation
+    python3 -m kadcell.ota_step_run --bench ota_ac --corners tt,ss_cold,ff_hot --jobs 2 --no-compensation
+
+The ota_step rows come from the first and third command, the ota_ac rows
+(pbooster_hz and below) from the second and fourth. The whole target took
+3.7 minutes of CPU. "With" is the hand record as it stands, "without" the
+same record netlisted with ``--no-compensation``. A value below 0.001 % is
+given as < 0.001.
+
+.. list-table:: ota_step and ota_ac on the hand record with and without the booster capacitors
+   :header-rows: 1
+
+   * - Figure
+     - tt, with
+     - tt, without
+     - ss_cold, with
+     - ss_cold, without
+     - ff_hot, with
+     - ff_hot, without
+   * - full_up_settle_ns
+     - 11.59
+     - 59.89
+     - 10.43
+     - 40.30
+     - 12.47
+     - 34.07
+   * - full_down_settle_ns
+     - 11.59
+     - 59.90
+     - 10.43
+     - 40.30
+     - 12.47
+     - 34.07
+   * - full_up_overshoot_pct
+     - < 0.001
+     - 1.75
+     - < 0.001
+     - 0.66
+     - < 0.001
+     - 0.88
+   * - full_down_overshoot_pct
+     - < 0.001
+     - 1.77
+     - < 0.001
+     - 0.66
+     - < 0.001
+     - 0.88
+   * - small_settle_ns
+     - 11.26
+     - 59.98
+     - 10.04
+     - 30.53
+     - 12.17
+     - 45.43
+   * - small_overshoot_pct
+     - < 0.001
+     - 9.34
+     - < 0.001
+     - 1.43
+     - < 0.001
+     - 2.12
+   * - small_undershoot_pct
+     - < 0.001
+     - 11.61
+     - < 0.001
+     - 3.18
+     - < 0.001
+     - 3.86
+   * - residue_error_pct
+     - 0.003
+     - 2.27
+     - 0.010
+     - 0.057
+     - 0.004
+     - 0.181
+   * - main_noise_uv
+     - 109.3
+     - 114.3
+     - 96.6
+     - 100.5
+     - 119.2
+     - 125.4
+   * - pbooster_noise_uv
+     - 30.7
+     - 130.1
+     - 20.7
+     - 87.8
+     - 42.4
+     - 133.3
+   * - nbooster_noise_uv
+     - 18.5
+     - 29.6
+     - 14.2
+     - 24.3
+     - 23.9
+     - 35.9
+   * - noise_total_uv
+     - 124.8
+     - 182.2
+     - 108.5
+     - 142.1
+     - 139.2
+     - 193.8
+   * - pbooster_hz (MHz)
+     - 197
+     - 629
+     - 187
+     - 635
+     - 201
+     - 598
+   * - nbooster_hz (MHz)
+     - 211
+     - 499
+     - 231
+     - 572
+     - 203
+     - 459
+   * - crossover_hz (MHz)
+     - 98.1
+     - 99.5
+     - 112.3
+     - 113.5
+     - 88.3
+     - 90.6
+   * - pole2_hz (MHz)
+     - 1743
+     - 1743
+     - 1946
+     - 1946
+     - 1562
+     - 1562
+
+With the capacitors, the full residue settles in 10.4 to 12.5 ns against
+the 16.5 ns of settling_ota_step, and the 73 mV step undershoots by less than
+0.001 % against the 1 % of settling_small_undershoot, at all three
+corners. The hand record's capacitors are therefore kept by the rule.
+
+Without them, each booster's unity-gain frequency rises to between 459 and
+635 MHz. It still lies between the loop crossover and pole2_hz, so the
+bandwidth window of ota_ac holds either way and does not decide. The closed
+loop, however, rings: the full residue takes 34 to 60 ns and the small step
+undershoots by 3.2 % to 11.6 %. At tt neither step settles within the 60 ns
+hold at all (59.9 ns is the whole hold), so the final value is read while
+the output still rings and residue_error_pct misses its row as well.
+
+The capacitors also limit the band in which booster noise reaches the
+output. Without them, the PMOS-cascode booster's share rises from 30.7 to
+130.1 uV at tt and noise_total_uv misses noise_ota_step at every corner.
+With them, noise_total_uv is met at tt (124.8 uV) and ss_cold (108.5 uV)
+and missed at ff_hot (139.2 uV against 135 uV). The capacitor rule does not
+cover that row, which stands under the pending row frontend:spec:noise*.
+None of these runs has mismatch samples, so the 40-sample rows were not
+run.
