@@ -1,6 +1,7 @@
 """Every cell that the project builds, at the sizes it signs off."""
 
 from kadcell.cascode_mirror import CascodeMirror
+from kadcell.cmfb import Cmfb
 from kadcell.guard_ring import GuardRingCell
 from kadcell.input_pair import InputPair
 from kadcell.mim_array import MimArray
@@ -23,6 +24,7 @@ CELLS = [
     MimArray("mim_array_small", "design/arrays/mim_array_small.map", unit=2.0),
     MimArray("mim_array_large", "design/arrays/mim_array_large.map", unit=10.0),
     OtaCore("ota_core", "design/ota_start.json"),
+    Cmfb("cmfb", unit=3.6, switch="bootstrap_switch_small"),
     BootstrapSwitch("bootstrap_switch", w=16.0, boost=14.0, drive=2.0),
     BootstrapSwitch("bootstrap_switch_small", w=1.0, boost=4.0, drive=0.5),
     BootstrapSwitch("bootstrap_switch_large", w=32.0, boost=24.0, drive=4.0),

@@ -26,6 +26,12 @@ class Subckt:
             line += f" m={m}"
         self.devices.append(line)
 
+    def instance(self, name, cell, nets):
+        for net in nets:
+            if not net:
+                raise ValueError(f"{self.name}.{name} has an unnamed terminal")
+        self.devices.append(f"X{name} {' '.join(nets)} {cell}")
+
     def text(self, origin):
         lines = [f"* {self.name}, written by {origin}", f".subckt {self.name} {' '.join(self.ports)}"]
         lines += self.devices

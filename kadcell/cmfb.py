@@ -1,0 +1,77 @@
+"""Two-phase switched-capacitor common-mode feedback of the OTA core."""
+
+import math
+from dataclasses import dataclass
+
+from kadcell.spice import Subckt
+
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+MIM_MIN = 2.0
+MIM_MAX = 30.0
+
+PORTS = ["outp", "outn", "vocm", "vcm_bias", "vcmfb", "phi1", "phi2", "vdd", "vss"]
+SWITCH_PORTS = ("vin", "out", "phi", "vdd", "vss")
+
+# Cc is this many units of Ccm's size, so Ccm/Cc is exact whatever the process does to the unit
+CC_UNITS = 4
+
+
+class SizeError(ValueError):
+    pass
+
+
+def _side(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise SizeError(f"{where} must be a positive number of um, not {value!r}")
+    nm = value * 1000
+    if abs(nm - round(nm)) > 1e-6 or round(nm) % 5:
+        raise SizeError(f"{where} = {value} um is off the 5 nm grid")
+    if not MIM_MIN <= value <= MIM_MAX:
+        raise SizeError(f"{where} = {value} um is outside the kit's {MIM_MIN:g} um to {MIM_MAX:g} um")
+    return float(value)
+
+
+@dataclass
+class Cmfb:
+    """Schematic-only cell: it has no layout method, so the builder writes its netlist alone.
+
+    unit is the side in um of the square MiM of one Ccm; each Cc is CC_UNITS
+    such units in parallel. switch names the bootstrapped switch cell used
+    for every switch.
+    """
+
+    name: str
+    unit: float = 3.6
+    switch: str = "bootstrap_switch_small"
+
+    def __post_init__(self):
+        _side(self.unit, f"{self.name}: unit")
+        if not isinstance(self.switch, str) or not self.switch.strip():
+            raise SizeError(f"{self.name}: switch must name a bootstrapped switch cell, not {self.switch!r}")
+
+    def ports(self):
+        return list(PORTS)
+
+    def schematic(self):
+        side = _side(self.unit, f"{self.name}: unit")
+        circuit = Subckt(self.name, self.ports())
+
+        def switch(name, vin, out, phase):
+            circuit.instance(name, self.switch, [vin, out, phase, "vdd", "vss"])
+
+        for suffix, output in (("p", "outp"), ("n", "outn")):
+            plate_out, plate_ctl = f"ccm_out_{suffix}", f"ccm_ctl_{suffix}"
+
+            # top plates on vcmfb, bottom plates on the driven side
+            for index in range(CC_UNITS):
+                circuit.mim(f"cc_{suffix}{index}", MIM, "vcmfb", output, side, side)
+            circuit.mim(f"ccm_{suffix}", MIM, plate_ctl, plate_out, side, side)
+
+            # phase 1: Ccm across Cc
+            switch(f"share_out_{suffix}", output, plate_out, "phi1")
+            switch(f"share_ctl_{suffix}", "vcmfb", plate_ctl, "phi1")
+
+            # phase 2: Ccm charged to vocm - vcm_bias
+            switch(f"charge_out_{suffix}", "vocm", plate_out, "phi2")
+            switch(f"charge_ctl_{suffix}", "vcm_bias", plate_ctl, "phi2")
+        return circuit
