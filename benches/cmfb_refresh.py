@@ -212,7 +212,7 @@ def refresh(quiet, moved, error, node):
     step_quiet = quiet["vcmfb_1"] - quiet["vcmfb_0"]
     step_moved = moved["vcmfb_1"] - moved["vcmfb_0"]
     target = error - (moved["vcmfb_0"] - quiet["vcmfb_0"])
-    if target == 0:
+    if abs(target) < 1e-6:
         raise BenchError("the two runs start vcmfb at error apart, so there is no error to remove")
     return {"fraction": (step_moved - step_quiet) / target, "drift": step_quiet, "lost": -step_quiet * node,
             "start": quiet["vcmfb_0"]}

@@ -16,18 +16,18 @@ SWITCH_PORTS = ("vin", "out", "phi", "vdd", "vss")
 CC_UNITS = 4
 
 
-class SizeError(ValueError):
+class CmfbError(ValueError):
     pass
 
 
 def _side(value, where):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise SizeError(f"{where} must be a positive number of um, not {value!r}")
+        raise CmfbError(f"{where} must be a positive number of um, not {value!r}")
     nm = value * 1000
     if abs(nm - round(nm)) > 1e-6 or round(nm) % 5:
-        raise SizeError(f"{where} = {value} um is off the 5 nm grid")
+        raise CmfbError(f"{where} = {value} um is off the 5 nm grid")
     if not MIM_MIN <= value <= MIM_MAX:
-        raise SizeError(f"{where} = {value} um is outside the kit's {MIM_MIN:g} um to {MIM_MAX:g} um")
+        raise CmfbError(f"{where} = {value} um is outside the kit's {MIM_MIN:g} um to {MIM_MAX:g} um")
     return float(value)
 
 
@@ -47,13 +47,26 @@ class Cmfb:
     def __post_init__(self):
         _side(self.unit, f"{self.name}: unit")
         if not isinstance(self.switch, str) or not self.switch.strip():
-            raise SizeError(f"{self.name}: switch must name a bootstrapped switch cell, not {self.switch!r}")
+            raise CmfbError(f"{self.name}: switch must name a bootstrapped switch cell, not {self.switch!r}")
 
     def ports(self):
         return list(PORTS)
 
+    def switch_cell(self):
+        from kadcell import catalog
+        from kadcell.switches import BootstrapSwitch
+
+        try:
+            cell = catalog.find(self.switch)
+        except KeyError:
+            raise CmfbError(f"{self.name}: no switch cell named {self.switch!r} in the catalog") from None
+        if not isinstance(cell, BootstrapSwitch) or tuple(cell.ports) != SWITCH_PORTS:
+            raise CmfbError(f"{self.name}: {self.switch} is not a bootstrapped switch with ports {' '.join(SWITCH_PORTS)}")
+        return cell
+
     def schematic(self):
         side = _side(self.unit, f"{self.name}: unit")
+        self.switch_cell()
         circuit = Subckt(self.name, self.ports())
 
         def switch(name, vin, out, phase):
