@@ -2,7 +2,7 @@
 
 kadcell is a Python library of SKY130 layout primitives. Each primitive is a class that takes its sizes and writes two views from one description: a Magic Tcl script that draws the layout and a SPICE subcircuit that serves as the LVS schematic. The first block built from them will be the front-end stage of a 12-bit pipeline ADC, a 3-bit non-flip-around MDAC with an inter-stage gain of 3.9, calibrated in the digital domain from the histogram of a Gaussian-noise input.
 
-The primitives drawn so far are the guard ring, the interdigitated input pair, the cascoded current mirror, the common-centroid MiM capacitor array, the bootstrapped switch and the bottom-plate switch. Each is clean in DRC and LVS inside sign-off at the stage's size and at a small and a large size ([doc/primitives.rst](doc/primitives.rst)). The matching of the input pair and of the capacitor array is judged on the drawn GDS by `python3 -m kadcell.pair_centroid` and `python3 -m kadcell.array_centroid`, and the guard rings by the KLayout deck `rules/guard_ring.lydrc`. The OTA core exists as a schematic written from its hand sizing record ([doc/hand_sizing.rst](doc/hand_sizing.rst)), and its open-loop testbench `ota_ac` runs on that schematic ([doc/ota.rst](doc/ota.rst)). The OTA layout, the CMFB, the bias block and the stage itself are listed as open items in `signoff/pending`.
+The primitives drawn so far are the guard ring, the interdigitated input pair, the cascoded current mirror, the common-centroid MiM capacitor array, the bootstrapped switch and the bottom-plate switch. Each is clean in DRC and LVS inside sign-off at the stage's size and at a small and a large size ([doc/primitives.rst](doc/primitives.rst)). The matching of the input pair and of the capacitor array is judged on the drawn GDS by `python3 -m kadcell.pair_centroid` and `python3 -m kadcell.array_centroid`, and the guard rings by the KLayout deck `rules/guard_ring.lydrc`. The OTA core exists as a schematic written from its hand sizing record ([doc/hand_sizing.rst](doc/hand_sizing.rst)), and its open-loop testbench `ota_ac` runs on that schematic ([doc/ota.rst](doc/ota.rst)). The switched-capacitor CMFB exists as a schematic, with a testbench of its refresh ([doc/cmfb.rst](doc/cmfb.rst)). The OTA and CMFB layouts, the bias block and the stage itself are listed as open items in `signoff/pending`.
 
 ## Set-up
 
@@ -63,7 +63,7 @@ Each size that the project signs off is an entry of `CELLS` in `kadcell/catalog.
 | `rules/guard_ring.lydrc` | the project's KLayout rule deck for guard rings around the input pair |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest tests, with planted faults under `tests/faults/` |
-| `doc/` | reference pages: the primitives, the design review, the rules for parts not built yet, the OTA, the hand sizing, and the mirror and switch testbenches |
+| `doc/` | reference pages: the primitives, the design review, the rules for parts not built yet, the OTA, the CMFB, the hand sizing, and the mirror and switch testbenches |
 | `design/` | design data with the scripts that write it: the group maps of the capacitor arrays and their measured capacitances, and the OTA sizing record |
 | `benches/` | ngspice decks run on extracted netlists, or on the schematic where a cell has no layout yet |
 | `build/` | generated Tcl, Magic cells, GDS and logs (not committed) |
