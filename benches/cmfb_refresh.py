@@ -159,9 +159,12 @@ def switch_deck(switch_name, switch_netlist, corner, level):
         "run",
         f"meas tran integral_in integ i(vin) from={START / 2:g} to={START / 2 + PERIOD:g}",
         f"meas tran integral_out integ i(vout) from={START / 2:g} to={START / 2 + PERIOD:g}",
+        f"meas tran early_in integ i(vin) from={START / 2:g} to={START + PHASE / 2:g}",
+        f"meas tran early_out integ i(vout) from={START / 2:g} to={START + PHASE / 2:g}",
         "let charge_in = integral_in",
         "let charge_out = integral_out",
-        "print charge_in charge_out",
+        "let charge_on = early_in + early_out",
+        "print charge_in charge_out charge_on",
         ".endc",
         ".end",
         "",
@@ -237,9 +240,10 @@ def run(folder, corner_name="tt", cell_name="cmfb"):
     control = control_load(folder / "gate", corner)
     output = ngspice.run(switch_deck(switch.name, switch_netlist, corner, control["vcm_bias"]), folder / "switch",
                          "deck", init=INIT)
-    charge = ngspice.read(output, ["charge_in", "charge_out"])
+    charge = ngspice.read(output, ["charge_in", "charge_out", "charge_on"])
     # a positive current flows into the source's positive terminal, so the cell draws minus the integral
     drawn = -(charge["charge_in"] + charge["charge_out"])
+    drawn_on = -charge["charge_on"]
 
     names = [f"vcmfb_{index}" for index in range(len(samples()))]
     load = control["load"]
@@ -250,7 +254,8 @@ def run(folder, corner_name="tt", cell_name="cmfb"):
     node = 2 * sizes["cc"] + 2 * sizes["ccm"] + load
     found = refresh(runs["quiet"], runs["moved"], ERROR, node)
     summary = {"corner": corner_name, "error_v": ERROR, **sizes, "control": control, "node": node,
-               "switch_drawn": drawn, "switches_on_vcmfb": switches_on(cell, "vcmfb"),
+               "switch_drawn": drawn, "switch_drawn_on": drawn_on,
+               "switches_on_vcmfb": switches_on(cell, "vcmfb"),
                "hand": hand_fraction(sizes["ccm"], sizes["cc"], load), **found,
                "offset": found["lost"] / (2 * sizes["ccm"])}
     (folder / "figures.json").write_text(json.dumps(summary, indent=1) + "\n")
@@ -294,7 +299,7 @@ def main(argv=None):
           f"at {control['finger_current'] * 1e6:.3g} uA, cgg total = {control['load'] * 1e15:.1f} fF, "
           f"vcm_bias = {control['vcm_bias']:.4f} V")
     print(f"{summary['switch_drawn'] * 1e15:.2f} fC drawn by one {catalog.find('cmfb').switch} a cycle with both "
-          f"terminals at vcm_bias")
+          f"terminals at vcm_bias, {summary['switch_drawn_on'] * 1e15:.2f} fC of it while on")
     print(f"removed a cycle = {100 * summary['fraction']:.3f} %, hand {100 * summary['hand']:.3f} %")
     print(f"with no error vcmfb moves {1e3 * summary['drift']:+.2f} mV a cycle, {summary['lost'] * 1e15:.1f} fC "
           f"lost from {summary['node'] * 1e15:.0f} fF ({summary['switches_on_vcmfb']} switches on vcmfb)")

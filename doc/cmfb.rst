@@ -35,7 +35,7 @@ Ports
    * - vocm
      - output common-mode target, 0.75 V
    * - vcm_bias
-     - nominal control bias, the sink gate voltage at vocm (0.6875 V at tt)
+     - nominal control bias, the sink gate voltage at the record's sink current (0.6875 V at tt)
    * - vcmfb
      - control node, to the sink gates of ota_core
    * - phi1, phi2
@@ -77,8 +77,8 @@ parameters. The unit has s = 3.6 um.
      - 23.78
      - 95.1
 
-The nominal Cc lies within the 100 fF of CMFB load a side that the hand
-sizing allows plus 20 %. The top plates face vcmfb and the bottom plates,
+The nominal Cc is 12.5 % above the 100 fF of CMFB load a side that the
+hand sizing allows (CMFB_CAP in ``kadcell/sizing.py``). The top plates face vcmfb and the bottom plates,
 with their larger parasitic capacitance, face the driven side (the outputs,
 vocm), so the bottom-plate parasitics never load the control node.
 
@@ -103,8 +103,7 @@ Switches
 Every switch is the library cell bootstrap_switch_small (1 um/0.15 um,
 4 um boost capacitor), on while its clock is high. vcmfb, vcm_bias and
 every plate of Ccm lie near 0.7 V, where the architecture requires a
-bootstrapped switch (section Switches). At 28 fF the smallest cell settles
-its plate many times over within 22 ns.
+bootstrapped switch (section Switches).
 
 The cell charges the bottom plate of its boost capacitor from vin when it
 turns on and grounds it again when it turns off, so vin is put on the
@@ -175,7 +174,7 @@ The figures below were made by::
      -
    * - charge lost from vcmfb
      - 95.9 fC a cycle
-     - 94.2 fC (two switches, 47.1 fC each alone)
+     - 94.2 fC (two switches, 47.1 fC each alone, 15.6 fC of it at turn-on)
    * - output offset that would replace it
      - +1705 mV
      - at most 10 mV
@@ -187,11 +186,11 @@ Charge drawn from the control node
 ----------------------------------
 
 The cell does not hold the output common mode. Each bootstrap_switch_small
-on vcmfb draws 47.1 fC a cycle from it at tt. About 16 fC charges the boost
-capacitor's bottom plate at turn-on. The rest flows at turn-off, when adown
-grounds the bottom plate while the gate is still boosted, and the input
-device of the cell conducts from vin to ground for about 0.4 ns until the
-gate discharge four stages later turns it off. Each cycle vcmfb therefore
+on vcmfb draws 47.1 fC a cycle from it at tt. 15.6 fC of that charges the
+boost capacitor's bottom plate at turn-on. The other 31.5 fC flows at
+turn-off, when adown grounds the bottom plate while the gate is still
+boosted, and the input device of the cell conducts from vin to ground
+until the gate discharge, four stages later, turns it off. Each cycle vcmfb therefore
 loses about 96 fC, and in the common-mode loop only an output offset of
 lost/(2 Ccm), about 1.7 V, would bring that charge back through Ccm. The
 case stays in ``tests/test_cmfb.py`` as an expected failure
