@@ -29,6 +29,7 @@ ERROR = 0.2
 TOLERANCE = 0.10
 # output common-mode error at the measured cycle, a project row of the architecture
 OFFSET_LIMIT = 0.010
+# cap_mim_m3_1 at nominal capacitor parameters: F/um2 and the growth of each side in um
 MIM_AREA = 2e-15
 MIM_GROWTH = 0.15
 
@@ -290,7 +291,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         summary = run(ROOT / args.out, args.corner)
-    except (BenchError, OSError) as error:
+    except (BenchError, OSError, ValueError) as error:
         print(f"cmfb_refresh: {error}", file=sys.stderr)
         return 2
     control = summary["control"]
