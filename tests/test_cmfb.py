@@ -203,3 +203,18 @@ def test_lost_charge_against_one_switch(refresh_run, compared):
                    "and the two on vcmfb take about 96 fC from it, which only a 1.7 V output offset would replace")
 def test_control_node_keeps_its_charge(refresh_run):
     assert abs(refresh_run["offset"]) <= cmfb_refresh.OFFSET_LIMIT
+
+
+def test_unit_model_is_the_kits():
+    import os
+    import re
+
+    text = (Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "continuous"
+            / "parameters_cap_nom.spice").read_text()
+    values = {}
+    for name in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
+        match = re.search(rf"^\.param {name} = \{{([-0-9.eE+]+)\+corner_factor\*([-0-9.eE+]+)\}}", text, re.M)
+        assert match, name
+        values[name] = float(match.group(1)) + float(match.group(2))
+    assert cmfb_refresh.MIM_AREA == pytest.approx(values["sw_cap_mim_ca"])
+    assert cmfb_refresh.MIM_GROWTH == pytest.approx(values["sw_cap_mim_dw"] * 1e6)
