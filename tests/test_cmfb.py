@@ -49,7 +49,6 @@ def test_no_ideal_element(netlist):
         if not line.strip() or line.startswith("*") or line.lower().startswith((".subckt", ".ends")):
             continue
         assert line.startswith("X"), f"not a kit device or cell: {line}"
-        assert line[0].upper() not in "CRLVBEGI" or line.startswith("X")
 
 
 @pytest.mark.parametrize("side, output", [("p", "outp"), ("n", "outn")])
