@@ -1,17 +1,20 @@
 import math
+import os
+import re
 import sys
 from pathlib import Path
 
 import pytest
 
 from kadcell import catalog
-from kadcell.cmfb import CC_UNITS, MIM, PORTS, Cmfb, CmfbError
+from kadcell.cmfb import CC_UNITS, GATE_L, MIM, NMOS, PMOS, PORTS, Cmfb, CmfbError
 from kadcell.ngspice import SimulationError
 from kadcell.switches import BootstrapSwitch
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "netlists" / "cmfb.spice"
 CASES = ROOT / "tests" / "cases" / "cmfb"
+DRIVEN = {"outp", "outn", "vocm", "vcm_bias"}
 sys.path.insert(0, str(ROOT / "benches"))
 
 import cmfb_refresh  # noqa: E402
@@ -22,10 +25,9 @@ def instances(text):
     for line in text.splitlines():
         if line.startswith("X"):
             fields = line.split()
-            nets = [field for field in fields[1:] if "=" not in field][:-1]
-            cell = [field for field in fields[1:] if "=" not in field][-1]
+            words = [field for field in fields[1:] if "=" not in field]
             sizes = dict(field.split("=") for field in fields if "=" in field)
-            found[fields[0][1:]] = {"nets": nets, "cell": cell, "sizes": sizes}
+            found[fields[0][1:]] = {"nets": words[:-1], "cell": words[-1], "sizes": sizes}
     return found
 
 
@@ -49,6 +51,8 @@ def test_no_ideal_element(netlist):
         if not line.strip() or line.startswith("*") or line.lower().startswith((".subckt", ".ends")):
             continue
         assert line.startswith("X"), f"not a kit device or cell: {line}"
+        cell = [field for field in line.split() if "=" not in field][-1]
+        assert cell in (MIM, NMOS, PMOS) or cell in {entry.name for entry in catalog.CELLS}, line
 
 
 @pytest.mark.parametrize("side, output", [("p", "outp"), ("n", "outn")])
@@ -72,23 +76,66 @@ def test_cc_is_near_the_hand_allowance():
     assert sizes["ccm"] * CC_UNITS == pytest.approx(sizes["cc"])
 
 
-def test_every_switch_is_a_bootstrapped_cell(netlist):
+def test_every_switch_is_bootstrapped_on_a_driven_node_or_a_gate_on_vcmfb(netlist):
     found = instances(netlist)
     switches = {name: entry for name, entry in found.items() if entry["cell"] != MIM}
-    assert len(switches) == 8
-    for name, entry in switches.items():
+    boosted = {name: entry for name, entry in switches.items() if entry["cell"] not in (NMOS, PMOS)}
+    assert len(boosted) == 6
+    for name, entry in boosted.items():
         assert isinstance(catalog.find(entry["cell"]), BootstrapSwitch), name
+        assert entry["nets"][0] in DRIVEN, name
+        assert "vcmfb" not in entry["nets"], name
         assert entry["nets"][3:] == ["vdd", "vss"], name
+    devices = {name for name, entry in switches.items() if entry["cell"] in (NMOS, PMOS)}
+    assert devices == {"phi1_inv_n", "phi1_inv_p", "share_ctl_p_n", "share_ctl_p_p", "share_ctl_n_n",
+                       "share_ctl_n_p"}
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_transmission_gate_on_vcmfb(netlist, side):
+    found = instances(netlist)
+    cell = catalog.find("cmfb")
+    nmos, pmos = found[f"share_ctl_{side}_n"], found[f"share_ctl_{side}_p"]
+    assert nmos["cell"] == NMOS and nmos["nets"] == [f"ccm_ctl_{side}", "phi1", "vcmfb", "vss"]
+    assert pmos["cell"] == PMOS and pmos["nets"] == [f"ccm_ctl_{side}", "phi1_bar", "vcmfb", "vdd"]
+    assert float(nmos["sizes"]["w"]) == cell.gate_n and float(pmos["sizes"]["w"]) == cell.gate_p
+    assert float(nmos["sizes"]["l"]) == float(pmos["sizes"]["l"]) == GATE_L == 0.15
+
+
+def test_inverter_makes_the_complement_of_phi1(netlist):
+    found = instances(netlist)
+    assert found["phi1_inv_n"]["nets"] == ["phi1_bar", "phi1", "vss", "vss"]
+    assert found["phi1_inv_p"]["nets"] == ["phi1_bar", "phi1", "vdd", "vdd"]
+    users = [name for name, entry in found.items() if "phi1_bar" in entry["nets"]]
+    assert sorted(users) == ["phi1_inv_n", "phi1_inv_p", "share_ctl_n_p", "share_ctl_p_p"]
 
 
 @pytest.mark.parametrize("side, output", [("p", "outp"), ("n", "outn")])
-def test_switches_take_their_boost_from_the_driven_side(netlist, side, output):
+def test_bootstrapped_switches_take_vin_from_the_driven_side(netlist, side, output):
     found = instances(netlist)
     plate_out, plate_ctl = f"ccm_out_{side}", f"ccm_ctl_{side}"
     assert found[f"share_out_{side}"]["nets"][:3] == [output, plate_out, "phi1"]
-    assert found[f"share_ctl_{side}"]["nets"][:3] == ["vcmfb", plate_ctl, "phi1"]
     assert found[f"charge_out_{side}"]["nets"][:3] == ["vocm", plate_out, "phi2"]
     assert found[f"charge_ctl_{side}"]["nets"][:3] == ["vcm_bias", plate_ctl, "phi2"]
+
+
+BAD_WIDTHS = [
+    (None, r"must be a positive number of um, not None"),
+    ("2", r"must be a positive number of um, not '2'"),
+    (math.nan, r"must be a positive number of um, not nan"),
+    (True, r"must be a positive number of um, not True"),
+    (-2.0, r"must be a positive number of um, not -2.0"),
+    (2.001, r"= 2.001 um is off the 5 nm grid"),
+    (0.415, r"= 0.415 um is outside 0.42 um to 20 um"),
+    (20.005, r"= 20.005 um is outside 0.42 um to 20 um"),
+]
+
+
+@pytest.mark.parametrize("key", ["gate_n", "gate_p", "inverter_n", "inverter_p"])
+@pytest.mark.parametrize("value, message", BAD_WIDTHS)
+def test_bad_width_fails(key, value, message):
+    with pytest.raises(CmfbError, match=f"{key} {message}"):
+        Cmfb("bad", **{key: value})
 
 
 @pytest.mark.parametrize("kwargs, message", [
@@ -117,15 +164,15 @@ def test_unknown_switch_fails(switch, message):
         Cmfb("bad", switch=switch).schematic()
 
 
-def test_unit_just_inside_the_kit():
-    Cmfb("ok", unit=2.0).schematic()
-    Cmfb("ok", unit=30.0).schematic()
+def test_sizes_just_inside_the_limits():
+    Cmfb("ok", unit=2.0, gate_n=0.42, gate_p=20.0).schematic()
+    Cmfb("ok", unit=30.0, inverter_n=20.0, inverter_p=0.42).schematic()
 
 
 # testbench arithmetic
 
-def summary(fraction=0.04, hand=0.04, offset=0.0):
-    return {"fraction": fraction, "hand": hand, "offset": offset}
+def summary(fraction=0.04, hand=0.04, offset=0.0, output_offset=0.0):
+    return {"fraction": fraction, "hand": hand, "offset": offset, "output_offset": output_offset}
 
 
 @pytest.mark.parametrize("fraction, missed", [(0.04 * 1.101, True), (0.04 * 1.099, False),
@@ -137,6 +184,33 @@ def test_refresh_agreement_limit(fraction, missed):
 @pytest.mark.parametrize("offset, missed", [(0.0101, True), (0.0099, False), (-0.0101, True), (-0.0099, False)])
 def test_offset_limit(offset, missed):
     assert bool(cmfb_refresh.misses(summary(offset=offset))) == missed
+
+
+@pytest.mark.parametrize("held_offset, missed", [(0.0101, True), (-0.0101, True), (0.0099, False), (None, False)])
+def test_held_offset_limit(held_offset, missed):
+    assert bool(cmfb_refresh.misses({**summary(), "held_offset": held_offset})) == missed
+
+
+@pytest.mark.parametrize("offset, held_offset, missed", [(0.002, 0.0081, True), (0.0081, 0.002, True),
+                                                         (0.002, 0.0079, False), (0.0079, 0.002, False)])
+def test_worse_of_the_two_control_figures_counts(offset, held_offset, missed):
+    figures = {**summary(offset=offset, output_offset=0.002), "held_offset": held_offset}
+    assert bool(cmfb_refresh.misses(figures)) == missed
+
+
+@pytest.mark.parametrize("offset, output_offset, missed", [
+    (0.006, -0.0041, True), (-0.0041, 0.006, True), (0.006, 0.0039, False), (0.0039, -0.006, False),
+    (0.0, 0.0101, True), (0.0, -0.0099, False)])
+def test_both_terms_together_within_the_row(offset, output_offset, missed):
+    assert bool(cmfb_refresh.misses(summary(offset=offset, output_offset=output_offset))) == missed
+
+
+@pytest.mark.parametrize("key", ["fraction", "offset", "output_offset"])
+def test_missing_figure_cannot_be_checked(key):
+    figures = summary()
+    figures[key] = None
+    with pytest.raises(SimulationError, match=f"no {key} in the figures"):
+        cmfb_refresh.misses(figures)
 
 
 def test_refresh_from_two_runs():
@@ -158,6 +232,8 @@ def test_hand_fraction_without_load_is_a_fifth():
 def test_sink_gates_of_the_core():
     found = cmfb_refresh.sink_gates(ROOT / "netlists" / "ota_core.spice")
     assert sorted(name for name, *_ in found) == ["sink_n", "sink_p"]
+    bias = cmfb_refresh.sink_bias()
+    assert bias["fingers"] == 2 * bias["side_fingers"]
 
 
 @pytest.mark.parametrize("case, message", [
@@ -171,10 +247,25 @@ def test_bad_core_netlist_fails(case, message):
         cmfb_refresh.sink_gates(CASES / case)
 
 
-def test_unequal_sinks_fail(tmp_path):
-    corner = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27.0}
+@pytest.mark.parametrize("case", ["unequal_sinks.spice", "unequal_fingers.spice"])
+def test_unequal_sinks_fail(case):
     with pytest.raises(SimulationError, match="differ in size"):
-        cmfb_refresh.control_load(tmp_path, corner, ota_netlist=CASES / "unequal_sinks.spice")
+        cmfb_refresh.sink_bias(ota_netlist=CASES / case)
+
+
+def test_unknown_part_fails(tmp_path):
+    with pytest.raises(SimulationError, match="no part named nokit"):
+        cmfb_refresh.run(tmp_path, "tt", parts=("nokit",))
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(SimulationError, match="unknown corner nokit"):
+        cmfb_refresh.run(tmp_path, "nokit")
+
+
+def test_bench_with_a_bad_width_exits_2(capsys):
+    assert cmfb_refresh.main(["--gate-p", "0.1", "--out", "build/runs/cmfb_test"]) == 2
+    assert "gate_p = 0.1 um is outside" in capsys.readouterr().err
 
 
 # testbench at tt
@@ -190,24 +281,33 @@ def test_refresh_against_hand(refresh_run, compared):
     assert simulated == pytest.approx(hand, rel=0.10)
 
 
-def test_lost_charge_against_one_switch(refresh_run, compared):
-    # the charge vcmfb loses a cycle is what the switches on it draw, measured on one switch held at vcm_bias
-    hand = refresh_run["switches_on_vcmfb"] * refresh_run["switch_drawn"]
-    compared("charge lost from vcmfb a cycle", 1e15 * hand, 1e15 * refresh_run["lost"], "fC", "10 %",
-             names=("switch cell alone", "cmfb"))
-    assert refresh_run["lost"] == pytest.approx(hand, rel=0.10)
+def test_output_charge_against_one_switch(refresh_run, compared):
+    # the charge drawn from outp a cycle is what share_out draws at its vin, measured on one switch at vocm
+    compared("charge drawn from outp a cycle", 1e15 * refresh_run["switch_drawn"], 1e15 * refresh_run["drawn_out"],
+             "fC", "10 %", names=("switch cell alone", "cmfb"))
+    assert refresh_run["drawn_out"] == pytest.approx(refresh_run["switch_drawn"], rel=0.10)
 
 
-@pytest.mark.xfail(strict=True, reason="bootstrap_switch_small draws about 47 fC a cycle from the node it joins, "
-                   "and the two on vcmfb take about 96 fC from it, which only a 1.7 V output offset would replace")
+def test_gate_conducts_through_the_control_range(refresh_run):
+    assert min(refresh_run["transfer"].values()) > 0.99
+
+
+def test_gate_edges_return_their_charge(refresh_run):
+    edge = refresh_run["edge"]
+    assert edge["n_off"] < 0 < edge["p_off"]
+    assert edge["n_on"] + edge["p_on"] == pytest.approx(-(edge["n_off"] + edge["p_off"]), rel=0.05)
+
+
 def test_control_node_keeps_its_charge(refresh_run):
     assert abs(refresh_run["offset"]) <= cmfb_refresh.OFFSET_LIMIT
+    assert abs(refresh_run["held_offset"]) <= cmfb_refresh.OFFSET_LIMIT
+
+
+def test_bench_checks_pass(refresh_run):
+    assert cmfb_refresh.misses(refresh_run) == []
 
 
 def test_unit_model_is_the_kits():
-    import os
-    import re
-
     text = (Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "continuous"
             / "parameters_cap_nom.spice").read_text()
     values = {}

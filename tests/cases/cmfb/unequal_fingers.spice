@@ -1,0 +1,5 @@
+* ota_core with sinks of two finger counts on vcmfb
+.subckt ota_core inp inn outp outn vcmfb vbn vdd vss
+Xsink_p sink_p vcmfb vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=1 m=18
+Xsink_n sink_n vcmfb vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=1 m=17
+.ends
