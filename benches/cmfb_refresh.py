@@ -241,7 +241,7 @@ def tran_deck(cell, corner, vcm_bias, load, switch_netlist, cell_netlist, parts=
 
 def edge_deck(cell, corner, vcm_bias):
     """The devices of one gate on vcmfb alone, their terminals at vcm_bias, driven by ideal phi1 and its
-    complement. The tight tolerances of the refresh deck slow this one tenfold, so it keeps the defaults."""
+    complement, at ngspice's default tolerances."""
     vdd = corner["vdd"]
     sizes = cell.sizes()
     first, second = samples()
@@ -307,8 +307,8 @@ def summarize(values, sizes, sink, cell):
     summary = {
         **sizes, "sink": sink, "vcm_bias": values["bias_v"], "load": load, "node": node, "gm_side": gm_side,
         "hand": hand_fraction(sizes["ccm"], sizes["cc"], load), "fraction": None, "drift": step, "lost": lost,
-        "offset": lost / (2 * sizes["ccm"]), "held": None, "drawn_out": drawn_out, "switch_drawn": None,
-        "output_offset": -drawn_out / (PERIOD * gm_side),
+        "offset": lost / (2 * sizes["ccm"]), "held": None, "held_offset": None, "drawn_out": drawn_out,
+        "switch_drawn": None, "output_offset": -drawn_out / (PERIOD * gm_side),
         "ron": {key: values[f"ron_{key}"] for key in ("low", "bias", "high")}, "tau": taus,
         "transfer": {key: 1 - math.exp(-(PHASE - EDGE) / tau) for key, tau in taus.items()}, "edge": None,
     }
@@ -316,7 +316,6 @@ def summarize(values, sizes, sink, cell):
         quiet = {"vcmfb_0": values["vq0"], "vcmfb_1": values["vq1"]}
         moved = {"vcmfb_0": values["vm0"], "vcmfb_1": values["vm1"]}
         summary["fraction"] = refresh(quiet, moved, ERROR, node)["fraction"]
-    summary["held_offset"] = None
     if "held_q" in values:
         summary["held"] = -values["held_q"]
         summary["held_offset"] = summary["held"] / (2 * sizes["ccm"])
@@ -378,11 +377,7 @@ def misses(summary, tolerance=TOLERANCE, limit=OFFSET_LIMIT):
     if abs(summary["offset"]) > limit:
         found.append(f"the charge lost from vcmfb each cycle needs the outputs {1e3 * summary['offset']:+.1f} mV "
                      f"from vocm to replace it, over the {1e3 * limit:g} mV of the output common-mode row")
-    if summary.get("held_offset") is not None and abs(summary["held_offset"]) > limit:
-        found.append(f"the charge drawn from vcmfb held at vcm_bias needs the outputs "
-                     f"{1e3 * summary['held_offset']:+.1f} mV from vocm to replace it, over the {1e3 * limit:g} mV "
-                     f"of the output common-mode row")
-    total = max(abs(summary["offset"]), abs(summary.get("held_offset") or 0.0)) + abs(summary["output_offset"])
+    total = abs(summary["offset"]) + abs(summary["output_offset"])
     if total > limit:
         found.append(f"the control-node term and the output-switch term together move the output common mode "
                      f"{1e3 * total:.1f} mV, over the {1e3 * limit:g} mV of the output common-mode row")

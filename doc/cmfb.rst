@@ -41,7 +41,7 @@ Ports
    * - phi1, phi2
      - non-overlapping clocks, high in phase 1 and phase 2
    * - vdd, vss
-     - supply of the switch drivers
+     - supply of the switch drivers, the gates' inverter and the gates' bodies
 
 Capacitors
 ----------
@@ -100,98 +100,193 @@ decays by 1/e in about 24 cycles (1.1 us) when the outputs are held.
 Switches
 --------
 
-Every switch is the library cell bootstrap_switch_small (1 um/0.15 um,
-4 um boost capacitor), on while its clock is high. vcmfb, vcm_bias and
-every plate of Ccm lie near 0.7 V, where the architecture requires a
-bootstrapped switch (section Switches).
-
-The cell charges the bottom plate of its boost capacitor from vin when it
-turns on and grounds it again when it turns off, so vin is put on the
-driven side wherever there is one. The switches on vcmfb have no driven
-side, and their vin is on vcmfb, the larger capacitance, so that the
-boosted gate follows a node that the plate's charge does not move.
+Six switches are the library cell bootstrap_switch_small (1 um/0.15 um,
+4 um boost capacitor), on while their clock is high. Each has its vin on a
+driven node (an output, vocm or vcm_bias), as the architecture requires
+for switches at levels near mid-supply (section Switches). The two
+switches that join Ccm to vcmfb are transmission gates instead, and this
+departs from that section, which makes every CMFB switch bootstrapped.
 
 .. list-table::
    :header-rows: 1
 
    * - Instance (each side)
      - Clock
-     - vin
-     - out
+     - Kind
+     - Terminals
    * - share_out
      - phi1
-     - outp (outn)
-     - output-facing plate of Ccm
-   * - share_ctl
-     - phi1
-     - vcmfb
-     - vcmfb-facing plate of Ccm
+     - bootstrap_switch_small
+     - vin outp (outn), out on the output-facing plate of Ccm
+   * - share_ctl_n, share_ctl_p
+     - phi1, phi1_bar
+     - nfet_01v8 2 um, pfet_01v8 4 um, L = 0.15 um
+     - vcmfb and the vcmfb-facing plate of Ccm
    * - charge_out
      - phi2
-     - vocm
-     - output-facing plate of Ccm
+     - bootstrap_switch_small
+     - vin vocm, out on the output-facing plate of Ccm
    * - charge_ctl
      - phi2
-     - vcm_bias
-     - vcmfb-facing plate of Ccm
+     - bootstrap_switch_small
+     - vin vcm_bias, out on the vcmfb-facing plate of Ccm
+
+phi1_bar comes from one inverter in the cell (nfet_01v8 1 um, pfet_01v8
+2 um, L = 0.15 um), which drives the PMOS of both gates.
+
+Why vcmfb has no bootstrapped switch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A bootstrapped switch takes a charge from its vin every cycle, in
+proportion to the vin level. It charges the bottom plate of its boost
+capacitor from vin when it turns on, and at turn-off adown grounds that
+plate while the gate is still boosted, so the input device conducts from
+vin to ground until the gate discharge reaches it. One
+bootstrap_switch_small draws 48.0 fC a cycle from a vin at vocm at tt
+(table below). On a driven node the driver replaces this charge. vcmfb is
+not driven, and when both switches on it were bootstrapped the cell lost
+95.9 fC from vcmfb a cycle at tt, which only an output common-mode offset
+of lost/(2 Ccm) = 1.7 V would bring back through Ccm. That figure was made
+by the earlier form of this testbench on the cell as first drawn.
+
+A transmission gate takes no net charge over a cycle. The channel charge
+it draws when it turns on comes back when it turns off, and only the part
+that then lands on the Ccm plate is lost, because the phase-2 switch
+resets that plate to vcm_bias. Because vcmfb is 48 times the plate's
+capacitance, that part is small.
+
+Gate sizes
+~~~~~~~~~~
+
+The NMOS sets the on-resistance. The PMOS barely conducts at these levels
+(the architecture measures the dead zone at 0.9 V), but its channel and
+overlap charge oppose those of the NMOS.
+
+The gate must move the Ccm charge within the 22 ns phase at ss_cold over
+the control-node range of 0.65 V to 0.8 V. With Ccm at its high-corner
+value of 33 fF and five time constants in a phase, the gate may have
+22 ns/(5 x 33 fF) = 133 kOhm. The testbench measures 81.9 kOhm for
+2 um/4 um at 0.8 V and ss_cold, a time constant of 2.7 ns at 33 fF, so
+about 8 time constants fit in a phase and the transfer is complete to
+0.03 %. At ss_cold's vcm_bias (0.7385 V) the gate has 17.4 kOhm, and at
+tt and ff_hot it has 0.6 kOhm to 1.9 kOhm. A 1 um NMOS would put the
+ss_cold time constant at 0.8 V near 5 ns.
+
+Alone, at vcm_bias and tt, the NMOS puts -1.29 fC/um on its terminals at
+turn-off and the PMOS +0.29 fC/um, so their charges cancel at a width
+ratio of about 4.4. That ratio is not the best for the cell. With the PMOS
+at 8 um (ratio 4), the cell loses +0.82 fC a cycle at tt, +1.08 fC at
+ss_cold and +1.50 fC at ff_hot (+14.5 mV, +19.3 mV, +26.6 mV of output
+offset), while with 4 um (ratio 2) it loses between -0.29 fC and +0.19 fC
+(table below). The loss is set by which share of each device's charge
+ends on the plate, not by the total. The PMOS gate is driven through the
+inverter and opens last, so more of its charge lands on the plate than of
+the NMOS charge, which is shared with vcmfb through the still-conducting
+PMOS. This order is inferred from the two widths and was not simulated
+separately. The loss also holds the part of the phase-2 switch's own
+turn-off charge that it leaves on the plate. The PMOS width of 4 um keeps
+every corner's loss under 6 mV of output offset, and a width near 5 um
+would cancel the tt loss at the cost of ss_cold and ff_hot.
+
+Charge drawn from the outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+share_out, whose vin is the output, draws 48 fC from it each cycle at tt,
+a mean current of 48.4 fC/47 ns = 1.03 uA from each output. The OTA's
+common-mode loop supplies it by turning the sinks down by that current.
+With 2.20 mS of sink gm a side, vcmfb settles 0.47 mV lower, and because
+the CMFB holds the output common mode at vcmfb - vcm_bias from vocm, the
+outputs sit 0.47 mV low. This is an estimate from the cell's own figures,
+not a closed-loop run of the OTA with the CMFB, and it leaves out the
+other switches of the stage that touch the outputs.
 
 Testbench
 ---------
 
-``benches/cmfb_refresh.py`` runs the cell at tt on one thread with its
-outputs on ideal sources and a capacitor on vcmfb equal to the sink Cgg
-above, which the script computes from ``netlists/ota_core.spice`` and the
-sizing record. vcm_bias is the sink gate voltage from the same operating
-point. The clocks have 22 ns phases, 1.5 ns of non-overlap and 100 ps
-edges, and phase 2 comes first. vcmfb starts at vcm_bias (.ic) and is read
-in the middle of the first and of the second phase 2.
+``benches/cmfb_refresh.py`` runs the cell on one thread at tt, ss_cold
+and ff_hot, each corner as three decks. The first finds vcm_bias as the
+sink finger's gate voltage at its current and drain level, from
+``netlists/ota_core.spice`` and the sizing record, with the finger's Cgg
+and gm and the gates' resistance at 0.65 V, vcm_bias and 0.8 V. The
+second holds three copies of the cell on ideal clocks with 22 ns phases,
+1.5 ns of non-overlap and 100 ps edges, phase 2 first:
 
-Two runs differ only in the outputs, at vocm in one and 0.2 V above it in
-the other. The difference between the two runs' steps of vcmfb, over
-0.2 V, is the share f, and charge that the switches draw or inject
-cancels in it. The run at vocm gives that charge on its own. A third deck
-holds one switch cell with both terminals at vcm_bias for one clock period
-and integrates the charge it draws. The script exits 0 when f is within
-10 % of the hand value and the output offset that would replace the lost
-charge, lost/(2 Ccm), is within the 10 mV output common-mode row, 1 when
-either is missed and 2 when it cannot run.
+- quiet: outputs at vocm, vcmfb floating on a capacitor equal to the sinks' Cgg and started at vcm_bias
+- moved: the same with the outputs 0.2 V above vocm
+- held: outputs at vocm, vcmfb held at vcm_bias by a source
+
+beside one bootstrap_switch_small with both terminals at vocm. vcmfb is
+read in the middle of the first and of the second phase 2, and currents
+are integrated over that cycle. The third deck switches the gate's two
+devices alone with their terminals at vcm_bias.
+
+The difference between the steps of vcmfb in the moved and quiet copies,
+over 0.2 V, is the share f, in which the switches' own charge cancels.
+The quiet copy's step times the node capacitance is the charge lost from
+vcmfb, and lost/(2 Ccm) is the output offset that replaces it. The held
+copy measures the charge drawn from vcmfb directly. It differs from the
+floating figure by up to 0.08 fC at the cell's widths, because a node held
+by a source takes a different share of the gate's turn-off charge, so it
+serves as the second measurement on a gate with a larger loss. The charge
+the quiet copy draws from outp is compared with the single switch.
+
+The script exits 0 when at every corner f is within 10 % of the hand
+value, the control-node offset is within the 10 mV output common-mode row,
+and that offset and the output-switch offset together are within it, 1
+when a figure misses and 2 when it cannot run. ``--gate-n`` and
+``--gate-p`` run the cell with other gate widths.
 
 The figures below were made by::
 
     PYTHONPATH=$PWD python3 benches/cmfb_refresh.py --out build/runs/cmfb
 
-.. list-table:: cmfb_refresh at tt
+.. list-table:: cmfb_refresh, gates 2 um/4 um
    :header-rows: 1
 
    * - Figure
-     - Value
-     - Hand or second run
-   * - share of the error removed a cycle
-     - 3.98 %
-     - 4.17 %
-   * - vcmfb step with the outputs at vocm
-     - -71.1 mV a cycle
-     -
-   * - charge lost from vcmfb
-     - 95.9 fC a cycle
-     - 94.2 fC (two switches, 47.1 fC each alone, 15.6 fC of it at turn-on)
-   * - output offset that would replace it
-     - +1705 mV
-     - at most 10 mV
+     - tt
+     - ss_cold
+     - ff_hot
+   * - vcm_bias
+     - 0.6875 V
+     - 0.7385 V
+     - 0.6445 V
+   * - gate resistance at 0.65 V, vcm_bias, 0.8 V
+     - 0.97, 1.10, 1.90 kOhm
+     - 3.66, 17.4, 81.9 kOhm
+     - 0.64, 0.64, 0.80 kOhm
+   * - share of the error removed a cycle (hand)
+     - 4.14 % (4.17 %)
+     - 4.06 % (4.09 %)
+     - 4.17 % (4.20 %)
+   * - gate devices at turn-off, NMOS and PMOS
+     - -2.59, +1.17 fC
+     - -1.78, +0.93 fC
+     - -3.43, +1.56 fC
+   * - charge lost from vcmfb a cycle, floating (held)
+     - -0.291 fC (-0.370 fC)
+     - +0.189 fC (+0.117 fC)
+     - +0.055 fC (-0.018 fC)
+   * - control-node offset, lost/(2 Ccm)
+     - -5.2 mV
+     - +3.4 mV
+     - +1.0 mV
+   * - charge drawn from outp a cycle (switch alone)
+     - 48.4 fC (48.0 fC)
+     - 35.7 fC (35.4 fC)
+     - 64.2 fC (63.8 fC)
+   * - output offset through the OTA's loop
+     - -0.47 mV
+     - -0.30 mV
+     - -0.69 mV
 
-``tests/test_cmfb.py`` holds the share within 10 % of the hand value and
-the lost charge within 10 % of the switch cell's own draw.
+The 8 um PMOS figures above were made by the same command with
+``--gate-p 8 --out build/runs/cmfb_p8``. There the floating and held
+figures agree within 1.5 % at every corner.
 
-Charge drawn from the control node
-----------------------------------
-
-The cell does not hold the output common mode. Each bootstrap_switch_small
-on vcmfb draws 47.1 fC a cycle from it at tt. 15.6 fC of that charges the
-boost capacitor's bottom plate at turn-on. The other 31.5 fC flows at
-turn-off, when adown grounds the bottom plate while the gate is still
-boosted, and the input device of the cell conducts from vin to ground
-until the gate discharge, four stages later, turns it off. Each cycle vcmfb therefore
-loses about 96 fC, and in the common-mode loop only an output offset of
-lost/(2 Ccm), about 1.7 V, would bring that charge back through Ccm. The
-case stays in ``tests/test_cmfb.py`` as an expected failure
-(test_control_node_keeps_its_charge).
+``tests/test_cmfb.py`` runs the testbench at tt and holds f within 10 %
+of the hand value, the charge drawn from outp within 10 % of the single
+switch's, and the control-node and output offsets within the row.
+``tests/test_cmfb_corners.py`` runs the quiet copy alone at ss_cold and
+ff_hot against the same row, and compares the floating and held figures
+within 10 % at tt on a gate with an 8 um PMOS.

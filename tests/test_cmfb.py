@@ -186,18 +186,6 @@ def test_offset_limit(offset, missed):
     assert bool(cmfb_refresh.misses(summary(offset=offset))) == missed
 
 
-@pytest.mark.parametrize("held_offset, missed", [(0.0101, True), (-0.0101, True), (0.0099, False), (None, False)])
-def test_held_offset_limit(held_offset, missed):
-    assert bool(cmfb_refresh.misses({**summary(), "held_offset": held_offset})) == missed
-
-
-@pytest.mark.parametrize("offset, held_offset, missed", [(0.002, 0.0081, True), (0.0081, 0.002, True),
-                                                         (0.002, 0.0079, False), (0.0079, 0.002, False)])
-def test_worse_of_the_two_control_figures_counts(offset, held_offset, missed):
-    figures = {**summary(offset=offset, output_offset=0.002), "held_offset": held_offset}
-    assert bool(cmfb_refresh.misses(figures)) == missed
-
-
 @pytest.mark.parametrize("offset, output_offset, missed", [
     (0.006, -0.0041, True), (-0.0041, 0.006, True), (0.006, 0.0039, False), (0.0039, -0.006, False),
     (0.0, 0.0101, True), (0.0, -0.0099, False)])
@@ -300,7 +288,6 @@ def test_gate_edges_return_their_charge(refresh_run):
 
 def test_control_node_keeps_its_charge(refresh_run):
     assert abs(refresh_run["offset"]) <= cmfb_refresh.OFFSET_LIMIT
-    assert abs(refresh_run["held_offset"]) <= cmfb_refresh.OFFSET_LIMIT
 
 
 def test_bench_checks_pass(refresh_run):
