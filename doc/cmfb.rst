@@ -288,5 +288,5 @@ figures agree within 1.5 % at every corner.
 of the hand value, the charge drawn from outp within 10 % of the single
 switch's, and the control-node and output offsets within the row.
 ``tests/test_cmfb_corners.py`` runs the quiet copy alone at ss_cold and
-ff_hot against the same row, and compares the floating and held figures
-within 10 % at tt on a gate with an 8 um PMOS.
+ff_hot against the same row. ``tests/test_cmfb_held.py`` compares the
+floating and held figures within 10 % at tt on a gate with an 8 um PMOS.
