@@ -63,7 +63,7 @@ senses the fold node and the other takes vref_fold. The sensing input folds
 into the output branch, so a rising fold node pulls the cascode gate down and
 the cascode takes more current. The mirror at the bottom has its diode on the
 reference branch, and only its output device lies below the output, which
-sits at 0.195 V at ss_cold (pgate_p in Results). The NMOS-cascode booster
+sits at 0.179 V at ss_cold (pgate_p in Results). The NMOS-cascode booster
 is a PMOS-input pair with an NMOS mirror load, whose sensing input drives
 the output branch, so a rising sink drain pulls the NMOS cascode gate down.
 
@@ -100,8 +100,12 @@ level below vdd and vref_sink at its sink level, the tt levels of the record. Th
 levels are parameters at the top of the deck, and ``tests/test_ota.py``
 requires them to equal the record's. The tail replica is one tail finger
 narrowed to the current of one pair finger. On the present record the tail
-carries 2.6 % more than its 800 uA at tt, 3.8 % more at ss_cold and 1.4 %
-more at ff_hot, as printed by ``python3 benches/ota_op.py`` (see Results).
+carries 2.8 % less than its 800 uA at tt, 4.0 % less at ss_cold and 2.1 %
+less at ff_hot, as printed by ``python3 benches/ota_op.py`` (see Results).
+vref_fold and vref_sink keep their tt distances from vdd and vss at every
+corner, while the record moves both levels with the corner (section Levels
+of the hand sizing), so the fold node and the sink drain of the bench lie
+up to 27 mV away from the record's levels at ss_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -184,12 +188,13 @@ The frequency at which the fold node has fallen 3 dB in following vref_fold
 (pbooster_track_hz, the figure that pbooster_hz was before) is not the
 unity-gain frequency. It is the bandwidth of the closed booster loop, which
 lies above the loop's unity-gain frequency whenever the loop peaks. At tt
-the PMOS-cascode booster tracks to 269 MHz with 1.8 dB of peaking, while its
-own gain reaches 0 dB at 207 MHz. On a copy of the cell with the cascode
-gate split from the booster output, a double-injection (Middlebrook)
-measure of the booster loop gave 127 MHz for the PMOS-cascode loop and
-315 MHz for the NMOS-cascode loop. This copy was run once outside the
-tests, and the loop figure is not printed by the bench.
+the PMOS-cascode booster tracks to 293 MHz with 0.9 dB of peaking, while its
+own gain reaches 0 dB at 197 MHz (Results). On the first hand record
+(ota_core of commit 65e858b), a copy of the cell with the cascode gate split
+from the booster output gave, by a double-injection (Middlebrook) measure,
+127 MHz for the PMOS-cascode loop and 315 MHz for the NMOS-cascode loop.
+That copy was run once outside the tests, not on the present record, and
+the bench does not print the loop figure.
 
 A booster meets the window when both pbooster_window_low and
 pbooster_window_high exceed 1 (likewise for nbooster), that is
@@ -204,12 +209,16 @@ With the booster outputs held, the fold node is the only node of the
 signal path between the input pair and the outputs, so pole2_hz is the fold
 pole. The sink top lies outside the signal path.
 ``tests/test_sizing_simulation.py`` adds 1 pF to each sink node, and
-pole2_hz moves from 675 MHz to 678 MHz at tt.
+pole2_hz moves from 1743 MHz to 1746 MHz at tt (``python3 -m pytest
+tests/test_sizing_simulation.py``, section "hand against simulation" of its
+output).
 
 The unity-gain frequency is compared at one point with gm/C from the
 operating point, where gm is that of the sensing input times the cascode's
 gate-to-source gain gm/(gm + gmbs + gds), and C is the cascode's Cgd, Cgb
-and the unbootstrapped part of its Cgs. At tt ``tests/test_ota.py`` gives
+and the unbootstrapped part of its Cgs, plus the record's compensation
+capacitor at the booster output. At tt ``python3 -m pytest -s
+tests/test_ota.py -k gm_over_c`` gives
 
 .. list-table:: booster unity-gain frequency at tt, gm/C against ota_ac (MHz)
    :header-rows: 1
@@ -218,277 +227,583 @@ and the unbootstrapped part of its Cgs. At tt ``tests/test_ota.py`` gives
      - PMOS-cascode booster
      - NMOS-cascode booster
    * - make hand
-     - 178 against 207
-     - 350 against 248
+     - 192 against 197
+     - 279 against 211
    * - provisional (``tests/cases/ota/provisional.json``)
-     - 179 against 156
+     - 179 against 154
      - 292 against 218
 
-within the 35 % that the test allows. The case that failed with the 3 dB
-measure (173 MHz against 267 MHz on the hand record) now passes, so
-open:miss:pbooster_bandwidth_estimate no longer holds.
+within the 35 % that the test allows. On the first hand record the
+PMOS-cascode case had failed with the 3 dB measure (173 MHz against
+267 MHz), so open:miss:pbooster_bandwidth_estimate no longer holds.
 
 Results
 -------
 
-The figures below were made by this command, run from the project root on
-the schematic written from the record of ``make hand``::
+The figures below were made on the schematic of ota_core written from the
+record of ``make hand`` (``design/ota_start.json``) by this command, run
+from the project root::
 
-    python3 -m kadcell.build ota_core
-    signoff sim signoff/frontend.toml ota_ac --schematic --samples 40 -j 2
+    signoff sim signoff/frontend.toml ota_ac --schematic --samples 40 -j 3
 
 It runs the three corners of the locked limits, 40 mismatch samples at tt
-for dc_gain_mc and 40 at ss_cold for dc_gain_swing_mc_ss. One run takes
-about 1.1 s of CPU at tt and 6.3 s in an ss_cold sample, where every
-operating point needs a gmin stepping. Every figure is from the p side, and
-the n side agrees with it at the corners. The sample columns give the least
-and the greatest value over the 40 samples of each corner.
+for dc_gain_mc and 40 at ss_cold for dc_gain_swing_mc_ss. Every figure is
+from the p side, and the n side agrees with it at the corners. The hand
+figures are those of the record's ``figures`` section, which
+``python3 -m kadcell.sizing`` prints. The hand crossover is the record's
+loop unity gain at beta = 0.19 (ugf_hz in the record), the hand pole2_hz is
+its fold pole, and the hand window ratios are quotients of these record
+figures. A dash marks a figure that the record does not hold.
 
-.. list-table:: ota_ac on the schematic of ota_core, record from make hand
+.. list-table:: ota_ac at the corners, hand record against the schematic
    :header-rows: 1
 
    * - Figure
+     - tt, hand
      - tt
+     - ss_cold, hand
      - ss_cold
+     - ff_hot, hand
      - ff_hot
+   * - dc_gain_vocm_db
+     - 88.0
+     - 88.1
+     - 83.4
+     - 83.3
+     - 83.7
+     - 84.2
+   * - dc_gain_high_db
+     - \-
+     - 86.1
+     - \-
+     - 77.5
+     - \-
+     - 81.9
+   * - dc_gain_low_db
+     - \-
+     - 86.1
+     - \-
+     - 77.5
+     - \-
+     - 81.9
+   * - ugf_hz (MHz)
+     - \-
+     - 462
+     - \-
+     - 539
+     - \-
+     - 407
+   * - crossover_hz (MHz)
+     - 108.0
+     - 98.1
+     - 124.4
+     - 112.3
+     - 97.5
+     - 88.3
+   * - phase_margin_deg
+     - 80.4
+     - 85.9
+     - 80.2
+     - 86.1
+     - 80.2
+     - 85.4
+   * - pole2_hz (MHz)
+     - 1510
+     - 1743
+     - 1770
+     - 1946
+     - 1282
+     - 1562
+   * - pbooster_hz (MHz)
+     - 184.4
+     - 196.9
+     - 221.9
+     - 187.5
+     - 153.2
+     - 200.6
+   * - pbooster_window_low
+     - 1.71
+     - 2.01
+     - 1.78
+     - 1.67
+     - 1.57
+     - 2.27
+   * - pbooster_window_high
+     - 8.19
+     - 8.85
+     - 7.98
+     - 10.38
+     - 8.37
+     - 7.79
+   * - nbooster_hz (MHz)
+     - 184.3
+     - 210.8
+     - 226.7
+     - 230.8
+     - 162.8
+     - 202.6
+   * - nbooster_window_low
+     - 1.71
+     - 2.15
+     - 1.82
+     - 2.05
+     - 1.67
+     - 2.29
+   * - nbooster_window_high
+     - 8.19
+     - 8.27
+     - 7.81
+     - 8.43
+     - 7.87
+     - 7.71
+   * - pbooster_track_hz (MHz)
+     - \-
+     - 293
+     - \-
+     - 295
+     - \-
+     - 279
+   * - pbooster_peak_db
+     - \-
+     - 0.89
+     - \-
+     - 0.46
+     - \-
+     - 0.95
+   * - nbooster_track_hz (MHz)
+     - \-
+     - 327
+     - \-
+     - 357
+     - \-
+     - 315
+   * - nbooster_peak_db
+     - \-
+     - 0.00
+     - \-
+     - 0.00
+     - \-
+     - 0.00
+   * - vod_mv, vod_high_mv, vod_low_mv
+     - \-
+     - 0.03
+     - \-
+     - 0.06
+     - \-
+     - 0.05
+
+vod is given as the largest magnitude of the three. The hand phase margin
+is 5.2 to 5.9 degrees below ota_ac and the hand crossover 10 to 11 % above
+it. The hand PMOS-cascode booster is 18 % above ota_ac at ss_cold and 24 %
+below it at ff_hot, where its window ratio of 1.57 is the least of the
+record. The hand DC gain at vocm lies within 0.5 dB of ota_ac at every
+corner.
+
+The levels of the core are read from the operating-point prints of the same
+run at vocm: fold is vdd less vsd_source_p, sink_top is vds_sink_p, tail is
+vds_tail, pgate and ngate are pgate_p and ngate_p, boost_fold is vdd less
+vsd_pb_source_p, pb_tail is vds_pb_tail_p and nb_tail is vdd less
+vsd_nb_tail_p. The hand levels are the record's (section Levels of the hand
+sizing).
+
+.. list-table:: levels at vocm, hand record against ota_ac (V)
+   :header-rows: 1
+
+   * - Node
+     - tt, hand
+     - tt
+     - ss_cold, hand
+     - ss_cold
+     - ff_hot, hand
+     - ff_hot
+   * - fold
+     - 1.481
+     - 1.482
+     - 1.332
+     - 1.305
+     - 1.638
+     - 1.659
+   * - sink_top
+     - 0.186
+     - 0.181
+     - 0.165
+     - 0.182
+     - 0.204
+     - 0.181
+   * - tail
+     - 0.232
+     - 0.237
+     - 0.190
+     - 0.193
+     - 0.267
+     - 0.274
+   * - pgate
+     - 0.542
+     - 0.571
+     - 0.205
+     - 0.179
+     - 0.899
+     - 0.997
+   * - ngate
+     - 0.910
+     - 0.906
+     - 0.939
+     - 0.963
+     - 0.885
+     - 0.859
+   * - boost_fold
+     - 1.542
+     - 1.531
+     - 1.386
+     - 1.365
+     - 1.705
+     - 1.697
+   * - pb_tail
+     - 0.736
+     - 0.734
+     - 0.552
+     - 0.526
+     - 0.919
+     - 0.933
+   * - nb_tail
+     - 1.253
+     - 1.253
+     - 1.331
+     - 1.343
+     - 1.180
+     - 1.177
+
+At tt every level lies within 30 mV of the record. At ss_cold and ff_hot
+the fold node and the sink drain follow the bench's references, which keep
+their tt distances from the rails (ota_ac testbench, above), and not the
+record's corner levels. The fold node is therefore 27 mV low at ss_cold and
+21 mV high at ff_hot, and the PMOS-cascode booster output follows the fold
+node down at ss_cold (0.179 V against 0.205 V).
+
+Headroom at the ends of the swing
+---------------------------------
+
+The two rows of the headroom table that bind the output swing are the
+output-high row (main source and PMOS cascode together at most 0.405 V at
+ss_cold, vdd less 1.115 V less 100 mV) and the output-low row (sink and
+NMOS cascode together at most 0.285 V at ff_hot and ss_cold). ota_ac prints
+the Vds of these devices at vocm. At the ends of the swing the loop moves
+only the output, so the cascode of the high (low) output loses 0.365 V of
+its Vds and the source (the sink) keeps its own. The model's Vdsat and the
+Vds at the ends of the swing come from ``benches/ota_op.py``, read from the
+``ota_op.log`` of each corner's run folder::
+
+    python3 benches/ota_op.py
+    python3 benches/ota_op.py --swing 0.73
+
+.. list-table:: Vds at ss_cold from ota_ac, at vocm (V)
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - 40 samples, ss_cold
+   * - vsd_source_p
+     - 0.315
+     - 0.303 to 0.325
+   * - vsd_pcascode_p
+     - 0.555
+     - 0.546 to 0.570
+   * - vds_ncascode_p
+     - 0.568
+     - 0.555 to 0.581
+   * - vds_sink_p
+     - 0.182
+     - 0.171 to 0.192
+
+.. list-table:: output-high and output-low rows, hand record against ota_op
+   :header-rows: 1
+
+   * - Figure
+     - Hand
+     - ota_op
+   * - output high at ss_cold: Vsd of the source (V)
+     - 0.288
+     - 0.313
+   * - output high at ss_cold: Vsd of the PMOS cascode at 1.115 V (V)
+     - 0.217
+     - 0.189
+   * - output high at ss_cold: Vdsat of source and PMOS cascode together (V)
+     - 0.355
+     - 0.367 (0.216 + 0.151)
+   * - output-high row, 0.405 V less that sum (mV)
+     - 50.3
+     - 38
+   * - PMOS cascode margin at 1.115 V, ss_cold (mV)
+     - 75.3
+     - 38.0
+   * - output low at ff_hot: Vds of the sink (V)
+     - 0.204
+     - 0.180
+   * - output low at ff_hot: Vds of the NMOS cascode at 0.385 V (V)
+     - 0.181
+     - 0.204
+   * - output low at ff_hot: Vdsat of sink and NMOS cascode together (V)
+     - 0.235
+     - 0.241 (0.130 + 0.111)
+   * - output-low row at ff_hot, 0.285 V less that sum (mV)
+     - 50.1
+     - 44
+   * - output-low row at ss_cold, 0.285 V less that sum (mV)
+     - 124.0
+     - 119
+   * - sink margin at ff_hot (mV)
+     - 75.0
+     - 49.9
+
+The hand Vdsat is the device table's (the hand margin plus the Vdsat
+equals the hand Vds), the simulated one the model's at the operating
+point. Both rows hold in simulation: the output-high row with 38 mV to
+spare at ss_cold and the output-low row with 44 mV at ff_hot. The split
+between the two devices is not the record's, because the bench holds the
+fold node 27 mV low at ss_cold and the sink drain 23 mV low at ff_hot. The
+50 mV rule on each device that ``benches/ota_op.py`` applies is therefore
+missed (below).
+
+Samples
+-------
+
+The columns give the least and the greatest value over the 40 samples of
+each corner, from the command at the top of Results. A sample number is
+given where it holds the worst value of a row or of a window.
+
+.. list-table:: ota_ac over 40 mismatch samples
+   :header-rows: 1
+
+   * - Figure
      - 40 samples, tt
      - 40 samples, ss_cold
    * - dc_gain_vocm_db
-     - 92.5
-     - 85.1
-     - 90.7
-     - 87.4 to 97.3
-     - 78.3 to 92.1
+     - 86.9 (sample 10) to 89.9
+     - 80.0 (sample 10) to 86.2
    * - dc_gain_high_db
-     - 91.4
-     - 81.0
-     - 89.3
-     - 86.2 to 96.3
-     - 69.0 to 88.9
+     - 84.6 (sample 40) to 87.9
+     - 73.0 (sample 10) to 81.1
    * - dc_gain_low_db
-     - 91.4
-     - 81.0
-     - 89.3
-     - 87.2 to 96.0
-     - 68.0 to 88.6
+     - 84.7 (sample 14) to 87.6
+     - 72.6 (sample 10) to 80.8
    * - ugf_hz (MHz)
-     - 359
-     - 416
-     - 318
-     - 327 to 384
-     - 375 to 446
+     - 446 to 474
+     - 518 to 555
    * - crossover_hz (MHz)
-     - 126
-     - 147
-     - 111
-     - 115 to 141
-     - 123 to 163
+     - 94.4 to 101.3
+     - 107.4 to 116.6
    * - phase_margin_deg
-     - 72.3
-     - 69.8
-     - 72.7
-     - 63.5 to 77.6
-     - 60.5 to 76.1
+     - 85.7 to 86.1
+     - 85.9 to 86.3
    * - pole2_hz (MHz)
-     - 675
-     - 763
-     - 605
-     - 567 to 785
-     - 620 to 883
+     - 1702 to 1797
+     - 1899 to 2008
    * - pbooster_hz (MHz)
-     - 207
-     - 170
-     - 231
-     - 129 to 267
-     - 64 to 239
+     - 187.3 to 209.0
+     - 174.7 to 201.1
    * - pbooster_window_low
-     - 1.64
-     - 1.16
-     - 2.09
-     - 1.12 to 1.95
-     - 0.52 to 1.49
+     - 1.91 (sample 13) to 2.11
+     - 1.56 (sample 13) to 1.76
    * - pbooster_window_high
-     - 3.26
-     - 4.49
-     - 2.62
-     - 2.62 to 4.55
-     - 3.34 to 9.66
+     - 8.51 (sample 29) to 9.35
+     - 9.84 (sample 29) to 11.19
    * - nbooster_hz (MHz)
-     - 248
-     - 298
-     - 218
-     - 238 to 263
-     - 283 to 314
+     - 200.7 to 221.9
+     - 219.2 to 244.1
    * - nbooster_window_low
-     - 1.97
-     - 2.03
-     - 1.97
-     - 1.72 to 2.20
-     - 1.78 to 2.45
+     - 2.01 (sample 31) to 2.30
+     - 1.91 (sample 31) to 2.22
    * - nbooster_window_high
-     - 2.72
-     - 2.56
-     - 2.77
-     - 2.20 to 3.22
-     - 2.03 to 3.04
+     - 7.85 (sample 21) to 8.62
+     - 7.98 (sample 21) to 8.83
    * - pbooster_track_hz (MHz)
-     - 269
-     - 271
-     - 250
-     - 220 to 312
-     - 174 to 331
+     - 285 to 310
+     - 278 to 317
    * - pbooster_peak_db
-     - 1.8
-     - 1.2
-     - 1.9
-     - 0.7 to 4.3
-     - 0.0 to 4.8
+     - 0.63 to 1.52
+     - 0.06 to 1.17
    * - nbooster_track_hz (MHz)
-     - 376
-     - 447
-     - 332
-     - 354 to 398
-     - 424 to 469
+     - 304 to 352
+     - 338 to 376
    * - nbooster_peak_db
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0 to 0.2
-     - 0.0 to 0.0
-   * - vod_mv, vod_high_mv, vod_low_mv
-     - 0.0
-     - 0.0
-     - 0.0
-     - -8.7 to 9.0
-     - -8.7 to 9.0
+     - 0.00 to 0.32
+     - 0.00 to 0.10
+   * - vod_mv
+     - -11.5 (sample 29) to 15.6 (sample 37)
+     - -11.5 (sample 29) to 15.7 (sample 37)
    * - pgate_p (V)
-     - 0.579
-     - 0.195
-     - 1.000
-     - 0.528 to 0.634
-     - 0.145 to 0.274
+     - 0.555 to 0.593
+     - 0.164 to 0.201
    * - pgate_p_high (V)
-     - 0.533
-     - 0.160
-     - 0.937
-     - 0.481 to 0.589
-     - 0.112 to 0.241
+     - 0.506 to 0.545
+     - 0.125 to 0.163
    * - pgate_n_low (V)
-     - 0.533
-     - 0.160
-     - 0.937
-     - 0.477 to 0.588
-     - 0.105 to 0.222
+     - 0.505 to 0.536
+     - 0.124 to 0.154
    * - ngate_p (V)
-     - 0.902
-     - 0.959
-     - 0.855
-     - 0.885 to 0.922
-     - 0.942 to 0.979
+     - 0.891 to 0.921
+     - 0.949 to 0.978
    * - vds_tail (V)
-     - 0.241
-     - 0.195
-     - 0.280
-     - 0.237 to 0.245
-     - 0.190 to 0.199
+     - 0.233 to 0.241
+     - 0.189 to 0.197
    * - vsd_source_p (V)
-     - 0.317
-     - 0.310
-     - 0.320
-     - 0.272 to 0.350
-     - 0.245 to 0.345
+     - 0.307 to 0.328
+     - 0.303 to 0.325
    * - vsd_pcascode_p (V)
-     - 0.733
-     - 0.560
-     - 0.910
-     - 0.700 to 0.775
-     - 0.525 to 0.622
+     - 0.722 to 0.746
+     - 0.546 to 0.570
    * - vds_ncascode_p (V)
-     - 0.568
-     - 0.567
-     - 0.568
-     - 0.556 to 0.578
-     - 0.556 to 0.578
+     - 0.555 to 0.581
+     - 0.555 to 0.581
    * - vds_sink_p (V)
-     - 0.182
-     - 0.183
-     - 0.182
-     - 0.170 to 0.193
-     - 0.171 to 0.193
-   * - vds_pb_tail_p (V)
-     - 0.725
-     - 0.524
-     - 0.921
-     - 0.710 to 0.754
-     - 0.508 to 0.568
-   * - vsd_pb_source_p (V)
-     - 0.244
-     - 0.248
-     - 0.246
-     - 0.211 to 0.296
-     - 0.216 to 0.298
-   * - vsd_pb_cascode_p (V)
-     - 0.977
-     - 1.177
-     - 0.734
-     - 0.911 to 1.055
-     - 1.106 to 1.253
-   * - vsd_nb_tail_p (V)
-     - 0.545
-     - 0.275
-     - 0.801
-     - 0.535 to 0.554
-     - 0.265 to 0.284
-   * - vsd_nb_input_p (V)
-     - 0.354
-     - 0.387
-     - 0.323
-     - 0.335 to 0.368
-     - 0.368 to 0.401
+     - 0.170 to 0.191
+     - 0.171 to 0.192
 
 signoff takes every dc_gain_db value of a run (values.csv lists 120 values
-for each 40-sample row). At the corners dc_gain holds 70 dB with 11.0 dB to
-spare at ss_cold, where the gain at the ends of the swing is 4.2 dB below
-the gain at vocm. dc_gain_mc holds at tt with 86.2 dB in its worst sample
-(sample 22, +0.73 V).
+for each 40-sample row). The least gain over the 40 tt samples is 84.6 dB
+(sample 40, +0.73 V), and over the 40 ss_cold samples 72.6 dB (sample 10,
+-0.73 V), where the PMOS-cascode booster of the high output sits at
+0.126 V (pgate_n_low). Sample 10 also has the least gain at vocm at both
+corners. Every sample keeps both booster windows above 1. The least ratio
+is pbooster_window_low of 1.56 (ss_cold, sample 13), and the least upper
+ratio nbooster_window_high of 7.71 (ff_hot, no mismatch).
 
-dc_gain_swing_mc_ss is missed. Three of the 40 ss_cold samples fall below
-70 dB: 68.05 dB in sample 33 and 68.62 dB in sample 35, both at -0.73 V, and
-69.04 dB in sample 25 at +0.73 V. In each of them the PMOS-cascode booster
-on the high output is at its floor (pgate_n_low 0.106 V in sample 33 and
-0.105 V in sample 35, pgate_p_high 0.112 V in sample 25). The least gain at
-vocm over these samples is 78.3 dB (sample 33).
+vod_mv, the differential output that the DC loop holds against its target,
+is the input-referred offset of a sample. It reaches 15.6 mV, three times
+the 1.1 to 4.9 mV of the design review (R4). The kit's models scale their
+random threshold shift by 1/sqrt(l w mult), with mult a parameter of the
+model's own subcircuit, while ``netlists/ota_core.spice`` draws each device
+as one instance with the simulator's multiplier m (for example the input
+device as w=5.75 l=0.5 m=20). One draw then stands for all fingers of a
+device, with the spread of a single finger. The mismatch figures of this
+section and of ota_step are therefore wider than the kit intends, by up to
+sqrt(m) for each device. This reading of the kit was not checked by a run
+with mult in place of m.
 
-The PMOS-cascode booster misses its window at ss_cold under mismatch. In 8
-of the 40 ss_cold samples pbooster_hz lies below crossover_hz, down to
-64 MHz against 123 MHz in sample 22, which also peaks by 4.8 dB. At tt every
-sample keeps both booster windows above 1, the least being 1.12
-(pbooster_window_low, sample 22). The NMOS-cascode booster keeps both
-windows above 1.7 in every sample at both corners.
+Rows met and missed
+-------------------
+
+.. list-table:: rows of ota_ac and ota_step on the hand record, schematic
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Hand
+     - Status
+   * - dc_gain
+     - at least 70 dB
+     - 77.5 dB
+     - ss_cold, +-0.73 V
+     - 83.4 dB at vocm, ss_cold
+     - met
+   * - dc_gain_mc
+     - at least 70 dB
+     - 84.6 dB
+     - tt sample 40, +0.73 V
+     - \-
+     - met
+   * - dc_gain_swing_mc_ss
+     - at least 70 dB
+     - 72.6 dB
+     - ss_cold sample 10, -0.73 V
+     - \-
+     - met
+   * - settling_ota_step
+     - at most 16.5 ns
+     - 12.47 ns
+     - ff_hot
+     - \-
+     - met
+   * - settling_ota_step_mc
+     - at most 16.5 ns
+     - 12.22 ns
+     - tt sample 40
+     - \-
+     - met
+   * - settling_ota_step_residue
+     - at most 1 %
+     - 0.010 %
+     - ss_cold
+     - \-
+     - met
+   * - settling_ota_step_residue_mc
+     - at most 1 %
+     - 121.9 %
+     - tt sample 37
+     - \-
+     - missed in every sample
+   * - settling_small_undershoot
+     - at most 1 %
+     - 1.6e-05 %
+     - ss_cold
+     - \-
+     - met
+   * - settling_small_undershoot_mc
+     - at most 1 %
+     - 2.9e-05 %
+     - tt sample 24
+     - \-
+     - met
+   * - noise_ota_step
+     - at most 135 uV
+     - 139.2 uV
+     - ff_hot
+     - 141.0 uV at ff_hot
+     - missed at ff_hot
+   * - noise_ota_step_mc
+     - at most 135 uV
+     - 127.7 uV
+     - tt sample 40
+     - \-
+     - met
+
+The ota_step figures and their commands are in ``doc/ota_step.rst``
+(Results). The hand record meets every ota_ac row, and both booster
+windows at every corner and sample. It misses noise_ota_step at ff_hot,
+which the hand equations predicted (141.0 uV), and
+settling_ota_step_residue_mc, whose residues carry the output offset of
+each sample (ota_step, Results). Every row stands under its locked pending
+row.
 
 ``benches/ota_op.py`` runs the circuit of the ota_ac deck on the schematic
 with a control block of its own, and prints the tail current, the DC gain
 and the margin of every device (Vds less the model's Vdsat, read from the
 schematic's devices, which the extracted netlist will not keep). It exits
-with status 1 when a device keeps less than 50 mV. The figures below were
-made on the present record by::
+with status 1 when a device keeps less than 50 mV. The two commands above
+(Headroom at the ends of the swing) exit with 1 on this record.
 
-    python3 -m kadcell.build ota_core
-    python3 benches/ota_op.py
-    python3 benches/ota_op.py --swing 0.73
+.. list-table:: least margins from benches/ota_op.py (mV)
+   :header-rows: 1
 
-With the outputs at vocm, the least margins are 52 mV for the PMOS sources
-at ff_hot, 54 mV for the NMOS sinks at ff_hot, 53 mV for the NMOS-cascode
-booster tails at ss_cold and 69 mV for the tail at ss_cold.
+   * - Corner
+     - at vocm
+     - with --swing 0.73
+   * - tt
+     - sinks 68, sources 69
+     - sinks 68, sources 69
+   * - ss_cold
+     - NMOS-cascode booster tails 58, tail 78
+     - PMOS cascode of the high output 38, PMOS-cascode booster output sink
+       (pb_sink_out_p) 43, NMOS-cascode booster tails 58
+   * - ff_hot
+     - sources 47, sinks 50
+     - sources 47, sinks 50
 
-With ``--swing 0.73`` the loop holds the outputs at 1.115 V and 0.385 V,
-the ends of the residue swing. The DC gain there is 91.4, 81.0 and 89.3 dB
-(tt, ss_cold, ff_hot). The least margin is 52 mV, held by the PMOS cascode
-of the high output at ss_cold and by the PMOS sources at ff_hot, so every
-device keeps the 50 mV rule at both ends of the swing.
+The tail carries 777.8, 767.7 and 783.6 uA (tt, ss_cold, ff_hot), and the
+DC gain is 88.1, 83.3 and 84.2 dB at vocm and 86.1, 77.5 and 81.9 dB at
+the ends of the swing, as in ota_ac. The record gives each of the misses
+75 mV or more: the sources and the sinks 75.0 mV at every corner, the PMOS
+cascode 75.3 mV at 1.115 V at ss_cold and the PMOS-cascode booster output
+floor 107.6 mV at ss_cold. The bench's references hold the fold node and the
+sink drain at their tt distances from the rails, which at ff_hot leaves
+the source 0.319 V where the record gives it 0.342 V, and at ss_cold leaves
+the PMOS cascode and the booster output below the record's levels. No
+signoff row holds the 50 mV rule.
 
 When the provisional record was ``design/ota_start.json``, the signoff sim
-command at the top of this section gave dc_gain_db of 85.1, 85.6 and
+command at the top of Results gave dc_gain_db of 85.1, 85.6 and
 81.7 dB (tt, ss_cold, ff_hot) and 84.1 to 87.0 dB over the 40 samples,
 the 3 dB tracking frequencies (then printed as pbooster_hz and
 nbooster_hz) of 231, 281 and 192 MHz and of 303, 354 and 271 MHz,
@@ -496,6 +811,14 @@ crossover_hz of 108, 127 and 96 MHz and pole2_hz of 674, 767 and 610 MHz,
 with a phase margin of 73.8 degrees at least. By the tracking measure each
 booster stayed at least 1.8 times above the crossover and 1.9 times below
 pole2_hz in every sample.
+
+On the first hand record (ota_core of commit 65e858b, sources at 550 uA and
+no booster capacitors), the same command gave dc_gain_db of 92.5, 85.1 and
+90.7 dB at vocm (tt, ss_cold, ff_hot) and 91.4, 81.0 and 89.3 dB at the
+ends of the swing. dc_gain_swing_mc_ss failed there in three of the 40
+ss_cold samples, down to 68.05 dB (sample 33, -0.73 V), with the
+PMOS-cascode booster of the high output at its floor (0.106 V), and
+pbooster_hz fell below crossover_hz in 8 of the 40 ss_cold samples.
 
 What was not run
 ----------------
@@ -505,14 +828,19 @@ The locked rows dc_gain and dc_gain_mc, and the project's row
 dc_gain_swing_mc_ss that is named under them, therefore stay open in
 ``signoff/pending``. The deck probes and sets the inner nets tail, fold_p,
 sink_p, pgate_p, ngate_p, pb_tail_p, pb_fold_out_p, nb_tail_p and their
-n-side twins, so the layout must label them in the top cell. The bias and the CMFB are ideal. The booster
-bandwidths are small-signal only, and booster slewing, the transient
-settling and the noise of this sizing are left to the MDAC benches. The
-corner crossings outside CI were not run. The booster loop gain from the
-split copy of the cell was run at tt on the hand record only, and no bench
-prints it.
+n-side twins, so the layout must label them in the top cell. The bias and
+the CMFB are ideal, and the references keep their tt levels at every
+corner. The booster bandwidths here are small-signal only. Booster
+slewing, the closed-loop settling and the noise of the whole core are
+measured by ota_step (``doc/ota_step.rst``) with ideal capacitors and
+switches, and the MDAC benches are not built yet. The corner crossings
+outside CI were not run. The booster loop gain from the split copy of the
+cell was run at tt on the first hand record only, and no bench prints it.
+No sample was run with the kit's mult parameter in place of m.
 
 Under mismatch the 1 Hz response of the fold node to vref_fold moves away
-from its corner value (-1.2 to +0.8 dB with an earlier hand record, -3.1 to
-+1.5 dB with the provisional one), and the cause of the values above 0 dB
-was not found. pbooster_track_hz is taken 3 dB below the 1 Hz value of each run.
+from its corner value (fold_track_db of -0.70 to +0.30 dB over the 40 tt
+samples and -0.83 to +0.21 dB over the 40 ss_cold samples in the run of
+Results, -3.1 to +1.5 dB with the provisional record), and the cause of the
+values above 0 dB was not found. pbooster_track_hz is taken 3 dB below the
+1 Hz value of each run.
