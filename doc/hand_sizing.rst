@@ -295,10 +295,15 @@ a record with 0 or no entry puts no capacitor in the netlist.
      - 1282.2
 
 Every booster lies inside its window at every corner by the hand
-equations. ota_ac on the schematic puts them higher (PMOS-cascode booster
-293 MHz, NMOS-cascode booster 327 MHz at tt, 279 and 315 MHz at ff_hot),
-because the hand load of a booster output carries the 0.75 fF/um drain
-allowance of its own devices, which the schematic lacks.
+equations. ``signoff sim signoff/frontend.toml ota_ac --schematic --samples
+40 -j 3`` gives pbooster_hz of 197, 187 and 201 MHz and nbooster_hz of 211,
+231 and 203 MHz (tt, ss_cold, ff_hot) on the schematic. At tt both lie 7 to
+14 % above the hand figure, because the hand load of a booster output
+carries the 0.75 fF/um drain allowance of its own devices, which the
+schematic lacks. Over the corners the simulated frequencies move far less
+than the hand ones, so the hand figure is 24 % low for the PMOS-cascode
+booster at ff_hot and 18 % high at ss_cold. The cause of that spread was
+not found. ``doc/ota.rst`` (Results) gives every window ratio.
 
 
 Levels
@@ -595,8 +600,9 @@ feedback factor beta and effective load Ceff of the settling budget:
 
 ``python3 design/hand_constants.py`` reads a as the slope of each main
 device's 1/f noise from 1 to 10 kHz, one finger at its tt operating point.
-It gives 0.84 for the input device (5.5/0.5) and for the sink (5.4/1),
-which is the sizing's NMOS value, and 1.00 for the PMOS source (6/2). The
+On the present record it gives 0.84 for the input device (5.75/0.5) and
+for the sink (5.8/1), which is the sizing's NMOS value, and 1.00 for the
+PMOS source (6/1). The
 sizing's PMOS value of 0.97 therefore overstates the source's flicker term
 somewhat, on the safe side.
 
@@ -721,9 +727,9 @@ junction of a 0.29 um drain diffusion.
      - 4.8e-04
 
 ``python3 design/hand_constants.py`` measures the drain capacitance of one
-finger of each main device at its tt operating point (the table below is
-from the previous record and was not run again), from the admittance
-at 1 MHz with the gate, source and body at AC ground (fF/um):
+finger of each main device of the present record at its tt operating point,
+from the admittance at 1 MHz with the gate, source and body at AC ground
+(fF/um):
 
 .. list-table::
    :header-rows: 1
@@ -734,28 +740,31 @@ at 1 MHz with the gate, source and body at AC ground (fF/um):
      - Whole drain, 0.29 um diffusion
      - Whole drain, no drain areas
    * - main.pair
-     - 1.482
-     - 0.640
+     - 1.481
+     - 0.639
      - 0.639
      - 0.358
    * - main.source
-     - 1.482
+     - 1.481
      - 0.558
-     - 0.997
-     - 0.712
+     - 0.764
+     - 0.479
    * - main.sink
-     - 0.187
+     - 0.186
      - 0.847
-     - 1.356
-     - 0.962
+     - 1.365
+     - 0.971
 
-The whole drain adds the intrinsic drain charge, which is large in the
-long source and in the sink near the edge of saturation. Weighted by width,
-the fold node's drains come to 0.91 fF/um with drain areas, so the
-allowance understates the fold node of a drawn layout by about a fifth.
-The schematic's devices carry no drain areas, and there the fold node's
-drains come to 0.63 fF/um and the sink's to 0.96 fF/um. These two are the
-allowances of the comparison with ota_ac below.
+The whole drain adds the intrinsic drain charge, which is large in the sink
+near the edge of saturation. Weighted by width, the fold node's drains come
+to 0.733 fF/um with drain areas, close to the allowance, and the sink's to
+1.365 fF/um, so the allowance understates the sink node of a drawn layout by
+almost half. The schematic's devices carry no drain areas, and there the
+fold node's drains come to 0.450 fF/um and the sink's to 0.971 fF/um. These
+two are the allowances of the comparison with ota_ac below. On the first
+hand record (sources at 550 uA, L = 2 um) the fold node came to 0.91 fF/um
+with drain areas, because the long source carried more intrinsic drain
+charge.
 
 Gain and bandwidth
 ------------------
@@ -830,7 +839,7 @@ Hand against simulation
 
 ``tests/test_sizing_simulation.py`` compares the hand figures at tt with
 ngspice on the kit's models, at one point each, with a tolerance that
-catches a factor of 2. It runs four decks:
+catches a factor of 2. It runs five decks:
 
 - One input device of the record at its operating point (gate at vcmi, drain
   at the fold level, 400 uA drawn from its source, the source at AC ground),
@@ -845,17 +854,24 @@ catches a factor of 2. It runs four decks:
   replicas and levels follow the record, which ``tests/test_sizing_simulation.py``
   and ``tests/test_ota.py`` check.
 - The same testbench with 1 pF added to each sink node.
+- The ota_step testbench at tt on the record, through
+  ``kadcell/ota_step_run.py`` (``doc/ota_step.rst``, Runs outside signoff),
+  for the booster noise.
 
 The hand poles are taken with the drain capacitance that the schematic's
-devices have, 0.63 fF/um on the fold node and 0.96 fF/um on the sink top,
+devices have, 0.450 fF/um on the fold node and 0.971 fF/um on the sink top,
 which the test measures with ``design/hand_constants.py`` (Settling above).
-The record's own figures use the 0.75 fF/um allowance.
+The record's own figures use the 0.75 fF/um allowance, so the test's hand
+phase margin (81.2 degrees) and fold pole (2097 MHz) differ from the
+record's (80.4 degrees, 1510 MHz).
 
 Every run of the test prints its figures in a section named "hand against
-simulation" at the end of the pytest output. The figures below were made by
-``python3 -m pytest tests/test_sizing_simulation.py`` on the previous
-record (sources at 550 uA) and were not copied again for this one. The
-decks take about 45 s of CPU.
+simulation" at the end of the pytest output. The figures below were made
+on the present record by::
+
+    python3 -m pytest tests/test_sizing_simulation.py
+
+which took 79 s, with 49 cases passed and the 2 listed misses below.
 
 .. list-table::
    :header-rows: 1
@@ -865,86 +881,103 @@ decks take about 45 s of CPU.
      - ngspice
      - Tolerance
    * - gm of one input device
-     - 6.03 mS
-     - 6.07 mS (.op)
+     - 5.756 mS
+     - 5.841 mS (.op)
      - 10 %
    * - source of the input device (tail node)
-     - 0.240 V
-     - 0.243 V (.op)
+     - 0.232 V
+     - 0.236 V (.op)
      - 15 mV
    * - input-referred noise density of one input device at 1 kHz
-     - 102.0 nV/rtHz
-     - 108.5 nV/rtHz (.noise)
+     - 109.6 nV/rtHz
+     - 116.5 nV/rtHz (.noise)
      - 0.7 to 1.4 in power
    * - the same at 100 kHz
-     - 14.9 nV/rtHz
-     - 15.8 nV/rtHz
+     - 16.02 nV/rtHz
+     - 16.99 nV/rtHz
      - 0.7 to 1.4 in power
    * - the same at 100 MHz
-     - 2.42 nV/rtHz
-     - 2.41 nV/rtHz
+     - 2.501 nV/rtHz
+     - 2.489 nV/rtHz
      - 0.7 to 1.4 in power
    * - fold node and sink top, ideal boosters
-     - 1.482 V, 0.187 V
-     - 1.482 V, 0.187 V (.op)
+     - 1.481 V, 0.186 V
+     - 1.481 V, 0.186 V (.op)
      - 10 mV
    * - DC gain, ideal boosters
-     - 93.0 dB
-     - 92.7 dB (.ac at 1 Hz)
+     - 88.0 dB
+     - 88.2 dB (.ac at 1 Hz)
      - 3 dB
    * - gm / (2 pi 1.6 pF) against the 0 dB crossing, ideal boosters
-     - 600 MHz
-     - 590 MHz (.ac)
+     - 572.5 MHz
+     - 539.1 MHz (.ac)
      - 25 %
    * - loop unity gain at beta = 0.19, ideal boosters
-     - 112 MHz
-     - 112 MHz (.ac)
+     - 108.1 MHz
+     - 102.1 MHz (.ac)
      - 25 %
    * - DC gain, ota_ac
-     - 93.0 dB
-     - 92.5 dB (dc_gain_db)
+     - 88.0 dB
+     - 88.1 dB (dc_gain_db)
      - 3 dB
    * - loop unity gain at beta = 0.19, ota_ac
-     - 112 MHz
-     - 126 MHz (crossover_hz)
+     - 108.1 MHz
+     - 98.1 MHz (crossover_hz)
      - 25 %
    * - phase margin at beta = 0.19, ota_ac
-     - 74.7 degrees
-     - 72.3 degrees (phase_margin_deg)
+     - 81.2 degrees
+     - 85.9 degrees (phase_margin_deg)
      - 5 degrees
    * - fold pole, ota_ac with the booster outputs held
-     - 622 MHz
-     - 675 MHz (pole2_hz)
+     - 2097 MHz
+     - 1743 MHz (pole2_hz)
      - 25 %
    * - 45 degrees of excess phase from both hand poles, ota_ac with the
        booster outputs held
-     - 350 MHz
-     - 675 MHz (pole2_hz)
+     - 591.5 MHz
+     - 1743 MHz (pole2_hz)
      - 25 %, listed miss
+   * - PMOS-cascode booster noise, input referred
+     - 31.1 uV
+     - 30.7 uV (pbooster_noise_uv, ota_step)
+     - 0.6 to 1.6
+   * - NMOS-cascode booster noise, input referred
+     - 32.0 uV
+     - 18.5 uV (nbooster_noise_uv, ota_step)
+     - 0.6 to 1.6, listed miss
 
 pole2_hz is where the open-loop phase of ota_ac, with every booster output
 held at AC ground, lies 45 degrees beyond -90. A single pole gives 45
-degrees at its own frequency, and the hand fold pole lands within 8 % of
-it. The hand phase also counts a pole at the sink top, which puts the
-45-degree point at 350 MHz, half the simulated one. The sink top is not a
-node of the signal path. With 1 pF more on each sink node, pole2_hz moves
-from 675.4 MHz to 677.6 MHz. The test of the 45-degree point is kept as an
-expected failure (open:miss:hand_sink_pole in ``signoff/pending``).
+degrees at its own frequency, and the hand fold pole lands 20 % above it.
+The hand phase also counts a pole at the sink top, which puts the
+45-degree point at 591.5 MHz, a third of the simulated one. The sink top is
+not a node of the signal path. With 1 pF more on each sink node, pole2_hz
+moves from 1743 MHz to 1746 MHz. The test of the 45-degree point is kept as
+an expected failure (open:miss:hand_sink_pole).
 
-The hand phase margin agrees with ota_ac within 2.4 degrees all the same.
-The sink pole costs the hand phase several degrees that the real loop does
-not lose, and the booster loops, which the hand equations leave out, cost
-the real loop phase that the hand one does not count, so the two errors
-partly cancel. A single pole at pole2_hz would leave ota_ac 79 degrees at
-its crossover (90 degrees less atan(126/675)). The phase margin test
-therefore checks the hand arithmetic, and is no evidence that the hand
-equations model the boosters. With the sign of the pole phase flipped in a
-scratch copy of ``kadcell/sizing.py``, the test read 105.3 degrees and
-failed.
+The hand phase margin lies 4.7 degrees below ota_ac, within the 5 degrees
+of the test but close to it. A single pole at pole2_hz would leave ota_ac
+86.8 degrees at its crossover (90 degrees less atan(98.1/1743)) against the
+85.9 degrees it reads, so the booster loops cost the real loop about
+1 degree on this record. Without its sink pole the hand phase would be
+87.0 degrees (90 degrees less atan(108.1/2097)), 1.2 degrees above ota_ac,
+so the sink pole accounts for the whole difference. The
+phase margin test therefore checks the hand arithmetic, and is no evidence
+that the hand equations model the boosters. On the first hand record, with
+the sign of the pole phase flipped in a scratch copy of
+``kadcell/sizing.py``, the test read 105.3 degrees and failed. That fault
+was not run on the present record.
 
-The 0 dB crossing of ota_ac is not compared. It lies at 359 MHz (ugf_hz in
-``doc/ota.rst``) against 600 MHz for gm / (2 pi 1.6 pF), because the
+The 0 dB crossing of ota_ac is not compared. It lies at 462 MHz (ugf_hz in
+``doc/ota.rst``) against 572.5 MHz for gm / (2 pi 1.6 pF), because the
 booster loops also lose gain near their own bandwidth.
+
+The booster noise is compared with ota_step's .noise of the whole core at
+tt (Boosters, above). The PMOS-cascode booster's hand term is 1.01 times
+ota_step's share. The NMOS-cascode booster's is 1.73 times, because the
+hand sink-node capacitance carries the 0.75 fF/um drain allowance of the
+sink and of the wide booster input, which the schematic lacks. That case is
+a listed miss (open:miss:hand_nbooster_noise).
 
 Limits of the hand equations
 ----------------------------
@@ -963,10 +996,11 @@ Limits of the hand equations
   booster doublets are left out, and the non-dominant poles only enter
   through the phase margin, which is why the time constant is held at half
   the allowed one.
-- The PMOS-cascode boosters come out at 1.1 uA an input with devices down to
-  0.55 um wide, where the table's 10 um devices describe them less well and
-  mismatch moves the fold level most. The mismatch runs of ota_ac will show
-  how far.
+- The PMOS-cascode boosters run at 14.5 uA an input, with fingers of 3.9 um
+  in the cascode and the sink, where the table's 10 um devices describe
+  them less well. Over the 40 ss_cold samples of ota_ac the PMOS-cascode
+  booster output spreads from 0.164 to 0.201 V against 0.179 V at the
+  corner (``doc/ota.rst``, Samples).
 
 Rows met and missed
 -------------------
@@ -976,25 +1010,84 @@ at every corner, including both output-end rows (50.3 mV to spare on the
 output-high row at ss_cold, 50.1 mV on the output-low row at ff_hot),
 the source-to-tail ratio of 1.1, the booster windows, the locked noise,
 settling and dc_gain rows, and the 2.2 mA core current (2.118 mA). It
-misses the 135 uV OTA noise row at ff_hot, with 141.0 uV. The main devices
-with kT/C already give 131.2 uV there, against about 113 uV that .noise of
-the whole core gave for the sizing found outside the project, so the hand
-thermal term of the sources and sinks is the likely excess. The boosters
+misses the 135 uV OTA noise row at ff_hot, with 141.0 uV. The boosters
 stop on the current goal, not on the noise goal.
 
-``signoff sim signoff/frontend.toml ota_ac --schematic --corner X --samples 0
--j 1`` on this record gives dc_gain of 88.1, 83.3 and 84.2 dB at tt, ss_cold
-and ff_hot (hand 88.0, 83.4 and 83.7 dB) with vod_mv below 1e-9. ota_step
-was not run on this record, so its settling, undershoot and noise rows are
-not judged here.
+The record was run on the schematic by::
 
-The booster term is compared with .noise of ota_core from this record in
-the amplify connection with the hand capacitances and an ideal common-mode
-loop (tests/test_sizing_simulation.py). At tt the PMOS-cascode booster
-gives 31.1 uV by hand and 30.1 uV by .noise. The NMOS-cascode booster gives
-32.0 uV by hand and 18.2 uV by .noise, because the hand sink-node
-capacitance carries the drain allowance of the sink and of the wide booster
-input, which the schematic lacks. That case is a listed miss
-(open:miss:hand_nbooster_noise). The same run gives 107.6 uV for the main
-devices without kT/C, against 103.8 uV by hand.
+    signoff sim signoff/frontend.toml ota_ac --schematic --samples 40 -j 3
+    signoff sim signoff/frontend.toml ota_step --schematic --samples 0 -j 3
 
+.. list-table:: hand record against ota_ac and ota_step at the corners
+   :header-rows: 1
+
+   * - Figure
+     - tt, hand
+     - tt
+     - ss_cold, hand
+     - ss_cold
+     - ff_hot, hand
+     - ff_hot
+   * - DC gain at vocm (dB), dc_gain_vocm_db
+     - 88.0
+     - 88.1
+     - 83.4
+     - 83.3
+     - 83.7
+     - 84.2
+   * - phase margin (degrees), phase_margin_deg
+     - 80.4
+     - 85.9
+     - 80.2
+     - 86.1
+     - 80.2
+     - 85.4
+   * - main devices with kT/C (uV), from main_noise_uv and ktc_uv
+     - 114.3
+     - 119.5
+     - 96.4
+     - 105.6
+     - 131.2
+     - 130.4
+   * - PMOS-cascode booster (uV), pbooster_noise_uv
+     - 31.1
+     - 30.7
+     - 25.6
+     - 20.7
+     - 35.7
+     - 42.4
+   * - NMOS-cascode booster (uV), nbooster_noise_uv
+     - 32.0
+     - 18.5
+     - 26.4
+     - 14.2
+     - 37.6
+     - 23.9
+   * - OTA noise with kT/C (uV), noise_total_uv
+     - 122.7
+     - 124.8
+     - 103.2
+     - 108.5
+     - 141.0
+     - 139.2
+   * - core current (mA), core_ma
+     - 2.118
+     - 2.126
+     - \-
+     - 2.111
+     - \-
+     - 2.134
+
+The simulated main devices with kT/C are the root-sum-square of
+main_noise_uv and ktc_uv. ota_step's main group also holds the cascodes,
+which the hand budget leaves out. The hand total lies within 5 % of
+ota_step at every corner, but by parts that do not agree: the NMOS-cascode
+booster term is 1.6 to 1.9 times ota_step's share, and the PMOS-cascode
+booster term is 16 % low at ff_hot, where ota_step also misses
+noise_ota_step (139.2 uV). core_ma is the current into the vdd port of
+ota_core averaged over one cycle, and the record's figure is the sum of the
+source and booster currents at tt.
+
+``doc/ota.rst`` (Rows met and missed) gives every row of ota_ac and
+ota_step with its worst figure and where, and ``doc/ota_step.rst`` the
+figures of the 40-sample runs.
