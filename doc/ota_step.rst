@@ -249,118 +249,395 @@ is ota_ac's dc_gain at tt and beta = Cf/(Cs + Cf + Cp).
 Results
 -------
 
-The figures below were made by these commands, run from the project root
-on the hand record (``design/ota_start.json``) and on the cmfb cell whose
-share switches on vcmfb are transmission gates::
+The figures below were made on the hand record (``design/ota_start.json``,
+``make hand``) and on the cmfb cell whose share switches on vcmfb are
+transmission gates, by these commands, run from the project root::
 
-    signoff sim signoff/frontend.toml ota_step --schematic --corner tt --samples 0 -j 1
-    signoff sim signoff/frontend.toml ota_step --schematic --corner ss_cold --samples 0 -j 1
-    signoff sim signoff/frontend.toml ota_step --schematic --corner ff_hot --samples 0 -j 1
+    signoff sim signoff/frontend.toml ota_step --schematic --samples 0 -j 3
+    signoff sim signoff/frontend.toml ota_step --schematic --samples 40 -j 6
+    signoff sim signoff/frontend.toml ota_step --schematic --corner ss_cold --samples 40 -j 6
 
-One run took 24.2 s of CPU at tt, 32.5 s at ss_cold and 32.4 s at ff_hot
-(``/usr/bin/time`` around the command, post script included). The
-40-sample runs of the _mc rows were not made.
+The first runs the three corners, the second the three corners again and
+40 mismatch samples at tt, the third the ss_cold corner again and 40
+samples there. The corner runs of the three commands agree in every printed
+digit. The hand figures
+are those of the record's ``figures`` section, which ``python3 -m
+kadcell.sizing`` prints: the main devices are the root-sum-square of its
+thermal and flicker terms, and the OTA noise adds both booster terms. A dash
+marks a figure that the record does not hold.
 
-.. list-table:: ota_step on the schematics of ota_core and cmfb
+.. list-table:: ota_step on the schematics of ota_core and cmfb, hand record
    :header-rows: 1
 
    * - Figure
+     - tt, hand
      - tt
+     - ss_cold, hand
      - ss_cold
+     - ff_hot, hand
      - ff_hot
    * - full_up_settle_ns
-     - 16.39
-     - 15.77
-     - 16.78
+     - \-
+     - 11.59
+     - \-
+     - 10.43
+     - \-
+     - 12.47
    * - full_down_settle_ns
-     - 16.39
-     - 15.77
-     - 16.81
+     - \-
+     - 11.59
+     - \-
+     - 10.43
+     - \-
+     - 12.47
    * - full_settle_ns
-     - 16.39
-     - 15.77
-     - 16.81
-   * - full_up_overshoot_pct
-     - 11.9
-     - 15.2
-     - 11.4
-   * - full_down_overshoot_pct
-     - 11.9
-     - 15.2
-     - 11.4
+     - \-
+     - 11.59
+     - \-
+     - 10.43
+     - \-
+     - 12.47
+   * - full_up_overshoot_pct, full_down_overshoot_pct
+     - \-
+     - < 0.001
+     - \-
+     - < 0.001
+     - \-
+     - < 0.001
    * - small_settle_ns
-     - 11.78
-     - 10.86
-     - 12.87
+     - \-
+     - 11.26
+     - \-
+     - 10.04
+     - \-
+     - 12.17
    * - small_overshoot_pct
-     - 0.55
-     - 0.35
-     - 0.58
+     - \-
+     - < 0.001
+     - \-
+     - < 0.001
+     - \-
+     - < 0.001
    * - small_undershoot_pct
-     - 0.38
-     - 4.75
-     - 0.36
+     - \-
+     - 1.6e-05
+     - \-
+     - 1.6e-05
+     - \-
+     - 6.2e-07
    * - residue_error_pct
-     - 0.002
-     - 0.007
+     - \-
      - 0.003
+     - \-
+     - 0.010
+     - \-
+     - 0.004
    * - lowest_fold_v
-     - 0.331
-     - 0.239
-     - 0.470
+     - \-
+     - 1.403
+     - \-
+     - 1.225
+     - \-
+     - 1.579
    * - cm_excursion_mv
-     - 85.9
-     - 104.9
-     - 87.3
+     - \-
+     - 24.7
+     - \-
+     - 17.3
+     - \-
+     - 30.5
    * - core_ma
-     - 1.135
-     - 1.130
-     - 1.136
+     - 2.118
+     - 2.126
+     - \-
+     - 2.111
+     - \-
+     - 2.134
    * - closed_loop_gain
-     - 3.8995
-     - 3.8986
-     - 3.8994
+     - \-
+     - 3.8992
+     - \-
+     - 3.8985
+     - \-
+     - 3.8987
    * - main_noise_uv
-     - 92.2
-     - 80.6
-     - 101.2
+     - 103.8
+     - 109.3
+     - 87.9
+     - 96.6
+     - 118.3
+     - 119.2
    * - pbooster_noise_uv
-     - 129.2
-     - 103.4
-     - 147.2
+     - 31.1
+     - 30.7
+     - 25.6
+     - 20.7
+     - 35.7
+     - 42.4
    * - nbooster_noise_uv
+     - 32.0
+     - 18.5
+     - 26.4
      - 14.2
-     - 10.8
-     - 18.6
+     - 37.6
+     - 23.9
    * - rest_noise_uv
+     - \-
      - 0.05
+     - \-
      - 0.04
-     - 0.06
+     - \-
+     - 0.05
    * - ota_noise_uv
-     - 159.3
-     - 131.6
-     - 179.6
+     - 113.0
+     - 115.1
+     - 95.3
+     - 99.8
+     - 129.2
+     - 128.8
    * - ktc_uv
+     - 48.0
      - 48.4
+     - 39.4
      - 42.6
+     - 56.6
      - 52.8
    * - noise_total_uv
+     - 122.7
+     - 124.8
+     - 103.2
+     - 108.5
+     - 141.0
+     - 139.2
+
+The hand core current is the record's core_current_ma. The hand kT/C term
+uses Cs and Cf scaled to each corner's MiM capacitance, the bench the
+nominal values at every corner, so the two differ by up to 8 % at ss_cold
+and ff_hot. The main group of ota_step also holds the cascodes, which the
+hand budget leaves out. The fold node stays above 1.2 V through both full
+steps at every corner, so no fold node is starved.
+
+.. list-table:: ota_step over 40 mismatch samples
+   :header-rows: 1
+
+   * - Figure
+     - 40 samples, tt
+     - 40 samples, ss_cold
+   * - full_settle_ns
+     - 11.29 to 12.22 (sample 40)
+     - 10.13 to 11.10 (sample 40)
+   * - full_up_overshoot_pct, full_down_overshoot_pct
+     - < 0.001
+     - < 0.001
+   * - small_settle_ns
+     - 10.20 to 14.14 (sample 29)
+     - 9.15 to 12.72 (sample 29)
+   * - small_overshoot_pct
+     - < 0.011 (sample 21)
+     - < 0.005 (sample 21)
+   * - small_undershoot_pct
+     - 3.5e-09 to 2.9e-05 (sample 24)
+     - 1.8e-06 to 8.1e-05 (sample 29)
+   * - residue_error_pct
+     - 1.52 to 121.9 (sample 37)
+     - 0.98 to 123.8 (sample 37)
+   * - full_up_residue_v
+     - 0.664 to 0.819
+     - 0.663 to 0.820
+   * - small_residue_v
+     - 0.0073 to 0.1620
+     - 0.0064 to 0.1633
+   * - lowest_fold_v
+     - 1.390 (sample 24) to 1.414
+     - 1.211 (sample 24) to 1.237
+   * - cm_excursion_mv
+     - 23.2 to 27.8 (sample 36)
+     - 15.7 to 20.3 (sample 6)
+   * - core_ma
+     - 2.063 to 2.221 (sample 10)
+     - 2.039 to 2.218 (sample 10)
+   * - closed_loop_gain
+     - 3.8991 to 3.8994
+     - 3.8977 to 3.8989
+   * - main_noise_uv
+     - 107.3 to 112.1
+     - 94.5 to 99.4
+   * - pbooster_noise_uv
+     - 29.3 to 32.9
+     - 19.8 to 21.7
+   * - nbooster_noise_uv
+     - 17.4 to 19.9
+     - 13.5 to 15.0
+   * - rest_noise_uv
+     - 0.15 to 5.67
+     - 0.15 to 5.85
+   * - ota_noise_uv
+     - 112.8 to 118.2
+     - 97.6 to 102.9
+   * - noise_total_uv
+     - 122.8 to 127.7 (sample 40)
+     - 106.5 to 111.3 (sample 40)
+
+The ss_cold column was read again from the run folders of the third
+command by the post script of this commit (``SIGNOFF_DIR=FOLDER python3
+benches/ota_step.py`` for each sample's folder), because 29 of its 40
+samples had been read by a different version of the script while the run
+was made. Run the same way, the script gives every printed digit of the tt
+samples and of the 11 other ss_cold samples as signoff recorded them.
+
+The residue of every sample carries the sample's offset. Half the sum of
+full_up_residue_v and full_down_residue_v is 5.71 to 5.74 times the vod_mv
+that ota_ac prints for the same tt sample (``doc/ota.rst``, Samples), that
+is, the input offset times the noise gain of the connection. The largest,
+89 mV in sample 37, is 122 % of the 73 mV small residue. Only the tt samples
+were compared this way. The offsets themselves are wider than the kit
+intends, because ota_core draws each device with the multiplier m
+(``doc/ota.rst``, Samples).
+
+The rows on the hand record:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst
+     - Where
+     - Status
+   * - settling_ota_step
+     - 12.47 ns
+     - ff_hot
+     - met
+   * - settling_ota_step_mc
+     - 12.22 ns
+     - tt sample 40
+     - met
+   * - settling_ota_step_residue
+     - 0.010 %
+     - ss_cold
+     - met
+   * - settling_ota_step_residue_mc
+     - 121.9 %
+     - tt sample 37
+     - missed in all 40 samples
+   * - settling_small_undershoot
+     - 1.6e-05 %
+     - ss_cold
+     - met
+   * - settling_small_undershoot_mc
+     - 2.9e-05 %
+     - tt sample 24
+     - met
+   * - noise_ota_step
+     - 139.2 uV
+     - ff_hot
+     - missed by 4.2 uV
+   * - noise_ota_step_mc
+     - 127.7 uV
+     - tt sample 40
+     - met
+
+The _mc rows hold the tt samples. Over the 40 ss_cold samples the same
+limits are met by full_settle_ns, small_undershoot_pct and noise_total_uv,
+and residue_error_pct exceeds 1 % in 39 samples (0.98 % in sample 36). The
+hand record predicted the noise miss at ff_hot (141.0 uV), with its parts
+in error: the NMOS-cascode booster term is 1.6 to 1.9 times ota_step's
+share, and the PMOS-cascode booster term is 16 % low at ff_hot. Each row
+stands under its pending locked row.
+
+First hand record
+-----------------
+
+The first hand record (ota_core of commit 65e858b, sources at 550 uA, the
+PMOS-cascode boosters at about 1 uA an input and no booster capacitors) was
+run on the same cmfb cell by ``signoff sim signoff/frontend.toml ota_step
+--schematic --corner CORNER --samples 0 -j 1`` at each corner.
+It confirmed the starving of the fold node and the booster noise that
+issue 10 reports from a deck outside the project:
+
+.. list-table:: issue 10's deck against ota_step on the first hand record
+   :header-rows: 1
+
+   * - Figure
+     - issue deck, tt
+     - ota_step, tt
+     - issue deck, ss_cold
+     - ota_step, ss_cold
+     - issue deck, ff_hot
+     - ota_step, ff_hot
+   * - full_settle_ns
+     - 16.1
+     - 16.39
+     - 15.2
+     - 15.77
+     - 16.8
+     - 16.81
+   * - full_up_overshoot_pct
+     - 12.3
+     - 11.9
+     - 15.6
+     - 15.2
+     - 11.9
+     - 11.4
+   * - lowest_fold_v
+     - 0.22
+     - 0.331
+     - 0.17
+     - 0.239
+     - 0.27
+     - 0.470
+   * - small_settle_ns
+     - 13.1
+     - 11.78
+     - \-
+     - 10.86
+     - \-
+     - 12.87
+   * - small_undershoot_pct
+     - 5.5
+     - 0.38
+     - \-
+     - 4.75
+     - \-
+     - 0.36
+   * - main_noise_uv
+     - 95
+     - 92.2
+     - \-
+     - 80.6
+     - 104
+     - 101.2
+   * - pbooster_noise_uv
+     - 137
+     - 129.2
+     - \-
+     - 103.4
+     - 154
+     - 147.2
+   * - nbooster_noise_uv
+     - 15
+     - 14.2
+     - \-
+     - 10.8
+     - 20
+     - 18.6
+   * - noise_total_uv
+     - 174
      - 166.5
+     - \-
      - 138.3
+     - 194
      - 187.2
 
-On the hand record, settling_ota_step is met at tt (16.39 ns) and ss_cold
-(15.77 ns) with little room and missed at ff_hot (16.81 ns), with 11 % to
-15 % of overshoot on the full residue. settling_small_undershoot is missed
-at ss_cold (4.75 %). noise_ota_step is missed at every corner, by the
-PMOS-cascode boosters above all. Each row stands under its pending locked
-row.
+The small step of the first hand record undershot by 4.75 % at ss_cold, not
+at tt as on the issue's deck. The same record missed settling_ota_step at
+ff_hot and noise_ota_step at every corner.
 
 An earlier cmfb cell (``netlists/cmfb.spice`` of commit 3164e2f on
 i10-cmfb), whose bootstrapped share switches took their charge
 from vcmfb, let the output common mode leave vocm by 0.64 V to 1.04 V in
-this bench. Its residues ended 31 % to 55 % away from the closed-loop gain
-times the drive, and settling_ota_step_residue failed at every corner.
+this bench on the first hand record. Its residues ended 31 % to 55 % away
+from the closed-loop gain times the drive, and settling_ota_step_residue
+failed at every corner.
 
 Runs outside signoff
 --------------------
@@ -571,5 +848,5 @@ output. Without them, the PMOS-cascode booster's share rises from 30.7 to
 With them, noise_total_uv is met at tt (124.8 uV) and ss_cold (108.5 uV)
 and missed at ff_hot (139.2 uV against 135 uV). The capacitor rule does not
 cover that row, which stands under the pending row frontend:spec:noise*.
-None of these runs has mismatch samples, so the 40-sample rows were not
-run.
+None of these runs has mismatch samples. The 40-sample runs with the
+capacitors are those of Results, and no sample was run without them.
