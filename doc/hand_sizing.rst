@@ -1081,7 +1081,7 @@ The record was run on the schematic by::
 The simulated main devices with kT/C are the root-sum-square of
 main_noise_uv and ktc_uv. ota_step's main group also holds the cascodes,
 which the hand budget leaves out. The hand total lies within 5 % of
-ota_step at every corner, but by parts that do not agree: the NMOS-cascode
+ota_step at every corner, but its parts do not agree. The NMOS-cascode
 booster term is 1.6 to 1.9 times ota_step's share, and the PMOS-cascode
 booster term is 16 % low at ff_hot, where ota_step also misses
 noise_ota_step (139.2 uV). core_ma is the current into the vdd port of

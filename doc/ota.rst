@@ -103,9 +103,10 @@ narrowed to the current of one pair finger. On the present record the tail
 carries 2.8 % less than its 800 uA at tt, 4.0 % less at ss_cold and 2.1 %
 less at ff_hot, as printed by ``python3 benches/ota_op.py`` (see Results).
 vref_fold and vref_sink keep their tt distances from vdd and vss at every
-corner, while the record moves both levels with the corner (section Levels
-of the hand sizing), so the fold node and the sink drain of the bench lie
-up to 27 mV away from the record's levels at ss_cold and ff_hot.
+corner, while the record moves both levels with the corner
+(``doc/hand_sizing.rst``, Levels). The fold node and the sink drain of the
+bench therefore lie up to 27 mV away from the record's levels at ss_cold and
+ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -400,11 +401,11 @@ record. The hand DC gain at vocm lies within 0.5 dB of ota_ac at every
 corner.
 
 The levels of the core are read from the operating-point prints of the same
-run at vocm: fold is vdd less vsd_source_p, sink_top is vds_sink_p, tail is
-vds_tail, pgate and ngate are pgate_p and ngate_p, boost_fold is vdd less
-vsd_pb_source_p, pb_tail is vds_pb_tail_p and nb_tail is vdd less
-vsd_nb_tail_p. The hand levels are the record's (section Levels of the hand
-sizing).
+run at vocm. The fold node is vdd less vsd_source_p, sink_top is
+vds_sink_p, tail is vds_tail, pgate and ngate are pgate_p and ngate_p,
+boost_fold is vdd less vsd_pb_source_p, pb_tail is vds_pb_tail_p and
+nb_tail is vdd less vsd_nb_tail_p. The hand levels are the record's
+(``doc/hand_sizing.rst``, Levels).
 
 .. list-table:: levels at vocm, hand record against ota_ac (V)
    :header-rows: 1
@@ -483,7 +484,8 @@ node down at ss_cold (0.179 V against 0.205 V).
 Headroom at the ends of the swing
 ---------------------------------
 
-The two rows of the headroom table that bind the output swing are the
+The two rows of the hand headroom table (``doc/hand_sizing.rst``) that
+bind the output swing are the
 output-high row (main source and PMOS cascode together at most 0.405 V at
 ss_cold, vdd less 1.115 V less 100 mV) and the output-low row (sink and
 NMOS cascode together at most 0.285 V at ff_hot and ss_cold). ota_ac prints
@@ -557,7 +559,7 @@ Vds at the ends of the swing come from ``benches/ota_op.py``, read from the
 
 The hand Vdsat is the device table's (the hand margin plus the Vdsat
 equals the hand Vds), the simulated one the model's at the operating
-point. Both rows hold in simulation: the output-high row with 38 mV to
+point. Both rows hold in simulation, the output-high row with 38 mV to
 spare at ss_cold and the output-low row with 44 mV at ff_hot. The split
 between the two devices is not the record's, because the bench holds the
 fold node 27 mV low at ss_cold and the sink drain 23 mV low at ff_hot. The
@@ -793,10 +795,10 @@ with status 1 when a device keeps less than 50 mV. The two commands above
 
 The tail carries 777.8, 767.7 and 783.6 uA (tt, ss_cold, ff_hot), and the
 DC gain is 88.1, 83.3 and 84.2 dB at vocm and 86.1, 77.5 and 81.9 dB at
-the ends of the swing, as in ota_ac. The record gives each of the misses
-75 mV or more: the sources and the sinks 75.0 mV at every corner, the PMOS
-cascode 75.3 mV at 1.115 V at ss_cold and the PMOS-cascode booster output
-floor 107.6 mV at ss_cold. The bench's references hold the fold node and the
+the ends of the swing, as in ota_ac. The record gives each device that
+misses here 75 mV or more. The sources and the sinks have 75.0 mV at every
+corner, the PMOS cascode 75.3 mV at 1.115 V at ss_cold and the PMOS-cascode
+booster output floor 107.6 mV at ss_cold. The bench's references hold the fold node and the
 sink drain at their tt distances from the rails, which at ff_hot leaves
 the source 0.319 V where the record gives it 0.342 V, and at ss_cold leaves
 the PMOS cascode and the booster output below the record's levels. No

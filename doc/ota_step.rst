@@ -262,8 +262,8 @@ The first runs the three corners, the second the three corners again and
 samples there. The corner runs of the three commands agree in every printed
 digit. The hand figures
 are those of the record's ``figures`` section, which ``python3 -m
-kadcell.sizing`` prints: the main devices are the root-sum-square of its
-thermal and flicker terms, and the OTA noise adds both booster terms. A dash
+kadcell.sizing`` prints. Its main devices are the root-sum-square of its
+thermal and flicker terms, and its OTA noise adds both booster terms. A dash
 marks a figure that the record does not hold.
 
 .. list-table:: ota_step on the schematics of ota_core and cmfb, hand record
@@ -539,9 +539,9 @@ The rows on the hand record:
 The _mc rows hold the tt samples. Over the 40 ss_cold samples the same
 limits are met by full_settle_ns, small_undershoot_pct and noise_total_uv,
 and residue_error_pct exceeds 1 % in 39 samples (0.98 % in sample 36). The
-hand record predicted the noise miss at ff_hot (141.0 uV), with its parts
-in error: the NMOS-cascode booster term is 1.6 to 1.9 times ota_step's
-share, and the PMOS-cascode booster term is 16 % low at ff_hot. Each row
+hand record predicted the noise miss at ff_hot (141.0 uV), but not its
+parts. The NMOS-cascode booster term is 1.6 to 1.9 times ota_step's share,
+and the PMOS-cascode booster term is 16 % low at ff_hot. Each row
 stands under its pending locked row.
 
 First hand record
