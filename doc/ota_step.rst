@@ -260,9 +260,8 @@ transmission gates, by these commands, run from the project root::
 The first runs the three corners, the second the three corners again and
 40 mismatch samples at tt, the third the ss_cold corner again and 40
 samples there. The corner runs of the three commands agree in every printed
-digit. The hand figures
-are those of the record's ``figures`` section, which ``python3 -m
-kadcell.sizing`` prints. Its main devices are the root-sum-square of its
+digit. The hand figures are those of the record's ``figures`` section,
+which ``python3 -m kadcell.sizing`` prints. Its main devices are the root-sum-square of its
 thermal and flicker terms, and its OTA noise adds both booster terms. A dash
 marks a figure that the record does not hold.
 
@@ -483,16 +482,17 @@ command by the post script of this commit (``SIGNOFF_DIR=FOLDER python3
 benches/ota_step.py`` for each sample's folder), because 29 of its 40
 samples had been read by a different version of the script while the run
 was made. Run the same way, the script gives every printed digit of the tt
-samples and of the 11 other ss_cold samples as signoff recorded them.
+samples, of the ss_cold corner and of ss_cold samples 1 to 11 as signoff
+recorded them.
 
 The residue of every sample carries the sample's offset. Half the sum of
 full_up_residue_v and full_down_residue_v is 5.71 to 5.74 times the vod_mv
-that ota_ac prints for the same tt sample (``doc/ota.rst``, Samples), that
-is, the input offset times the noise gain of the connection. The largest,
-89 mV in sample 37, is 122 % of the 73 mV small residue. Only the tt samples
-were compared this way. The offsets themselves are wider than the kit
-intends, because ota_core draws each device with the multiplier m
-(``doc/ota.rst``, Samples).
+that ota_ac prints for the same tt sample (``doc/ota.rst``, Samples), so
+every residue is shifted by a fixed multiple of the sample's input offset.
+The largest shift, 89 mV in sample 37, is 122 % of the 73 mV small residue.
+Only the tt samples were compared this way. The offsets themselves are
+likely wider than the kit intends, because ota_core draws each device with
+the multiplier m (``doc/ota.rst``, Samples).
 
 The rows on the hand record:
 
