@@ -678,8 +678,8 @@ model's own subcircuit, while ``netlists/ota_core.spice`` draws each device
 as one instance with the simulator's multiplier m (for example the input
 device as w=5.75 l=0.5 m=20). One draw then stands for all fingers of a
 device, with the spread of a single finger. The mismatch figures of this
-section and of ota_step are therefore wider than the kit intends, by up to
-sqrt(m) for each device. This reading of the kit was not checked by a run
+section and of ota_step are therefore likely wider than the kit intends,
+by up to sqrt(m) for each device. This reading of the kit was not checked by a run
 with mult in place of m.
 
 Rows met and missed
