@@ -672,15 +672,15 @@ ratio nbooster_window_high of 7.71 (ff_hot, no mismatch).
 
 vod_mv, the differential output that the DC loop holds against its target,
 is the input-referred offset of a sample. It reaches 15.6 mV, three times
-the 1.1 to 4.9 mV of the design review (R4). The kit's models scale their
+the 1.1 to 4.9 mV of finding R4 (``doc/design_review.rst``). The kit's models scale their
 random threshold shift by 1/sqrt(l w mult), with mult a parameter of the
 model's own subcircuit, while ``netlists/ota_core.spice`` draws each device
 as one instance with the simulator's multiplier m (for example the input
 device as w=5.75 l=0.5 m=20). One draw then stands for all fingers of a
 device, with the spread of a single finger. The mismatch figures of this
 section and of ota_step are therefore likely wider than the kit intends,
-by up to sqrt(m) for each device. This reading of the kit was not checked by a run
-with mult in place of m.
+by up to sqrt(m) for each device. This reading of the kit was not checked
+by a run with mult in place of m.
 
 Rows met and missed
 -------------------
