@@ -798,8 +798,9 @@ DC gain is 88.1, 83.3 and 84.2 dB at vocm and 86.1, 77.5 and 81.9 dB at
 the ends of the swing, as in ota_ac. The record gives each device that
 misses here 75 mV or more. The sources and the sinks have 75.0 mV at every
 corner, the PMOS cascode 75.3 mV at 1.115 V at ss_cold and the PMOS-cascode
-booster output floor 107.6 mV at ss_cold. The bench's references hold the fold node and the
-sink drain at their tt distances from the rails, which at ff_hot leaves
+booster output floor 107.6 mV at ss_cold. The bench's references hold the
+fold node and the sink drain at their tt distances from the rails, which at
+ff_hot leaves
 the source 0.319 V where the record gives it 0.342 V, and at ss_cold leaves
 the PMOS cascode and the booster output below the record's levels. No
 signoff row holds the 50 mV rule.
