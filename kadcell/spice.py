@@ -15,7 +15,7 @@ class Subckt:
                 raise ValueError(f"{self.name}.{name} has an unnamed terminal")
         line = f"X{name} {drain} {gate} {source} {body} {model} w={_fmt(w)} l={_fmt(l)}"
         if m != 1:
-            line += f" m={m}"
+            line += multiplier(m)
         self.devices.append(line)
 
     def mim(self, name, model, top, bottom, w, l, m=1):
@@ -23,7 +23,7 @@ class Subckt:
             raise ValueError(f"{self.name}.{name} has an unnamed plate")
         line = f"X{name} {top} {bottom} {model} w={_fmt(w)} l={_fmt(l)}"
         if m != 1:
-            line += f" m={m}"
+            line += multiplier(m)
         self.devices.append(line)
 
     def instance(self, name, cell, nets):
@@ -37,6 +37,12 @@ class Subckt:
         lines += self.devices
         lines.append(".ends")
         return "\n".join(lines) + "\n"
+
+
+def multiplier(m):
+    """m copies the device; the kit's models scale their random mismatch by 1/sqrt(w l mult), so mult must
+    carry the same count or every copy gets the spread of one finger. netgen drops mult before comparing."""
+    return f" m={m} mult={m}"
 
 
 def _fmt(value_um):

@@ -1,7 +1,7 @@
 * bootstrap_switch_small, written by kadcell.build from kadcell/catalog.py
 .subckt bootstrap_switch_small vin out phi vdd vss
 Xinv1n phib phi vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-Xinv1p phib phi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2
+Xinv1p phib phi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 mult=2
 Xcapn_phib vss phib vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2.5
 Xcapp_phib vdd phib vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2.5
 Xadownnb adownmid phi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
@@ -11,15 +11,15 @@ Xadownpb adown phif vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
 Xcapn_adown vss adown vss vss sky130_fd_pr__nfet_01v8 w=0.705 l=0.705
 Xcapp_adown vdd adown vdd vdd sky130_fd_pr__pfet_01v8 w=0.705 l=0.705
 Xinv2n phid phib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-Xinv2p phid phib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2
+Xinv2p phid phib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 mult=2
 Xcapn_phid vss phid vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2.2
 Xcapp_phid vdd phid vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2.2
 Xinv3n phie phid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-Xinv3p phie phid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2
+Xinv3p phie phid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 mult=2
 Xcapn_phie vss phie vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2.2
 Xcapp_phie vdd phie vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2.2
 Xinv4n phif phie vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-Xinv4p phif phie vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2
+Xinv4p phif phie vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 mult=2
 Xcapn_phif vss phif vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2.2
 Xcapp_phif vdd phif vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2.2
 Xholdnb holdmid phib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
@@ -35,7 +35,7 @@ Xcapp_gdown vdd gdown vdd vdd sky130_fd_pr__pfet_01v8 w=0.705 l=0.705
 Xdischarge mid gdown vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 Xprotect gate vdd mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 Xrelease pgate hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-Xground bottom adown vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 m=2
+Xground bottom adown vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 m=2 mult=2
 Xstart pgate phid bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xfollow pgate gate bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 Xinput bottom gate vin vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5

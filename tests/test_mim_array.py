@@ -100,12 +100,12 @@ def test_stage_schematic():
     lines = catalog.find("mim_array").schematic().text("test").splitlines()
     assert lines[1] == (".subckt mim_array sump sumn cp0 cn0 cp1 cn1 cp2 cn2 cp3 cn3 cp4 cn4 cp5 cn5 "
                         "cp6 cn6 cpfp cnfp cpfn cnfn cpc cnc vss")
-    assert "Xp0 sump cp0 sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 m=5" in lines
-    assert "Xnfp sumn cnfp sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 m=2" in lines
-    assert "Xpfn sump cpfn sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 m=2" in lines
-    assert "Xpc sump cpc sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 m=10" in lines
+    assert "Xp0 sump cp0 sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 m=5 mult=5" in lines
+    assert "Xnfp sumn cnfp sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 m=2 mult=2" in lines
+    assert "Xpfn sump cpfn sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 m=2 mult=2" in lines
+    assert "Xpc sump cpc sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 m=10 mult=10" in lines
     # 7 dummies in the centre column and 48 in the ring of 9 x 17 places
-    assert "Xdummy vss vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 m=55" in lines
+    assert "Xdummy vss vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 m=55 mult=55" in lines
 
 
 @pytest.mark.parametrize("name", MAPS)
@@ -176,4 +176,4 @@ def test_two_rings():
     cell = MimArray("two", "design/arrays/mim_array_small.map", rings=2)
     capmap, rows = cell.places()
     assert (len(rows), len(rows[0])) == (6, 9)
-    assert "Xdummy vss vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 m=46" in cell.schematic().devices
+    assert "Xdummy vss vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 m=46 mult=46" in cell.schematic().devices

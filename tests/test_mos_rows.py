@@ -90,7 +90,7 @@ def test_every_port_is_labelled_and_the_schematic_lists_every_finger():
     rows.draw(layout, ports=("x", "z", "vdd", "vss"))
     assert layout.ports() == ["x", "z", "vdd", "vss"]
     lines = rows.subckt("t", ["x", "z", "vdd", "vss"]).devices
-    assert "Xboost z y top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2" in lines
+    assert "Xboost z y top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2 mult=2" in lines
     assert len(layout.on("poly")) > 0 and len(layout.on("via2")) >= 4
     with pytest.raises(ValueError, match="no metal to label: nowhere"):
         TwoRows(two_stages()).draw(Layout("t"), ports=("x", "nowhere"))

@@ -49,8 +49,8 @@ def test_abba_order():
 def test_schematic_width_matches_the_drawing():
     pair = catalog.find("input_pair")
     lines = pair.schematic().devices
-    assert "XA da ga s vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=16" in lines
-    assert "XB db gb s vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=16" in lines
+    assert "XA da ga s vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=16 mult=16" in lines
+    assert "XB db gb s vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=16 mult=16" in lines
     assert pair.layout().ports() == ["ga", "gb", "da", "s", "db", "vss"]
 
 
