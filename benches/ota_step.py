@@ -128,8 +128,8 @@ def settle_time(times, values, final, band):
 
 
 def step_figures(window, gain):
-    """Settling time (ns), overshoot and undershoot (% of the step) of one amplify phase, and the error of
-    its final value against the closed-loop gain times the step of the drive."""
+    """Settling time (ns), overshoot and undershoot of one amplify phase, each against the residue that the
+    closed-loop gain makes of the drive's step, so that an offset of the OTA does not scale them."""
     times = [row[0] for row in window]
     values = [row[1] for row in window]
     final = values[-1]
@@ -137,15 +137,15 @@ def step_figures(window, gain):
     if not expected:
         raise BenchError(f"the drive does not step in the amplify phase at {times[0] * 1e9:.3f} ns")
     step = final - values[0]
-    if abs(step) <= SETTLE_BAND * abs(final) or final == 0:
+    if abs(step) <= SETTLE_BAND * abs(expected) or final == 0:
         raise BenchError(f"no step in the amplify phase at {times[0] * 1e9:.3f} ns")
     sense = 1 if step > 0 else -1
-    size = abs(final)
+    size = abs(expected)
     beyond = [sense * (value - final) for value in values]
     reached = next(index for index, excess in enumerate(beyond) if excess >= 0)
     return {
         "final_v": final,
-        "residue_error_pct": abs(final - expected) / abs(expected) * 100,
+        "expected_v": expected,
         "settle_ns": settle_time(times, values, final, SETTLE_BAND * size) * 1e9,
         "overshoot_pct": max(0.0, max(beyond)) / size * 100,
         "undershoot_pct": max(0.0, -min(beyond[reached:])) / size * 100,
@@ -168,8 +168,18 @@ def settling(text, gain):
         figures[f"{name}_overshoot_pct"] = steps[name]["overshoot_pct"]
     figures["full_settle_ns"] = max(steps["full_up"]["settle_ns"], steps["full_down"]["settle_ns"])
     figures["small_undershoot_pct"] = steps["small"]["undershoot_pct"]
-    figures["residue_error_pct"] = max(steps[name]["residue_error_pct"] for name in STEPS)
+    figures["residue_error_pct"] = max(difference_error(steps["full_up"], steps[other])
+                                       for other in ("full_down", "small"))
+    offset = sum(steps[name]["final_v"] - steps[name]["expected_v"] for name in ("full_up", "full_down")) / 2
+    figures["residue_offset_mv"] = offset * 1000
     return figures
+
+
+def difference_error(first, second):
+    """Error (%) of the difference of two final residues against the difference that the gain gives. The
+    OTA's offset shifts every residue alike and drops out."""
+    expected = first["expected_v"] - second["expected_v"]
+    return abs(first["final_v"] - second["final_v"] - expected) / abs(expected) * 100
 
 
 def noise_devices(text):

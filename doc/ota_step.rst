@@ -161,7 +161,11 @@ Figures
 
 Each step is measured from the foot of the rising phi2 edge (the start of
 phase 2, where the drive begins to step) to the last sample before phi2
-falls. Its final value is the differential output at that last sample.
+falls. Its final value is the differential output at that last sample, and
+its expected residue is the closed-loop gain times the step of vdiff (0.73 V
+or 73 mV). Bands and excursions are taken against the expected residue, so
+that an offset of the OTA, which shifts every final value alike, does not
+scale them.
 
 .. list-table::
    :header-rows: 1
@@ -169,20 +173,24 @@ falls. Its final value is the differential output at that last sample.
    * - Figure
      - Definition
    * - full_up_settle_ns, full_down_settle_ns, small_settle_ns
-     - time from the start of phase 2 until the differential output last leaves a band of 0.1 % of its final
-       value around that value, interpolated between samples
+     - time from the start of phase 2 until the differential output last leaves a band of 0.1 % of the
+       expected residue around the final value, interpolated between samples
    * - full_settle_ns
      - the greater of full_up_settle_ns and full_down_settle_ns
    * - full_up_overshoot_pct, full_down_overshoot_pct, small_overshoot_pct
-     - the largest excursion beyond the final value in the direction of the step, in % of the final value
+     - the largest excursion beyond the final value in the direction of the step, in % of the expected
+       residue
    * - small_undershoot_pct
      - after the output first reaches its final value, the largest excursion back short of it, in % of the
-       final value
+       expected residue
    * - full_up_residue_v, full_down_residue_v, small_residue_v
      - final values (V)
    * - residue_error_pct
-     - the worst of the three steps of \|final - expected\| / \|expected\|, where expected is the closed-loop
-       gain times the step of vdiff
+     - the worse of two differences, full_up less full_down and full_up less small: \|difference of the final
+       values - difference of the expected residues\| / \|difference of the expected residues\|
+   * - residue_offset_mv
+     - the mean of full_up's and full_down's final value less its expected residue, the OTA's offset times
+       the noise gain (mV)
    * - lowest_fold_v
      - the least of fold_p and fold_n from the start of full_up to the end of full_down (V)
    * - cm_excursion_mv
@@ -201,7 +209,10 @@ falls. Its final value is the differential output at that last sample.
      - the root-sum-square of ota_noise_uv and ktc_uv
 
 A settling time read on a wrong final value means nothing, so
-residue_error_pct has its own row.
+residue_error_pct has its own row. It compares differences of residues, because
+the offset of a mismatch sample (up to 15.6 mV at the input on the first
+schematics, whose devices carried one finger's mismatch) shifts every residue
+by the same amount and is no error of the loop.
 
 The post script exits with 2, and prints nothing, when run.log,
 ``ota_step_wave.txt`` or ``ota_step_noise.txt`` is missing, when a value it

@@ -118,7 +118,7 @@ def test_ktc_figure_agrees_with_hand(compared):
 
 def test_closed_loop_gain_agrees_with_the_capacitor_ratio_and_the_loop_gain(compared):
     gain = ota_step.log_values((CASE / "run_log.txt").read_text(), ["closed_loop_gain"])["closed_loop_gain"]
-    open_loop = 10 ** (ota_step.log_values((CASE / "ota_ac_tt_log.txt").read_text(), ["dc_gain_db"])["dc_gain_db"] / 20)
+    open_loop = 10 ** (ota_step.log_values((CASE / "ota_ac_tt_log.txt").read_text(), ["dc_gain_vocm_db"])["dc_gain_vocm_db"] / 20)
     beta = CF / (CS + CF + CP)
     hand = CS / CF / (1 + 1 / (open_loop * beta))
     compared("closed-loop gain at tt", hand, gain, "V/V", "1e-4 relative")
@@ -169,18 +169,30 @@ def test_overshoot_is_the_peak_past_the_final_value():
 
 @pytest.mark.parametrize("error, passes", [(0.0099, True), (0.0101, False)])
 def test_residue_error_just_past_the_row(error, passes):
-    steps = [exponential(0.73, 10e-9), exponential(-0.73 * (1 - error), 10e-9), exponential(0.073, 10e-9)]
+    # the down step falls short by twice the error, so the difference of the full residues misses by error
+    steps = [exponential(0.73, 10e-9), exponential(-0.73 * (1 - 2 * error), 10e-9), exponential(0.073, 10e-9)]
     found = ota_step.settling(wave_text(steps, residues=[0.73, -0.73, 0.073]), GAIN)
     assert found["residue_error_pct"] == pytest.approx(error * 100, rel=1e-6)
     assert (found["residue_error_pct"] <= row_limit("settling_ota_step_residue")) == passes
 
 
-@pytest.mark.parametrize("errors", [(0.002, 0.03), (0.03, 0.002)])
-def test_residue_error_is_the_worst_step(errors):
-    steps = [exponential(0.73 * (1 + errors[0]), 10e-9), exponential(-0.73, 10e-9),
-             exponential(0.073 * (1 + errors[1]), 10e-9)]
+@pytest.mark.parametrize("errors", [(0.004, 0.03), (0.03, 0.004)])
+def test_residue_error_is_the_worse_difference(errors):
+    # full_down and small fall short, each by its own fraction of the difference to full_up
+    down = -0.73 - 1.46 * errors[0]
+    small = 0.073 + (0.73 - 0.073) * errors[1]
+    steps = [exponential(0.73, 10e-9), exponential(down, 10e-9), exponential(small, 10e-9)]
     found = ota_step.settling(wave_text(steps, residues=[0.73, -0.73, 0.073]), GAIN)
     assert found["residue_error_pct"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_an_offset_shifts_every_residue_but_not_the_error():
+    offset = 0.012
+    steps = [exponential(0.73 + offset, 10e-9), exponential(-0.73 + offset, 10e-9),
+             exponential(0.073 + offset, 10e-9)]
+    found = ota_step.settling(wave_text(steps, residues=[0.73, -0.73, 0.073]), GAIN)
+    assert found["residue_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert found["residue_offset_mv"] == pytest.approx(12.0, rel=1e-6)
 
 
 # noise
@@ -229,7 +241,7 @@ def test_noise_just_past_the_row(total_uv, passes):
 
 @pytest.mark.parametrize("file, old, new, message", [
     ("run.log", "core_current ", "core_currant ", "lacks core_current"),
-    ("run.log", "fold_n_min          =  3.", "fold_n_min          =  x.", "garbled line"),
+    ("run.log", "fold_n_min          =  1.", "fold_n_min          =  x.", "garbled line"),
     ("run.log", "closed_loop_gain = 3.", "closed_loop_gain = -3.", "not positive"),
     ("run.log", "Note: Simulation executed", "Error: no such vector\nNote: Simulation executed", "ngspice reported"),
     ("ota_step_noise.txt", "onoise_total = ", "onoise_totl = ", "lacks onoise_total"),
