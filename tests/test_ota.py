@@ -543,3 +543,18 @@ def test_op_script_agrees_with_ota_ac_at_tt(tt_runs, tmp_path):
     assert result["vds"]["tail"] == pytest.approx(values["vds_tail"], abs=1e-3)
     assert abs(result["vod_v"]) < 1e-3
     assert result["tail_a"] == pytest.approx(read_record(RECORD)["devices"]["main"]["tail"].id, rel=0.05)
+
+
+LEVELS_MISS = pytest.mark.xfail(strict=True, reason=(
+    "benches/ota_bias.inc holds the fold and sink references at their tt levels at every corner, where the "
+    "hand record moves them with each corner's Vdsat, so the PMOS cascode at the high output (ss_cold) and the "
+    "sources (ff_hot) keep less than 50 mV; listed as open:miss:bench_levels_at_tt"))
+
+
+@LEVELS_MISS
+@pytest.mark.parametrize("name", ["ss_cold", "ff_hot"])
+def test_every_device_keeps_its_margin_in_the_bench_at_the_swing(tmp_path, name):
+    corner = ota_op.ngspice.pick([name])[0]
+    margins = ota_op.run_corner(corner, 0.73, tmp_path / name)["margins"]
+    least = min(margins)
+    assert least[0] >= ota_op.MARGIN, f"{least[1]} keeps {1000 * least[0]:.1f} mV at {name}"
