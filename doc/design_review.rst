@@ -351,3 +351,105 @@ weakness, it stands in ``signoff/pending`` as a listed miss.
      - ``test_fixed_units_are_two_point_symmetric_pairs_a_side`` in
        ``tests/test_mim_array.py``, DRC and LVS of the arrays in ``signoff
        run``.
+
+Review of the changed plan
+--------------------------
+
+The plan changed after the first build: each PMOS source carries at least
+1.1 times the tail, the booster compensation capacitor became a sizing
+variable, a closed-loop trial bench (ota_step) joined the open-loop one, and
+the noise figure of record became ``.noise`` of the whole core with its
+boosters. The findings R11 to R14 came from a review of that change, and R15
+and R16 from the verification runs that followed it. The figures below are
+those of the re-sized hand record (``make hand``) and the cmfb cell on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - A fixed 30 fF at the PMOS-cascode booster output, tuned on the
+       starved first sizing, slowed the corrected OTA (9.1 ns at ss_cold
+       without it, 12.9 ns with it).
+     - serious
+     - The capacitor is a sizing variable that starts at zero. The hand
+       equations add it only where a booster, given more current for noise,
+       would otherwise run above its window. On the re-sized record both
+       boosters carry one (159 fF and 327 fF a side).
+     - ``make compensation`` (ota_step at the three corners with and
+       without the capacitors): with them the full residue settles in
+       11.6, 10.4 and 12.5 ns at tt, ss_cold and ff_hot with no
+       undershoot; without them it takes 59.9, 40.3 and 34.1 ns and the
+       73 mV step undershoots by 11.6, 3.2 and 3.9 %. The capacitors are
+       kept. The rows settling_ota_step and settling_small_undershoot hold
+       this on every ``signoff run``.
+   * - R12
+     - Output-branch current of 480 uA through sinks of the old width
+       needed 0.463 V for the sink and NMOS cascode at ff_hot against the
+       0.385 V output low.
+     - serious
+     - The sink and both cascodes are widened at their current densities.
+       The hand table holds the two devices' Vds,sat to at most 0.285 V
+       together at ff_hot and at ss_cold. The re-sized record keeps
+       50.1 mV of that at ff_hot.
+     - ``test_output_ends_just_past_their_row`` in
+       ``tests/test_sizing.py`` (0.001 V past the row is a miss, the row
+       itself is not), and the Vds prints of ota_ac at each corner
+       (``signoff sim signoff/frontend.toml ota_ac --schematic``).
+   * - R13
+     - The output-high row allowed 0.5 V for the PMOS source and cascode
+       together, which left one device near zero margin.
+     - minor
+     - The row is at most 0.405 V together at ss_cold. The re-sized record
+       keeps 50.3 mV of it.
+     - The same test at ss_cold, and the Vds prints of ota_ac at ss_cold.
+   * - R14
+     - A shared gate driver with a 0.2 pF boost capacitor leaves nine
+       switch gates about 1.0 V of drive at ss_cold, and the bias row had
+       no way to its area.
+     - minor
+     - Driver budgeted at about 1 pF, bias mirrors drawn at bias currents.
+     - Not covered yet. The switch network with its shared drivers and the
+       area row come with the stage (open:cell:frontend_mdac).
+   * - R15
+     - The noise budget counted only the main devices. ``.noise`` of the
+       whole first-sizing core in the amplify connection gives 166.5 uV at
+       tt and 187.2 uV at ff_hot with kT/C, of which the PMOS-cascode
+       booster alone gives 129.2 and 147.2 uV.
+     - fatal
+     - The hand table carries a booster term, and the boosters are sized
+       for noise and bandwidth together. On the re-sized record ota_step
+       gives 124.8, 108.5 and 139.2 uV, with the PMOS-cascode booster at
+       30.7 uV at tt. The 135 uV row is still missed at ff_hot.
+     - ota_step at the three corners and over 40 samples (rows
+       noise_ota_step and noise_ota_step_mc), and
+       ``test_booster_noise_against_noise`` in
+       ``tests/test_sizing_simulation.py``, which compares the hand booster
+       terms with ota_step's shares at tt (31.1 against 30.7 uV for the
+       PMOS-cascode booster; the NMOS-cascode booster term is 1.73 times
+       its share, open:miss:hand_nbooster_noise).
+   * - R16
+     - The locked dc_gain_mc row samples tt only, while at ss_cold the gain
+       at the swing falls first. On the first hand record 3 of 40 ss_cold
+       samples fell below 70 dB (68.05 dB in sample 33).
+     - serious
+     - The row dc_gain_swing_mc_ss holds dc_gain at vocm and at
+       +-0.365 V a side over 40 samples at ss_cold. ota_ac prints every
+       booster output at each swing.
+     - ``signoff sim signoff/frontend.toml ota_ac --schematic --samples
+       40``: the re-sized record keeps 72.6 dB in its worst ss_cold sample
+       (sample 10).
+
+The cmfb cell brought one more case. Its first drawing used a
+bootstrapped switch for every switch, as the plan asks, and the two on the
+control node took about 96 fC from it every cycle, which only a 1.7 V
+output common-mode offset could replace. The switches on the control node
+are transmission gates, and ``tests/test_cmfb.py`` holds the charge that
+the cell loses from it each cycle to less than a 10 mV offset at every
+corner (doc/cmfb.rst).

@@ -2,7 +2,7 @@
 
 kadcell is a Python library of SKY130 layout primitives. Each primitive is a class that takes its sizes and writes two views from one description: a Magic Tcl script that draws the layout and a SPICE subcircuit that serves as the LVS schematic. The first block built from them will be the front-end stage of a 12-bit pipeline ADC, a 3-bit non-flip-around MDAC with an inter-stage gain of 3.9, calibrated in the digital domain from the histogram of a Gaussian-noise input.
 
-The primitives drawn so far are the guard ring, the interdigitated input pair, the cascoded current mirror, the common-centroid MiM capacitor array, the bootstrapped switch and the bottom-plate switch. Each is clean in DRC and LVS inside sign-off at the stage's size and at a small and a large size ([doc/primitives.rst](doc/primitives.rst)). The matching of the input pair and of the capacitor array is judged on the drawn GDS by `python3 -m kadcell.pair_centroid` and `python3 -m kadcell.array_centroid`, and the guard rings by the KLayout deck `rules/guard_ring.lydrc`. The OTA core exists as a schematic written from its hand sizing record ([doc/hand_sizing.rst](doc/hand_sizing.rst)), and its open-loop testbench `ota_ac` runs on that schematic ([doc/ota.rst](doc/ota.rst)). The switched-capacitor CMFB exists as a schematic, with a testbench of its refresh ([doc/cmfb.rst](doc/cmfb.rst)). The OTA and CMFB layouts, the bias block and the stage itself are listed as open items in `signoff/pending`.
+The primitives drawn so far are the guard ring, the interdigitated input pair, the cascoded current mirror, the common-centroid MiM capacitor array, the bootstrapped switch and the bottom-plate switch. Each is clean in DRC and LVS inside sign-off at the stage's size and at a small and a large size ([doc/primitives.rst](doc/primitives.rst)). The matching of the input pair and of the capacitor array is judged on the drawn GDS by `python3 -m kadcell.pair_centroid` and `python3 -m kadcell.array_centroid`, and the guard rings by the KLayout deck `rules/guard_ring.lydrc`. The OTA core exists as a schematic written from its hand sizing record ([doc/hand_sizing.rst](doc/hand_sizing.rst)). Its open-loop testbench `ota_ac` ([doc/ota.rst](doc/ota.rst)) and its closed-loop trial bench `ota_step`, which also runs `.noise` of the whole core ([doc/ota_step.rst](doc/ota_step.rst)), run on that schematic. The switched-capacitor CMFB exists as a schematic, with a testbench of its refresh ([doc/cmfb.rst](doc/cmfb.rst)). The OTA and CMFB layouts, the bias block and the stage itself are listed as open items in `signoff/pending`.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ On a fresh machine two commands, run from the project root, do all of the set-up
 | `make signoff` | installs the pinned packages, builds every layout and netlist from source, and runs `signoff run signoff/frontend.toml` |
 | `make test` | installs the pinned packages and runs the tests with pytest |
 
-`.ci/run` runs both and then prints the open items. Two more steps write committed design data and are not run in CI: `make tables` sweeps the kit's nfet_01v8 and pfet_01v8 into `design/device_table.csv` ([doc/device_tables.rst](doc/device_tables.rst)), and `make hand` turns the specification and those tables into the OTA sizing record `design/ota_start.json`. The Python packages are pinned in `pyproject.toml` and go into a virtual environment under `build/venv`. The Debian packages are pinned in `scripts/install-system`. The EDA tools and the process kit come with the machine image and are not installed by the project, so `scripts/install-system` fails when one of them is missing.
+`.ci/run` runs both and then prints the open items. Three more steps write committed design data and are not run in CI: `make tables` sweeps the kit's nfet_01v8 and pfet_01v8 into `design/device_table.csv` ([doc/device_tables.rst](doc/device_tables.rst)), `make hand` turns the specification and those tables into the OTA sizing record `design/ota_start.json`, and `make ota-table` writes the OTA's device table from that record. The Python packages are pinned in `pyproject.toml` and go into a virtual environment under `build/venv`. The Debian packages are pinned in `scripts/install-system`. The EDA tools and the process kit come with the machine image and are not installed by the project, so `scripts/install-system` fails when one of them is missing.
 
 | Tool | Use |
 |---|---|
@@ -39,7 +39,7 @@ A bench that is a `[[bench]]` of `signoff/frontend.toml` runs through `signoff s
 
 `--schematic` runs the bench on the netlist under `netlists/`, which is the only choice while a cell has no layout. The command prints every figure of the bench and judges the rows that read it, with the 40 mismatch samples of a row that asks for them, and keeps each run's deck and log under `build/signoff/frontend.sim.BENCH/`. It is not a sign-off.
 
-The other benches are scripts under `benches/` that read `build/extracted/CELL.spice` and print a table. They exit with 0 when every figure passes, 1 when a figure fails and 2 when the bench cannot run.
+The other benches are scripts under `benches/` (and `kadcell/ota_step_run.py`) that read `build/extracted/CELL.spice`, or the schematic where a cell has no layout yet, and print a table. They exit with 0 when every figure passes, 1 when a figure fails and 2 when the bench cannot run.
 
 | Command | Bench |
 |---|---|
@@ -47,6 +47,8 @@ The other benches are scripts under `benches/` that read `build/extracted/CELL.s
 | `make sizing` | on-resistances and acquisition of the bottom-plate switch at ss_cold (`benches/switch_sizing.py`) |
 | `build/venv/bin/python benches/mirror_dc.py cascode_mirror_n cascode_mirror_p` | output currents and saturation margins of the mirrors at three corners |
 | `build/venv/bin/python -m kadcell.mim_caps mim_array` | group, coupling and ground capacitances of the MiM array |
+| `make compensation` | ota_step and ota_ac on the OTA schematic at three corners with and without the booster compensation capacitors (`python3 -m kadcell.ota_step_run`) |
+| `build/venv/bin/python benches/cmfb_refresh.py` | common-mode refresh and control-node charge of the cmfb cell at three corners |
 
 ## Adding a primitive
 
