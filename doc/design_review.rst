@@ -443,8 +443,17 @@ schematic.
        +-0.365 V a side over 40 samples at ss_cold. ota_ac prints every
        booster output at each swing.
      - ``signoff sim signoff/frontend.toml ota_ac --schematic --samples
-       40``: the re-sized record keeps 72.6 dB in its worst ss_cold sample
-       (sample 10).
+       40``: the re-sized record keeps 75.1 dB in its worst ss_cold sample
+       (sample 40).
+
+The mismatch samples brought another case. The schematics gave every
+multi-finger device the kit's ``m`` alone, while the kit's models divide
+their random threshold and capacitance shifts by the square root of
+``w l mult``, so each device drew the spread of one finger. The OTA's input
+offset read up to 15.6 mV in 40 tt samples, and the residues of ota_step
+moved by up to 89 mV. Every schematic device now carries ``mult`` beside
+``m`` (netgen drops ``mult`` before it compares), and the same sample reads
+2.5 mV. The 40-sample figures above are from the corrected schematics.
 
 The cmfb cell brought one more case. Its first drawing used a
 bootstrapped switch for every switch, as the plan asks, and the two on the
