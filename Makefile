@@ -40,12 +40,11 @@ ota-table:
 	$(PYTHON_BASE) -m kadcell.ota --table doc/ota_devices.inc
 
 # ota_step and ota_ac on the hand record with and without the booster compensation capacitors, at three
-# corners (about 3 minutes of CPU); CI never runs it. A missed row (status 1) is a result of the study.
+# corners (about 3 minutes of CPU); CI never runs it
 .PHONY: compensation
 compensation:
 	for flag in "" --no-compensation; do for bench in ota_step ota_ac; do \
-		$(PYTHON_BASE) -m kadcell.ota_step_run --bench $$bench --corners tt,ss_cold,ff_hot --jobs 2 $$flag; \
-		status=$$?; [ $$status -le 1 ] || exit $$status; \
+		$(PYTHON_BASE) -m kadcell.ota_step_run --bench $$bench --corners tt,ss_cold,ff_hot --jobs 2 $$flag || exit $$?; \
 	done; done
 
 signoff: views

@@ -673,12 +673,10 @@ written as ``ota_core.spice`` into each run folder. The bias block keeps
 the replica sizes and levels of ``benches/ota_bias.inc``, which follow the
 committed record, so another record must agree with that file.
 
-The figures of each corner are printed and judged against the rows of
-``signoff/frontend.toml`` and its locked limits that hold at that corner
-without mismatch samples. The exit status is 0 when every value meets its
-row, 1 when one does not, and 2 when a record, corner, cell netlist or row
-cannot be read, or ngspice or the post script fails. A row whose figure
-was not printed also gives 2.
+The figures of each corner are printed and not judged, because the rows
+are judged by signoff alone. The exit status is 0 when every corner ran and
+printed its figures, and 2 when a record, corner or cell netlist cannot be
+read, or ngspice or the post script fails.
 
 On the hand record at tt, the runner and
 ``signoff sim signoff/frontend.toml ota_step --schematic --corner tt --samples 0 -j 1``

@@ -4,9 +4,7 @@ import argparse
 import os
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 from kadcell import ngspice
@@ -14,7 +12,6 @@ from kadcell.ngspice import SimulationError
 from kadcell.ota import OtaCore, RecordError, read_record
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = ROOT / "signoff" / "frontend.toml"
 NETLISTS = ROOT / "netlists"
 RECORD = "design/ota_start.json"
 RUNS = "build/runs"
@@ -34,62 +31,6 @@ AC_SHOWN = ["dc_gain_vocm_db", "dc_gain_high_db", "dc_gain_low_db", "vod_mv", "c
 
 class RunError(RuntimeError):
     pass
-
-
-@dataclass(frozen=True)
-class Row:
-    name: str
-    figure: str
-    low: float | None
-    high: float | None
-
-
-# rows of the configuration
-
-def read_toml(path):
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise RunError(f"cannot read {path}: {error}") from None
-
-
-def rows(bench, corner, config=CONFIG):
-    """The nominal rows on the bench's figures that hold at the corner, from the configuration and the
-    files it includes."""
-    config = Path(config)
-    data = read_toml(config)
-    specs = list(data.get("spec", []))
-    included = data.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        specs += read_toml(ROOT / name).get("spec", [])
-    found = []
-    for spec in specs:
-        bench_name, _, figure = str(spec.get("figure", "")).partition(".")
-        if bench_name != bench or spec.get("samples") or spec.get("stretch"):
-            continue
-        if corner not in spec.get("corners", [corner]):
-            continue
-        if "min" not in spec and "max" not in spec:
-            raise RunError(f"row {spec.get('name')} of {config} has neither min nor max")
-        found.append(Row(spec["name"], figure, spec.get("min"), spec.get("max")))
-    if not found:
-        raise RunError(f"{config} holds no row on {bench} at {corner}")
-    return found
-
-
-def judge(figures, found_rows):
-    """A line for every value past its row. figures maps each name to the list of values printed under it."""
-    failures = []
-    for row in found_rows:
-        values = figures.get(row.figure)
-        if not values:
-            raise RunError(f"row {row.name} needs {row.figure}, which the run did not print")
-        for value in values:
-            if row.high is not None and value > row.high:
-                failures.append(f"row {row.name}: {row.figure} = {value:.6g}, over {row.high:g}")
-            if row.low is not None and value < row.low:
-                failures.append(f"row {row.name}: {row.figure} = {value:.6g}, under {row.low:g}")
-    return failures
 
 
 # cells
@@ -217,12 +158,11 @@ def run_corner(bench, record, corner, folder, compensated=True):
 
 
 def attempt(bench, record, corner, folder, compensated):
-    """(figures, failures, None) for a run that could be read, or (None, None, reason)."""
+    """(figures, None) for a run that could be read, or (None, reason)."""
     try:
-        figures = run_corner(bench, record, corner, folder, compensated)
-        return figures, judge(figures, rows(bench, corner["name"])), None
+        return run_corner(bench, record, corner, folder, compensated), None
     except (RunError, SimulationError, RecordError) as error:
-        return None, None, str(error)
+        return None, str(error)
 
 
 def main(argv=None):
@@ -258,7 +198,7 @@ def main(argv=None):
                                                         compensated), corners))
 
     status = 0
-    for corner, (figures, failures, reason) in zip(corners, outcomes):
+    for corner, (figures, reason) in zip(corners, outcomes):
         where = f"{variant} {corner['name']}"
         if reason:
             print(f"{where}: cannot run: {reason}", file=sys.stderr)
@@ -267,10 +207,6 @@ def main(argv=None):
         shown = AC_SHOWN if args.bench == "ota_ac" else list(figures)
         for name in shown:
             print(f"{where}: {name} = {figures[name][0]:.6g}")
-        for failure in failures:
-            print(f"{where}: {failure}")
-        if failures and status == 0:
-            status = 1
     return status
 
 

@@ -8,23 +8,7 @@ from kadcell.ota_step_run import RunError
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "design" / "ota_start.json"
-STEP_ROWS = {"settling_ota_step", "settling_ota_step_residue", "settling_small_undershoot", "noise_ota_step"}
-
-
-def passing(found_rows):
-    """Figures inside every row, halfway between the limits or 10 % inside a lone one."""
-    figures = {}
-    for row in found_rows:
-        if row.low is not None and row.high is not None:
-            value = (row.low + row.high) / 2
-        else:
-            value = row.high * 0.9 if row.high is not None else row.low * 1.1
-        figures[row.figure] = [value]
-    return figures
-
-
-def step_rows():
-    return {row.name: row for row in ota_step_run.rows("ota_step", "tt")}
+FIGURES = {"full_settle_ns": [11.6], "small_undershoot_pct": [1e-05], "noise_total_uv": [124.8]}
 
 
 # record, corners and options
@@ -94,61 +78,28 @@ def test_ac_log_keeps_every_gain_value():
     assert ota_step_run.log_figures(log)["dc_gain_db"] == [88.0, 69.0]
 
 
-# rows and judging
+# figures and status
 
-def test_ota_step_rows_are_read_from_the_configuration():
-    assert set(step_rows()) == STEP_ROWS
-    assert all(row.high is not None and row.low is None for row in step_rows().values())
-
-
-@pytest.mark.parametrize("name", sorted(STEP_ROWS))
-def test_figure_just_past_a_row_fails(name):
-    found_rows = list(step_rows().values())
-    row = step_rows()[name]
-    figures = passing(found_rows)
-    figures[row.figure] = [row.high]
-    assert ota_step_run.judge(figures, found_rows) == []
-    figures[row.figure] = [row.high * 1.0001]
-    failures = ota_step_run.judge(figures, found_rows)
-    assert len(failures) == 1 and failures[0].startswith(f"row {name}:")
+def test_every_corner_prints_its_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(ota_step_run, "run_corner", lambda *args: FIGURES)
+    assert ota_step_run.main(["--folder", str(tmp_path), "--corners", "tt,ff_hot"]) == 0
+    out = capsys.readouterr().out
+    for corner in ("tt", "ff_hot"):
+        for name, values in FIGURES.items():
+            assert f"ota_step {corner}: {name} = {values[0]:.6g}" in out
 
 
-@pytest.mark.parametrize("name", sorted(STEP_ROWS))
-def test_figure_just_past_a_row_makes_the_status_1(name, tmp_path, monkeypatch, capsys):
-    row = step_rows()[name]
-    figures = passing(list(step_rows().values()))
-    monkeypatch.setattr(ota_step_run, "run_corner", lambda *args: figures)
-    assert ota_step_run.main(["--folder", str(tmp_path)]) == 0
-    figures[row.figure] = [row.high * 1.0001]
-    assert ota_step_run.main(["--folder", str(tmp_path)]) == 1
-    assert f"row {name}: {row.figure}" in capsys.readouterr().out
+def test_a_corner_that_cannot_run_makes_the_status_2(tmp_path, monkeypatch, capsys):
+    def run_corner(bench, record, corner, folder, compensated):
+        if corner["name"] == "ss_cold":
+            raise RunError("no convergence")
+        return FIGURES
+    monkeypatch.setattr(ota_step_run, "run_corner", run_corner)
+    assert ota_step_run.main(["--folder", str(tmp_path), "--corners", "tt,ss_cold"]) == 2
+    captured = capsys.readouterr()
+    assert "ota_step ss_cold: cannot run: no convergence" in captured.err
+    assert "ota_step tt: full_settle_ns = 11.6" in captured.out
 
-
-@pytest.mark.parametrize("values", [[86.0, 69.99], [69.99, 86.0]])
-def test_every_gain_value_is_judged(values):
-    found_rows = ota_step_run.rows("ota_ac", "tt")
-    assert [row.name for row in found_rows] == ["dc_gain"]
-    assert ota_step_run.judge({"dc_gain_db": [86.0, 70.0]}, found_rows) == []
-    failures = ota_step_run.judge({"dc_gain_db": values}, found_rows)
-    assert failures == ["row dc_gain: dc_gain_db = 69.99, under 70"]
-
-
-def test_row_without_its_figure_cannot_be_judged(tmp_path, monkeypatch, capsys):
-    figures = passing(list(step_rows().values()))
-    del figures["noise_total_uv"]
-    monkeypatch.setattr(ota_step_run, "run_corner", lambda *args: figures)
-    assert ota_step_run.main(["--folder", str(tmp_path)]) == 2
-    assert "needs noise_total_uv" in capsys.readouterr().err
-
-
-def test_configuration_without_a_row_on_the_bench_fails(tmp_path):
-    config = tmp_path / "frontend.toml"
-    config.write_text('[[spec]]\nname = "other"\nfigure = "ota_ac.dc_gain_db"\nmin = 70\n')
-    with pytest.raises(RunError, match="no row on ota_step"):
-        ota_step_run.rows("ota_step", "tt", config)
-
-
-# cells and models
 
 def test_cells_of_the_bench_come_from_the_netlists_subcells_first():
     text = ota_step_run.deck("ota_step", ngspice.pick(["tt"])[0])
