@@ -296,7 +296,7 @@ a record with 0 or no entry puts no capacitor in the netlist.
 
 Every booster lies inside its window at every corner by the hand
 equations. ``signoff sim signoff/frontend.toml ota_ac --schematic --samples
-40 -j 3`` gives pbooster_hz of 197, 187 and 201 MHz and nbooster_hz of 211,
+40 -j 6`` gives pbooster_hz of 197, 187 and 201 MHz and nbooster_hz of 211,
 231 and 203 MHz (tt, ss_cold, ff_hot) on the schematic. At tt both lie 7 to
 14 % above the hand figure, because the hand load of a booster output
 carries the 0.75 fF/um drain allowance of its own devices, which the
@@ -998,9 +998,10 @@ Limits of the hand equations
   the allowed one.
 - The PMOS-cascode boosters run at 14.5 uA an input, with fingers of 3.9 um
   in the cascode and the sink, where the table's 10 um devices describe
-  them less well. Over the 40 ss_cold samples of ota_ac the PMOS-cascode
-  booster output spreads from 0.164 to 0.201 V against 0.179 V at the
-  corner (``doc/ota.rst``, Samples).
+  them less well. Over the 40 ss_cold samples of ota_ac (``signoff sim
+  signoff/frontend.toml ota_ac --schematic --samples 40 -j 6``) the
+  PMOS-cascode booster output spreads from 0.172 to 0.188 V against 0.179 V
+  at the corner (``doc/ota.rst``, Samples).
 
 Rows met and missed
 -------------------
@@ -1015,8 +1016,10 @@ stop on the current goal, not on the noise goal.
 
 The record was run on the schematic by::
 
-    signoff sim signoff/frontend.toml ota_ac --schematic --samples 40 -j 3
-    signoff sim signoff/frontend.toml ota_step --schematic --samples 0 -j 3
+    signoff sim signoff/frontend.toml ota_ac --schematic --samples 40 -j 6
+    signoff sim signoff/frontend.toml ota_step --schematic --samples 40 -j 6
+
+The table below holds the corners of these runs.
 
 .. list-table:: hand record against ota_ac and ota_step at the corners
    :header-rows: 1

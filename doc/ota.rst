@@ -245,10 +245,12 @@ The figures below were made on the schematic of ota_core written from the
 record of ``make hand`` (``design/ota_start.json``) by this command, run
 from the project root::
 
-    signoff sim signoff/frontend.toml ota_ac --schematic --samples 40 -j 3
+    signoff sim signoff/frontend.toml ota_ac --schematic --samples 40 -j 6
 
 It runs the three corners of the locked limits, 40 mismatch samples at tt
-for dc_gain_mc and 40 at ss_cold for dc_gain_swing_mc_ss. Every figure is
+for dc_gain_mc and 40 at ss_cold for dc_gain_swing_mc_ss. Every
+multi-finger device of the schematic carries the kit's mult beside m
+(Samples, below). Every figure is
 from the p side, and the n side agrees with it at the corners. The hand
 figures are those of the record's ``figures`` section, which
 ``python3 -m kadcell.sizing`` prints. The hand crossover is the record's
@@ -506,16 +508,16 @@ Vds at the ends of the swing come from ``benches/ota_op.py``, read from the
      - 40 samples, ss_cold
    * - vsd_source_p
      - 0.315
-     - 0.303 to 0.325
+     - 0.309 to 0.320
    * - vsd_pcascode_p
      - 0.555
-     - 0.546 to 0.570
+     - 0.550 to 0.561
    * - vds_ncascode_p
      - 0.568
-     - 0.555 to 0.581
+     - 0.566 to 0.570
    * - vds_sink_p
      - 0.182
-     - 0.171 to 0.192
+     - 0.179 to 0.184
 
 .. list-table:: output-high and output-low rows, hand record against ota_op
    :header-rows: 1
@@ -580,107 +582,110 @@ given where it holds the worst value of a row or of a window.
      - 40 samples, tt
      - 40 samples, ss_cold
    * - dc_gain_vocm_db
-     - 86.9 (sample 10) to 89.9
-     - 80.0 (sample 10) to 86.2
+     - 87.0 (sample 40) to 89.6
+     - 81.6 (sample 40) to 86.0
    * - dc_gain_high_db
-     - 84.6 (sample 40) to 87.9
-     - 73.0 (sample 10) to 81.1
+     - 84.9 (sample 40) to 87.6
+     - 75.1 (sample 40) to 80.6
    * - dc_gain_low_db
-     - 84.7 (sample 14) to 87.6
-     - 72.6 (sample 10) to 80.8
+     - 84.9 (sample 40) to 87.5
+     - 75.1 (sample 40) to 80.7
    * - ugf_hz (MHz)
-     - 446 to 474
-     - 518 to 555
+     - 454 to 473
+     - 529 to 554
    * - crossover_hz (MHz)
-     - 94.4 to 101.3
-     - 107.4 to 116.6
+     - 96.2 to 100.8
+     - 109.9 to 116.1
    * - phase_margin_deg
-     - 85.7 to 86.1
-     - 85.9 to 86.3
+     - 85.7 to 86.0
+     - 85.9 to 86.2
    * - pole2_hz (MHz)
-     - 1702 to 1797
-     - 1899 to 2008
+     - 1717 to 1777
+     - 1915 to 1988
    * - pbooster_hz (MHz)
-     - 187.3 to 209.0
-     - 174.7 to 201.1
+     - 190.5 to 206.4
+     - 179.4 to 197.9
    * - pbooster_window_low
-     - 1.91 (sample 13) to 2.11
-     - 1.56 (sample 13) to 1.76
+     - 1.95 (sample 22) to 2.07
+     - 1.61 (sample 22) to 1.73
    * - pbooster_window_high
-     - 8.51 (sample 29) to 9.35
-     - 9.84 (sample 29) to 11.19
+     - 8.55 (sample 31) to 9.21
+     - 9.90 (sample 31) to 10.92
    * - nbooster_hz (MHz)
-     - 200.7 to 221.9
-     - 219.2 to 244.1
+     - 204.4 to 218.7
+     - 223.2 to 240.3
    * - nbooster_window_low
-     - 2.01 (sample 31) to 2.30
-     - 1.91 (sample 31) to 2.22
+     - 2.06 (sample 31) to 2.25
+     - 1.96 (sample 31) to 2.17
    * - nbooster_window_high
-     - 7.85 (sample 21) to 8.62
-     - 7.98 (sample 21) to 8.83
+     - 8.12 (sample 15) to 8.41
+     - 8.27 (sample 15) to 8.58
    * - pbooster_track_hz (MHz)
-     - 285 to 310
-     - 278 to 317
+     - 288 to 305
+     - 287 to 311
    * - pbooster_peak_db
-     - 0.63 to 1.52
-     - 0.06 to 1.17
+     - 0.72 to 1.16
+     - 0.23 to 0.73
    * - nbooster_track_hz (MHz)
-     - 304 to 352
-     - 338 to 376
+     - 317 to 340
+     - 346 to 371
    * - nbooster_peak_db
-     - 0.00 to 0.32
-     - 0.00 to 0.10
+     - 0.00 to 0.07
+     - 0.00 to 0.02
    * - vod_mv
-     - -11.5 (sample 29) to 15.6 (sample 37)
-     - -11.5 (sample 29) to 15.7 (sample 37)
+     - -2.47 (sample 29) to 2.46 (sample 37)
+     - -2.45 (sample 29) to 2.48 (sample 37)
    * - pgate_p (V)
-     - 0.555 to 0.593
-     - 0.164 to 0.201
+     - 0.564 to 0.580
+     - 0.172 to 0.188
    * - pgate_p_high (V)
-     - 0.506 to 0.545
-     - 0.125 to 0.163
+     - 0.515 to 0.531
+     - 0.133 to 0.150
    * - pgate_n_low (V)
-     - 0.505 to 0.536
-     - 0.124 to 0.154
+     - 0.515 to 0.530
+     - 0.134 to 0.148
    * - ngate_p (V)
-     - 0.891 to 0.921
-     - 0.949 to 0.978
+     - 0.901 to 0.912
+     - 0.958 to 0.969
    * - vds_tail (V)
-     - 0.233 to 0.241
-     - 0.189 to 0.197
+     - 0.234 to 0.238
+     - 0.190 to 0.194
    * - vsd_source_p (V)
-     - 0.307 to 0.328
-     - 0.303 to 0.325
+     - 0.313 to 0.324
+     - 0.309 to 0.320
    * - vsd_pcascode_p (V)
-     - 0.722 to 0.746
-     - 0.546 to 0.570
+     - 0.727 to 0.737
+     - 0.550 to 0.561
    * - vds_ncascode_p (V)
-     - 0.555 to 0.581
-     - 0.555 to 0.581
+     - 0.566 to 0.571
+     - 0.566 to 0.570
    * - vds_sink_p (V)
-     - 0.170 to 0.191
-     - 0.171 to 0.192
+     - 0.179 to 0.183
+     - 0.179 to 0.184
 
 signoff takes every dc_gain_db value of a run (values.csv lists 120 values
-for each 40-sample row). The least gain over the 40 tt samples is 84.6 dB
-(sample 40, +0.73 V), and over the 40 ss_cold samples 72.6 dB (sample 10,
--0.73 V), where the PMOS-cascode booster of the high output sits at
-0.126 V (pgate_n_low). Sample 10 also has the least gain at vocm at both
+for each 40-sample row). The least gain over the 40 tt samples is 84.9 dB
+(sample 40, +0.73 V), and over the 40 ss_cold samples 75.1 dB (sample 40,
++0.73 V), where the PMOS-cascode booster of the high output sits at
+0.134 V (pgate_p_high). Sample 40 also has the least gain at vocm at both
 corners. Every sample keeps both booster windows above 1. The least ratio
-is pbooster_window_low of 1.56 (ss_cold, sample 13), and the least upper
+is pbooster_window_low of 1.61 (ss_cold, sample 22), and the least upper
 ratio nbooster_window_high of 7.71 (ff_hot, no mismatch).
 
 vod_mv, the differential output that the DC loop holds against its target,
-is the input-referred offset of a sample. It reaches 15.6 mV, three times
-the 1.1 to 4.9 mV of finding R4 (``doc/design_review.rst``). The kit's models scale their
-random threshold shift by 1/sqrt(l w mult), with mult a parameter of the
-model's own subcircuit, while ``netlists/ota_core.spice`` draws each device
-as one instance with the simulator's multiplier m (for example the input
-device as w=5.75 l=0.5 m=20). One draw then stands for all fingers of a
-device, with the spread of a single finger. The mismatch figures of this
-section and of ota_step are therefore likely wider than the kit intends,
-by up to sqrt(m) for each device. This reading of the kit was not checked
-by a run with mult in place of m.
+is the input-referred offset of a sample. Over the 40 tt samples it lies
+between -2.47 mV (sample 29) and 2.46 mV (sample 37), with a standard
+deviation of 0.96 mV (n - 1 in the denominator), against the 1.1 to 4.9 mV
+of finding R4 (``doc/design_review.rst``). The kit's models divide their
+random threshold and capacitance shifts by sqrt(w l mult), with mult a
+parameter of the model's own subcircuit, so the schematic gives every
+multi-finger device mult beside the simulator's multiplier m (the input
+device as w=5.75 l=0.5 m=20 mult=20). On the first schematics, which
+carried m alone, each device drew the spread of a single finger, and the
+same samples read -11.5 mV (sample 29) to 15.6 mV (sample 37). The
+narrower spread comes from the mult correction alone. Because mult enters
+only the mismatch terms, every corner figure of Results is the same as
+before the correction in every printed digit.
 
 Rows met and missed
 -------------------
@@ -702,14 +707,14 @@ Rows met and missed
      - met
    * - dc_gain_mc
      - at least 70 dB
-     - 84.6 dB
+     - 84.9 dB
      - tt sample 40, +0.73 V
      - \-
      - met
    * - dc_gain_swing_mc_ss
      - at least 70 dB
-     - 72.6 dB
-     - ss_cold sample 10, -0.73 V
+     - 75.1 dB
+     - ss_cold sample 40, +0.73 V
      - \-
      - met
    * - settling_ota_step
@@ -720,22 +725,22 @@ Rows met and missed
      - met
    * - settling_ota_step_mc
      - at most 16.5 ns
-     - 12.22 ns
+     - 11.84 ns
      - tt sample 40
      - \-
      - met
    * - settling_ota_step_residue
      - at most 1 %
-     - 0.010 %
+     - 0.011 %
      - ss_cold
      - \-
      - met
    * - settling_ota_step_residue_mc
      - at most 1 %
-     - 121.9 %
-     - tt sample 37
+     - 0.0038 %
+     - tt sample 40
      - \-
-     - missed in every sample
+     - met
    * - settling_small_undershoot
      - at most 1 %
      - 1.6e-05 %
@@ -744,8 +749,8 @@ Rows met and missed
      - met
    * - settling_small_undershoot_mc
      - at most 1 %
-     - 2.9e-05 %
-     - tt sample 24
+     - 1.6e-05 %
+     - tt sample 6
      - \-
      - met
    * - noise_ota_step
@@ -756,18 +761,17 @@ Rows met and missed
      - missed at ff_hot
    * - noise_ota_step_mc
      - at most 135 uV
-     - 127.7 uV
+     - 126.8 uV
      - tt sample 40
      - \-
      - met
 
-The ota_step figures and their commands are in ``doc/ota_step.rst``
-(Results). The hand record meets every ota_ac row, and both booster
-windows at every corner and sample. It misses noise_ota_step at ff_hot,
-which the hand equations predicted (141.0 uV), and
-settling_ota_step_residue_mc, whose residues carry the output offset of
-each sample (ota_step, Results). Every row stands under its locked pending
-row.
+The ota_ac figures come from the command at the top of Results, the
+ota_step figures from the commands in ``doc/ota_step.rst`` (Results). The
+hand record meets every ota_ac row, and both booster windows at every
+corner and sample. It misses noise_ota_step at ff_hot, which the hand
+equations predicted (141.0 uV), and meets every other row. Every row stands
+under its locked pending row.
 
 ``benches/ota_op.py`` runs the circuit of the ota_ac deck on the schematic
 with a control block of its own, and prints the tail current, the DC gain
@@ -813,15 +817,18 @@ nbooster_hz) of 231, 281 and 192 MHz and of 303, 354 and 271 MHz,
 crossover_hz of 108, 127 and 96 MHz and pole2_hz of 674, 767 and 610 MHz,
 with a phase margin of 73.8 degrees at least. By the tracking measure each
 booster stayed at least 1.8 times above the crossover and 1.9 times below
-pole2_hz in every sample.
+pole2_hz in every sample. Those samples, like those of the first hand
+record below, were drawn on schematics that gave each multi-finger device
+one finger's mismatch.
 
 On the first hand record (ota_core of commit 65e858b, sources at 550 uA and
 no booster capacitors), the same command gave dc_gain_db of 92.5, 85.1 and
 90.7 dB at vocm (tt, ss_cold, ff_hot) and 91.4, 81.0 and 89.3 dB at the
-ends of the swing. dc_gain_swing_mc_ss failed there in three of the 40
-ss_cold samples, down to 68.05 dB (sample 33, -0.73 V), with the
-PMOS-cascode booster of the high output at its floor (0.106 V), and
-pbooster_hz fell below crossover_hz in 8 of the 40 ss_cold samples.
+ends of the swing. Its 40 ss_cold samples were drawn with one finger's
+mismatch on each device. Three of them missed dc_gain_swing_mc_ss with the
+PMOS-cascode booster of the high output at its floor (0.106 V), and in 8
+of them pbooster_hz fell below crossover_hz. That record was not run again
+with mult.
 
 What was not run
 ----------------
@@ -839,11 +846,10 @@ measured by ota_step (``doc/ota_step.rst``) with ideal capacitors and
 switches, and the MDAC benches are not built yet. The corner crossings
 outside CI were not run. The booster loop gain from the split copy of the
 cell was run at tt on the first hand record only, and no bench prints it.
-No sample was run with the kit's mult parameter in place of m.
 
 Under mismatch the 1 Hz response of the fold node to vref_fold moves away
-from its corner value (fold_track_db of -0.70 to +0.30 dB over the 40 tt
-samples and -0.83 to +0.21 dB over the 40 ss_cold samples in the run of
-Results, -3.1 to +1.5 dB with the provisional record), and the cause of the
-values above 0 dB was not found. pbooster_track_hz is taken 3 dB below the
-1 Hz value of each run.
+from its corner value (fold_track_db of -0.41 to +0.19 dB over the 40 tt
+samples and -0.57 to -0.01 dB over the 40 ss_cold samples in the run of
+Results, against -0.06 and -0.24 dB at the two corners), and the cause of
+the values above 0 dB was not found. pbooster_track_hz is taken 3 dB below
+the 1 Hz value of each run.

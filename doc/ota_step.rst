@@ -209,10 +209,9 @@ scale them.
      - the root-sum-square of ota_noise_uv and ktc_uv
 
 A settling time read on a wrong final value means nothing, so
-residue_error_pct has its own row. It compares differences of residues, because
-the offset of a mismatch sample (up to 15.6 mV at the input on the first
-schematics, whose devices carried one finger's mismatch) shifts every residue
-by the same amount and is no error of the loop.
+residue_error_pct has its own row. It compares differences of residues,
+because the offset of a mismatch sample shifts every residue by the same
+amount and is no error of the loop.
 
 The post script exits with 2, and prints nothing, when run.log,
 ``ota_step_wave.txt`` or ``ota_step_noise.txt`` is missing, when a value it
@@ -264,14 +263,14 @@ The figures below were made on the hand record (``design/ota_start.json``,
 ``make hand``) and on the cmfb cell whose share switches on vcmfb are
 transmission gates, by these commands, run from the project root::
 
-    signoff sim signoff/frontend.toml ota_step --schematic --samples 0 -j 3
     signoff sim signoff/frontend.toml ota_step --schematic --samples 40 -j 6
     signoff sim signoff/frontend.toml ota_step --schematic --corner ss_cold --samples 40 -j 6
 
-The first runs the three corners, the second the three corners again and
-40 mismatch samples at tt, the third the ss_cold corner again and 40
-samples there. The corner runs of the three commands agree in every printed
-digit. The hand figures are those of the record's ``figures`` section,
+The first runs the three corners and 40 mismatch samples at tt, the second
+the ss_cold corner again and 40 samples there. The ss_cold corner of the
+two commands agrees in every printed digit. Every multi-finger device of
+both schematics carries the kit's mult beside m (``doc/ota.rst``,
+Samples). The hand figures are those of the record's ``figures`` section,
 which ``python3 -m kadcell.sizing`` prints. Its main devices are the root-sum-square of its
 thermal and flicker terms, and its OTA noise adds both booster terms. A dash
 marks a figure that the record does not hold.
@@ -339,9 +338,16 @@ marks a figure that the record does not hold.
      - \-
      - 0.003
      - \-
-     - 0.010
+     - 0.011
      - \-
      - 0.004
+   * - residue_offset_mv
+     - \-
+     - 0.0000
+     - \-
+     - 0.0004
+     - \-
+     - -0.0003
    * - lowest_fold_v
      - \-
      - 1.403
@@ -434,76 +440,75 @@ steps at every corner, so no fold node is starved.
      - 40 samples, tt
      - 40 samples, ss_cold
    * - full_settle_ns
-     - 11.29 to 12.22 (sample 40)
-     - 10.13 to 11.10 (sample 40)
+     - 11.26 to 11.84 (sample 40)
+     - 10.10 to 10.68 (sample 40)
    * - full_up_overshoot_pct, full_down_overshoot_pct
      - < 0.001
      - < 0.001
    * - small_settle_ns
-     - 10.20 to 14.14 (sample 29)
-     - 9.15 to 12.72 (sample 29)
+     - 10.89 to 11.51 (sample 40)
+     - 9.67 to 10.27 (sample 40)
    * - small_overshoot_pct
-     - < 0.011 (sample 21)
-     - < 0.005 (sample 21)
+     - < 0.001
+     - < 0.001
    * - small_undershoot_pct
-     - 3.5e-09 to 2.9e-05 (sample 24)
-     - 1.8e-06 to 8.1e-05 (sample 29)
+     - 5.2e-07 to 1.6e-05 (sample 6)
+     - 5.6e-06 to 1.8e-05 (sample 7)
    * - residue_error_pct
-     - 1.52 to 121.9 (sample 37)
-     - 0.98 to 123.8 (sample 37)
+     - 0.0032 to 0.0038 (sample 40)
+     - 0.0078 to 0.0143 (sample 40)
+   * - residue_offset_mv
+     - -14.1 (sample 29) to 14.1 (sample 37)
+     - -14.1 (sample 29) to 14.3 (sample 37)
    * - full_up_residue_v
-     - 0.664 to 0.819
-     - 0.663 to 0.820
+     - 0.7157 to 0.7439
+     - 0.7156 to 0.7440
    * - small_residue_v
-     - 0.0073 to 0.1620
-     - 0.0064 to 0.1633
+     - 0.0589 to 0.0871
+     - 0.0588 to 0.0873
    * - lowest_fold_v
-     - 1.390 (sample 24) to 1.414
-     - 1.211 (sample 24) to 1.237
+     - 1.395 (sample 31) to 1.410
+     - 1.216 (sample 31) to 1.233
    * - cm_excursion_mv
-     - 23.2 to 27.8 (sample 36)
-     - 15.7 to 20.3 (sample 6)
+     - 23.8 to 27.9 (sample 36)
+     - 16.0 to 20.3 (sample 6)
    * - core_ma
-     - 2.063 to 2.221 (sample 10)
-     - 2.039 to 2.218 (sample 10)
+     - 2.067 to 2.197 (sample 2)
+     - 2.044 to 2.192 (sample 2)
    * - closed_loop_gain
-     - 3.8991 to 3.8994
-     - 3.8977 to 3.8989
+     - 3.8991 to 3.8993
+     - 3.8981 to 3.8989
    * - main_noise_uv
-     - 107.3 to 112.1
-     - 94.5 to 99.4
+     - 108.1 to 111.1
+     - 95.3 to 98.5
    * - pbooster_noise_uv
-     - 29.3 to 32.9
-     - 19.8 to 21.7
+     - 29.2 to 32.4
+     - 19.8 to 21.5
    * - nbooster_noise_uv
-     - 17.4 to 19.9
-     - 13.5 to 15.0
+     - 18.0 to 19.3
+     - 13.8 to 14.6
    * - rest_noise_uv
-     - 0.15 to 5.67
-     - 0.15 to 5.85
+     - 0.05 to 0.83
+     - 0.04 to 0.85
    * - ota_noise_uv
-     - 112.8 to 118.2
-     - 97.6 to 102.9
+     - 113.4 to 117.3
+     - 98.3 to 101.8
    * - noise_total_uv
-     - 122.8 to 127.7 (sample 40)
-     - 106.5 to 111.3 (sample 40)
+     - 123.3 to 126.8 (sample 40)
+     - 107.2 to 110.4 (sample 40)
 
-The ss_cold column was read again from the run folders of the third
-command by the post script of this commit (``SIGNOFF_DIR=FOLDER python3
-benches/ota_step.py`` for each sample's folder), because 29 of its 40
-samples had been read by a different version of the script while the run
-was made. Run the same way, the script gives every printed digit of the tt
-samples, of the ss_cold corner and of ss_cold samples 1 to 11 as signoff
-recorded them.
+The post script of this commit, run again on every run folder of both
+commands (``SIGNOFF_DIR=FOLDER python3 benches/ota_step.py``), prints
+exactly the post.log that signoff recorded in each of them.
 
-The residue of every sample carries the sample's offset. Half the sum of
-full_up_residue_v and full_down_residue_v is 5.71 to 5.74 times the vod_mv
-that ota_ac prints for the same tt sample (``doc/ota.rst``, Samples), so
-every residue is shifted by a fixed multiple of the sample's input offset.
-The largest shift, 89 mV in sample 37, is 122 % of the 73 mV small residue.
-Only the tt samples were compared this way. The offsets themselves are
-likely wider than the kit intends, because ota_core draws each device with
-the multiplier m (``doc/ota.rst``, Samples).
+residue_offset_mv is 5.71 to 5.74 times the vod_mv that ota_ac prints for
+the same tt sample (``doc/ota.rst``, Samples), over the 28 tt samples whose
+vod_mv exceeds 0.5 mV in magnitude. The largest, 14.1 mV in sample 37, is
+19 % of the 73 mV small residue, and residue_error_pct does not see it.
+The first schematics gave each multi-finger device one finger's mismatch
+(input offset up to 15.6 mV at tt), and residue_error_pct then compared
+each residue with its expected value, so the offset alone made it miss its
+row in every tt sample.
 
 The rows on the hand record:
 
@@ -519,41 +524,42 @@ The rows on the hand record:
      - ff_hot
      - met
    * - settling_ota_step_mc
-     - 12.22 ns
+     - 11.84 ns
      - tt sample 40
      - met
    * - settling_ota_step_residue
-     - 0.010 %
+     - 0.011 %
      - ss_cold
      - met
    * - settling_ota_step_residue_mc
-     - 121.9 %
-     - tt sample 37
-     - missed in all 40 samples
+     - 0.0038 %
+     - tt sample 40
+     - met
    * - settling_small_undershoot
      - 1.6e-05 %
      - ss_cold
      - met
    * - settling_small_undershoot_mc
-     - 2.9e-05 %
-     - tt sample 24
+     - 1.6e-05 %
+     - tt sample 6
      - met
    * - noise_ota_step
      - 139.2 uV
      - ff_hot
      - missed by 4.2 uV
    * - noise_ota_step_mc
-     - 127.7 uV
+     - 126.8 uV
      - tt sample 40
      - met
 
-The _mc rows hold the tt samples. Over the 40 ss_cold samples the same
-limits are met by full_settle_ns, small_undershoot_pct and noise_total_uv,
-and residue_error_pct exceeds 1 % in 39 samples (0.98 % in sample 36). The
-hand record predicted the noise miss at ff_hot (141.0 uV), but not its
-parts. The NMOS-cascode booster term is 1.6 to 1.9 times ota_step's share,
-and the PMOS-cascode booster term is 16 % low at ff_hot. Each row
-stands under its pending locked row.
+The _mc rows hold the tt samples. Over the 40 ss_cold samples of the
+second command the same limits are met by full_settle_ns (10.68 ns in
+sample 40), residue_error_pct (0.0143 % in sample 40),
+small_undershoot_pct (1.8e-05 % in sample 7) and noise_total_uv
+(110.4 uV in sample 40). The hand record predicted the noise miss at
+ff_hot (141.0 uV), but not its parts. The NMOS-cascode booster term is 1.6
+to 1.9 times ota_step's share, and the PMOS-cascode booster term is 16 %
+low at ff_hot. Each row stands under its pending locked row.
 
 First hand record
 -----------------
