@@ -250,10 +250,9 @@ from the project root::
 It runs the three corners of the locked limits, 40 mismatch samples at tt
 for dc_gain_mc and 40 at ss_cold for dc_gain_swing_mc_ss. Every
 multi-finger device of the schematic carries the kit's mult beside m
-(Samples, below). Every figure is
-from the p side, and the n side agrees with it at the corners. The hand
-figures are those of the record's ``figures`` section, which
-``python3 -m kadcell.sizing`` prints. The hand crossover is the record's
+(Samples, below). Every figure is from the p side, and the n side agrees
+with it at the corners. The hand figures are those of the record's
+``figures`` section, which ``python3 -m kadcell.sizing`` prints. The hand crossover is the record's
 loop unity gain at beta = 0.19 (ugf_hz in the record), the hand pole2_hz is
 its fold pole, and the hand window ratios are quotients of these record
 figures. A dash marks a figure that the record does not hold.

@@ -507,7 +507,7 @@ vod_mv exceeds 0.5 mV in magnitude. The largest, 14.1 mV in sample 37, is
 19 % of the 73 mV small residue, and residue_error_pct does not see it.
 The first schematics gave each multi-finger device one finger's mismatch
 (input offset up to 15.6 mV at tt), and residue_error_pct then compared
-each residue with its expected value, so the offset alone made it miss its
+each residue with its expected value, so the offset made it miss its
 row in every tt sample.
 
 The rows on the hand record:
@@ -693,9 +693,12 @@ noise_total_uv (124.8 uV), pbooster_noise_uv (30.668 uV),
 nbooster_noise_uv (18.509 uV), main_noise_uv (109.33 uV) and ota_noise_uv
 (115.05 uV). small_undershoot_pct reads 1.6305e-05 % against 1.6335e-05 %,
 a difference in the waveform's last digits. The same signoff command at
-ss_cold and ff_hot gives full_settle_ns of 10.433 and 12.471 ns and
+ss_cold and ff_hot gave full_settle_ns of 10.433 and 12.471 ns and
 noise_total_uv of 108.54 and 139.22 uV, against 10.433, 12.471, 108.54 and
-139.21 from the runner. At ff_hot small_undershoot_pct is 6.2e-07 % from
+139.21 from the runner. Since the post script scales its settling band by
+the expected residue, the corners of the first command of Results and the
+runner (Booster compensation, below) both give 10.432 ns at ss_cold, and
+every other figure of this paragraph is unchanged. At ff_hot small_undershoot_pct is 6.2e-07 % from
 signoff and 2.7e-07 % from the runner, both far below any resolution of the
 run. ota_ac by signoff at ss_cold and ff_hot gives the same pbooster_hz,
 nbooster_hz, pole2_hz and dc_gain values as the runner in every printed
@@ -719,9 +722,12 @@ The figures below were made by ``make compensation``, which runs::
 
 The ota_step rows come from the first and third command, the ota_ac rows
 (pbooster_hz and below) from the second and fourth. The whole target took
-3.7 minutes of CPU. "With" is the hand record as it stands, "without" the
-same record netlisted with ``--no-compensation``. A value below 0.001 % is
-given as < 0.001.
+3.7 minutes of CPU. The first and third command were run again (with
+``--folder`` under ``build/runs``) once the post script judged residues by
+their differences and scaled its bands by the expected residue, and the
+ota_step rows are from that run. "With" is the hand record as it stands,
+"without" the same record netlisted with ``--no-compensation``. A value
+below 0.001 % is given as < 0.001.
 
 .. list-table:: ota_step and ota_ac on the hand record with and without the booster capacitors
    :header-rows: 1
@@ -749,7 +755,7 @@ given as < 0.001.
      - 34.07
    * - full_up_overshoot_pct
      - < 0.001
-     - 1.75
+     - 1.74
      - < 0.001
      - 0.66
      - < 0.001
@@ -770,25 +776,25 @@ given as < 0.001.
      - 45.43
    * - small_overshoot_pct
      - < 0.001
-     - 9.34
+     - 9.13
      - < 0.001
      - 1.43
      - < 0.001
      - 2.12
    * - small_undershoot_pct
      - < 0.001
-     - 11.61
+     - 11.35
      - < 0.001
-     - 3.18
+     - 3.17
      - < 0.001
-     - 3.86
+     - 3.85
    * - residue_error_pct
      - 0.003
-     - 2.27
-     - 0.010
-     - 0.057
+     - 0.169
+     - 0.011
+     - 0.030
      - 0.004
-     - 0.181
+     - 0.018
    * - main_noise_uv
      - 109.3
      - 114.3
@@ -855,9 +861,11 @@ Without them, each booster's unity-gain frequency rises to between 459 and
 635 MHz. It still lies between the loop crossover and pole2_hz, so the
 bandwidth window of ota_ac holds either way and does not decide. The closed
 loop, however, rings: the full residue takes 34 to 60 ns and the small step
-undershoots by 3.2 % to 11.6 %. At tt neither step settles within the 60 ns
-hold at all (59.9 ns is the whole hold), so the final value is read while
-the output still rings and residue_error_pct misses its row as well.
+undershoots by 3.2 % to 11.4 %. At tt neither step settles within the 60 ns
+hold at all (59.9 ns is the whole hold), so the final values are read while
+the output still rings. residue_error_pct compares differences of those
+final values and meets its row there (0.169 %). Before the post script
+compared differences, it read 2.27 % at tt and missed.
 
 The capacitors also limit the band in which booster noise reaches the
 output. Without them, the PMOS-cascode booster's share rises from 30.7 to
