@@ -425,24 +425,25 @@ def settling_budget(cs, cf, cp, output_cap, gm, slew_current, settle_pct):
             "error_pct": 100 * error, "closed_loop_hz": beta * gm / (2 * math.pi * load)}
 
 
-def output_cap(design):
+def output_cap(design, drain_cap=DRAIN_CAP_PER_UM):
     parts = design.parts
-    return DRAIN_CAP_PER_UM * (parts[("main", "pcascode")].w + parts[("main", "ncascode")].w)
+    return drain_cap * (parts[("main", "pcascode")].w + parts[("main", "ncascode")].w)
 
 
-def noise_budget(design, ops, corner, array, limits):
+def noise_budget(design, ops, corner, array, limits, drain_cap=DRAIN_CAP_PER_UM):
     """Input-referred noise of the stage in uV rms differential: sampled kT/C, OTA thermal and OTA flicker
     from FLICKER_START to the closed-loop band from the input, source and sink devices, and the noise of
-    each booster as it reaches the output through its cascode."""
+    each booster as it reaches the output through its cascode. drain_cap is the drain capacitance per um
+    of width on every node."""
     parts = design.parts
     main = {role: ops[("main", role)] for role in ("pair", "source", "sink")}
     pair = main["pair"]
     cs, cf, cp = capacitors(array, corner, pair.cgg)
-    settle = settling_budget(cs, cf, cp, output_cap(design), pair.gm, parts[("main", "source")].current,
+    settle = settling_budget(cs, cf, cp, output_cap(design, drain_cap), pair.gm, parts[("main", "source")].current,
                              limits.settle_pct)
     level = levels(design, ops, corner)
-    found_poles = poles(design, ops)
-    caps = node_caps(design, ops)
+    found_poles = poles(design, ops, drain_cap)
+    caps = node_caps(design, ops, drain_cap)
     kt = BOLTZMANN * (corner.temp + 273.15)
     gain = cs / cf
     beta, load = settle["beta"], settle["load_f"]
@@ -459,7 +460,7 @@ def noise_budget(design, ops, corner, array, limits):
     for group, node, pole in (("pbooster", "fold", "fold_hz"), ("nbooster", "sink", "sink_hz")):
         density = lambda frequency, group=group: booster_density(ops, group, corner, frequency)
         terms[f"{group}_uv"] = booster_noise(density, caps[node], pair.gm, beta, load, found_poles,
-                                             booster_bandwidth(design, ops, level, corner, group),
+                                             booster_bandwidth(design, ops, level, corner, group, drain_cap),
                                              found_poles[pole]) / gain ** 2
     figures = {key: 1e6 * math.sqrt(value) for key, value in terms.items()}
     figures["total_uv"] = 1e6 * math.sqrt(sum(terms.values()))
@@ -495,16 +496,10 @@ def booster_noise(density, node_cap, gm, beta, load, found_poles, booster_hz, no
     is wp. The current s C_node v_node passes through the cascode to the output, where the closed loop
     turns it into 1/(s C_load (1 + beta A)) volts. density(f) is in V^2/Hz, node_cap and load in F."""
     steps = max(2, round(points * math.log10(stop / start)))
-    unity, own = 2 * math.pi * booster_hz, 2 * math.pi * node_hz
     total, last = 0.0, None
     for index in range(steps + 1):
         frequency = start * (stop / start) ** (index / steps)
-        s = 2j * math.pi * frequency
-        node = unity * own / (s * s + s * own + unity * own)
-        amplifier = gm / (s * load)
-        for pole in found_poles.values():
-            amplifier /= 1 + s / (2 * math.pi * pole)
-        output = s * node_cap * node / (s * load * (1 + beta * amplifier))
+        output = booster_transfer(node_cap, gm, beta, load, found_poles, booster_hz, node_hz, frequency)
         value = 2 * density(frequency) * abs(output) ** 2
         if last is not None:
             total += (frequency - last[0]) * (value + last[1]) / 2
@@ -512,7 +507,18 @@ def booster_noise(density, node_cap, gm, beta, load, found_poles, booster_hz, no
     return total
 
 
-def booster_load(design, ops, level, corner, group):
+def booster_transfer(node_cap, gm, beta, load, found_poles, booster_hz, node_hz, frequency):
+    """Differential output of the closed loop per volt of one booster's input noise at one frequency."""
+    s = 2j * math.pi * frequency
+    unity, own = 2 * math.pi * booster_hz, 2 * math.pi * node_hz
+    node = unity * own / (s * s + s * own + unity * own)
+    amplifier = gm / (s * load)
+    for pole in found_poles.values():
+        amplifier /= 1 + s / (2 * math.pi * pole)
+    return s * node_cap * node / (s * load * (1 + beta * amplifier))
+
+
+def booster_load(design, ops, level, corner, group, drain_cap=DRAIN_CAP_PER_UM):
     """Capacitance at a booster's output: the part of the cascode's Cgg that its source does not follow,
     the drains of the booster's own output devices and the compensation capacitor."""
     role = "pcascode" if group == "pbooster" else "ncascode"
@@ -521,12 +527,12 @@ def booster_load(design, ops, level, corner, group):
     vsb = corner.vdd - level["fold"] if group == "pbooster" else level["sink_top"]
     follow = driven.gm / (driven.gm + body_transconductance(driven, vsb) + driven.gds)
     gate = driven.cgg * (1 - follow * GATE_SOURCE_SHARE)
-    drains = DRAIN_CAP_PER_UM * sum(design.parts[(group, output)].w for output in outputs)
+    drains = drain_cap * sum(design.parts[(group, output)].w for output in outputs)
     return gate + drains + design.compensation[group], follow
 
 
-def booster_bandwidth(design, ops, level, corner, group):
-    load, follow = booster_load(design, ops, level, corner, group)
+def booster_bandwidth(design, ops, level, corner, group, drain_cap=DRAIN_CAP_PER_UM):
+    load, follow = booster_load(design, ops, level, corner, group, drain_cap)
     return ops[(group, "input")].gm * follow / (2 * math.pi * load)
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from kadcell import sizing
+from kadcell import devices, sizing
 from kadcell.sizing import NMOS, PMOS, Corner, Design, Margin, Part, Point, SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -277,6 +277,72 @@ def test_booster_density_on_paper():
     assert sizing.booster_density(ops, "pbooster", TT, 1e8) == pytest.approx(expected, rel=1e-6)
 
 
+# drain capacitance per um
+
+def widened():
+    """The made design with a width of its own for every part."""
+    design, ops = made()
+    for index, key in enumerate(ops):
+        part = replace(design.parts[key], w=10.0 + index)
+        design.parts[key] = part
+        ops[key] = replace(ops[key], part=part)
+    return design, ops
+
+
+def test_node_caps_move_by_the_drain_widths_times_the_difference():
+    design, ops = widened()
+    parts = design.parts
+    base = sizing.node_caps(design, ops)
+    assert base == sizing.node_caps(design, ops, sizing.DRAIN_CAP_PER_UM)
+    for step in (0.3e-15, -0.4e-15):
+        moved = sizing.node_caps(design, ops, sizing.DRAIN_CAP_PER_UM + step)
+        assert moved["fold"] - base["fold"] == pytest.approx(step * (parts[("main", "pair")].w
+                                                                     + parts[("main", "source")].w), rel=1e-9)
+        assert moved["sink"] - base["sink"] == pytest.approx(step * parts[("main", "sink")].w, rel=1e-9)
+
+
+def test_output_cap_moves_by_the_cascode_drains():
+    design, _ = widened()
+    widths = design.parts[("main", "pcascode")].w + design.parts[("main", "ncascode")].w
+    assert sizing.output_cap(design) == pytest.approx(sizing.DRAIN_CAP_PER_UM * widths)
+    assert sizing.output_cap(design, 0.45e-15) == pytest.approx(0.45e-15 * widths)
+
+
+@pytest.mark.parametrize("group, outputs", [("pbooster", ("cascode", "sink")), ("nbooster", ("input", "load"))])
+def test_booster_load_moves_by_its_output_drains(group, outputs):
+    design, ops = widened()
+    level = sizing.levels(design, ops, TT)
+    base, follow = sizing.booster_load(design, ops, level, TT, group)
+    moved, moved_follow = sizing.booster_load(design, ops, level, TT, group, sizing.DRAIN_CAP_PER_UM + 0.2e-15)
+    assert moved - base == pytest.approx(0.2e-15 * sum(design.parts[(group, role)].w for role in outputs), rel=1e-9)
+    assert moved_follow == follow
+    bandwidth = sizing.booster_bandwidth(design, ops, level, TT, group, sizing.DRAIN_CAP_PER_UM + 0.2e-15)
+    assert bandwidth == pytest.approx(ops[(group, "input")].gm * follow / (2 * math.pi * moved))
+
+
+def test_noise_budget_takes_the_drain_capacitance_to_every_node(committed):
+    design, results, limits = committed
+    corner, array = limits.corners["tt"], sizing.load_array()
+    ops = sizing.operating_points(devices.load(), design, "tt")
+    assert sizing.noise_budget(design, ops, corner, array, limits)[0] == results["tt"]["noise"]
+
+    drain_cap = 0.45e-15
+    noise, settle, caps = sizing.noise_budget(design, ops, corner, array, limits, drain_cap=drain_cap)
+    pair = ops[("main", "pair")]
+    expected = sizing.settling_budget(caps["cs_f"], caps["cf_f"], caps["cp_f"], sizing.output_cap(design, drain_cap),
+                                      pair.gm, design.parts[("main", "source")].current, limits.settle_pct)
+    assert settle == expected
+    nodes, found_poles = sizing.node_caps(design, ops, drain_cap), sizing.poles(design, ops, drain_cap)
+    level = sizing.levels(design, ops, corner)
+    for group, node, pole in (("pbooster", "fold", "fold_hz"), ("nbooster", "sink", "sink_hz")):
+        term = sizing.booster_noise(lambda frequency: sizing.booster_density(ops, group, corner, frequency),
+                                    nodes[node], pair.gm, settle["beta"], settle["load_f"], found_poles,
+                                    sizing.booster_bandwidth(design, ops, level, corner, group, drain_cap),
+                                    found_poles[pole])
+        assert noise[f"{group}_uv"] == pytest.approx(1e6 * math.sqrt(term) * caps["cf_f"] / caps["cs_f"], rel=1e-12)
+    assert noise["ktc_uv"] == results["tt"]["noise"]["ktc_uv"]
+
+
 @pytest.mark.parametrize("pbooster, nbooster, noisier", [(40.0, 30.0, "pbooster"), (30.0, 40.0, "nbooster")])
 def test_the_noisier_booster_grows_first_in_either_order(pbooster, nbooster, noisier):
     assert sizing.noisier_booster({"pbooster_uv": pbooster, "nbooster_uv": nbooster}) == noisier
@@ -500,7 +566,7 @@ def test_booster_just_outside_its_window_is_a_miss(committed, booster_mhz, misse
 
 def test_mirror_is_the_longest_that_keeps_its_pole_above_twice_the_booster(committed):
     design, results, limits = committed
-    table = sizing.devices.load()
+    table = devices.load()
     target = design.choices["booster_target_hz"]
     lengths = sorted({key[2] for key in table.curves if key[1] == NMOS})
 

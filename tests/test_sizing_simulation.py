@@ -512,17 +512,120 @@ def test_device_shares_add_up_to_the_total(step_run):
     assert math.sqrt(sum(share ** 2 for share in shares)) == pytest.approx(step_run["ota_noise_uv"], rel=0.01)
 
 
+# each booster with the drain capacitance of the node it holds, as the pole comparisons take it
+HELD_NODE = {"pbooster": "fold", "nbooster": "sink"}
+
+
+def schematic_booster_noise(design, ops, corner, limits, drains, group):
+    drain_cap = drains[HELD_NODE[group]]
+    return sizing.noise_budget(design, ops, corner, sizing.load_array(), limits, drain_cap=drain_cap)[0][f"{group}_uv"]
+
+
 BOOSTER_NOISE_MISS = pytest.mark.xfail(strict=True, reason=(
-    "the hand sink-node capacitance carries the 0.75 fF/um drain allowance of the sink and of the wide "
-    "NMOS-cascode booster input, which the schematic lacks, so the hand term is about 1.7 times ota_step's "
-    "share; listed as open:miss:hand_nbooster_noise"))
+    "with the schematic's 0.97 fF/um on the sink node the hand term is 31.6 uV against ota_step's 18.5 uV, "
+    "1.7 times: the hand sink node counts the whole Cgg of the NMOS cascode and of the booster input (1217 fF), "
+    "whose gate-source parts the booster loop bootstraps (about 614 fF is left), and it leaves out the sink's "
+    "gds, which carries the booster noise to the output down to DC; listed as open:miss:hand_nbooster_noise"))
 
 
 @pytest.mark.parametrize("group", ["pbooster", pytest.param("nbooster", marks=BOOSTER_NOISE_MISS)])
-def test_booster_noise_against_noise(hand, step_run, group, compared):
+def test_booster_noise_against_noise(hand, step_run, schematic_drains, group, compared):
     # 0.6 to 1.6 catches a factor of 2 either way
     design, results, limits, ops = hand
-    calculated, simulated = results["tt"]["noise"][f"{group}_uv"], step_run[f"{group}_noise_uv"]
+    calculated = schematic_booster_noise(design, ops, limits.corners["tt"], limits, schematic_drains, group)
+    simulated = step_run[f"{group}_noise_uv"]
     compared(f"{group} noise, ota_step at tt", calculated, simulated, "uV", "0.6 to 1.6",
              names=("hand", "ota_step"))
+    assert 0.6 < calculated / simulated < 1.6
+
+
+# booster output current to the stage output
+
+TRANSFER_FREQUENCY = 1e6
+TRANSFER_PROBES = "Ipbprobe xdut.pgate_p 0 dc 0 ac 0\nInbprobe 0 xdut.ngate_p dc 0 ac 0"
+TRANSFER_CONTROL = """alter @vdiff[acmag] = 0
+alter @ipbprobe[acmag] = 1
+ac lin 1 {frequency:g} {frequency:g}
+let pbooster_v_per_a = mag(v(outp) - v(outn))
+print pbooster_v_per_a
+alter @ipbprobe[acmag] = 0
+alter @inbprobe[acmag] = 1
+ac lin 1 {frequency:g} {frequency:g}
+let nbooster_v_per_a = mag(v(outp) - v(outn))
+print nbooster_v_per_a
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def transfer_run(tmp_path_factory):
+    """ota_step at tt with an AC current into the output of each booster of side p, the stage input quiet:
+    the differential output per ampere, which the hand gives as the transfer per volt over the booster's gm."""
+    corner = ngspice.pick(["tt"])[0]
+    folder = tmp_path_factory.mktemp("booster_transfer_tt")
+    record = ROOT / ota_step_run.RECORD
+    (folder / f"{ota_step_run.CORE}.spice").write_text(ota_step_run.core_netlist(record))
+    text = ota_step_run.deck("ota_step", corner)
+    (folder / "cells.spice").write_text("".join(ota_step_run.cell_netlists(text).values()))
+
+    # the bench's own operating point and common-mode hold, then the probes in place of its analyses
+    marker = "\nac lin 1 1k 1k\n"
+    if text.count(marker) != 1:
+        raise SimulationError("ota_step no longer starts its analyses where the probe deck cuts it")
+    text = text.split(marker)[0].replace("\n.control", f"\n{TRANSFER_PROBES}\n.control", 1)
+    text += "\n" + TRANSFER_CONTROL.format(frequency=TRANSFER_FREQUENCY)
+    output = ngspice.run(text, folder, "transfer", init=["set ngbehavior=hsa"])
+    return ngspice.figures(output, ["pbooster_v_per_a", "nbooster_v_per_a"])
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "the hand carries a booster's noise to the output only through the held node's capacitance, so at 1 MHz "
+    "it gives 7 V/A where ota_step gives 870 (fold) and 210 V/A (sink): the held node's conductance, the gds "
+    "of the source and pair or of the sink, carries it down to DC; listed as open:miss:hand_booster_transfer"))
+@pytest.mark.parametrize("group", ["pbooster", "nbooster"])
+def test_booster_transfer_against_ota_step(hand, transfer_run, schematic_drains, group, compared):
+    design, results, limits, ops = hand
+    corner, node = limits.corners["tt"], HELD_NODE[group]
+    drain_cap = schematic_drains[node]
+    _, settle, _ = sizing.noise_budget(design, ops, corner, sizing.load_array(), limits, drain_cap=drain_cap)
+    found_poles = sizing.poles(design, ops, drain_cap)
+    bandwidth = sizing.booster_bandwidth(design, ops, results["tt"]["levels"], corner, group, drain_cap)
+    output = sizing.booster_transfer(sizing.node_caps(design, ops, drain_cap)[node], ops[("main", "pair")].gm,
+                                     settle["beta"], settle["load_f"], found_poles, bandwidth,
+                                     found_poles[f"{node}_hz"], TRANSFER_FREQUENCY)
+    calculated = abs(output) / ops[(group, "input")].gm
+    simulated = transfer_run[f"{group}_v_per_a"]
+    compared(f"{group} output current to the stage output at 1 MHz", calculated, simulated, "V/A", "0.6 to 1.6",
+             names=("hand", "ota_step"))
+    assert 0.6 < calculated / simulated < 1.6
+
+
+# booster unity gain at the corners
+
+AC_CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+@pytest.fixture(scope="module")
+def ac_corners(tmp_path_factory):
+    """ota_ac on the hand record at each corner, as signoff runs it."""
+    found = {}
+    for corner in ngspice.pick(list(AC_CORNERS)):
+        folder = tmp_path_factory.mktemp(f"ota_ac_{corner['name']}")
+        figures = ota_step_run.run_corner("ota_ac", ROOT / ota_step_run.RECORD, corner, folder)
+        found[corner["name"]] = {name: values[0] for name, values in figures.items()}
+    return found
+
+
+@pytest.mark.parametrize("corner", AC_CORNERS)
+@pytest.mark.parametrize("group", ["pbooster", "nbooster"])
+def test_booster_bandwidth_against_ota_ac(hand, ac_corners, schematic_drains, group, corner, compared):
+    # the drain capacitance is measured at tt and taken at every corner; 0.6 to 1.6 catches a factor of 2
+    design, results, limits, ops = hand
+    corner_ops = sizing.operating_points(devices.load(), design, corner)
+    calculated = sizing.booster_bandwidth(design, corner_ops, results[corner]["levels"], limits.corners[corner],
+                                          group, drain_cap=schematic_drains[HELD_NODE[group]])
+    simulated = ac_corners[corner][f"{group}_hz"]
+    compared(f"{group} unity gain at {corner}", calculated / 1e6, simulated / 1e6, "MHz", "0.6 to 1.6",
+             names=("hand", "ota_ac"))
     assert 0.6 < calculated / simulated < 1.6
