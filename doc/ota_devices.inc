@@ -40,51 +40,51 @@
      - 480
    * - PMOS-cascode booster input
      - nfet_01v8
-     - 29.75/0.5
-     - 5
-     - 14.5
+     - 78/0.5
+     - 13
+     - 37.8
    * - PMOS-cascode booster tail
      - nfet_01v8
-     - 10.3/1
-     - 2
-     - 29.1
+     - 26.75/1
+     - 5
+     - 75.6
    * - PMOS-cascode booster source
      - pfet_01v8
-     - 42.8/2
-     - 8
-     - 29.1
+     - 113.05/2
+     - 19
+     - 75.6
    * - PMOS-cascode booster cascode
      - pfet_01v8
-     - 7.8/0.5
-     - 2
-     - 14.5
+     - 20.8/0.5
+     - 4
+     - 37.8
    * - PMOS-cascode booster mirror
      - nfet_01v8
-     - 7.8/1
-     - 2
-     - 14.5
+     - 20.8/1
+     - 4
+     - 37.8
    * - NMOS-cascode booster input
      - pfet_01v8
-     - 208.25/0.35
-     - 35
-     - 60.5
+     - 100.3/0.35
+     - 17
+     - 29.6
    * - NMOS-cascode booster tail
      - pfet_01v8
-     - 49.5/1
-     - 9
-     - 121
+     - 24.25/1
+     - 5
+     - 59.3
    * - NMOS-cascode booster mirror
      - nfet_01v8
-     - 31.2/1
-     - 6
-     - 60.5
-   * - PMOS-cascode booster output to vss, a side, 159 fF
+     - 15/1
+     - 3
+     - 29.6
+   * - PMOS-cascode booster output to vss, a side, 465 fF
      - cap_mim_m3_1
-     - 8.76/8.76
+     - 15.1/15.1
      - 1
      - none
-   * - NMOS-cascode booster output to vss, a side, 327 fF
+   * - NMOS-cascode booster output to vss, a side, 59 fF
      - cap_mim_m3_1
-     - 12.63/12.63
+     - 5.29/5.29
      - 1
      - none

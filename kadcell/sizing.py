@@ -443,7 +443,7 @@ def noise_budget(design, ops, corner, array, limits, drain_cap=DRAIN_CAP_PER_UM)
                              limits.settle_pct)
     level = levels(design, ops, corner)
     found_poles = poles(design, ops, drain_cap)
-    caps = node_caps(design, ops, drain_cap)
+    held = held_nodes(design, ops, level, drain_cap)
     kt = BOLTZMANN * (corner.temp + 273.15)
     gain = cs / cf
     beta, load = settle["beta"], settle["load_f"]
@@ -459,7 +459,8 @@ def noise_budget(design, ops, corner, array, limits, drain_cap=DRAIN_CAP_PER_UM)
     }
     for group, node, pole in (("pbooster", "fold", "fold_hz"), ("nbooster", "sink", "sink_hz")):
         density = lambda frequency, group=group: booster_density(ops, group, corner, frequency)
-        terms[f"{group}_uv"] = booster_noise(density, caps[node], pair.gm, beta, load, found_poles,
+        conductance, capacitance = held[node]
+        terms[f"{group}_uv"] = booster_noise(density, conductance, capacitance, pair.gm, beta, load, found_poles,
                                              booster_bandwidth(design, ops, level, corner, group, drain_cap),
                                              found_poles[pole]) / gain ** 2
     figures = {key: 1e6 * math.sqrt(value) for key, value in terms.items()}
@@ -488,18 +489,20 @@ def booster_density(ops, group, corner, frequency):
     return total / sensing.gm ** 2
 
 
-def booster_noise(density, node_cap, gm, beta, load, found_poles, booster_hz, node_hz,
+def booster_noise(density, node_conductance, node_cap, gm, beta, load, found_poles, booster_hz, node_hz,
                   start=NOISE_START, stop=NOISE_STOP, points=NOISE_POINTS):
     """Output noise of the closed loop from both sides' boosters, in V^2 over start to stop, divided by the
     stage gain only by the caller. The loop of a booster holds its node to the booster's input noise v,
     with v_node/v = wu wp/(s^2 + s wp + wu wp) for a booster of unity gain wu driving a node whose own pole
-    is wp. The current s C_node v_node passes through the cascode to the output, where the closed loop
-    turns it into 1/(s C_load (1 + beta A)) volts. density(f) is in V^2/Hz, node_cap and load in F."""
+    is wp. The current (G + s C) v_node that the node drives into its own admittance to ground is drawn
+    through the cascode from the output, where the closed loop turns it into 1/(s C_load (1 + beta A))
+    volts. density(f) is in V^2/Hz, node_conductance in S, node_cap and load in F."""
     steps = max(2, round(points * math.log10(stop / start)))
     total, last = 0.0, None
     for index in range(steps + 1):
         frequency = start * (stop / start) ** (index / steps)
-        output = booster_transfer(node_cap, gm, beta, load, found_poles, booster_hz, node_hz, frequency)
+        output = booster_transfer(node_conductance, node_cap, gm, beta, load, found_poles, booster_hz, node_hz,
+                                  frequency)
         value = 2 * density(frequency) * abs(output) ** 2
         if last is not None:
             total += (frequency - last[0]) * (value + last[1]) / 2
@@ -507,7 +510,7 @@ def booster_noise(density, node_cap, gm, beta, load, found_poles, booster_hz, no
     return total
 
 
-def booster_transfer(node_cap, gm, beta, load, found_poles, booster_hz, node_hz, frequency):
+def booster_transfer(node_conductance, node_cap, gm, beta, load, found_poles, booster_hz, node_hz, frequency):
     """Differential output of the closed loop per volt of one booster's input noise at one frequency."""
     s = 2j * math.pi * frequency
     unity, own = 2 * math.pi * booster_hz, 2 * math.pi * node_hz
@@ -515,7 +518,7 @@ def booster_transfer(node_cap, gm, beta, load, found_poles, booster_hz, node_hz,
     amplifier = gm / (s * load)
     for pole in found_poles.values():
         amplifier /= 1 + s / (2 * math.pi * pole)
-    return s * node_cap * node / (s * load * (1 + beta * amplifier))
+    return (node_conductance + s * node_cap) * node / (s * load * (1 + beta * amplifier))
 
 
 def booster_load(design, ops, level, corner, group, drain_cap=DRAIN_CAP_PER_UM):
@@ -601,12 +604,31 @@ def dc_gain(ops, level):
 
 
 def node_caps(design, ops, drain_cap=DRAIN_CAP_PER_UM):
-    """Capacitance of the fold node and of the sink top node, in F."""
+    """Capacitance of the fold node and of the sink top node with the cascode gates held, in F, as the
+    signal path's poles see them above the boosters' unity gain."""
     parts = design.parts
     return {"fold": (ops[("main", "pcascode")].cgg + ops[("pbooster", "input")].cgg
                      + drain_cap * (parts[("main", "pair")].w + parts[("main", "source")].w)),
             "sink": (ops[("main", "ncascode")].cgg + ops[("nbooster", "input")].cgg
                      + drain_cap * parts[("main", "sink")].w)}
+
+
+def held_nodes(design, ops, level, drain_cap=DRAIN_CAP_PER_UM):
+    """Conductance (S) and capacitance (F) to ground of the fold node and of the sink top as the booster that
+    holds each one sees them. The conductance is the gds of the devices below the node at their own Vds. In
+    the booster's loop the cascode's gate moves with its source and the booster's tail with half its input,
+    so the gate-source part of the cascode's Cgg and half that of the booster input carry no current and are
+    left out. The poles keep them, because there the gates stand still."""
+    caps = node_caps(design, ops, drain_cap)
+    vds = {("main", "source"): level["vdd"] - level["fold"], ("main", "pair"): level["fold"] - level["tail"],
+           ("main", "sink"): level["sink_top"]}
+    gds = {key: output_conductance(ops[key], value) for key, value in vds.items()}
+    found = {}
+    for node, cascode, group, below in (("fold", "pcascode", "pbooster", ("source", "pair")),
+                                        ("sink", "ncascode", "nbooster", ("sink",))):
+        followed = GATE_SOURCE_SHARE * (ops[("main", cascode)].cgg + ops[(group, "input")].cgg / 2)
+        found[node] = (sum(gds[("main", role)] for role in below), caps[node] - followed)
+    return found
 
 
 def poles(design, ops, drain_cap=DRAIN_CAP_PER_UM):

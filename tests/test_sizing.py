@@ -238,26 +238,63 @@ def flat(density):
     return lambda frequency: density
 
 
-def single_pole_closed_form(density, node_cap, gm, beta, load, booster_hz, start, stop):
+def single_pole_closed_form(density, node_conductance, node_cap, gm, beta, load, booster_hz, start, stop):
     """The same integral for a single-pole booster on a node without a pole of its own, in a loop with
-    one pole, from the antiderivative of w^2/((w^2 + a^2)(w^2 + b^2))."""
+    one pole. |G + jwC|^2 is G^2 + w^2 C^2, so the two parts integrate apart, from the antiderivatives of
+    1/((w^2 + a^2)(w^2 + b^2)) and of w^2/((w^2 + a^2)(w^2 + b^2))."""
     a, b = 2 * math.pi * booster_hz, beta * gm / load
-    antiderivative = lambda w: (a * math.atan(w / a) - b * math.atan(w / b)) / (a * a - b * b)
-    span = antiderivative(2 * math.pi * stop) - antiderivative(2 * math.pi * start)
-    return 2 * density * (node_cap / (beta * gm)) ** 2 * a * a * b * b * span / (2 * math.pi)
+    flat_part = lambda w: (math.atan(w / b) / b - math.atan(w / a) / a) / (a * a - b * b)
+    rising_part = lambda w: (a * math.atan(w / a) - b * math.atan(w / b)) / (a * a - b * b)
+    span = lambda antiderivative: antiderivative(2 * math.pi * stop) - antiderivative(2 * math.pi * start)
+    weight = 2 * density * a * a * b * b / (beta * gm) ** 2 / (2 * math.pi)
+    return weight * (node_conductance ** 2 * span(flat_part) + node_cap ** 2 * span(rising_part))
 
 
+@pytest.mark.parametrize("node_conductance", [0.0, 0.3e-3])
 @pytest.mark.parametrize("booster_hz", [60e6, 200e6, 900e6])
-def test_booster_noise_against_the_single_pole_closed_form(booster_hz):
+def test_booster_noise_against_the_single_pole_closed_form(booster_hz, node_conductance):
     density, node_cap, gm, beta, load = 1e-16, 0.4e-12, 5.8e-3, 0.19, 1.9e-12
-    found = sizing.booster_noise(flat(density), node_cap, gm, beta, load, {}, booster_hz, 1e18)
-    expected = single_pole_closed_form(density, node_cap, gm, beta, load, booster_hz, 1e3, 10e9)
+    found = sizing.booster_noise(flat(density), node_conductance, node_cap, gm, beta, load, {}, booster_hz, 1e18)
+    expected = single_pole_closed_form(density, node_conductance, node_cap, gm, beta, load, booster_hz, 1e3, 10e9)
     assert found == pytest.approx(expected, rel=0.01)
 
 
+@pytest.mark.parametrize("node_conductance", [0.1e-3, 0.3e-3])
+def test_node_conductance_adds_as_the_closed_form_says(node_conductance):
+    # a conductance just past the given one moves the term by the closed form's G^2 part alone
+    density, node_cap, gm, beta, load, booster_hz = 1e-16, 0.4e-12, 5.8e-3, 0.19, 1.9e-12, 200e6
+    term = lambda conductance: sizing.booster_noise(flat(density), conductance, node_cap, gm, beta, load, {},
+                                                    booster_hz, 1e18)
+    closed = lambda conductance: single_pole_closed_form(density, conductance, node_cap, gm, beta, load,
+                                                         booster_hz, 1e3, 10e9)
+    step = 0.01 * node_conductance
+    assert term(node_conductance + step) > term(node_conductance)
+    assert term(node_conductance + step) - term(node_conductance) == pytest.approx(
+        closed(node_conductance + step) - closed(node_conductance), rel=0.02)
+
+
+def test_zero_conductance_leaves_the_capacitive_path():
+    gm, beta, load = 5.8e-3, 0.19, 1.9e-12
+    for frequency in (1e3, 1e6, 1e8, 1e9):
+        s = 2j * math.pi * frequency
+        unity, own = 2 * math.pi * 200e6, 2 * math.pi * 1.2e9
+        node = unity * own / (s * s + s * own + unity * own)
+        amplifier = gm / (s * load) / (1 + s / (2 * math.pi * 1.5e9))
+        expected = s * 0.4e-12 * node / (s * load * (1 + beta * amplifier))
+        found = sizing.booster_transfer(0.0, 0.4e-12, gm, beta, load, {"fold_hz": 1.5e9}, 200e6, 1.2e9, frequency)
+        assert found == pytest.approx(expected, rel=1e-12)
+
+
+def test_node_conductance_reaches_the_output_at_low_frequency_over_beta_gm():
+    # well below every pole the loop holds the output at G v/(beta gm)
+    gm, beta, load, conductance = 5.8e-3, 0.19, 1.9e-12, 0.25e-3
+    found = sizing.booster_transfer(conductance, 0.4e-12, gm, beta, load, {"fold_hz": 1.5e9}, 200e6, 1.2e9, 1e3)
+    assert abs(found) == pytest.approx(conductance / (beta * gm), rel=1e-4)
+
+
 def test_booster_noise_grows_with_the_booster_bandwidth_and_the_node():
-    arguments = dict(density=flat(1e-16), node_cap=0.4e-12, gm=5.8e-3, beta=0.19, load=1.9e-12, found_poles={},
-                     node_hz=1e18)
+    arguments = dict(density=flat(1e-16), node_conductance=0.0, node_cap=0.4e-12, gm=5.8e-3, beta=0.19,
+                     load=1.9e-12, found_poles={}, node_hz=1e18)
     base = sizing.booster_noise(booster_hz=200e6, **arguments)
     assert sizing.booster_noise(booster_hz=400e6, **arguments) > 1.5 * base
     assert sizing.booster_noise(booster_hz=200e6, **{**arguments, "node_cap": 0.8e-12}) == pytest.approx(4 * base)
@@ -301,6 +338,50 @@ def test_node_caps_move_by_the_drain_widths_times_the_difference():
         assert moved["sink"] - base["sink"] == pytest.approx(step * parts[("main", "sink")].w, rel=1e-9)
 
 
+def test_held_nodes_take_the_gds_below_and_leave_out_the_followed_gates():
+    design, ops = widened()
+    level = sizing.levels(design, ops, TT)
+    held, caps = sizing.held_nodes(design, ops, level), sizing.node_caps(design, ops)
+    share = sizing.GATE_SOURCE_SHARE
+    source = sizing.output_conductance(ops[("main", "source")], level["vdd"] - level["fold"])
+    pair = sizing.output_conductance(ops[("main", "pair")], level["fold"] - level["tail"])
+    sink = sizing.output_conductance(ops[("main", "sink")], level["sink_top"])
+    assert held["fold"][0] == pytest.approx(source + pair, rel=1e-12)
+    assert held["sink"][0] == pytest.approx(sink, rel=1e-12)
+    for node, cascode, group in (("fold", "pcascode", "pbooster"), ("sink", "ncascode", "nbooster")):
+        followed = share * ops[("main", cascode)].cgg + share / 2 * ops[(group, "input")].cgg
+        assert held[node][1] == pytest.approx(caps[node] - followed, rel=1e-12)
+
+
+@pytest.mark.parametrize("key, node, kept", [
+    (("main", "pcascode"), "fold", 1 - sizing.GATE_SOURCE_SHARE),
+    (("pbooster", "input"), "fold", 1 - sizing.GATE_SOURCE_SHARE / 2),
+    (("main", "ncascode"), "sink", 1 - sizing.GATE_SOURCE_SHARE),
+    (("nbooster", "input"), "sink", 1 - sizing.GATE_SOURCE_SHARE / 2),
+])
+def test_a_followed_gate_moves_the_pole_in_full_and_the_held_node_in_part(key, node, kept):
+    design, ops = widened()
+    level = sizing.levels(design, ops, TT)
+    before, poles_before = sizing.held_nodes(design, ops, level)[node], sizing.node_caps(design, ops)[node]
+    ops[key] = replace(ops[key], cgg=ops[key].cgg + 100e-15)
+    after, poles_after = sizing.held_nodes(design, ops, level)[node], sizing.node_caps(design, ops)[node]
+    assert poles_after - poles_before == pytest.approx(100e-15, rel=1e-9)
+    assert after[1] - before[1] == pytest.approx(kept * 100e-15, rel=1e-9)
+    assert after[0] == before[0]
+
+
+@pytest.mark.parametrize("role, node", [("source", "fold"), ("pair", "fold"), ("sink", "sink")])
+def test_held_node_conductance_follows_the_gds_below(role, node):
+    design, ops = widened()
+    level = sizing.levels(design, ops, TT)
+    before = sizing.held_nodes(design, ops, level)
+    ops[("main", role)] = replace(ops[("main", role)], gds=2 * ops[("main", role)].gds)
+    after = sizing.held_nodes(design, ops, level)
+    other = "sink" if node == "fold" else "fold"
+    assert after[node][0] > before[node][0]
+    assert after[other] == before[other]
+
+
 def test_output_cap_moves_by_the_cascode_drains():
     design, _ = widened()
     widths = design.parts[("main", "pcascode")].w + design.parts[("main", "ncascode")].w
@@ -332,11 +413,11 @@ def test_noise_budget_takes_the_drain_capacitance_to_every_node(committed):
     expected = sizing.settling_budget(caps["cs_f"], caps["cf_f"], caps["cp_f"], sizing.output_cap(design, drain_cap),
                                       pair.gm, design.parts[("main", "source")].current, limits.settle_pct)
     assert settle == expected
-    nodes, found_poles = sizing.node_caps(design, ops, drain_cap), sizing.poles(design, ops, drain_cap)
     level = sizing.levels(design, ops, corner)
+    held, found_poles = sizing.held_nodes(design, ops, level, drain_cap), sizing.poles(design, ops, drain_cap)
     for group, node, pole in (("pbooster", "fold", "fold_hz"), ("nbooster", "sink", "sink_hz")):
         term = sizing.booster_noise(lambda frequency: sizing.booster_density(ops, group, corner, frequency),
-                                    nodes[node], pair.gm, settle["beta"], settle["load_f"], found_poles,
+                                    *held[node], pair.gm, settle["beta"], settle["load_f"], found_poles,
                                     sizing.booster_bandwidth(design, ops, level, corner, group, drain_cap),
                                     found_poles[pole])
         assert noise[f"{group}_uv"] == pytest.approx(1e6 * math.sqrt(term) * caps["cf_f"] / caps["cs_f"], rel=1e-12)
@@ -520,7 +601,7 @@ def test_committed_sizing_meets_every_budget(committed):
 
 
 @pytest.mark.xfail(strict=True, reason="the hand main devices alone give 131 uV with kT/C at ff_hot, so the "
-                                       "boosters within the 2.2 mA core current leave 141 uV against the 135 uV "
+                                       "boosters within the 2.2 mA core current leave 136.3 uV against the 135 uV "
                                        "ota_step row; listed as open:miss:hand_ota_noise_ff_hot")
 def test_committed_sizing_meets_the_ota_noise_row(committed):
     design, results, limits = committed

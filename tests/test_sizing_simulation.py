@@ -521,14 +521,7 @@ def schematic_booster_noise(design, ops, corner, limits, drains, group):
     return sizing.noise_budget(design, ops, corner, sizing.load_array(), limits, drain_cap=drain_cap)[0][f"{group}_uv"]
 
 
-BOOSTER_NOISE_MISS = pytest.mark.xfail(strict=True, reason=(
-    "with the schematic's 0.97 fF/um on the sink node the hand term is 31.6 uV against ota_step's 18.5 uV, "
-    "1.7 times: the hand sink node counts the whole Cgg of the NMOS cascode and of the booster input (1217 fF), "
-    "whose gate-source parts the booster loop bootstraps (about 614 fF is left), and it leaves out the sink's "
-    "gds, which carries the booster noise to the output down to DC; listed as open:miss:hand_nbooster_noise"))
-
-
-@pytest.mark.parametrize("group", ["pbooster", pytest.param("nbooster", marks=BOOSTER_NOISE_MISS)])
+@pytest.mark.parametrize("group", ["pbooster", "nbooster"])
 def test_booster_noise_against_noise(hand, step_run, schematic_drains, group, compared):
     # 0.6 to 1.6 catches a factor of 2 either way
     design, results, limits, ops = hand
@@ -579,10 +572,6 @@ def transfer_run(tmp_path_factory):
     return ngspice.figures(output, ["pbooster_v_per_a", "nbooster_v_per_a"])
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "the hand carries a booster's noise to the output only through the held node's capacitance, so at 1 MHz "
-    "it gives 7 V/A where ota_step gives 870 (fold) and 210 V/A (sink): the held node's conductance, the gds "
-    "of the source and pair or of the sink, carries it down to DC; listed as open:miss:hand_booster_transfer"))
 @pytest.mark.parametrize("group", ["pbooster", "nbooster"])
 def test_booster_transfer_against_ota_step(hand, transfer_run, schematic_drains, group, compared):
     design, results, limits, ops = hand
@@ -591,9 +580,10 @@ def test_booster_transfer_against_ota_step(hand, transfer_run, schematic_drains,
     _, settle, _ = sizing.noise_budget(design, ops, corner, sizing.load_array(), limits, drain_cap=drain_cap)
     found_poles = sizing.poles(design, ops, drain_cap)
     bandwidth = sizing.booster_bandwidth(design, ops, results["tt"]["levels"], corner, group, drain_cap)
-    output = sizing.booster_transfer(sizing.node_caps(design, ops, drain_cap)[node], ops[("main", "pair")].gm,
-                                     settle["beta"], settle["load_f"], found_poles, bandwidth,
-                                     found_poles[f"{node}_hz"], TRANSFER_FREQUENCY)
+    conductance, capacitance = sizing.held_nodes(design, ops, results["tt"]["levels"], drain_cap)[node]
+    output = sizing.booster_transfer(conductance, capacitance, ops[("main", "pair")].gm, settle["beta"],
+                                     settle["load_f"], found_poles, bandwidth, found_poles[f"{node}_hz"],
+                                     TRANSFER_FREQUENCY)
     calculated = abs(output) / ops[(group, "input")].gm
     simulated = transfer_run[f"{group}_v_per_a"]
     compared(f"{group} output current to the stage output at 1 MHz", calculated, simulated, "V/A", "0.6 to 1.6",
