@@ -168,63 +168,63 @@ device table:
      - 1.53
    * - pbooster.input
      - nfet_01v8
-     - 29.75
+     - 78
      - 0.5
-     - 5
-     - 14.5
-     - 0.49
+     - 13
+     - 37.8
+     - 0.48
    * - pbooster.tail
      - nfet_01v8
-     - 10.3
+     - 26.75
      - 1
-     - 2
-     - 29.1
+     - 5
+     - 75.6
      - 2.82
    * - pbooster.source
      - pfet_01v8
-     - 42.8
+     - 113.05
      - 2
-     - 8
-     - 29.1
-     - 0.68
+     - 19
+     - 75.6
+     - 0.67
    * - pbooster.cascode
      - pfet_01v8
-     - 7.8
+     - 20.8
      - 0.5
-     - 2
-     - 14.5
-     - 1.87
+     - 4
+     - 37.8
+     - 1.82
    * - pbooster.sink
      - nfet_01v8
-     - 7.8
+     - 20.8
      - 1
-     - 2
-     - 14.5
-     - 1.87
+     - 4
+     - 37.8
+     - 1.82
    * - nbooster.input
      - pfet_01v8
-     - 208.25
+     - 100.3
      - 0.35
-     - 35
-     - 60.5
-     - 0.29
+     - 17
+     - 29.6
+     - 0.30
    * - nbooster.tail
      - pfet_01v8
-     - 49.5
+     - 24.25
      - 1
-     - 9
-     - 121.0
+     - 5
+     - 59.3
      - 2.44
    * - nbooster.load
      - nfet_01v8
-     - 31.2
+     - 15
      - 1
-     - 6
-     - 60.5
-     - 1.94
+     - 3
+     - 29.6
+     - 1.98
 
-The OTA core draws 2.118 mA from vdd (``make hand``): 1.76 mA in the PMOS
-sources, 0.12 mA in the PMOS-cascode boosters and 0.24 mA in the
+The OTA core draws 2.181 mA from vdd (``make hand``): 1.76 mA in the PMOS
+sources, 0.30 mA in the PMOS-cascode boosters and 0.12 mA in the
 NMOS-cascode boosters, against the 2.2 mA that the next issue's optimiser
 keeps as a constraint. The record holds it as ``core_current_ma`` and the
 source-to-tail ratio as ``source_tail_ratio``.
@@ -233,21 +233,28 @@ Boosters
 --------
 
 The boosters are sized for noise and bandwidth together. A booster's input
-noise appears at its cascode's gate, and its loop holds the fold node (or
-the sink drain) to that noise. That voltage drives current into the node's
-capacitance, which the cascode passes to the output. For a booster of
-unity-gain frequency wu on a node of capacitance Cn whose own pole is wp,
-the node follows the booster's input noise v as
+noise v appears at its cascode's gate, and its loop holds the fold node (or
+the sink drain) to that noise. For a booster of unity-gain frequency wu on
+a node whose own pole is wp, the node follows v as
 
     v_node / v = wu wp / (s\ :sup:`2` + s wp + wu wp)
 
-and the current s Cn v_node reaches the output, where the closed loop
-turns it into 1 / (s Ceff (1 + beta A)) volts, with A = gm / (s Ceff)
-over the fold and sink poles. Below wu the input-referred density is
-S(f) (2 pi f Cn / gm)\ :sup:`2`, flat beyond, and shaped by the closed
-loop. The output noise of both sides is integrated numerically from 1 kHz
-to 10 GHz on 40 points a decade and referred to the stage input by G.
-S(f) is the booster's differential input-referred density from its own
+The held node drives the current (Gn + s Cn) v_node into its own
+admittance to ground, which the cascode draws from the output, where the
+closed loop turns it into 1 / (s Ceff (1 + beta A)) volts, with A = gm /
+(s Ceff) over the fold and sink poles. Gn is the gds of the devices below
+the node (the source and the pair, or the sink), and Cn is the node
+capacitance less the gate-source parts of the cascode and of half the
+booster input, which move with the node in the booster's loop. On the
+record the two terms are 22.2 and 21.9 uV at tt (``make hand``), and with
+the schematic's drains ``python3 -m pytest tests/test_sizing_simulation.py
+-k booster`` gives 18.66 uV against ota_step's 22.84 uV (PMOS-cascode) and
+22.87 uV against 20.91 uV (NMOS-cascode), and 312 against 333 V/A and 485
+against 422 V/A from booster output to stage output at 1 MHz.
+
+The output noise of both sides is integrated numerically from 1 kHz to
+10 GHz on 40 points a decade and referred to the stage input by G, with
+the density S(f) of v. S(f) is the booster's differential input-referred density from its own
 devices' table figures: twice 4 kT gamma gm plus gm\ :sup:`2` times the
 flicker density, for the input, the source and the mirror (PMOS-cascode
 booster) or the input and the load (NMOS-cascode booster), over the input
@@ -265,8 +272,8 @@ core past 2.2 mA. The capacitor starts at zero and stays zero while the
 booster lies at or below its target without one.
 
 On the committed table the search ends on the current goal, with the
-PMOS-cascode boosters at 14.5 uA an input and 159 fF (8.76/8.76 um), and
-the NMOS-cascode boosters at 60.5 uA an input and 327 fF (12.63/12.63 um).
+PMOS-cascode boosters at 37.8 uA an input and 465 fF (15.1/15.1 um), and
+the NMOS-cascode boosters at 29.6 uA an input and 59 fF (5.29/5.29 um).
 The record keeps each capacitor under ``compensation`` as w, l and c_f, and
 a record with 0 or no entry puts no capacitor in the netlist.
 
@@ -280,30 +287,30 @@ a record with 0 or no entry puts no capacitor in the netlist.
      - fold pole (MHz)
    * - tt
      - 108.0
-     - 184.4
+     - 184.2
      - 184.3
-     - 1510.1
+     - 1244.8
    * - ss_cold
      - 124.4
-     - 221.9
-     - 226.7
-     - 1770.1
+     - 221.1
+     - 223.9
+     - 1449.8
    * - ff_hot
      - 97.5
-     - 153.2
-     - 162.8
-     - 1282.2
+     - 154.1
+     - 163.8
+     - 1060.7
 
 Every booster lies inside its window at every corner by the hand
 equations. ``signoff sim signoff/frontend.toml ota_ac --schematic --samples
-40 -j 6`` gives pbooster_hz of 197, 187 and 201 MHz and nbooster_hz of 211,
-231 and 203 MHz (tt, ss_cold, ff_hot) on the schematic. At tt both lie 7 to
-14 % above the hand figure, because the hand load of a booster output
-carries the 0.75 fF/um drain allowance of its own devices, which the
-schematic lacks. Over the corners the simulated frequencies move far less
-than the hand ones, so the hand figure is 24 % low for the PMOS-cascode
-booster at ff_hot and 18 % high at ss_cold. The cause of that spread was
-not found. ``doc/ota.rst`` (Results) gives every window ratio.
+40 -j 6`` gives pbooster_hz of 205, 197 and 208 MHz and nbooster_hz of 213,
+242 and 197 MHz (tt, ss_cold, ff_hot) on the schematic, 11 % and 16 %
+above the hand figures at tt. Over the corners the simulated frequencies
+move far less than the hand ones, so the hand figure is 26 % low for the
+PMOS-cascode booster at ff_hot and 12 % high at ss_cold. The cause of that
+spread was not found. With the schematic's drains in place of the
+allowance every hand figure lies within 0.6 to 1.6 of ota_ac (Hand against
+simulation, below). ``doc/ota.rst`` (Results) gives every window ratio.
 
 
 Levels
@@ -357,17 +364,17 @@ and 0.49 for PMOS from 0.15 and 0.25 um.
      - 0.939
      - 0.885
    * - boost_fold
-     - 1.542
-     - 1.386
-     - 1.705
+     - 1.544
+     - 1.387
+     - 1.707
    * - pb_tail
      - 0.736
-     - 0.552
-     - 0.919
+     - 0.553
+     - 0.920
    * - nb_tail
      - 1.253
-     - 1.331
-     - 1.180
+     - 1.332
+     - 1.181
 
 ``python3 design/hand_constants.py`` fits the body coefficient k to the
 kit at tt, by least squares through the origin, on a 10 um device held at
@@ -522,27 +529,27 @@ and the input pair at vcmi = 1.0 V.
      - ff_hot
    * - pbooster output floor
      - pbooster.sink
-     - 421.8
-     - 107.6
-     - 760.3
+     - 423.0
+     - 108.6
+     - 761.7
      - ss_cold
    * - pbooster output ceiling
      - pbooster.cascode
-     - 838.0
-     - 1037.0
-     - 630.1
+     - 841.1
+     - 1039.9
+     - 633.5
      - ff_hot
    * - pbooster tail
      - pbooster.tail
-     - 594.3
-     - 437.7
-     - 755.8
+     - 594.7
+     - 438.0
+     - 756.2
      - ss_cold
    * - pbooster input
      - pbooster.input
-     - 747.1
-     - 787.1
-     - 715.6
+     - 748.2
+     - 788.1
+     - 716.7
      - ff_hot
    * - pbooster source
      - pbooster.source
@@ -552,33 +559,33 @@ and the input pair at vcmi = 1.0 V.
      - ff_hot
    * - pbooster diode cascode
      - pbooster.cascode
-     - 686.5
-     - 499.6
-     - 877.1
+     - 691.4
+     - 504.0
+     - 882.4
      - ss_cold
    * - nbooster output ceiling
      - nbooster.input
-     - 269.7
-     - 329.8
-     - 213.7
+     - 270.2
+     - 330.2
+     - 214.4
      - ff_hot
    * - nbooster output floor
      - nbooster.load
-     - 787.7
-     - 840.4
-     - 743.9
+     - 786.8
+     - 839.7
+     - 742.8
      - ff_hot
    * - nbooster tail
      - nbooster.tail
-     - 303.9
-     - 76.4
-     - 532.4
+     - 303.0
+     - 75.8
+     - 531.4
      - ss_cold
    * - nbooster diode input
      - nbooster.input
-     - 483.3
-     - 524.4
-     - 443.4
+     - 482.6
+     - 523.7
+     - 442.7
      - ff_hot
 
 Noise
@@ -631,30 +638,30 @@ against the locked 150 uV at every corner.
      - 5.69
      - 44.5
      - 114.3
-     - 31.1
-     - 32.0
-     - 122.7
-     - 12.3
+     - 22.2
+     - 21.9
+     - 118.5
+     - 16.5
    * - ss_cold
      - 39.4
      - 76.6
      - 5.31
      - 43.2
      - 96.4
-     - 25.6
-     - 26.4
-     - 103.2
-     - 31.8
+     - 17.9
+     - 17.7
+     - 99.6
+     - 35.4
    * - ff_hot
      - 56.6
      - 109.1
      - 5.94
      - 45.8
      - 131.2
-     - 35.7
-     - 37.6
-     - 141.0
-     - -6.0
+     - 26.5
+     - 26.0
+     - 136.3
+     - -1.3
 
 Settling
 --------
@@ -761,10 +768,7 @@ to 0.733 fF/um with drain areas, close to the allowance, and the sink's to
 1.365 fF/um, so the allowance understates the sink node of a drawn layout by
 almost half. The schematic's devices carry no drain areas, and there the
 fold node's drains come to 0.450 fF/um and the sink's to 0.971 fF/um. These
-two are the allowances of the comparison with ota_ac below. On the first
-hand record (sources at 550 uA, L = 2 um) the fold node came to 0.91 fF/um
-with drain areas, because the long source carried more intrinsic drain
-charge.
+two are the allowances of the comparison with ota_ac below.
 
 Gain and bandwidth
 ------------------
@@ -806,40 +810,40 @@ comparison with ota_ac below).
      - loop unity gain (MHz)
      - phase margin (deg)
    * - tt
-     - 88.0
+     - 87.9
      - 46.0
-     - 29.5
+     - 29.6
      - 572.5
-     - 1510.1
-     - 1120.0
+     - 1244.8
+     - 1307.3
      - 108.0
-     - 80.4
+     - 80.3
    * - ss_cold
      - 83.4
      - 35.5
      - 32.0
      - 659.6
-     - 1770.1
-     - 1237.1
+     - 1449.8
+     - 1452.5
      - 124.4
      - 80.2
    * - ff_hot
      - 83.7
      - 45.1
-     - 27.1
+     - 27.2
      - 516.9
-     - 1282.2
-     - 1027.4
+     - 1060.7
+     - 1194.9
      - 97.5
-     - 80.2
+     - 80.1
 
 
 Hand against simulation
 -----------------------
 
-``tests/test_sizing_simulation.py`` compares the hand figures at tt with
-ngspice on the kit's models, at one point each, with a tolerance that
-catches a factor of 2. It runs five decks:
+``tests/test_sizing_simulation.py`` compares the hand figures with ngspice
+on the kit's models, at one point each, with a tolerance that catches a
+factor of 2. It runs these decks:
 
 - One input device of the record at its operating point (gate at vcmi, drain
   at the fold level, 400 uA drawn from its source, the source at AC ground),
@@ -850,28 +854,32 @@ catches a factor of 2. It runs five decks:
   ideal common-mode loop, the differential loop closed at DC through 1 GH,
   and 1.6 pF on each output.
 - The ota_ac testbench (``benches/ota_ac.sp``) on the ota_core schematic
-  written from the record, as ``signoff sim`` runs it at tt. Its bias
-  replicas and levels follow the record, which ``tests/test_sizing_simulation.py``
-  and ``tests/test_ota.py`` check.
-- The same testbench with 1 pF added to each sink node.
+  written from the record, as ``signoff sim`` runs it, at tt and, for the
+  booster unity gain, at ss_cold and ff_hot. Its bias replicas and levels
+  follow the record, which ``tests/test_sizing_simulation.py`` and
+  ``tests/test_ota.py`` check.
+- The same testbench at tt with 1 pF added to each sink node.
 - The ota_step testbench at tt on the record, through
   ``kadcell/ota_step_run.py`` (``doc/ota_step.rst``, Runs outside signoff),
   for the booster noise.
+- The same testbench at tt with an AC current into the output of each
+  booster of side p and the stage input quiet, for the transfer from a
+  booster's output to the stage output.
 
-The hand poles are taken with the drain capacitance that the schematic's
-devices have, 0.450 fF/um on the fold node and 0.971 fF/um on the sink top,
-which the test measures with ``design/hand_constants.py`` (Settling above).
-The record's own figures use the 0.75 fF/um allowance, so the test's hand
-phase margin (81.2 degrees) and fold pole (2097 MHz) differ from the
-record's (80.4 degrees, 1510 MHz).
+The hand poles and booster terms are taken with the drain capacitance that
+the schematic's devices have, 0.450 fF/um on the fold node and 0.971 fF/um
+on the sink top, which the test measures with ``design/hand_constants.py``
+(Settling above). The record's own figures use the 0.75 fF/um allowance,
+so the test's hand phase margin (81.1 degrees), fold pole (1618 MHz),
+booster terms and booster unity gains differ from the record's.
 
 Every run of the test prints its figures in a section named "hand against
 simulation" at the end of the pytest output. The figures below were made
 on the present record by::
 
-    python3 -m pytest tests/test_sizing_simulation.py
+    python3 -m pytest -s tests/test_sizing_simulation.py
 
-which took 79 s, with 49 cases passed and the 2 listed misses below.
+which took 95 s, with 58 cases passed and the listed miss below.
 
 .. list-table::
    :header-rows: 1
@@ -885,8 +893,8 @@ which took 79 s, with 49 cases passed and the 2 listed misses below.
      - 5.841 mS (.op)
      - 10 %
    * - source of the input device (tail node)
-     - 0.232 V
-     - 0.236 V (.op)
+     - 0.2319 V
+     - 0.2355 V (.op)
      - 15 mV
    * - input-referred noise density of one input device at 1 kHz
      - 109.6 nV/rtHz
@@ -905,8 +913,8 @@ which took 79 s, with 49 cases passed and the 2 listed misses below.
      - 1.481 V, 0.186 V (.op)
      - 10 mV
    * - DC gain, ideal boosters
-     - 88.0 dB
-     - 88.2 dB (.ac at 1 Hz)
+     - 87.95 dB
+     - 88.23 dB (.ac at 1 Hz)
      - 3 dB
    * - gm / (2 pi 1.6 pF) against the 0 dB crossing, ideal boosters
      - 572.5 MHz
@@ -917,67 +925,82 @@ which took 79 s, with 49 cases passed and the 2 listed misses below.
      - 102.1 MHz (.ac)
      - 25 %
    * - DC gain, ota_ac
-     - 88.0 dB
-     - 88.1 dB (dc_gain_db)
+     - 87.95 dB
+     - 88.85 dB (dc_gain_db)
      - 3 dB
    * - loop unity gain at beta = 0.19, ota_ac
      - 108.1 MHz
-     - 98.1 MHz (crossover_hz)
+     - 97.9 MHz (crossover_hz)
      - 25 %
    * - phase margin at beta = 0.19, ota_ac
-     - 81.2 degrees
-     - 85.9 degrees (phase_margin_deg)
+     - 81.1 degrees
+     - 85.8 degrees (phase_margin_deg)
      - 5 degrees
    * - fold pole, ota_ac with the booster outputs held
-     - 2097 MHz
-     - 1743 MHz (pole2_hz)
+     - 1618 MHz
+     - 1527 MHz (pole2_hz)
      - 25 %
    * - 45 degrees of excess phase from both hand poles, ota_ac with the
        booster outputs held
-     - 591.5 MHz
-     - 1743 MHz (pole2_hz)
+     - 578.2 MHz
+     - 1527 MHz (pole2_hz)
      - 25 %, listed miss
    * - PMOS-cascode booster noise, input referred
-     - 31.1 uV
-     - 30.7 uV (pbooster_noise_uv, ota_step)
+     - 18.66 uV
+     - 22.84 uV (pbooster_noise_uv, ota_step)
      - 0.6 to 1.6
    * - NMOS-cascode booster noise, input referred
-     - 32.0 uV
-     - 18.5 uV (nbooster_noise_uv, ota_step)
-     - 0.6 to 1.6, listed miss
+     - 22.87 uV
+     - 20.91 uV (nbooster_noise_uv, ota_step)
+     - 0.6 to 1.6
+   * - PMOS-cascode booster output current to the stage output at 1 MHz
+     - 312.3 V/A
+     - 333.1 V/A (ota_step, .ac)
+     - 0.6 to 1.6
+   * - NMOS-cascode booster output current to the stage output at 1 MHz
+     - 485.4 V/A
+     - 422.3 V/A (ota_step, .ac)
+     - 0.6 to 1.6
+   * - PMOS-cascode booster unity gain, tt, ss_cold, ff_hot
+     - 188.7, 226.5, 157.8 MHz
+     - 204.9, 196.9, 208.3 MHz (pbooster_hz, ota_ac)
+     - 0.6 to 1.6
+   * - NMOS-cascode booster unity gain, tt, ss_cold, ff_hot
+     - 171.6, 208.9, 152.4 MHz
+     - 213.2, 242.4, 197.0 MHz (nbooster_hz, ota_ac)
+     - 0.6 to 1.6
 
 pole2_hz is where the open-loop phase of ota_ac, with every booster output
 held at AC ground, lies 45 degrees beyond -90. A single pole gives 45
-degrees at its own frequency, and the hand fold pole lands 20 % above it.
+degrees at its own frequency, and the hand fold pole lands 6 % above it.
 The hand phase also counts a pole at the sink top, which puts the
-45-degree point at 591.5 MHz, a third of the simulated one. The sink top is
-not a node of the signal path. With 1 pF more on each sink node, pole2_hz
-moves from 1743 MHz to 1746 MHz. The test of the 45-degree point is kept as
-an expected failure (open:miss:hand_sink_pole).
+45-degree point at 578.2 MHz, 0.38 times the simulated one. The sink
+top is not a node of the signal path. With 1 pF more on each sink node,
+pole2_hz moves from 1527 MHz to 1530 MHz. The test of the 45-degree point
+is kept as an expected failure (open:miss:hand_sink_pole).
 
 The hand phase margin lies 4.7 degrees below ota_ac, within the 5 degrees
 of the test but close to it. A single pole at pole2_hz would leave ota_ac
-86.8 degrees at its crossover (90 degrees less atan(98.1/1743)) against the
-85.9 degrees it reads, so the booster loops cost the real loop about
-1 degree on this record. Without its sink pole the hand phase would be
-87.0 degrees (90 degrees less atan(108.1/2097)), 1.2 degrees above ota_ac,
-so the sink pole accounts for the whole difference. The
-phase margin test therefore checks the hand arithmetic, and is no evidence
-that the hand equations model the boosters. On the first hand record, with
-the sign of the pole phase flipped in a scratch copy of
-``kadcell/sizing.py``, the test read 105.3 degrees and failed. That fault
-was not run on the present record.
+86.3 degrees at its crossover (90 degrees less atan(97.9/1527)) against the
+85.8 degrees it reads, so the booster loops cost the real loop about
+0.5 degree on this record. Without its sink pole the hand phase would be
+86.2 degrees (90 degrees less atan(108.1/1618)), 0.3 degree above ota_ac,
+so the sink pole accounts for nearly the whole difference. The phase
+margin test therefore checks the hand arithmetic, and is no evidence that
+the hand equations model the boosters. A scratch copy of
+``kadcell/sizing.py`` with the sign of the pole phase flipped made the test
+fail on the first hand record (105.3 degrees), and that fault was not run
+on the present record.
 
-The 0 dB crossing of ota_ac is not compared. It lies at 462 MHz (ugf_hz in
+The 0 dB crossing of ota_ac is not compared. It lies at 454 MHz (ugf_hz in
 ``doc/ota.rst``) against 572.5 MHz for gm / (2 pi 1.6 pF), because the
 booster loops also lose gain near their own bandwidth.
 
 The booster noise is compared with ota_step's .noise of the whole core at
-tt (Boosters, above). The PMOS-cascode booster's hand term is 1.01 times
-ota_step's share. The NMOS-cascode booster's is 1.73 times, because the
-hand sink-node capacitance carries the 0.75 fF/um drain allowance of the
-sink and of the wide booster input, which the schematic lacks. That case is
-a listed miss (open:miss:hand_nbooster_noise).
+tt (Boosters, above), and both hand terms lie within 0.6 to 1.6 of
+ota_step's shares, so the listed misses open:miss:hand_nbooster_noise and
+open:miss:hand_booster_transfer of the earlier model, which carried the
+noise through the held node's capacitance alone, no longer hold.
 
 Limits of the hand equations
 ----------------------------
@@ -996,12 +1019,16 @@ Limits of the hand equations
   booster doublets are left out, and the non-dominant poles only enter
   through the phase margin, which is why the time constant is held at half
   the allowed one.
-- The PMOS-cascode boosters run at 14.5 uA an input, with fingers of 3.9 um
-  in the cascode and the sink, where the table's 10 um devices describe
-  them less well. Over the 40 ss_cold samples of ota_ac (``signoff sim
-  signoff/frontend.toml ota_ac --schematic --samples 40 -j 6``) the
-  PMOS-cascode booster output spreads from 0.172 to 0.188 V against 0.179 V
-  at the corner (``doc/ota.rst``, Samples).
+- The PMOS-cascode boosters run at 37.8 uA an input, with fingers of
+  5.2 um in the cascode and the sink, where the table's 10 um devices
+  describe them less well. Over the 40 ss_cold samples of ota_ac
+  (``signoff sim signoff/frontend.toml ota_ac --schematic --samples 40 -j
+  6``) the PMOS-cascode booster output spreads from 0.171 to 0.186 V
+  against 0.179 V at the corner (``doc/ota.rst``, Samples).
+- The held node's conductance and capacitance take the gate-source share
+  of 0.8 for the bootstrapped parts and the 0.75 fF/um drain allowance, so
+  the record's booster terms differ from the test's with the schematic's
+  drains (Hand against simulation, above).
 
 Rows met and missed
 -------------------
@@ -1010,8 +1037,8 @@ By the hand equations (``make hand``) the record meets every headroom row
 at every corner, including both output-end rows (50.3 mV to spare on the
 output-high row at ss_cold, 50.1 mV on the output-low row at ff_hot),
 the source-to-tail ratio of 1.1, the booster windows, the locked noise,
-settling and dc_gain rows, and the 2.2 mA core current (2.118 mA). It
-misses the 135 uV OTA noise row at ff_hot, with 141.0 uV. The boosters
+settling and dc_gain rows, and the 2.2 mA core current (2.181 mA). It
+misses the 135 uV OTA noise row at ff_hot, with 136.3 uV. The boosters
 stop on the current goal, not on the noise goal.
 
 The record was run on the schematic by::
@@ -1032,64 +1059,63 @@ The table below holds the corners of these runs.
      - ff_hot, hand
      - ff_hot
    * - DC gain at vocm (dB), dc_gain_vocm_db
-     - 88.0
-     - 88.1
+     - 87.9
+     - 88.8
      - 83.4
-     - 83.3
+     - 84.7
      - 83.7
-     - 84.2
+     - 84.5
    * - phase margin (degrees), phase_margin_deg
-     - 80.4
-     - 85.9
+     - 80.3
+     - 85.8
      - 80.2
-     - 86.1
-     - 80.2
+     - 86.0
+     - 80.1
      - 85.4
    * - main devices with kT/C (uV), from main_noise_uv and ktc_uv
      - 114.3
-     - 119.5
+     - 119.2
      - 96.4
-     - 105.6
+     - 105.4
      - 131.2
-     - 130.4
+     - 129.8
    * - PMOS-cascode booster (uV), pbooster_noise_uv
-     - 31.1
-     - 30.7
-     - 25.6
-     - 20.7
-     - 35.7
-     - 42.4
+     - 22.2
+     - 22.8
+     - 17.9
+     - 16.1
+     - 26.5
+     - 30.4
    * - NMOS-cascode booster (uV), nbooster_noise_uv
-     - 32.0
-     - 18.5
-     - 26.4
-     - 14.2
-     - 37.6
-     - 23.9
+     - 21.9
+     - 20.9
+     - 17.7
+     - 15.5
+     - 26.0
+     - 27.7
    * - OTA noise with kT/C (uV), noise_total_uv
-     - 122.7
-     - 124.8
-     - 103.2
-     - 108.5
-     - 141.0
-     - 139.2
+     - 118.5
+     - 123.1
+     - 99.6
+     - 107.8
+     - 136.3
+     - 136.1
    * - core current (mA), core_ma
-     - 2.118
-     - 2.126
+     - 2.181
+     - 2.186
      - \-
-     - 2.111
+     - 2.175
      - \-
-     - 2.134
+     - 2.192
 
 The simulated main devices with kT/C are the root-sum-square of
 main_noise_uv and ktc_uv. ota_step's main group also holds the cascodes,
-which the hand budget leaves out. The hand total lies within 5 % of
-ota_step at every corner, but its parts do not agree. The NMOS-cascode
-booster term is 1.6 to 1.9 times ota_step's share, and the PMOS-cascode
-booster term is 16 % low at ff_hot, where ota_step also misses
-noise_ota_step (139.2 uV). core_ma is the current into the vdd port of
-ota_core averaged over one cycle, and the record's figure is the sum of the
-source and booster currents at tt.
+which the hand budget leaves out. The hand total lies within 8 % of
+ota_step at every corner, and each booster term within 14 % of its share.
+The PMOS-cascode booster term is 13 % low at ff_hot, where ota_step misses
+noise_ota_step with 136.1 uV against the hand's 136.3 uV. core_ma is the
+current into the vdd port of ota_core averaged over one cycle, and the
+record's figure is the sum of the source and booster currents at tt.
 
 ``doc/ota.rst`` (Rows met and missed) gives every row of ota_ac and
 ota_step with its worst figure and where, and ``doc/ota_step.rst`` the

@@ -95,7 +95,7 @@ driven by a behavioural source, limited to the rails, that servoes a replica
 finger of the device it biases until that finger carries its share of the
 current at the drain voltage it has in the core. The tail replica stands
 under an input-pair finger at vcmi, so it sees the tail voltage of the core.
-vbp_casc_boost is held 0.321 V below vbp_boost, vref_fold at the record's fold
+vbp_casc_boost is held 0.225 V below vbp_boost, vref_fold at the record's fold
 level below vdd and vref_sink at its sink level, the tt levels of the record. The replica sizes and the
 levels are parameters at the top of the deck, and ``tests/test_ota.py``
 requires them to equal the record's. The tail replica is one tail finger
@@ -189,13 +189,12 @@ The frequency at which the fold node has fallen 3 dB in following vref_fold
 (pbooster_track_hz, the figure that pbooster_hz was before) is not the
 unity-gain frequency. It is the bandwidth of the closed booster loop, which
 lies above the loop's unity-gain frequency whenever the loop peaks. At tt
-the PMOS-cascode booster tracks to 293 MHz with 0.9 dB of peaking, while its
-own gain reaches 0 dB at 197 MHz (Results). On the first hand record
-(ota_core of commit 65e858b), a copy of the cell with the cascode gate split
-from the booster output gave, by a double-injection (Middlebrook) measure,
-127 MHz for the PMOS-cascode loop and 315 MHz for the NMOS-cascode loop.
-That copy was run once outside the tests, not on the present record, and
-the bench does not print the loop figure.
+the PMOS-cascode booster tracks to 302 MHz with 1.2 dB of peaking, while its
+own gain reaches 0 dB at 205 MHz (Results). A copy of the cell with the
+cascode gate split from the booster output was run once outside the tests,
+on the first hand record only (ota_core of commit 65e858b), and gave 127 MHz
+for the PMOS-cascode loop and 315 MHz for the NMOS-cascode loop by a
+double-injection (Middlebrook) measure, which the bench does not print.
 
 A booster meets the window when both pbooster_window_low and
 pbooster_window_high exceed 1 (likewise for nbooster), that is
@@ -210,7 +209,7 @@ With the booster outputs held, the fold node is the only node of the
 signal path between the input pair and the outputs, so pole2_hz is the fold
 pole. The sink top lies outside the signal path.
 ``tests/test_sizing_simulation.py`` adds 1 pF to each sink node, and
-pole2_hz moves from 1743 MHz to 1746 MHz at tt (``python3 -m pytest
+pole2_hz moves from 1527 MHz to 1530 MHz at tt (``python3 -m pytest
 tests/test_sizing_simulation.py``, section "hand against simulation" of its
 output).
 
@@ -228,15 +227,15 @@ tests/test_ota.py -k gm_over_c`` gives
      - PMOS-cascode booster
      - NMOS-cascode booster
    * - make hand
-     - 192 against 197
-     - 279 against 211
+     - 204 against 205
+     - 298 against 213
    * - provisional (``tests/cases/ota/provisional.json``)
      - 179 against 154
      - 292 against 218
 
-within the 35 % that the test allows. On the first hand record the
-PMOS-cascode case had failed with the 3 dB measure (173 MHz against
-267 MHz), so open:miss:pbooster_bandwidth_estimate no longer holds.
+within the 35 % that the test allows. The PMOS-cascode case had failed on
+the first hand record, when pbooster_hz was still the 3 dB tracking
+frequency, and open:miss:pbooster_bandwidth_estimate no longer holds.
 
 Results
 -------
@@ -268,138 +267,137 @@ figures. A dash marks a figure that the record does not hold.
      - ff_hot, hand
      - ff_hot
    * - dc_gain_vocm_db
-     - 88.0
-     - 88.1
+     - 87.9
+     - 88.8
      - 83.4
-     - 83.3
+     - 84.7
      - 83.7
-     - 84.2
+     - 84.5
    * - dc_gain_high_db
      - \-
-     - 86.1
+     - 86.7
      - \-
-     - 77.5
+     - 78.6
      - \-
-     - 81.9
+     - 82.1
    * - dc_gain_low_db
      - \-
-     - 86.1
+     - 86.7
      - \-
-     - 77.5
+     - 78.6
      - \-
-     - 81.9
+     - 82.1
    * - ugf_hz (MHz)
      - \-
-     - 462
+     - 454
      - \-
-     - 539
+     - 530
      - \-
-     - 407
+     - 401
    * - crossover_hz (MHz)
      - 108.0
-     - 98.1
+     - 97.9
      - 124.4
      - 112.3
      - 97.5
-     - 88.3
+     - 87.9
    * - phase_margin_deg
-     - 80.4
-     - 85.9
+     - 80.3
+     - 85.8
      - 80.2
-     - 86.1
-     - 80.2
+     - 86.0
+     - 80.1
      - 85.4
    * - pole2_hz (MHz)
-     - 1510
-     - 1743
-     - 1770
-     - 1946
-     - 1282
-     - 1562
+     - 1245
+     - 1527
+     - 1450
+     - 1689
+     - 1061
+     - 1378
    * - pbooster_hz (MHz)
-     - 184.4
+     - 184.2
+     - 204.9
+     - 221.1
      - 196.9
-     - 221.9
-     - 187.5
-     - 153.2
-     - 200.6
+     - 154.1
+     - 208.3
    * - pbooster_window_low
      - 1.71
-     - 2.01
+     - 2.09
      - 1.78
-     - 1.67
-     - 1.57
-     - 2.27
+     - 1.75
+     - 1.58
+     - 2.37
    * - pbooster_window_high
-     - 8.19
-     - 8.85
-     - 7.98
-     - 10.38
-     - 8.37
-     - 7.79
+     - 6.76
+     - 7.45
+     - 6.56
+     - 8.58
+     - 6.89
+     - 6.61
    * - nbooster_hz (MHz)
      - 184.3
-     - 210.8
-     - 226.7
-     - 230.8
-     - 162.8
-     - 202.6
+     - 213.2
+     - 223.9
+     - 242.4
+     - 163.8
+     - 197.0
    * - nbooster_window_low
      - 1.71
-     - 2.15
-     - 1.82
-     - 2.05
-     - 1.67
-     - 2.29
+     - 2.18
+     - 1.80
+     - 2.16
+     - 1.68
+     - 2.24
    * - nbooster_window_high
-     - 8.19
-     - 8.27
-     - 7.81
-     - 8.43
-     - 7.87
-     - 7.71
+     - 6.76
+     - 7.16
+     - 6.48
+     - 6.97
+     - 6.48
+     - 6.99
    * - pbooster_track_hz (MHz)
      - \-
-     - 293
+     - 302
      - \-
-     - 295
+     - 304
      - \-
-     - 279
+     - 291
    * - pbooster_peak_db
      - \-
-     - 0.89
+     - 1.22
      - \-
-     - 0.46
+     - 0.72
      - \-
-     - 0.95
+     - 1.35
    * - nbooster_track_hz (MHz)
      - \-
-     - 327
+     - 323
      - \-
-     - 357
+     - 365
      - \-
-     - 315
+     - 298
    * - nbooster_peak_db
      - \-
      - 0.00
      - \-
-     - 0.00
+     - 0.01
      - \-
      - 0.00
    * - vod_mv, vod_high_mv, vod_low_mv
      - \-
      - 0.03
      - \-
-     - 0.06
+     - 0.05
      - \-
      - 0.05
 
 vod is given as the largest magnitude of the three. The hand phase margin
-is 5.2 to 5.9 degrees below ota_ac and the hand crossover 10 to 11 % above
-it. The hand PMOS-cascode booster is 18 % above ota_ac at ss_cold and 24 %
-below it at ff_hot, where its window ratio of 1.57 is the least of the
-record. The hand DC gain at vocm lies within 0.5 dB of ota_ac at every
-corner.
+is 5.3 to 5.8 degrees below ota_ac and the hand crossover 10 to 11 % above
+it. The hand PMOS-cascode booster is 12 % above ota_ac at ss_cold and 26 %
+below it at ff_hot, where its window ratio of 1.58 is the least of the
+record. The hand DC gain at vocm lies 0.8 to 1.3 dB below ota_ac.
 
 The levels of the core are read from the operating-point prints of the same
 run at vocm. The fold node is vdd less vsd_source_p, sink_top is
@@ -424,7 +422,7 @@ nb_tail is vdd less vsd_nb_tail_p. The hand levels are the record's
      - 1.332
      - 1.305
      - 1.638
-     - 1.659
+     - 1.660
    * - sink_top
      - 0.186
      - 0.181
@@ -445,7 +443,7 @@ nb_tail is vdd less vsd_nb_tail_p. The hand levels are the record's
      - 0.205
      - 0.179
      - 0.899
-     - 0.997
+     - 0.998
    * - ngate
      - 0.910
      - 0.906
@@ -454,32 +452,32 @@ nb_tail is vdd less vsd_nb_tail_p. The hand levels are the record's
      - 0.885
      - 0.859
    * - boost_fold
-     - 1.542
-     - 1.531
-     - 1.386
-     - 1.365
-     - 1.705
-     - 1.697
+     - 1.544
+     - 1.535
+     - 1.387
+     - 1.371
+     - 1.707
+     - 1.701
    * - pb_tail
      - 0.736
      - 0.734
-     - 0.552
+     - 0.553
      - 0.526
-     - 0.919
+     - 0.920
      - 0.933
    * - nb_tail
      - 1.253
-     - 1.253
-     - 1.331
-     - 1.343
-     - 1.180
-     - 1.177
+     - 1.255
+     - 1.332
+     - 1.344
+     - 1.181
+     - 1.179
 
 At tt every level lies within 30 mV of the record. At ss_cold and ff_hot
 the fold node and the sink drain follow the bench's references, which keep
 their tt distances from the rails (ota_ac testbench, above), and not the
 record's corner levels. The fold node is therefore 27 mV low at ss_cold and
-21 mV high at ff_hot, and the PMOS-cascode booster output follows the fold
+22 mV high at ff_hot, and the PMOS-cascode booster output follows the fold
 node down at ss_cold (0.179 V against 0.205 V).
 
 Headroom at the ends of the swing
@@ -507,13 +505,13 @@ Vds at the ends of the swing come from ``benches/ota_op.py``, read from the
      - 40 samples, ss_cold
    * - vsd_source_p
      - 0.315
-     - 0.309 to 0.320
+     - 0.312 to 0.319
    * - vsd_pcascode_p
      - 0.555
-     - 0.550 to 0.561
+     - 0.552 to 0.558
    * - vds_ncascode_p
      - 0.568
-     - 0.566 to 0.570
+     - 0.565 to 0.571
    * - vds_sink_p
      - 0.182
      - 0.179 to 0.184
@@ -538,7 +536,7 @@ Vds at the ends of the swing come from ``benches/ota_op.py``, read from the
      - 38
    * - PMOS cascode margin at 1.115 V, ss_cold (mV)
      - 75.3
-     - 38.0
+     - 37.2
    * - output low at ff_hot: Vds of the sink (V)
      - 0.204
      - 0.180
@@ -547,21 +545,21 @@ Vds at the ends of the swing come from ``benches/ota_op.py``, read from the
      - 0.204
    * - output low at ff_hot: Vdsat of sink and NMOS cascode together (V)
      - 0.235
-     - 0.241 (0.130 + 0.111)
+     - 0.242 (0.130 + 0.111)
    * - output-low row at ff_hot, 0.285 V less that sum (mV)
      - 50.1
-     - 44
+     - 43
    * - output-low row at ss_cold, 0.285 V less that sum (mV)
      - 124.0
-     - 119
-   * - sink margin at ff_hot (mV)
+     - 118
+   * - sink margin at ff_hot, output low (mV)
      - 75.0
-     - 49.9
+     - 49.99
 
 The hand Vdsat is the device table's (the hand margin plus the Vdsat
 equals the hand Vds), the simulated one the model's at the operating
 point. Both rows hold in simulation, the output-high row with 38 mV to
-spare at ss_cold and the output-low row with 44 mV at ff_hot. The split
+spare at ss_cold and the output-low row with 43 mV at ff_hot. The split
 between the two devices is not the record's, because the bench holds the
 fold node 27 mV low at ss_cold and the sink drain 23 mV low at ff_hot. The
 50 mV rule on each device that ``benches/ota_op.py`` applies is therefore
@@ -581,110 +579,107 @@ given where it holds the worst value of a row or of a window.
      - 40 samples, tt
      - 40 samples, ss_cold
    * - dc_gain_vocm_db
-     - 87.0 (sample 40) to 89.6
-     - 81.6 (sample 40) to 86.0
+     - 87.9 (sample 40) to 90.2
+     - 83.0 (sample 40) to 87.2
    * - dc_gain_high_db
-     - 84.9 (sample 40) to 87.6
-     - 75.1 (sample 40) to 80.6
+     - 85.6 (sample 40) to 88.1
+     - 76.1 (sample 40) to 81.6
    * - dc_gain_low_db
-     - 84.9 (sample 40) to 87.5
-     - 75.1 (sample 40) to 80.7
+     - 85.6 (sample 40) to 88.0
+     - 76.3 (sample 40) to 81.7
    * - ugf_hz (MHz)
-     - 454 to 473
-     - 529 to 554
+     - 446 to 465
+     - 520 to 545
    * - crossover_hz (MHz)
-     - 96.2 to 100.8
-     - 109.9 to 116.1
+     - 95.9 to 100.6
+     - 109.9 to 116.2
    * - phase_margin_deg
-     - 85.7 to 86.0
-     - 85.9 to 86.2
+     - 85.7 to 85.9
+     - 85.8 to 86.1
    * - pole2_hz (MHz)
-     - 1717 to 1777
-     - 1915 to 1988
+     - 1502 to 1561
+     - 1660 to 1731
    * - pbooster_hz (MHz)
-     - 190.5 to 206.4
-     - 179.4 to 197.9
+     - 200.0 to 211.4
+     - 192.1 to 204.4
    * - pbooster_window_low
-     - 1.95 (sample 22) to 2.07
-     - 1.61 (sample 22) to 1.73
+     - 2.06 (sample 22) to 2.13
+     - 1.72 (sample 22) to 1.79
    * - pbooster_window_high
-     - 8.55 (sample 31) to 9.21
-     - 9.90 (sample 31) to 10.92
+     - 7.24 (sample 39) to 7.76
+     - 8.25 (sample 31) to 9.00
    * - nbooster_hz (MHz)
-     - 204.4 to 218.7
-     - 223.2 to 240.3
+     - 206.4 to 222.1
+     - 234.6 to 253.1
    * - nbooster_window_low
-     - 2.06 (sample 31) to 2.25
-     - 1.96 (sample 31) to 2.17
+     - 2.08 (sample 31) to 2.29
+     - 2.06 (sample 31) to 2.27
    * - nbooster_window_high
-     - 8.12 (sample 15) to 8.41
-     - 8.27 (sample 15) to 8.58
+     - 6.99 (sample 15) to 7.33
+     - 6.80 (sample 15) to 7.13
    * - pbooster_track_hz (MHz)
-     - 288 to 305
-     - 287 to 311
+     - 297 to 311
+     - 297 to 315
    * - pbooster_peak_db
-     - 0.72 to 1.16
-     - 0.23 to 0.73
+     - 1.12 to 1.48
+     - 0.58 to 0.97
    * - nbooster_track_hz (MHz)
-     - 317 to 340
-     - 346 to 371
+     - 312 to 336
+     - 353 to 379
    * - nbooster_peak_db
-     - 0.00 to 0.07
-     - 0.00 to 0.02
+     - 0.00 to 0.11
+     - 0.00 to 0.04
    * - vod_mv
-     - -2.47 (sample 29) to 2.46 (sample 37)
-     - -2.45 (sample 29) to 2.48 (sample 37)
+     - -2.38 (sample 29) to 2.49 (sample 37)
+     - -2.39 (sample 29) to 2.49 (sample 37)
    * - pgate_p (V)
-     - 0.564 to 0.580
-     - 0.172 to 0.188
+     - 0.563 to 0.578
+     - 0.171 to 0.186
    * - pgate_p_high (V)
-     - 0.515 to 0.531
-     - 0.133 to 0.150
-   * - pgate_n_low (V)
      - 0.515 to 0.530
-     - 0.134 to 0.148
+     - 0.132 to 0.147
+   * - pgate_n_low (V)
+     - 0.516 to 0.529
+     - 0.134 to 0.146
    * - ngate_p (V)
-     - 0.901 to 0.912
-     - 0.958 to 0.969
+     - 0.900 to 0.912
+     - 0.957 to 0.969
    * - vds_tail (V)
      - 0.234 to 0.238
      - 0.190 to 0.194
    * - vsd_source_p (V)
-     - 0.313 to 0.324
-     - 0.309 to 0.320
+     - 0.315 to 0.322
+     - 0.312 to 0.319
    * - vsd_pcascode_p (V)
-     - 0.727 to 0.737
-     - 0.550 to 0.561
+     - 0.729 to 0.735
+     - 0.552 to 0.558
    * - vds_ncascode_p (V)
      - 0.566 to 0.571
-     - 0.566 to 0.570
+     - 0.565 to 0.571
    * - vds_sink_p (V)
-     - 0.179 to 0.183
+     - 0.178 to 0.184
      - 0.179 to 0.184
 
 signoff takes every dc_gain_db value of a run (values.csv lists 120 values
-for each 40-sample row). The least gain over the 40 tt samples is 84.9 dB
-(sample 40, +0.73 V), and over the 40 ss_cold samples 75.1 dB (sample 40,
+for each 40-sample row). The least gain over the 40 tt samples is 85.6 dB
+(sample 40, +0.73 V), and over the 40 ss_cold samples 76.1 dB (sample 40,
 +0.73 V), where the PMOS-cascode booster of the high output sits at
 0.134 V (pgate_p_high). Sample 40 also has the least gain at vocm at both
 corners. Every sample keeps both booster windows above 1. The least ratio
-is pbooster_window_low of 1.61 (ss_cold, sample 22), and the least upper
-ratio nbooster_window_high of 7.71 (ff_hot, no mismatch).
+is pbooster_window_low of 1.72 (ss_cold, sample 22), and the least upper
+ratio pbooster_window_high of 6.61 (ff_hot, no mismatch).
 
 vod_mv, the differential output that the DC loop holds against its target,
 is the input-referred offset of a sample. Over the 40 tt samples it lies
-between -2.47 mV (sample 29) and 2.46 mV (sample 37), with a standard
-deviation of 0.96 mV (n - 1 in the denominator), against the 1.1 to 4.9 mV
+between -2.38 mV (sample 29) and 2.49 mV (sample 37), with a standard
+deviation of 0.95 mV (n - 1 in the denominator), against the 1.1 to 4.9 mV
 of finding R4 (``doc/design_review.rst``). The kit's models divide their
 random threshold and capacitance shifts by sqrt(w l mult), with mult a
 parameter of the model's own subcircuit, so the schematic gives every
 multi-finger device mult beside the simulator's multiplier m (the input
-device as w=5.75 l=0.5 m=20 mult=20). On the first schematics, which
-carried m alone, each device drew the spread of a single finger, and the
-same samples read -11.5 mV (sample 29) to 15.6 mV (sample 37). The
-narrower spread comes from the mult correction alone. Because mult enters
-only the mismatch terms, every corner figure of Results is the same as
-before the correction in every printed digit.
+device as w=5.75 l=0.5 m=20 mult=20). On an earlier record, whose
+schematics carried m alone, each device drew the spread of a single finger
+and the same samples read -11.5 mV (sample 29) to 15.6 mV (sample 37).
 
 Rows met and missed
 -------------------
@@ -700,37 +695,37 @@ Rows met and missed
      - Status
    * - dc_gain
      - at least 70 dB
-     - 77.5 dB
+     - 78.6 dB
      - ss_cold, +-0.73 V
      - 83.4 dB at vocm, ss_cold
      - met
    * - dc_gain_mc
      - at least 70 dB
-     - 84.9 dB
+     - 85.6 dB
      - tt sample 40, +0.73 V
      - \-
      - met
    * - dc_gain_swing_mc_ss
      - at least 70 dB
-     - 75.1 dB
+     - 76.1 dB
      - ss_cold sample 40, +0.73 V
      - \-
      - met
    * - settling_ota_step
      - at most 16.5 ns
-     - 12.47 ns
+     - 12.61 ns
      - ff_hot
      - \-
      - met
    * - settling_ota_step_mc
      - at most 16.5 ns
-     - 11.84 ns
+     - 11.93 ns
      - tt sample 40
      - \-
      - met
    * - settling_ota_step_residue
      - at most 1 %
-     - 0.011 %
+     - 0.010 %
      - ss_cold
      - \-
      - met
@@ -742,25 +737,25 @@ Rows met and missed
      - met
    * - settling_small_undershoot
      - at most 1 %
-     - 1.6e-05 %
+     - 1.7e-05 %
      - ss_cold
      - \-
      - met
    * - settling_small_undershoot_mc
      - at most 1 %
      - 1.6e-05 %
-     - tt sample 6
+     - tt sample 29
      - \-
      - met
    * - noise_ota_step
      - at most 135 uV
-     - 139.2 uV
+     - 136.1 uV
      - ff_hot
-     - 141.0 uV at ff_hot
+     - 136.3 uV at ff_hot
      - missed at ff_hot
    * - noise_ota_step_mc
      - at most 135 uV
-     - 126.8 uV
+     - 125.0 uV
      - tt sample 40
      - \-
      - met
@@ -768,9 +763,9 @@ Rows met and missed
 The ota_ac figures come from the command at the top of Results, the
 ota_step figures from the commands in ``doc/ota_step.rst`` (Results). The
 hand record meets every ota_ac row, and both booster windows at every
-corner and sample. It misses noise_ota_step at ff_hot, which the hand
-equations predicted (141.0 uV), and meets every other row. Every row stands
-under its locked pending row.
+corner and sample. It misses noise_ota_step at ff_hot by 1.1 uV, which
+the hand equations predicted (136.3 uV), and meets every other row. Every
+row stands under its locked pending row.
 
 ``benches/ota_op.py`` runs the circuit of the ota_ac deck on the schematic
 with a control block of its own, and prints the tail current, the DC gain
@@ -789,45 +784,30 @@ with status 1 when a device keeps less than 50 mV. The two commands above
      - sinks 68, sources 69
      - sinks 68, sources 69
    * - ss_cold
-     - NMOS-cascode booster tails 58, tail 78
-     - PMOS cascode of the high output 38, PMOS-cascode booster output sink
-       (pb_sink_out_p) 43, NMOS-cascode booster tails 58
+     - NMOS-cascode booster tails 54, tail 78
+     - PMOS cascode of the high output 37, PMOS-cascode booster output sink
+       (pb_sink_out_p) 45, NMOS-cascode booster tails 54
    * - ff_hot
      - sources 47, sinks 50
-     - sources 47, sinks 50
+     - sources 47, sinks 50 (sink_n 49.99, a miss)
 
 The tail carries 777.8, 767.7 and 783.6 uA (tt, ss_cold, ff_hot), and the
-DC gain is 88.1, 83.3 and 84.2 dB at vocm and 86.1, 77.5 and 81.9 dB at
+DC gain is 88.8, 84.7 and 84.5 dB at vocm and 86.7, 78.6 and 82.1 dB at
 the ends of the swing, as in ota_ac. The record gives each device that
 misses here 75 mV or more. The sources and the sinks have 75.0 mV at every
 corner, the PMOS cascode 75.3 mV at 1.115 V at ss_cold and the PMOS-cascode
-booster output floor 107.6 mV at ss_cold. The bench's references hold the
+booster output floor 108.6 mV at ss_cold. The bench's references hold the
 fold node and the sink drain at their tt distances from the rails, which at
-ff_hot leaves
-the source 0.319 V where the record gives it 0.342 V, and at ss_cold leaves
-the PMOS cascode and the booster output below the record's levels. No
+ff_hot leaves the source 0.319 V where the record gives it 0.342 V, and at
+ss_cold leaves the PMOS cascode and the booster output below the record's
+levels. No
 signoff row holds the 50 mV rule.
 
-When the provisional record was ``design/ota_start.json``, the signoff sim
-command at the top of Results gave dc_gain_db of 85.1, 85.6 and
-81.7 dB (tt, ss_cold, ff_hot) and 84.1 to 87.0 dB over the 40 samples,
-the 3 dB tracking frequencies (then printed as pbooster_hz and
-nbooster_hz) of 231, 281 and 192 MHz and of 303, 354 and 271 MHz,
-crossover_hz of 108, 127 and 96 MHz and pole2_hz of 674, 767 and 610 MHz,
-with a phase margin of 73.8 degrees at least. By the tracking measure each
-booster stayed at least 1.8 times above the crossover and 1.9 times below
-pole2_hz in every sample. Those samples, like those of the first hand
-record below, were drawn on schematics that gave each multi-finger device
-one finger's mismatch.
-
-On the first hand record (ota_core of commit 65e858b, sources at 550 uA and
-no booster capacitors), the same command gave dc_gain_db of 92.5, 85.1 and
-90.7 dB at vocm (tt, ss_cold, ff_hot) and 91.4, 81.0 and 89.3 dB at the
-ends of the swing. Its 40 ss_cold samples were drawn with one finger's
-mismatch on each device. Three of them missed dc_gain_swing_mc_ss with the
-PMOS-cascode booster of the high output at its floor (0.106 V), and in 8
-of them pbooster_hz fell below crossover_hz. That record was not run again
-with mult.
+On the first hand record (ota_core of commit 65e858b, sources at 550 uA
+and no booster capacitors, schematics with one finger's mismatch on each
+device), three of 40 ss_cold samples missed dc_gain_swing_mc_ss with the
+PMOS-cascode booster of the high output at its floor (0.106 V), the case
+for which that row was added.
 
 What was not run
 ----------------
@@ -847,8 +827,8 @@ outside CI were not run. The booster loop gain from the split copy of the
 cell was run at tt on the first hand record only, and no bench prints it.
 
 Under mismatch the 1 Hz response of the fold node to vref_fold moves away
-from its corner value (fold_track_db of -0.41 to +0.19 dB over the 40 tt
-samples and -0.57 to -0.01 dB over the 40 ss_cold samples in the run of
-Results, against -0.06 and -0.24 dB at the two corners), and the cause of
+from its corner value (fold_track_db of -0.25 to +0.09 dB over the 40 tt
+samples and -0.39 to -0.07 dB over the 40 ss_cold samples in the run of
+Results, against -0.05 and -0.20 dB at the two corners), and the cause of
 the values above 0 dB was not found. pbooster_track_hz is taken 3 dB below
 the 1 Hz value of each run.
