@@ -381,14 +381,14 @@ schematic.
      - The capacitor is a sizing variable that starts at zero. The hand
        equations add it only where a booster, given more current for noise,
        would otherwise run above its window. On the re-sized record both
-       boosters carry one (159 fF and 327 fF a side).
+       boosters carry one (465 fF and 59 fF a side).
      - ``make compensation`` (ota_step at the three corners with and
        without the capacitors): with them the full residue settles in
-       11.6, 10.4 and 12.5 ns at tt, ss_cold and ff_hot with no
-       undershoot; without them it takes 59.9, 40.3 and 34.1 ns and the
-       73 mV step undershoots by 11.6, 3.2 and 3.9 %. The capacitors are
-       kept. The rows settling_ota_step and settling_small_undershoot hold
-       this on every ``signoff run``.
+       11.7, 10.5 and 12.6 ns at tt, ss_cold and ff_hot with less than
+       0.001 % undershoot; without them it rings through the whole 60 ns
+       hold at every corner and the 73 mV step undershoots by 313, 128 and
+       403 %. The capacitors are kept. The rows settling_ota_step and
+       settling_small_undershoot hold this on every ``signoff run``.
    * - R12
      - Output-branch current of 480 uA through sinks of the old width
        needed 0.463 V for the sink and NMOS cascode at ff_hot against the
@@ -425,15 +425,15 @@ schematic.
      - fatal
      - The hand table carries a booster term, and the boosters are sized
        for noise and bandwidth together. On the re-sized record ota_step
-       gives 124.8, 108.5 and 139.2 uV, with the PMOS-cascode booster at
-       30.7 uV at tt. The 135 uV row is still missed at ff_hot.
+       gives 123.1, 107.8 and 136.1 uV, with the PMOS-cascode booster at
+       22.8 uV at tt. The 135 uV row is still missed at ff_hot.
      - ota_step at the three corners and over 40 samples (rows
        noise_ota_step and noise_ota_step_mc), and
        ``test_booster_noise_against_noise`` in
        ``tests/test_sizing_simulation.py``, which compares the hand booster
-       terms with ota_step's shares at tt (31.1 against 30.7 uV for the
-       PMOS-cascode booster; the NMOS-cascode booster term is 1.73 times
-       its share, open:miss:hand_nbooster_noise).
+       terms with ota_step's shares at tt through the held node's
+       admittance (18.66 against 22.84 uV for the PMOS-cascode booster,
+       22.87 against 20.91 uV for the NMOS-cascode booster).
    * - R16
      - The locked dc_gain_mc row samples tt only, while at ss_cold the gain
        at the swing falls first. On the first hand record 3 of 40 ss_cold
@@ -443,17 +443,18 @@ schematic.
        +-0.365 V a side over 40 samples at ss_cold. ota_ac prints every
        booster output at each swing.
      - ``signoff sim signoff/frontend.toml ota_ac --schematic --samples
-       40``: the re-sized record keeps 75.1 dB in its worst ss_cold sample
+       40``: the re-sized record keeps 76.1 dB in its worst ss_cold sample
        (sample 40).
 
 The mismatch samples brought another case. The schematics gave every
 multi-finger device the kit's ``m`` alone, while the kit's models divide
 their random threshold and capacitance shifts by the square root of
 ``w l mult``, so each device drew the spread of one finger. The OTA's input
-offset read up to 15.6 mV in 40 tt samples, and the residues of ota_step
-moved by up to 89 mV. Every schematic device now carries ``mult`` beside
-``m`` (netgen drops ``mult`` before it compares), and the same sample reads
-2.5 mV. The 40-sample figures above are from the corrected schematics.
+offset read up to 15.6 mV in 40 tt samples of an earlier record. Every
+schematic device now carries ``mult`` beside ``m`` (netgen drops ``mult``
+before it compares), and on the present record the same sample (sample 37)
+reads 2.5 mV. The 40-sample figures above are from the corrected
+schematics.
 
 The cmfb cell brought one more case. Its first drawing used a
 bootstrapped switch for every switch, as the plan asks, and the two on the

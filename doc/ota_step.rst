@@ -287,25 +287,25 @@ marks a figure that the record does not hold.
      - ff_hot
    * - full_up_settle_ns
      - \-
-     - 11.59
+     - 11.66
      - \-
-     - 10.43
+     - 10.48
      - \-
-     - 12.47
+     - 12.61
    * - full_down_settle_ns
      - \-
-     - 11.59
+     - 11.66
      - \-
-     - 10.43
+     - 10.48
      - \-
-     - 12.47
+     - 12.61
    * - full_settle_ns
      - \-
-     - 11.59
+     - 11.66
      - \-
-     - 10.43
+     - 10.48
      - \-
-     - 12.47
+     - 12.61
    * - full_up_overshoot_pct, full_down_overshoot_pct
      - \-
      - < 0.001
@@ -315,11 +315,11 @@ marks a figure that the record does not hold.
      - < 0.001
    * - small_settle_ns
      - \-
-     - 11.26
+     - 11.31
      - \-
-     - 10.04
+     - 10.09
      - \-
-     - 12.17
+     - 12.26
    * - small_overshoot_pct
      - \-
      - < 0.001
@@ -329,16 +329,16 @@ marks a figure that the record does not hold.
      - < 0.001
    * - small_undershoot_pct
      - \-
-     - 1.6e-05
+     - 1.4e-05
      - \-
-     - 1.6e-05
+     - 1.7e-05
      - \-
-     - 6.2e-07
+     - 4.2e-08
    * - residue_error_pct
      - \-
      - 0.003
      - \-
-     - 0.011
+     - 0.010
      - \-
      - 0.004
    * - residue_offset_mv
@@ -350,53 +350,53 @@ marks a figure that the record does not hold.
      - -0.0003
    * - lowest_fold_v
      - \-
-     - 1.403
+     - 1.414
      - \-
-     - 1.225
+     - 1.237
      - \-
-     - 1.579
+     - 1.591
    * - cm_excursion_mv
      - \-
-     - 24.7
+     - 24.6
      - \-
-     - 17.3
+     - 17.1
      - \-
-     - 30.5
+     - 30.2
    * - core_ma
-     - 2.118
-     - 2.126
+     - 2.181
+     - 2.186
      - \-
-     - 2.111
+     - 2.175
      - \-
-     - 2.134
+     - 2.192
    * - closed_loop_gain
      - \-
-     - 3.8992
-     - \-
-     - 3.8985
+     - 3.8993
      - \-
      - 3.8987
+     - \-
+     - 3.8988
    * - main_noise_uv
      - 103.8
-     - 109.3
+     - 108.9
      - 87.9
-     - 96.6
+     - 96.4
      - 118.3
-     - 119.2
+     - 118.5
    * - pbooster_noise_uv
-     - 31.1
-     - 30.7
-     - 25.6
-     - 20.7
-     - 35.7
-     - 42.4
+     - 22.2
+     - 22.8
+     - 17.9
+     - 16.1
+     - 26.5
+     - 30.4
    * - nbooster_noise_uv
-     - 32.0
-     - 18.5
-     - 26.4
-     - 14.2
-     - 37.6
-     - 23.9
+     - 21.9
+     - 20.9
+     - 17.7
+     - 15.5
+     - 26.0
+     - 27.7
    * - rest_noise_uv
      - \-
      - 0.05
@@ -405,12 +405,12 @@ marks a figure that the record does not hold.
      - \-
      - 0.05
    * - ota_noise_uv
-     - 113.0
-     - 115.1
-     - 95.3
-     - 99.8
-     - 129.2
-     - 128.8
+     - 108.4
+     - 113.2
+     - 91.5
+     - 99.0
+     - 124.0
+     - 125.4
    * - ktc_uv
      - 48.0
      - 48.4
@@ -419,12 +419,12 @@ marks a figure that the record does not hold.
      - 56.6
      - 52.8
    * - noise_total_uv
-     - 122.7
-     - 124.8
-     - 103.2
-     - 108.5
-     - 141.0
-     - 139.2
+     - 118.5
+     - 123.1
+     - 99.6
+     - 107.8
+     - 136.3
+     - 136.1
 
 The hand core current is the record's core_current_ma. The hand kT/C term
 uses Cs and Cf scaled to each corner's MiM capacitance, the bench the
@@ -440,75 +440,76 @@ steps at every corner, so no fold node is starved.
      - 40 samples, tt
      - 40 samples, ss_cold
    * - full_settle_ns
-     - 11.26 to 11.84 (sample 40)
-     - 10.10 to 10.68 (sample 40)
+     - 11.33 to 11.93 (sample 40)
+     - 10.14 to 10.73 (sample 40)
    * - full_up_overshoot_pct, full_down_overshoot_pct
      - < 0.001
      - < 0.001
    * - small_settle_ns
-     - 10.89 to 11.51 (sample 40)
-     - 9.67 to 10.27 (sample 40)
+     - 10.94 to 11.56 (sample 40)
+     - 9.72 to 10.32 (sample 40)
    * - small_overshoot_pct
      - < 0.001
      - < 0.001
    * - small_undershoot_pct
-     - 5.2e-07 to 1.6e-05 (sample 6)
-     - 5.6e-06 to 1.8e-05 (sample 7)
+     - 4.2e-07 to 1.6e-05 (sample 29)
+     - 2.7e-06 to 1.8e-05 (sample 29)
    * - residue_error_pct
      - 0.0032 to 0.0038 (sample 40)
-     - 0.0078 to 0.0143 (sample 40)
+     - 0.0073 to 0.0134 (sample 40)
    * - residue_offset_mv
-     - -14.1 (sample 29) to 14.1 (sample 37)
-     - -14.1 (sample 29) to 14.3 (sample 37)
+     - -13.6 (sample 29) to 14.2 (sample 37)
+     - -13.8 (sample 29) to 14.4 (sample 37)
    * - full_up_residue_v
-     - 0.7157 to 0.7439
-     - 0.7156 to 0.7440
+     - 0.7162 to 0.7441
+     - 0.7159 to 0.7441
    * - small_residue_v
-     - 0.0589 to 0.0871
-     - 0.0588 to 0.0873
+     - 0.0594 to 0.0872
+     - 0.0592 to 0.0874
    * - lowest_fold_v
-     - 1.395 (sample 31) to 1.410
-     - 1.216 (sample 31) to 1.233
+     - 1.408 (sample 31) to 1.420
+     - 1.230 (sample 31) to 1.244
    * - cm_excursion_mv
-     - 23.8 to 27.9 (sample 36)
-     - 16.0 to 20.3 (sample 6)
+     - 23.2 to 27.8 (sample 36)
+     - 15.7 to 20.2 (sample 6)
    * - core_ma
-     - 2.067 to 2.197 (sample 2)
-     - 2.044 to 2.192 (sample 2)
+     - 2.124 to 2.251 (sample 2)
+     - 2.104 to 2.249 (sample 2)
    * - closed_loop_gain
-     - 3.8991 to 3.8993
-     - 3.8981 to 3.8989
+     - 3.8992 to 3.8994
+     - 3.8984 to 3.8990
    * - main_noise_uv
-     - 108.1 to 111.1
-     - 95.3 to 98.5
+     - 107.7 to 110.7
+     - 95.1 to 98.3
    * - pbooster_noise_uv
-     - 29.2 to 32.4
-     - 19.8 to 21.5
+     - 22.1 to 23.7
+     - 15.7 to 16.5
    * - nbooster_noise_uv
-     - 18.0 to 19.3
-     - 13.8 to 14.6
+     - 20.1 to 22.2
+     - 15.0 to 16.3
    * - rest_noise_uv
-     - 0.05 to 0.83
-     - 0.04 to 0.85
+     - 0.06 to 0.84
+     - 0.05 to 0.85
    * - ota_noise_uv
-     - 113.4 to 117.3
-     - 98.3 to 101.8
+     - 111.8 to 115.2
+     - 97.6 to 100.9
    * - noise_total_uv
-     - 123.3 to 126.8 (sample 40)
-     - 107.2 to 110.4 (sample 40)
+     - 121.8 to 125.0 (sample 40)
+     - 106.5 to 109.5 (sample 40)
 
 The post script of this commit, run again on every run folder of both
 commands (``SIGNOFF_DIR=FOLDER python3 benches/ota_step.py``), prints
-exactly the post.log that signoff recorded in each of them.
+exactly the post.log that signoff recorded in each of the 84 folders.
 
 residue_offset_mv is 5.71 to 5.74 times the vod_mv that ota_ac prints for
-the same tt sample (``doc/ota.rst``, Samples), over the 28 tt samples whose
-vod_mv exceeds 0.5 mV in magnitude. The largest, 14.1 mV in sample 37, is
+the same tt sample (``doc/ota.rst``, Samples), over the 26 tt samples whose
+vod_mv exceeds 0.5 mV in magnitude. The largest, 14.2 mV in sample 37, is
 19 % of the 73 mV small residue, and residue_error_pct does not see it.
-The first schematics gave each multi-finger device one finger's mismatch
-(input offset up to 15.6 mV at tt), and residue_error_pct then compared
-each residue with its expected value, so the offset made it miss its
-row in every tt sample.
+On an earlier record, whose schematics gave each multi-finger device one
+finger's mismatch (input offset up to 15.6 mV at tt), residue_error_pct
+still compared each residue with its expected value, and the offset made
+it miss its row in every tt sample, which is why it now compares
+differences.
 
 The rows on the hand record:
 
@@ -520,15 +521,15 @@ The rows on the hand record:
      - Where
      - Status
    * - settling_ota_step
-     - 12.47 ns
+     - 12.61 ns
      - ff_hot
      - met
    * - settling_ota_step_mc
-     - 11.84 ns
+     - 11.93 ns
      - tt sample 40
      - met
    * - settling_ota_step_residue
-     - 0.011 %
+     - 0.010 %
      - ss_cold
      - met
    * - settling_ota_step_residue_mc
@@ -536,125 +537,49 @@ The rows on the hand record:
      - tt sample 40
      - met
    * - settling_small_undershoot
-     - 1.6e-05 %
+     - 1.7e-05 %
      - ss_cold
      - met
    * - settling_small_undershoot_mc
      - 1.6e-05 %
-     - tt sample 6
+     - tt sample 29
      - met
    * - noise_ota_step
-     - 139.2 uV
+     - 136.1 uV
      - ff_hot
-     - missed by 4.2 uV
+     - missed by 1.1 uV
    * - noise_ota_step_mc
-     - 126.8 uV
+     - 125.0 uV
      - tt sample 40
      - met
 
 The _mc rows hold the tt samples. Over the 40 ss_cold samples of the
-second command the same limits are met by full_settle_ns (10.68 ns in
-sample 40), residue_error_pct (0.0143 % in sample 40),
-small_undershoot_pct (1.8e-05 % in sample 7) and noise_total_uv
-(110.4 uV in sample 40). The hand record predicted the noise miss at
-ff_hot (141.0 uV), but not its parts. The NMOS-cascode booster term is 1.6
-to 1.9 times ota_step's share, and the PMOS-cascode booster term is 16 %
-low at ff_hot. Each row stands under its pending locked row.
+second command the same limits are met by full_settle_ns (10.73 ns in
+sample 40), residue_error_pct (0.0134 % in sample 40),
+small_undershoot_pct (1.8e-05 % in sample 29) and noise_total_uv
+(109.5 uV in sample 40). The hand record predicted the noise miss at
+ff_hot (136.3 uV against 136.1 uV). Each booster term lies within 14 % of
+ota_step's share at every corner, and the PMOS-cascode term is 13 % low at
+ff_hot. Each row stands under its pending locked row.
 
-First hand record
------------------
+Earlier records
+---------------
 
-The first hand record (ota_core of commit 65e858b, sources at 550 uA, the
-PMOS-cascode boosters at about 1 uA an input and no booster capacitors) was
-run on the same cmfb cell by ``signoff sim signoff/frontend.toml ota_step
---schematic --corner CORNER --samples 0 -j 1`` at each corner.
-It confirmed the starving of the fold node and the booster noise that
-issue 10 reports from a deck outside the project:
-
-.. list-table:: issue 10's deck against ota_step on the first hand record
-   :header-rows: 1
-
-   * - Figure
-     - issue deck, tt
-     - ota_step, tt
-     - issue deck, ss_cold
-     - ota_step, ss_cold
-     - issue deck, ff_hot
-     - ota_step, ff_hot
-   * - full_settle_ns
-     - 16.1
-     - 16.39
-     - 15.2
-     - 15.77
-     - 16.8
-     - 16.81
-   * - full_up_overshoot_pct
-     - 12.3
-     - 11.9
-     - 15.6
-     - 15.2
-     - 11.9
-     - 11.4
-   * - lowest_fold_v
-     - 0.22
-     - 0.331
-     - 0.17
-     - 0.239
-     - 0.27
-     - 0.470
-   * - small_settle_ns
-     - 13.1
-     - 11.78
-     - \-
-     - 10.86
-     - \-
-     - 12.87
-   * - small_undershoot_pct
-     - 5.5
-     - 0.38
-     - \-
-     - 4.75
-     - \-
-     - 0.36
-   * - main_noise_uv
-     - 95
-     - 92.2
-     - \-
-     - 80.6
-     - 104
-     - 101.2
-   * - pbooster_noise_uv
-     - 137
-     - 129.2
-     - \-
-     - 103.4
-     - 154
-     - 147.2
-   * - nbooster_noise_uv
-     - 15
-     - 14.2
-     - \-
-     - 10.8
-     - 20
-     - 18.6
-   * - noise_total_uv
-     - 174
-     - 166.5
-     - \-
-     - 138.3
-     - 194
-     - 187.2
-
-The small step of the first hand record undershot by 4.75 % at ss_cold, not
-at tt as on the issue's deck. The same record missed settling_ota_step at
-ff_hot and noise_ota_step at every corner.
+On the first hand record (ota_core of commit 65e858b, sources at 550 uA,
+the PMOS-cascode boosters at about 1 uA an input and no booster
+capacitors), ``signoff sim signoff/frontend.toml ota_step --schematic
+--corner CORNER --samples 0 -j 1`` confirmed the starved fold node
+(lowest_fold_v of 0.331 V at tt against the issue deck's 0.22 V) and the
+booster noise (pbooster_noise_uv of 129.2 uV against 137 uV, noise_total_uv
+of 166.5 uV against 174 uV at tt) that issue 10 reports from a deck
+outside the project, which is why the sources now carry 1.1 times the tail
+and the boosters are sized for noise.
 
 An earlier cmfb cell (``netlists/cmfb.spice`` of commit 3164e2f on
-i10-cmfb), whose bootstrapped share switches took their charge
-from vcmfb, let the output common mode leave vocm by 0.64 V to 1.04 V in
-this bench on the first hand record. Its residues ended 31 % to 55 % away
-from the closed-loop gain times the drive, and settling_ota_step_residue
-failed at every corner.
+i10-cmfb), whose bootstrapped share switches took their charge from vcmfb,
+let the output common mode leave vocm by 0.64 V to 1.04 V in this bench on
+the first hand record, so the share switches on vcmfb are transmission
+gates.
 
 Runs outside signoff
 --------------------
@@ -684,30 +609,24 @@ are judged by signoff alone. The exit status is 0 when every corner ran and
 printed its figures, and 2 when a record, corner or cell netlist cannot be
 read, or ngspice or the post script fails.
 
-On the hand record at tt, the runner and
-``signoff sim signoff/frontend.toml ota_step --schematic --corner tt --samples 0 -j 1``
-agree in every printed digit of full_settle_ns (11.588 ns),
-noise_total_uv (124.8 uV), pbooster_noise_uv (30.668 uV),
-nbooster_noise_uv (18.509 uV), main_noise_uv (109.33 uV) and ota_noise_uv
-(115.05 uV). small_undershoot_pct reads 1.6305e-05 % against 1.6335e-05 %,
-a difference in the waveform's last digits. The same signoff command at
-ss_cold and ff_hot gave full_settle_ns of 10.433 and 12.471 ns and
-noise_total_uv of 108.54 and 139.22 uV, against 10.433, 12.471, 108.54 and
-139.21 from the runner. Since the post script scales its settling band by
-the expected residue, the corners of the first command of Results and the
-runner (Booster compensation, below) both give 10.432 ns at ss_cold, and
-every other figure of this paragraph is unchanged. At ff_hot small_undershoot_pct is 6.2e-07 % from
-signoff and 2.7e-07 % from the runner, both far below any resolution of the
-run. ota_ac by signoff at ss_cold and ff_hot gives the same pbooster_hz,
-nbooster_hz, pole2_hz and dc_gain values as the runner in every printed
-digit.
+On the hand record, the runner's corners (the first and second command of
+``make compensation``, Booster compensation below) and the corners of the
+signoff commands of Results (``doc/ota.rst`` for ota_ac) agree in every
+printed digit of full_settle_ns, small_settle_ns, the noise figures,
+core_ma, lowest_fold_v and cm_excursion_mv of ota_step at tt and ss_cold,
+and of every figure of ota_ac at tt and ss_cold. The overshoot, undershoot
+and residue_error_pct figures differ in their last digits, far below their
+rows (small_undershoot_pct 1.4386e-05 % against 1.4299e-05 % at tt). At
+ff_hot full_settle_ns reads 12.6109 ns against 12.6113 ns from signoff,
+noise_total_uv 136.114 uV against 136.115 uV, cm_excursion_mv 30.50 mV
+against 30.19 mV, and pole2_hz of ota_ac 1378.0 MHz against 1377.9 MHz.
 
 Booster compensation
 --------------------
 
 The hand record places a cap_mim_m3_1 from each booster output to vss:
-8.76/8.76 um (159 fF) at each PMOS-cascode booster output and 12.63/12.63 um
-(327 fF) at each NMOS-cascode booster output. By the rule of the
+15.1/15.1 um (465 fF) at each PMOS-cascode booster output and 5.29/5.29 um
+(59 fF) at each NMOS-cascode booster output. By the rule of the
 architecture (section OTA), such a capacitor is accepted where ota_step
 shows both steps settling within their rows with it at all three corners.
 
@@ -719,13 +638,9 @@ The figures below were made by ``make compensation``, which runs::
     python3 -m kadcell.ota_step_run --bench ota_ac --corners tt,ss_cold,ff_hot --jobs 2 --no-compensation
 
 The ota_step rows come from the first and third command, the ota_ac rows
-(pbooster_hz and below) from the second and fourth. The whole target took
-3.7 minutes of CPU. The first and third command were run again (with
-``--folder`` under ``build/runs``) once the post script judged residues by
-their differences and scaled its bands by the expected residue, and the
-ota_step rows are from that run. "With" is the hand record as it stands,
-"without" the same record netlisted with ``--no-compensation``. A value
-below 0.001 % is given as < 0.001.
+(pbooster_hz and below) from the second and fourth. "With" is the hand
+record as it stands, "without" the same record netlisted with
+``--no-compensation``. A value below 0.001 % is given as < 0.001.
 
 .. list-table:: ota_step and ota_ac on the hand record with and without the booster capacitors
    :header-rows: 1
@@ -738,138 +653,146 @@ below 0.001 % is given as < 0.001.
      - ff_hot, with
      - ff_hot, without
    * - full_up_settle_ns
-     - 11.59
-     - 59.89
-     - 10.43
-     - 40.30
-     - 12.47
-     - 34.07
+     - 11.66
+     - 59.99
+     - 10.48
+     - 59.99
+     - 12.61
+     - 59.99
    * - full_down_settle_ns
-     - 11.59
-     - 59.90
-     - 10.43
-     - 40.30
-     - 12.47
-     - 34.07
+     - 11.66
+     - 60.00
+     - 10.48
+     - 59.99
+     - 12.61
+     - 60.00
    * - full_up_overshoot_pct
      - < 0.001
-     - 1.74
+     - 3.19
      - < 0.001
-     - 0.66
+     - 7.00
      - < 0.001
-     - 0.88
+     - 1.31
    * - full_down_overshoot_pct
      - < 0.001
-     - 1.77
+     - 14.36
      - < 0.001
-     - 0.66
+     - 6.92
      - < 0.001
-     - 0.88
+     - 16.54
    * - small_settle_ns
-     - 11.26
-     - 59.98
-     - 10.04
-     - 30.53
-     - 12.17
-     - 45.43
+     - 11.31
+     - 60.00
+     - 10.09
+     - 60.00
+     - 12.26
+     - 60.00
    * - small_overshoot_pct
      - < 0.001
-     - 9.13
+     - 167.2
      - < 0.001
-     - 1.43
+     - 68.7
      - < 0.001
-     - 2.12
+     - 76.2
    * - small_undershoot_pct
      - < 0.001
-     - 11.35
+     - 313.1
      - < 0.001
-     - 3.17
+     - 128.3
      - < 0.001
-     - 3.85
+     - 403.0
    * - residue_error_pct
      - 0.003
-     - 0.169
-     - 0.011
-     - 0.030
+     - 8.96
+     - 0.010
+     - 6.93
      - 0.004
-     - 0.018
+     - 7.58
    * - main_noise_uv
-     - 109.3
-     - 114.3
-     - 96.6
-     - 100.5
-     - 119.2
-     - 125.4
+     - 108.9
+     - 108.1
+     - 96.4
+     - 95.8
+     - 118.5
+     - 118.4
    * - pbooster_noise_uv
-     - 30.7
-     - 130.1
-     - 20.7
-     - 87.8
-     - 42.4
-     - 133.3
+     - 22.8
+     - 61.1
+     - 16.1
+     - 60.1
+     - 30.4
+     - 73.3
    * - nbooster_noise_uv
-     - 18.5
-     - 29.6
-     - 14.2
-     - 24.3
-     - 23.9
-     - 35.9
+     - 20.9
+     - 23.0
+     - 15.5
+     - 17.4
+     - 27.7
+     - 29.9
    * - noise_total_uv
-     - 124.8
-     - 182.2
-     - 108.5
-     - 142.1
-     - 139.2
-     - 193.8
+     - 123.1
+     - 135.3
+     - 107.8
+     - 122.1
+     - 136.1
+     - 151.9
    * - pbooster_hz (MHz)
+     - 205
+     - 930
      - 197
-     - 629
-     - 187
-     - 635
-     - 201
-     - 598
+     - 897
+     - 208
+     - 884
    * - nbooster_hz (MHz)
-     - 211
-     - 499
-     - 231
-     - 572
-     - 203
-     - 459
+     - 213
+     - 292
+     - 242
+     - 343
+     - 197
+     - 262
    * - crossover_hz (MHz)
-     - 98.1
-     - 99.5
+     - 97.9
+     - 98.3
      - 112.3
-     - 113.5
-     - 88.3
-     - 90.6
+     - 112.3
+     - 87.9
+     - 89.2
    * - pole2_hz (MHz)
-     - 1743
-     - 1743
-     - 1946
-     - 1946
-     - 1562
-     - 1562
+     - 1527
+     - 1527
+     - 1689
+     - 1689
+     - 1378
+     - 1378
+   * - pbooster_window_high
+     - 7.45
+     - 1.64
+     - 8.58
+     - 1.88
+     - 6.61
+     - 1.56
 
-With the capacitors, the full residue settles in 10.4 to 12.5 ns against
-the 16.5 ns of settling_ota_step, and the 73 mV step undershoots by less than
-0.001 % against the 1 % of settling_small_undershoot, at all three
+With the capacitors, the full residue settles in 10.5 to 12.6 ns against
+the 16.5 ns of settling_ota_step, and the 73 mV step undershoots by less
+than 0.001 % against the 1 % of settling_small_undershoot, at all three
 corners. The hand record's capacitors are therefore kept by the rule.
 
-Without them, each booster's unity-gain frequency rises to between 459 and
-635 MHz. It still lies between the loop crossover and pole2_hz, so the
-bandwidth window of ota_ac holds either way and does not decide. The closed
-loop, however, rings: the full residue takes 34 to 60 ns and the small step
-undershoots by 3.2 % to 11.4 %. At tt neither step settles within the 60 ns
-hold at all (59.9 ns is the whole hold), so the final values are read while
-the output still rings. residue_error_pct compares differences of those
-final values and meets its row there (0.169 %). Before the post script
-compared differences, it read 2.27 % at tt and missed.
+Without them, the PMOS-cascode booster's unity-gain frequency rises to 884
+to 930 MHz and the NMOS-cascode booster's to 262 to 343 MHz. Both still lie
+between the loop crossover and pole2_hz, the PMOS-cascode booster with an
+upper ratio of 1.56 to 1.88, so the bandwidth window of ota_ac holds either
+way and does not decide. The closed loop, however, rings through the whole
+60 ns hold at every corner, so every settling time reads the length of the
+hold and the final values are read while the output still rings. The
+73 mV step undershoots by 128 % to 403 % of its residue, and
+residue_error_pct misses its 1 % row with 6.9 % to 9.0 %.
 
 The capacitors also limit the band in which booster noise reaches the
-output. Without them, the PMOS-cascode booster's share rises from 30.7 to
-130.1 uV at tt and noise_total_uv misses noise_ota_step at every corner.
-With them, noise_total_uv is met at tt (124.8 uV) and ss_cold (108.5 uV)
-and missed at ff_hot (139.2 uV against 135 uV). The capacitor rule does not
-cover that row, which stands under the pending row frontend:spec:noise*.
-None of these runs has mismatch samples. The 40-sample runs with the
-capacitors are those of Results, and no sample was run without them.
+output. Without them, the PMOS-cascode booster's share rises from 22.8 to
+61.1 uV at tt and noise_total_uv misses noise_ota_step at tt (135.3 uV)
+and ff_hot (151.9 uV). With them, noise_total_uv is met at tt (123.1 uV)
+and ss_cold (107.8 uV) and missed at ff_hot (136.1 uV against 135 uV). The
+capacitor rule does not cover that row, which stands under the pending row
+frontend:spec:noise*. None of these runs has mismatch samples. The
+40-sample runs with the capacitors are those of Results, and no sample was
+run without them.
