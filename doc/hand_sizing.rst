@@ -109,7 +109,9 @@ the cascode it drives follows the cascode's gate with a gain of
 gm/(gm + gmb + gds), so the booster moves only the rest of the cascode's
 Cgs. Cgs is taken as 0.8 of the table's Cgg, and the drains of the
 booster's own output devices are added. The input current is rounded up to
-0.5 uA, with 1 uA at least.
+0.5 uA, with 1 uA at least, and the branch current then follows from the
+rounded width of the mirrored booster tail (37.8 and 29.6 uA on the
+record).
 
 The results of the current sizing, made by ``make hand`` on the committed
 device table:
@@ -253,10 +255,10 @@ the schematic's drains ``python3 -m pytest tests/test_sizing_simulation.py
 against 422 V/A from booster output to stage output at 1 MHz.
 
 The output noise of both sides is integrated numerically from 1 kHz to
-10 GHz on 40 points a decade and referred to the stage input by G, with
-the density S(f) of v. S(f) is the booster's differential input-referred density from its own
-devices' table figures: twice 4 kT gamma gm plus gm\ :sup:`2` times the
-flicker density, for the input, the source and the mirror (PMOS-cascode
+10 GHz on 40 points a decade and referred to the stage input by G. The
+density of v, S(f), is the booster's differential input-referred density
+from its own devices' table figures: twice 4 kT gamma gm plus
+gm\ :sup:`2` times the flicker density, for the input, the source and the mirror (PMOS-cascode
 booster) or the input and the load (NMOS-cascode booster), over the input
 device's gm\ :sup:`2`. Each role counts twice because the device of the
 diode branch reaches the output through the mirror.
