@@ -275,6 +275,12 @@ which ``python3 -m kadcell.sizing`` prints. Its main devices are the root-sum-sq
 thermal and flicker terms, and its OTA noise adds both booster terms. A dash
 marks a figure that the record does not hold.
 
+One run takes 33.9 s of CPU at tt and 29.6 s at ss_cold (``/usr/bin/time``
+around ``signoff sim signoff/frontend.toml ota_step --schematic --corner X
+--samples 0 -j 1``, signoff's own work included). Most of it goes to the six
+bootstrapped switches of the cmfb cell, so the 43 runs of ``signoff run``
+cost about 23 CPU-minutes.
+
 .. list-table:: ota_step on the schematics of ota_core and cmfb, hand record
    :header-rows: 1
 
