@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kadcell import catalog, ngspice  # noqa: E402
+from kadcell import catalog, ngspice, sizing  # noqa: E402
 from kadcell.cmfb import CC_UNITS, GATE_L, MIM, NMOS, PMOS, Cmfb, CmfbError  # noqa: E402
 from kadcell.ngspice import SimulationError as BenchError  # noqa: E402
 from kadcell.ota import RecordError, read_record  # noqa: E402
@@ -134,7 +134,7 @@ def op_deck(cell, corner, sink):
     sizes = cell.sizes()
     lines = [
         f"* cmfb operating point at {corner['name']}",
-        f".lib \"{ngspice.model_library()}\" {corner['process']}",
+        header(corner),
         f".temp {corner['temp']:g}",
         f"Vdd vdd 0 {vdd:g}",
         f"Vlevel level 0 {sink['drain']:g}",
@@ -169,6 +169,11 @@ def op_deck(cell, corner, sink):
     return "\n".join(lines)
 
 
+def header(corner):
+    """The corner's models as signoff writes them, resistors and capacitors at the corner's own values."""
+    return ngspice.model_header(corner["process"], **ngspice.corner_parts(corner["name"]))
+
+
 def tran_deck(cell, corner, vcm_bias, load, switch_netlist, cell_netlist, parts=PARTS):
     """Copies of the cell share the clocks: vcmfb floating on the sink load with the outputs at vocm
     (quiet) and at vocm + ERROR (moved), and vcmfb held at vcm_bias (held). One switch cell alone at vocm
@@ -179,7 +184,7 @@ def tran_deck(cell, corner, vcm_bias, load, switch_netlist, cell_netlist, parts=
     middle = PHASE1 + PHASE / 2
     lines = [
         f"* cmfb refresh at {corner['name']}, {load * 1e15:.1f} fF on vcmfb",
-        f".lib \"{ngspice.model_library()}\" {corner['process']}",
+        header(corner),
         f".include \"{switch_netlist}\"",
         f".include \"{cell_netlist}\"",
         f".temp {corner['temp']:g}",
@@ -248,7 +253,7 @@ def edge_deck(cell, corner, vcm_bias):
     middle = PHASE1 + PHASE / 2
     lines = [
         f"* charge that the gate devices put on their terminals at {corner['name']}",
-        f".lib \"{ngspice.model_library()}\" {corner['process']}",
+        header(corner),
         f".temp {corner['temp']:g}",
         f"Vdd vdd 0 {vdd:g}",
         f"Vphi1 phi1 0 {pulse(vdd, PHASE1)}",
@@ -328,6 +333,16 @@ def summarize(values, sizes, sink, cell):
     return summary
 
 
+def corner_sizes(sizes, corner_name):
+    """Ccm and Cc at the corner's capacitor parameters, which the decks simulate."""
+    cap = ngspice.corner_parts(corner_name)["cap"]
+    try:
+        scale = sizing.mim_scale("nom" if cap == "typ" else cap)
+    except sizing.SizingError as error:
+        raise BenchError(str(error)) from None
+    return {key: value * scale for key, value in sizes.items()}
+
+
 def run(folder, corner_name="tt", cell=None, parts=PARTS):
     folder = Path(folder)
     corner = ngspice.pick([corner_name])[0]
@@ -337,7 +352,7 @@ def run(folder, corner_name="tt", cell=None, parts=PARTS):
     try:
         cell = catalog.find("cmfb") if cell is None else cell
         switch = catalog.find(cell.switch)
-        sizes = cell_sizes(cell)
+        sizes = corner_sizes(cell_sizes(cell), corner["name"])
         cell_text = cell.schematic().text("benches/cmfb_refresh.py")
     except (KeyError, AttributeError, CmfbError) as error:
         raise BenchError(f"cannot build the cell or find its switch: {error}") from None
@@ -387,7 +402,7 @@ def misses(summary, tolerance=TOLERANCE, limit=OFFSET_LIMIT):
 def report(summary, switch):
     corner = f"[{summary['corner']}]"
     sink = summary["sink"]
-    print(f"{corner} Ccm = {summary['ccm'] * 1e15:.2f} fF, Cc = {summary['cc'] * 1e15:.2f} fF a side at nominal "
+    print(f"{corner} Ccm = {summary['ccm'] * 1e15:.2f} fF, Cc = {summary['cc'] * 1e15:.2f} fF a side at the corner's "
           f"capacitor parameters")
     print(f"{corner} sink gates on vcmfb: {sink['fingers']} fingers of {sink['finger_w']:g}/{sink['finger_l']:g} um "
           f"at {sink['finger_current'] * 1e6:.3g} uA, cgg total = {summary['load'] * 1e15:.1f} fF, gm a side = "

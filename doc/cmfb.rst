@@ -91,11 +91,12 @@ With the outputs held, each phase 1 removes the share
 
 of the difference between vcmfb and its target, where Cg is the rest of
 the capacitance on vcmfb. With Cg = 0 this is Ccm/(Cc + Ccm) = 20 %. In
-ota_core, vcmfb drives both sinks, 36 fingers of 5.4 um/1 um. At tt, with
-each finger at 8.33 uA and its drain at the record's sink level of
-0.187 V, the kit's model gives Cgg = 1068.5 fF for all of them, so
-f = 56.25/(225 + 56.25 + 1068.5) = 4.17 %. A control-node error therefore
-decays by 1/e in about 24 cycles (1.1 us) when the outputs are held.
+ota_core, vcmfb drives both sinks, 108 fingers of 5.8 um/1 um. At tt, with
+each finger at 8.89 uA and its drain at the record's sink level, the kit's
+model gives Cgg = 3440.1 fF for all of them, so
+f = 56.25/(225 + 56.25 + 3440.1) = 1.51 %. A control-node error therefore
+decays by 1/e in about 66 cycles (3.1 us) when the outputs are held, and the
+benches start vcmfb at its steady value.
 
 Switches
 --------
@@ -163,29 +164,31 @@ The NMOS sets the on-resistance. The PMOS barely conducts at these levels
 overlap charge oppose those of the NMOS.
 
 The gate must move the Ccm charge within the 22 ns phase at ss_cold over
-the control-node range of 0.65 V to 0.8 V. With Ccm at its high-corner
-value of 33 fF and five time constants in a phase, the gate may have
-22 ns/(5 x 33 fF) = 133 kOhm. The testbench measures 81.9 kOhm for
-2 um/4 um at 0.8 V and ss_cold, a time constant of 2.7 ns at 33 fF, so
-about 8 time constants fit in a phase and the transfer is complete to
-0.03 %. At ss_cold's vcm_bias (0.7385 V) the gate has 17.4 kOhm, and at
+the control-node range of 0.65 V to 0.8 V. With Ccm at its ss_cold
+value of 32.1 fF and five time constants in a phase, the gate may have
+22 ns/(5 x 32.1 fF) = 137 kOhm. The testbench measures 81.9 kOhm for
+2 um/4 um at 0.8 V and ss_cold, a time constant of 2.6 ns, so about 8
+time constants fit in a phase and the transfer is complete to 0.03 %. At
+ss_cold's vcm_bias (0.7369 V) the gate has 16.8 kOhm, and at
 tt and ff_hot it has 0.6 kOhm to 1.9 kOhm. A 1 um NMOS would put the
 ss_cold time constant at 0.8 V near 5 ns.
 
 Alone, at vcm_bias and tt, the NMOS puts -1.29 fC/um on its terminals at
 turn-off and the PMOS +0.29 fC/um, so their charges cancel at a width
 ratio of about 4.4. That ratio is not the best for the cell. With the PMOS
-at 8 um (ratio 4), the cell loses +0.82 fC a cycle at tt, +1.08 fC at
+at 8 um (ratio 4), the cell lost +0.82 fC a cycle at tt, +1.08 fC at
 ss_cold and +1.50 fC at ff_hot (+14.5 mV, +19.3 mV, +26.6 mV of output
-offset), while with 4 um (ratio 2) it loses between -0.29 fC and +0.19 fC
-(table below). The loss is set by which share of each device's charge
+offset), while with 4 um (ratio 2) it lost between -0.29 fC and +0.19 fC.
+These two widths were compared on the first hand record's sinks (1068.5 fF
+on vcmfb) at nominal capacitor parameters; the table below is for the
+present record. The loss is set by which share of each device's charge
 ends on the plate, not by the total. The PMOS gate is driven through the
 inverter and opens last, so more of its charge lands on the plate than of
 the NMOS charge, which is shared with vcmfb through the still-conducting
 PMOS. This order is inferred from the two widths and was not simulated
 separately. The loss also holds the part of the phase-2 switch's own
 turn-off charge that it leaves on the plate. The PMOS width of 4 um keeps
-every corner's loss under 6 mV of output offset, and a width near 5 um
+every corner's loss under 7 mV of output offset, and a width near 5 um
 would cancel the tt loss at the cost of ss_cold and ff_hot.
 
 Charge drawn from the outputs
@@ -194,9 +197,9 @@ Charge drawn from the outputs
 share_out, whose vin is the output, draws 48 fC from it each cycle at tt,
 a mean current of 48.4 fC/47 ns = 1.03 uA from each output. The OTA's
 common-mode loop supplies it by turning the sinks down by that current.
-With 2.20 mS of sink gm a side, vcmfb settles 0.47 mV lower, and because
+With 7.08 mS of sink gm a side, vcmfb settles 0.15 mV lower, and because
 the CMFB holds the output common mode at vcmfb - vcm_bias from vocm, the
-outputs sit 0.47 mV low. This is an estimate from the cell's own figures,
+outputs sit 0.15 mV low. This is an estimate from the cell's own figures,
 not a closed-loop run of the OTA with the CMFB, and it leaves out the
 other switches of the stage that touch the outputs.
 
@@ -204,7 +207,9 @@ Testbench
 ---------
 
 ``benches/cmfb_refresh.py`` runs the cell on one thread at tt, ss_cold
-and ff_hot, each corner as three decks. The first finds vcm_bias as the
+and ff_hot, each corner as three decks on the corner's models, with
+resistors and capacitors at the corner's values as signoff runs them; the
+hand Ccm and Cc are scaled to the same capacitor parameters. The first finds vcm_bias as the
 sink finger's gate voltage at its current and drain level, from
 ``netlists/ota_core.spice`` and the sizing record, with the finger's Cgg
 and gm and the gates' resistance at 0.65 V, vcm_bias and 0.8 V. The
@@ -248,39 +253,43 @@ The figures below were made by::
      - ss_cold
      - ff_hot
    * - vcm_bias
-     - 0.6875 V
-     - 0.7385 V
-     - 0.6445 V
+     - 0.6861 V
+     - 0.7369 V
+     - 0.6434 V
+   * - Ccm and Cc a side
+     - 28.1, 112.5 fF
+     - 32.1, 128.5 fF
+     - 24.4, 97.7 fF
    * - gate resistance at 0.65 V, vcm_bias, 0.8 V
      - 0.97, 1.10, 1.90 kOhm
-     - 3.66, 17.4, 81.9 kOhm
+     - 3.66, 16.8, 81.9 kOhm
      - 0.64, 0.64, 0.80 kOhm
    * - share of the error removed a cycle (hand)
-     - 4.14 % (4.17 %)
-     - 4.06 % (4.09 %)
-     - 4.17 % (4.20 %)
+     - 1.507 % (1.512 %)
+     - 1.708 % (1.672 %)
+     - 1.301 % (1.338 %)
    * - gate devices at turn-off, NMOS and PMOS
-     - -2.59, +1.17 fC
+     - -2.59, +1.16 fC
      - -1.78, +0.93 fC
-     - -3.43, +1.56 fC
+     - -3.43, +1.55 fC
    * - charge lost from vcmfb a cycle, floating (held)
-     - -0.291 fC (-0.370 fC)
-     - +0.189 fC (+0.117 fC)
-     - +0.055 fC (-0.018 fC)
+     - -0.350 fC (-0.368 fC)
+     - +0.164 fC (+0.120 fC)
+     - -0.008 fC (-0.001 fC)
    * - control-node offset, lost/(2 Ccm)
-     - -5.2 mV
-     - +3.4 mV
-     - +1.0 mV
+     - -6.2 mV
+     - +2.6 mV
+     - -0.2 mV
    * - charge drawn from outp a cycle (switch alone)
      - 48.4 fC (48.0 fC)
-     - 35.7 fC (35.4 fC)
-     - 64.2 fC (63.8 fC)
+     - 39.6 fC (39.2 fC)
+     - 61.1 fC (60.6 fC)
    * - output offset through the OTA's loop
-     - -0.47 mV
-     - -0.30 mV
-     - -0.69 mV
+     - -0.15 mV
+     - -0.10 mV
+     - -0.20 mV
 
-The 8 um PMOS figures above were made by the same command with
+The 8 um PMOS figures of the section Switches were made by the same command with
 ``--gate-p 8 --out build/runs/cmfb_p8``. There the floating and held
 figures agree within 1.5 % at every corner.
 
