@@ -32,6 +32,9 @@ MIN_MIM_SIDE = 2.0
 MIM_AREA_CAP = 2e-15
 MIM_GROWTH = 0.15
 COMPENSATED = {"pbooster": "pgate", "nbooster": "ngate"}
+BIAS_REPLICAS = {"pair": ("main", "pair"), "tail": ("main", "tail"), "source": ("main", "source"),
+                 "boost": ("pbooster", "source")}
+BIAS = "benches/ota_bias.inc"
 
 RECORD = "design/ota_start.json"
 TABLE = "doc/ota_devices.inc"
@@ -161,7 +164,7 @@ def read_record(path):
     name = path.name
     if not isinstance(record.get("source"), str) or not record["source"].strip():
         raise RecordError(f"{name} does not say where it came from (source)")
-    _number(_section(record, "supply", name).get("vdd"), f"{name}: supply.vdd")
+    vdd = _number(_section(record, "supply", name).get("vdd"), f"{name}: supply.vdd")
     levels = _section(record, "levels", name)
     for level in LEVELS:
         _number(levels.get(level), f"{name}: levels.{level}")
@@ -181,7 +184,42 @@ def read_record(path):
         raise RecordError(f"{name}: compensation names an unknown booster {unknown[0]!r}")
     capacitors = {group: _capacitor(compensation.get(group), f"{name}: compensation.{group}")
                   for group in COMPENSATED}
-    return {"source": record["source"], "levels": dict(levels), "devices": devices, "compensation": capacitors}
+    return {"source": record["source"], "vdd": vdd, "levels": dict(levels), "devices": devices,
+            "compensation": capacitors}
+
+
+def bias_values(found):
+    """Parameters of the testbenches' bias block that follow a record read by read_record: the replica
+    fingers, their currents and the fold and sink levels, as the deck writes them."""
+    values = {}
+    for name, (group, role) in BIAS_REPLICAS.items():
+        device = found["devices"][group][role]
+        values |= {f"{name}_w": f"{device.finger_w:.6g}", f"{name}_l": f"{device.l:g}",
+                   f"{name}_id": f"{{{device.id * 1e6:.6g}u/{device.fingers}}}"}
+    levels = found["levels"]
+    values |= {"vcmi": f"{levels['vcmi']:g}", "vocm": f"{levels['vocm']:g}",
+               "fold_drop": f"{found['vdd'] - levels['fold']:.6g}", "sink_top": f"{levels['sink_top']:.6g}"}
+    return values
+
+
+def with_bias(text, values):
+    """text with every named .param value replaced; each name must be set exactly once."""
+    seen = dict.fromkeys(values, 0)
+    lines = []
+    for line in text.splitlines():
+        if line.lower().startswith(".param "):
+            words = line.split()
+            for index, word in enumerate(words[1:], start=1):
+                key = word.split("=", 1)[0]
+                if "=" in word and key in values:
+                    words[index] = f"{key}={values[key]}"
+                    seen[key] += 1
+            line = " ".join(words)
+        lines.append(line)
+    wrong = [key for key, count in seen.items() if count != 1]
+    if wrong:
+        raise RecordError(f"the bias block sets {wrong[0]} {seen[wrong[0]]} times, not once")
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
 
 
 @dataclass
@@ -284,19 +322,27 @@ def device_table(devices, record=RECORD, capacitors=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m kadcell.ota", description="write the OTA device table")
+    parser = argparse.ArgumentParser(prog="python3 -m kadcell.ota",
+                                     description="write the OTA device table, or the bench bias block, from a record")
     parser.add_argument("--record", default=RECORD, help=f"sizing record (default {RECORD})")
     parser.add_argument("--table", default=TABLE, help=f"table to write (default {TABLE})")
+    parser.add_argument("--bias", help=f"bias block to bring to the record in place (for example {BIAS})")
     args = parser.parse_args(argv)
-    record = Path(args.record)
+    absolute = lambda name: Path(name) if Path(name).is_absolute() else ROOT / name
     try:
-        found = read_record(record if record.is_absolute() else ROOT / record)
+        found = read_record(absolute(args.record))
+        if args.bias:
+            try:
+                text = absolute(args.bias).read_text()
+            except OSError as error:
+                raise RecordError(f"cannot read {args.bias}: {error.strerror or error}") from None
+            absolute(args.bias).write_text(with_bias(text, bias_values(found)))
+            print(f"brought {args.bias} to {args.record}")
+            return 0
     except RecordError as error:
         print(f"ota: {error}", file=sys.stderr)
         return 2
-    table = Path(args.table)
-    (table if table.is_absolute() else ROOT / table).write_text(
-        device_table(found["devices"], args.record, found["compensation"]))
+    absolute(args.table).write_text(device_table(found["devices"], args.record, found["compensation"]))
     print(f"wrote {args.table} from {args.record}")
     return 0
 

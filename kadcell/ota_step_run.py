@@ -9,7 +9,7 @@ from pathlib import Path
 
 from kadcell import ngspice
 from kadcell.ngspice import SimulationError
-from kadcell.ota import OtaCore, RecordError, read_record
+from kadcell.ota import OtaCore, RecordError, bias_values, read_record, with_bias
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLISTS = ROOT / "netlists"
@@ -100,10 +100,12 @@ def core_netlist(record, compensated=True):
 
 # one corner
 
-def deck(bench, corner):
+def deck(bench, corner, record=None):
     """The testbench at a corner as signoff assembles it: models, temperature, supply, the cells, then the deck
-    without its title line."""
+    without its title line. With a record, the bias block's replicas and levels follow that record."""
     body = ngspice.bench_text(ROOT / BENCHES[bench]["deck"]).split("\n", 1)[1]
+    if record is not None:
+        body = with_bias(body, bias_values(read_record(record)))
     header = ngspice.model_header(corner["process"], **ngspice.corner_parts(corner["name"]))
     return "\n".join([f"* {bench} at {corner['name']}, run by kadcell.ota_step_run", header,
                       f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}",
@@ -150,7 +152,7 @@ def run_corner(bench, record, corner, folder, compensated=True):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{CORE}.spice").write_text(core_netlist(record, compensated))
-    text = deck(bench, corner)
+    text = deck(bench, corner, record)
     (folder / "cells.spice").write_text("".join(cell_netlists(text).values()))
     log = ngspice.run(text, folder, "run", init=["set ngbehavior=hsa"])
     script = BENCHES[bench]["post"]
