@@ -1,0 +1,163 @@
+OTA sizing by search
+====================
+
+The sizing record that ota_core is generated from, ``design/ota.json``, is
+written by ``make size`` (``python3 -m kadcell.optimise``). It runs a
+seeded Optuna search that starts from the hand record
+``design/ota_start.json`` (``doc/hand_sizing.rst``) and judges every trial
+on the two benches of the OTA, ota_step (``doc/ota_step.rst``) and ota_ac
+(``doc/ota.rst``), at tt, ss_cold and ff_hot. The hand record stays in the
+repository as the start of the search. CI never runs the search. Its result,
+the trial summary ``design/ota_trials.csv``, the front table and the plot
+are committed with the generator.
+
+Trials
+------
+
+A trial is a set of search parameters. ``kadcell/optimise.py`` turns it into
+a sizing record with the hand sizing's own rules (``kadcell/sizing.py``):
+each main device takes the current that the parameters give and the width
+that the parameters give, split into fingers as the hand record splits
+them, and keeps its length unless a parameter sets it. The boosters are
+sized from their input current by the hand sizing's booster rules, so their
+tails keep the density of the main device whose gate they share and every
+other booster device keeps its density and length. The hand equations then
+compute the levels, the headroom margins and the hand figures of the record
+at the three corners. A parameter set that takes a device outside the swept
+range of the device table cannot be evaluated by the hand equations, and the
+trial is counted as failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+     - Sets
+   * - tail_ua
+     - 700 to 900 uA
+     - the tail current; each input device carries half of it
+   * - source_ratio
+     - 1.1 to 1.3
+     - each PMOS source's current over the tail current, rounded up to 10 uA
+   * - pair_w
+     - 90 to 180 um
+     - width of each input device, L = 0.5 um
+   * - source_w, source_l
+     - 240 to 560 um; 1, 1.5 or 2 um
+     - width and length of each PMOS source
+   * - pcascode_w
+     - 60 to 160 um
+     - width of each PMOS cascode, L = 0.15 um
+   * - ncascode_w
+     - 160 to 400 um
+     - width of each NMOS cascode, L = 0.5 um
+   * - sink_w, sink_l
+     - 200 to 520 um; 1, 1.5 or 2 um
+     - width and length of each NMOS sink
+   * - pbooster_ua, nbooster_ua
+     - 10 to 60 uA, 8 to 60 uA
+     - input current of the PMOS-cascode and NMOS-cascode boosters
+   * - pbooster_ff, nbooster_ff
+     - 0 to 700 fF, 0 to 300 fF
+     - the booster's compensation capacitor, a square cap_mim_m3_1 from its
+       output to vss; a value below the smallest MiM (9.2 fF, 2 um a side)
+       means no capacitor
+
+Widths, currents and the two booster currents are searched on a log scale,
+the rest on a linear one. The output branch carries the source current less
+half the tail.
+
+Runs
+----
+
+Each trial writes its record, the ota_core netlist generated from it, the
+cells that the benches instantiate (from ``netlists/``) and one deck per
+bench and corner into its own folder,
+``build/runs/size/trial_NNNN/BENCH/CORNER``. The deck is the bench as signoff
+assembles it, with the corner's models, temperature and supply, and with the
+replica sizes and levels of the bias block (``benches/ota_bias.inc``) taken
+from the trial's record. spicelib's ``SimRunner`` runs each deck in batch
+ngspice 45 in that folder, with one thread (``set num_threads=1`` in the
+folder's ``.spiceinit``) and the hsa compatibility mode that the project's
+decks use. The ota_step figures come from its post script
+``benches/ota_step.py``, the ota_ac figures from its log. Six runs go at
+once by default, ota_step first because it takes about 35 s of CPU against
+about 1 s for ota_ac.
+
+A run that ngspice ends with an error, that leaves no log, that reports an
+error in its log or that lacks a figure fails its trial. Optuna records such
+a trial as failed, never with a value, and the trial summary gives the
+reason. A run still going after 900 s is stopped and fails its trial.
+
+Objectives and constraints
+--------------------------
+
+The two objectives, both minimised, are the worst full-step settling time
+(ota_step's full_settle_ns, the larger of the two directions) and the worst
+OTA noise with kT/C (ota_step's noise_total_uv, .noise of the whole core
+with its boosters), each the worst of the three corners. A trial is feasible
+only when every constraint below holds at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Figure
+     - Limit
+   * - settling
+     - ota_step.full_settle_ns
+     - at most 16.5 ns (row settling_ota_step)
+   * - final residue
+     - ota_step.residue_error_pct
+     - at most 1 % (row settling_ota_step_residue)
+   * - small-step undershoot
+     - ota_step.small_undershoot_pct
+     - at most 1 % (row settling_small_undershoot)
+   * - OTA noise with kT/C
+     - ota_step.noise_total_uv
+     - at most 135 uV (row noise_ota_step)
+   * - core current
+     - ota_step.core_ma
+     - at most 2.2 mA
+   * - DC gain
+     - ota_ac.dc_gain_vocm_db, dc_gain_high_db, dc_gain_low_db
+     - at least 75 dB, the least of the three
+   * - booster windows
+     - ota_ac.pbooster_window_low, _high, nbooster_window_low, _high
+     - each above 1
+   * - output offset at the operating point
+     - ota_ac.vod_mv, vod_high_mv, vod_low_mv
+     - at most 50 mV in size
+   * - headroom
+     - every margin of the hand equations at the three corners
+     - 50 mV for each device, and nothing short of the requirement for two
+       devices in series at a swing end
+   * - source ratio
+     - each PMOS source current over the tail current
+     - at least 1.1
+
+The row limits are read from ``signoff/frontend.toml``. Optuna's TPE
+sampler takes each constraint as the excess over its limit divided by the
+limit (by 50 mV for headroom), and ranks infeasible trials by the sum of
+their excesses.
+
+The search
+----------
+
+The sampler is Optuna's TPE, multivariate, with a fixed seed (11), twelve
+start-up trials drawn at random after the hand record, and the constant-liar
+rule for trials that are still running. Trials are asked in batches of six,
+run together, and told to the study in trial order, so the same seed gives
+the same trials whatever the order in which the runs finish. The hand record
+is enqueued as trial 0 and evaluated as written, not sized again from its
+parameters. A search runs a fixed number of trials, 150 by default.
+
+The committed trial is chosen by a written rule. Among the trials that meet
+every constraint and settle at least 1 ns inside the 16.5 ns row, the one
+with the lowest worst noise is taken, and the lower core current breaks a
+tie. A booster capacitor of that trial is then tested. The trial is run
+again without it, and the capacitor stays only where both steps (the full
+residue and the 73 mV step) settle faster with it at all three corners.
+Otherwise the variant without it takes the trial's place if it meets every
+constraint with the 1 ns to spare, and the next trial by the rule is tried if
+it does not. Every variant run is a row of the trial summary.
