@@ -63,6 +63,8 @@ SPACE = {
 }
 LENGTHS = {"source_l": (1.0, 1.5, 2.0), "sink_l": (1.0, 1.5, 2.0)}
 SMALLEST_MIM = sizing.mim_capacitance(sizing.MIM_MIN_SIDE)
+# rounding forgiven, as sizing forgives it (Margin.missed, design_misses)
+SLACKS = {"margin": sizing.SLACK * 1000, "ratio": sizing.SLACK}
 
 
 class TrialError(RuntimeError):
@@ -301,6 +303,8 @@ def score(found, hand, limits, corners=CORNERS):
         corner, value = result.figures[name]
         # a limit is met at the limit itself, but a window ratio must exceed 1
         excess = (limit - value) if least else (value - limit)
+        if 0 < excess <= SLACKS.get(name, 0.0):
+            excess = 0.0
         if name == "window" and excess == 0:
             excess = 1e-12
         result.constraints[name] = excess / scale
@@ -343,6 +347,7 @@ class Outcome:
     score: Score = None
     reason: str = ""
     hand: dict = None
+    design: object = None
 
     @property
     def complete(self):
@@ -391,7 +396,11 @@ def build(context, outcome):
     folder = context.base / f"trial_{outcome.number:04d}"
     try:
         # the start is the hand record itself, not its parameters sized again
-        design = context.start if outcome.kind == "start" else design_from(outcome.params, context.start)
+        if outcome.design is not None:
+            design = outcome.design
+        else:
+            design = context.start if outcome.kind == "start" else design_from(outcome.params, context.start)
+        outcome.design = design
         results = sizing.evaluate(context.table, context.limits, context.array, design)
     except sizing.SizingError as error:
         outcome.reason = f"hand equations: {error}"
@@ -533,7 +542,8 @@ def settle(context, outcomes, report=print):
             if current.params[f"{group}_ff"] * 1e-15 < SMALLEST_MIM:
                 continue
             variant = Outcome(number, f"trial {current.number} without the {group} capacitor",
-                              {**current.params, f"{group}_ff": 0.0})
+                              {**current.params, f"{group}_ff": 0.0},
+                              design=replace(current.design, compensation={**current.design.compensation, group: 0.0}))
             number += 1
             run_all(context, [variant])
             variants.append(variant)
@@ -612,9 +622,13 @@ def front_table(outcomes, chosen, seed, total):
     lines = [f".. written by {COMMAND}, seed {seed}, {total} trials", "", ".. list-table::", "   :header-rows: 1",
              "", "   * - Trial", "     - Worst full-step settling (ns)", "     - Worst OTA noise with kT/C (uV)",
              "     - Largest core current (mA)"]
+    if chosen is not None and chosen.number not in {point["trial"] for point in points}:
+        points.append({"trial": chosen.number, "settle_ns": chosen.score.value("settle"),
+                       "noise_uv": chosen.score.value("noise"), "core_ma": chosen.score.value("core"),
+                       "note": " (chosen, off the front)"})
     for point in points:
         mark = " (chosen)" if chosen is not None and point["trial"] == chosen.number else ""
-        lines += [f"   * - {point['trial']}{mark}", f"     - {point['settle_ns']:.2f}",
+        lines += [f"   * - {point['trial']}{point.get('note', mark)}", f"     - {point['settle_ns']:.2f}",
                   f"     - {point['noise_uv']:.1f}", f"     - {point['core_ma']:.3f}"]
     return "\n".join(lines) + "\n"
 

@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -35,6 +36,8 @@ COMPENSATED = {"pbooster": "pgate", "nbooster": "ngate"}
 BIAS_REPLICAS = {"pair": ("main", "pair"), "tail": ("main", "tail"), "source": ("main", "source"),
                  "boost": ("pbooster", "source")}
 BIAS = "benches/ota_bias.inc"
+# name=value on a .param line; a value in braces may hold spaces
+PARAM = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s{]\S*)")
 
 RECORD = "design/ota_start.json"
 TABLE = "doc/ota_devices.inc"
@@ -205,17 +208,15 @@ def bias_values(found):
 def with_bias(text, values):
     """text with every named .param value replaced; each name must be set exactly once."""
     seen = dict.fromkeys(values, 0)
-    lines = []
-    for line in text.splitlines():
-        if line.lower().startswith(".param "):
-            words = line.split()
-            for index, word in enumerate(words[1:], start=1):
-                key = word.split("=", 1)[0]
-                if "=" in word and key in values:
-                    words[index] = f"{key}={values[key]}"
-                    seen[key] += 1
-            line = " ".join(words)
-        lines.append(line)
+
+    def swap(match):
+        key = match.group(1)
+        if key not in values:
+            return match.group(0)
+        seen[key] += 1
+        return f"{key}={values[key]}"
+
+    lines = [PARAM.sub(swap, line) if line.lower().startswith(".param ") else line for line in text.splitlines()]
     wrong = [key for key, count in seen.items() if count != 1]
     if wrong:
         raise RecordError(f"the bias block sets {wrong[0]} {seen[wrong[0]]} times, not once")

@@ -282,9 +282,6 @@ def test_source_ratio_at_its_least_passes_and_just_below_misses():
     assert missed(past) == ["ratio"] and past.constraints["ratio"] > 0
 
 
-@pytest.mark.xfail(strict=True, reason="score() judges headroom and source ratio with no slack, while sizing "
-                                       "(Margin.missed, design_misses) allows sizing.SLACK: a row or ratio that "
-                                       "the hand rule meets within float rounding is scored a miss")
 def test_what_the_hand_rule_meets_is_no_miss():
     row = Margin("main", "sink", "main.sink", 0.25, 0.2)
     assert not row.missed
@@ -394,10 +391,6 @@ def test_the_start_params_size_near_the_hand_record(context):
     assert design.compensation == pytest.approx(context.start.compensation)
 
 
-@pytest.mark.xfail(strict=True, reason="settle() builds the variant of the start with design_from, which sizes "
-                                       "the boosters again (pbooster input 13 fingers, 78 um -> 14, 78.4 um; "
-                                       "nbooster input 29.64 -> 29.94 uA), so the variant of the start differs "
-                                       "from it in more than its capacitor")
 def test_a_variant_of_the_start_differs_from_it_only_in_its_capacitor(context, tmp_path):
     work = replace(context, base=tmp_path, runner=runner())
     start = Outcome(0, "start", dict(START_PARAMS))
@@ -449,8 +442,6 @@ def test_a_bias_name_missing_or_set_twice_is_refused():
         with_bias(text + ".param pair_w=1\n", values)
 
 
-@pytest.mark.xfail(strict=True, reason="with_bias splits a .param line at spaces, so a value in braces that holds "
-                                       "a space ({400u / 20}) keeps its tail after the new value")
 def test_a_braced_value_with_spaces_is_replaced_whole():
     text = ".param pair_w=5.75 pair_id={400u / 20} vocm=0.75\n"
     assert with_bias(text, {"pair_id": "{500u/20}"}) == ".param pair_w=5.75 pair_id={500u/20} vocm=0.75\n"
@@ -519,3 +510,10 @@ def test_plot_writes_a_small_png(tmp_path):
     optimise.plot(path, outcomes, outcomes[1], LIMITS["settling_ota_step"], LIMITS["noise_ota_step"])
     data = path.read_bytes()
     assert data.startswith(b"\x89PNG") and len(data) < 100_000
+
+
+def test_front_table_lists_a_chosen_trial_off_the_front():
+    outcomes = summary_outcomes()
+    table = optimise.front_table(outcomes, outcomes[2], 11, 5).splitlines()
+    assert "   * - 2 (chosen, off the front)" in table
+    assert "   * - 1" in table and "   * - 0" in table
