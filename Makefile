@@ -34,12 +34,14 @@ tables:
 hand:
 	$(PYTHON_BASE) -m kadcell.sizing
 
-# the device table of doc/ota.rst, to be run after make hand writes a new record
+# the device table of doc/ota.rst and the testbenches' bias block, both from the record in use; run it after
+# make size writes design/ota.json
 .PHONY: ota-table
 ota-table:
-	$(PYTHON_BASE) -m kadcell.ota --table doc/ota_devices.inc
+	$(PYTHON_BASE) -m kadcell.ota --record design/ota.json --table doc/ota_devices.inc
+	$(PYTHON_BASE) -m kadcell.ota --record design/ota.json --bias benches/ota_bias.inc
 
-# ota_step and ota_ac on the hand record with and without the booster compensation capacitors, at three
+# ota_step and ota_ac on the record in use with and without the booster compensation capacitors, at three
 # corners (about 3 minutes of CPU); CI never runs it
 .PHONY: compensation
 compensation:

@@ -74,7 +74,7 @@ def sink_gates(netlist, node="vcmfb"):
     return found
 
 
-def sink_bias(ota_netlist=ROOT / "netlists" / "ota_core.spice", record=ROOT / "design" / "ota_start.json"):
+def sink_bias(ota_netlist=ROOT / "netlists" / "ota_core.spice", record=ROOT / "design" / "ota.json"):
     """Finger size, finger count and operating point of the sinks on vcmfb, from ota_core and its record."""
     try:
         found = read_record(record)

@@ -1,5 +1,8 @@
-* bias and levels of ota_core, shared by its testbenches; the values follow the sizing record
-.param vcmi=1.0 vocm=0.75 fold_drop=0.319 sink_top=0.186 boost_drop=0.256 casc_shift=0.225
+* bias and levels of ota_core, shared by its testbenches
+* make ota-table writes the replica sizes, currents and levels from design/ota.json. boost_drop and
+* casc_shift are not written, because they follow from the booster source and cascode densities and
+* lengths, which make size keeps from the hand record
+.param vcmi=1 vocm=0.75 fold_drop=0.319 sink_top=0.186 boost_drop=0.256 casc_shift=0.225
 
 * bias: each gate is servoed, within the rails, until a replica finger carries its share at the drain
 * voltage it has in the core; the finger sizes and currents are those of the sizing record

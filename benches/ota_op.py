@@ -21,7 +21,7 @@ from kadcell.ngspice import SimulationError  # noqa: E402
 SCRIPT = "python3 benches/ota_op.py"
 BENCH = ROOT / "benches" / "ota_ac.sp"
 NETLIST = ROOT / "netlists" / "ota_core.spice"
-RECORD = ROOT / "design" / "ota_start.json"
+RECORD = ROOT / "design" / "ota.json"
 RUNS = ROOT / "build" / "bench" / "ota_op"
 CELL = "ota_core"
 MIM = "sky130_fd_pr__cap_mim_m3_1"

@@ -66,9 +66,10 @@ def servoed(name, kind, drain_level, source, gate_centre, current, geometry, bul
     ]
 
 
-def hand_points():
-    """Part, finger width and tt drain and source levels of the main devices from the hand sizing."""
-    design, results, limits = sizing.run()
+def hand_points(sized=None):
+    """Part, finger width and tt drain and source levels of the main devices, from the hand sizing unless
+    sized gives another design as (design, results, limits)."""
+    design, results, limits = sized or sizing.run()
     level = results["tt"]["levels"]
     vdd = limits.corners["tt"].vdd
     ends = {
@@ -223,11 +224,12 @@ def node_allowances(found, variant="bare"):
     return allowances
 
 
-def measure(folder=RUNS, sections=SECTIONS, library=None):
+def measure(folder=RUNS, sections=SECTIONS, library=None, at=None):
+    """The constants at the points of hand_points, or at the (points, vdd) given."""
     unknown = [section for section in sections if section not in SECTIONS]
     if unknown:
         raise SimulationError(f"unknown section {unknown[0]} (sections: {', '.join(SECTIONS)})")
-    points, vdd = hand_points()
+    points, vdd = at or hand_points()
     output = ngspice.run(deck(points, vdd, sections, library), folder, "hand_constants")
     values = ngspice.figures(output, expected_names(sections))
     found = {"points": points, "body": {}, "flicker": {}, "drain_cap": {}, "overlap_junction": {}}

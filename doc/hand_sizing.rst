@@ -5,8 +5,10 @@ The hand equations in ``kadcell/sizing.py`` turn the locked limits and the
 device tables into the starting sizes of the gain-boosted folded-cascode
 OTA and into its headroom, noise and settling budgets at the three corners.
 ``make hand`` runs them (``python3 -m kadcell.sizing``), prints every
-margin and writes ``design/ota_start.json``, the sizing record that the
-ota_core schematic generator reads. A run takes under a second.
+margin and writes ``design/ota_start.json``, the hand record from which
+``make size`` starts its search (``doc/ota_sizing.rst``). The ota_core
+schematic is written from the record of that search, ``design/ota.json``.
+A run takes under a second.
 
 .. list-table::
    :header-rows: 1

@@ -10,9 +10,11 @@ The cell exists as a schematic only, and its layout follows in a later
 issue.
 
 The netlist ``netlists/ota_core.spice`` is written by ``python3 -m
-kadcell.build`` from the sizing record ``design/ota_start.json`` through
+kadcell.build`` from the sizing record ``design/ota.json`` through
 ``kadcell/ota.py``. The generator reads nothing else. The record is the one
-that ``make hand`` writes (``doc/hand_sizing.rst``). A record that is
+that ``make size`` writes (``doc/ota_sizing.rst``), and the hand record
+``design/ota_start.json`` of ``make hand`` (``doc/hand_sizing.rst``) is the
+start of that search. A record that is
 missing, is not JSON, lacks a section, a level or a device key, or holds a
 size that is not a positive number, a finger count that is not a whole
 number, a finger off the 5 nm grid or below 0.42 um, or a length below
@@ -51,10 +53,13 @@ parallel. Side devices exist once on each side, and each booster exists
 once on each side. A booster's input, source, cascode and mirror devices
 appear once in each of its two branches, and its tail once.
 
-The table below is written from the sizing record by ``make ota-table``
+The table below is written from ``design/ota.json`` by ``make ota-table``
 (``python3 -m kadcell.ota``), which must be run again whenever ``make
-hand`` writes a new record. ``tests/test_ota.py`` fails when the committed
-table differs from what the command writes from the committed record.
+size`` writes a new record. The same target brings the replica sizes,
+currents and levels of the testbenches' bias block
+(``benches/ota_bias.inc``) to the record. ``tests/test_ota.py`` fails when
+the committed table or bias block differs from what the command writes from
+the committed record.
 
 .. include:: ota_devices.inc
 

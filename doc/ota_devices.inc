@@ -1,4 +1,4 @@
-.. written by make ota-table (python3 -m kadcell.ota --record design/ota_start.json --table doc/ota_devices.inc)
+.. written by make ota-table (python3 -m kadcell.ota --record design/ota.json --table doc/ota_devices.inc)
 
 .. list-table::
    :header-rows: 1

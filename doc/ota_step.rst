@@ -590,15 +590,15 @@ gates.
 Runs outside signoff
 --------------------
 
-``python3 -m kadcell.ota_step_run`` runs ota_step, or ota_ac with
-``--bench ota_ac``, on a sizing record given with ``--record`` (default
-``design/ota_start.json``) at the corners given with ``--corners``
-(default tt). The deck of each corner is assembled as signoff assembles it:
-the process section of the kit's combined library with the corner's
-resistor and capacitor files, the corner's temperature and {vdd}, ota_core
-netlisted from the record, every other cell that the bench instantiates
-from ``netlists/`` with its subcells, and the testbench through
-``kadcell.ngspice.bench_text``. ngspice runs it on one thread with
+``python3 -m kadcell.ota_step_run`` runs ota_step, or ota_ac with ``--bench
+ota_ac``, on a sizing record given with ``--record`` (default
+``design/ota.json``, the record of ``make size``) at the corners given with
+``--corners`` (default tt). The deck of each corner is assembled as signoff
+assembles it: the process section of the kit's combined library with the
+corner's resistor and capacitor files, the corner's temperature and {vdd},
+ota_core netlisted from the record, every other cell that the bench
+instantiates from ``netlists/`` with its subcells, and the testbench
+through ``kadcell.ngspice.bench_text``. ngspice runs it on one thread with
 ``set ngbehavior=hsa``, and the post script of ota_step then reads the run
 folder through SIGNOFF_DIR. Each corner has its own run folder under
 ``build/runs/BENCH`` (``--folder`` moves it), and ``--jobs`` runs up to
@@ -606,9 +606,10 @@ three corners at once.
 
 ``--no-compensation`` netlists ota_core without the record's booster
 compensation capacitors. The record is not changed, and the netlist used is
-written as ``ota_core.spice`` into each run folder. The bias block keeps
-the replica sizes and levels of ``benches/ota_bias.inc``, which follow the
-committed record, so another record must agree with that file.
+written as ``ota_core.spice`` into each run folder. The replica sizes,
+currents and levels of the bias block (``benches/ota_bias.inc``) are
+brought to the record given in each deck, and the file itself is not
+changed.
 
 The figures of each corner are printed and not judged, because the rows
 are judged by signoff alone. The exit status is 0 when every corner ran and

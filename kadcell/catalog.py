@@ -23,7 +23,7 @@ CELLS = [
     MimArray("mim_array", "design/arrays/mim_array.map", unit=7.6),
     MimArray("mim_array_small", "design/arrays/mim_array_small.map", unit=2.0),
     MimArray("mim_array_large", "design/arrays/mim_array_large.map", unit=10.0),
-    OtaCore("ota_core", "design/ota_start.json"),
+    OtaCore("ota_core", "design/ota.json"),
     Cmfb("cmfb", unit=3.6, switch="bootstrap_switch_small"),
     BootstrapSwitch("bootstrap_switch", w=16.0, boost=14.0, drive=2.0),
     BootstrapSwitch("bootstrap_switch_small", w=1.0, boost=4.0, drive=0.5),

@@ -36,7 +36,7 @@ BIAS_REPLICAS = {"pair": ("main", "pair"), "tail": ("main", "tail"), "source": (
                  "boost": ("pbooster", "source")}
 BIAS = "benches/ota_bias.inc"
 
-RECORD = "design/ota_start.json"
+RECORD = "design/ota.json"
 TABLE = "doc/ota_devices.inc"
 TABLE_ROWS = [
     ("main", "pair", "input pair, a side", "nfet_01v8"),
@@ -227,7 +227,7 @@ class OtaCore:
     """Schematic-only cell: it has no layout method, so the builder writes its netlist alone."""
 
     name: str
-    record: str = "design/ota_start.json"
+    record: str = RECORD
     compensated: bool = True
 
     def record_path(self):

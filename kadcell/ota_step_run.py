@@ -13,7 +13,7 @@ from kadcell.ota import OtaCore, RecordError, bias_values, read_record, with_bia
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLISTS = ROOT / "netlists"
-RECORD = "design/ota_start.json"
+RECORD = "design/ota.json"
 RUNS = "build/runs"
 CORE = "ota_core"
 KIT = "sky130_fd_pr__"

@@ -9,6 +9,7 @@ import pytest
 from kadcell import catalog
 from kadcell.cmfb import CC_UNITS, GATE_L, MIM, NMOS, PMOS, PORTS, Cmfb, CmfbError
 from kadcell.ngspice import SimulationError
+from kadcell.ota import read_record
 from kadcell.switches import BootstrapSwitch
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -222,6 +223,9 @@ def test_sink_gates_of_the_core():
     assert sorted(name for name, *_ in found) == ["sink_n", "sink_p"]
     bias = cmfb_refresh.sink_bias()
     assert bias["fingers"] == 2 * bias["side_fingers"]
+    sink = read_record(ROOT / "design" / "ota.json")["devices"]["main"]["sink"]
+    assert bias["side_fingers"] == sink.fingers
+    assert (bias["finger_w"], bias["finger_l"]) == pytest.approx((sink.finger_w, sink.l))
 
 
 @pytest.mark.parametrize("case, message", [

@@ -18,8 +18,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import ota_op  # noqa: E402
 
-RECORD = ROOT / "design" / "ota_start.json"
+RECORD = ROOT / "design" / "ota.json"
 DECK = ROOT / "benches" / "ota_ac.sp"
+BIAS = ROOT / ota.BIAS
 CASES = ROOT / "tests" / "cases" / "ota"
 PROVISIONAL = CASES / "provisional.json"
 
@@ -252,7 +253,8 @@ def test_device_table_follows_a_changed_record(tmp_path):
     text = ota.device_table(read_record(path)["devices"])
     assert text != TABLE.read_text()
     row = next(row for row in table_rows(text) if row[0] == "PMOS-cascode booster input")
-    assert row[2:] == ["9.6/0.5", "2", "19"]
+    length = json.loads(RECORD.read_text())["pbooster"]["input"]["l"]
+    assert row[2:] == [f"9.6/{length:g}", "2", "19"]
 
 
 def test_table_command_writes_the_table(tmp_path, capsys):
@@ -316,6 +318,19 @@ def test_bench_replicas_and_levels_follow_the_record():
         assert number(params[name]) == pytest.approx(value, rel=1e-4), name
 
 
+def test_committed_bias_block_is_the_generated_one():
+    text = BIAS.read_text()
+    assert ota.with_bias(text, ota.bias_values(read_record(RECORD))) == text, \
+        "benches/ota_bias.inc is stale: run make ota-table"
+
+
+def test_bias_block_follows_a_changed_record(tmp_path):
+    path = write_record(tmp_path, lambda r: r["main"]["source"].update(w=240.0, fingers=40, id=1.2e-3))
+    text = ota.with_bias(BIAS.read_text(), ota.bias_values(read_record(path)))
+    assert text != BIAS.read_text()
+    assert re.search(r"^\.param source_w=6 source_l=\S+ source_id=\{1200u/40\}$", text, re.M)
+
+
 def test_bench_replica_parameters_are_read_correctly():
     assert number("{400u/24}") == pytest.approx(16.6667e-6, rel=1e-5)
     assert number("5.8") == 5.8 and number("1.6p") == pytest.approx(1.6e-12)
@@ -354,7 +369,7 @@ print @m.xdut.xpb_input_out_p.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xnb_input_out
 """
 
 
-RECORDS = {"hand": RECORD, "provisional": PROVISIONAL}
+RECORDS = {"design": RECORD, "provisional": PROVISIONAL}
 
 
 @pytest.fixture(scope="module")
@@ -394,8 +409,8 @@ def test_booster_lies_between_the_closed_loop_band_and_the_non_dominant_pole(tt_
 @pytest.mark.parametrize("record, booster, cascode, sensing", [
     ("provisional", "pbooster_hz", "pcascode_p", "pb_input_out_p"),
     ("provisional", "nbooster_hz", "ncascode_p", "nb_input_out_p"),
-    ("hand", "pbooster_hz", "pcascode_p", "pb_input_out_p"),
-    ("hand", "nbooster_hz", "ncascode_p", "nb_input_out_p")])
+    ("design", "pbooster_hz", "pcascode_p", "pb_input_out_p"),
+    ("design", "nbooster_hz", "ncascode_p", "nb_input_out_p")])
 def test_booster_bandwidth_agrees_with_gm_over_c(tt_runs, record, booster, cascode, sensing):
     # the cascode follows its gate with gain gm/(gm + gmbs + gds), which bootstraps its gate-source part
     _, values, device = tt_runs[record]
@@ -416,7 +431,7 @@ def test_booster_gain_does_not_depend_on_what_drives_the_sensed_node(tmp_path, t
         return body.replace("alter @isinkprobe[acmag] = 1\n", "alter @isinkprobe[acmag] = 1\n"
                             "alter @ifoldprobe[acmag] = 1\nalter @vdrivep[acmag] = 0\nalter @vdriven[acmag] = 0\n")
     _, values = run_bench(tmp_path, edit=probe_fold)
-    assert values["pbooster_hz"] == pytest.approx(tt_runs["hand"][1]["pbooster_hz"], rel=0.01)
+    assert values["pbooster_hz"] == pytest.approx(tt_runs["design"][1]["pbooster_hz"], rel=0.01)
 
 
 SWING_WINDOWS = ["vod_mv", "vod_high_mv", "vod_low_mv"]
@@ -429,7 +444,7 @@ def printed(log, name):
 
 def test_gain_is_printed_at_vocm_and_at_both_ends_of_the_swing(tt_runs, tmp_path):
     # each value against a fresh deck that holds its swing from the start
-    log, values, _ = tt_runs["hand"]
+    log, values, _ = tt_runs["design"]
     gains = printed(log, "dc_gain_db")
     assert gains == [values[name] for name in SWING_GAINS]
     corner = ota_op.ngspice.pick(["tt"])[0]
@@ -536,7 +551,7 @@ def test_op_script_that_cannot_run_exits_2(monkeypatch, tmp_path, capsys):
 
 def test_op_script_agrees_with_ota_ac_at_tt(tt_runs, tmp_path):
     # same circuit and models as the bench, so the gain and the tail voltage agree closely
-    _, values, _ = tt_runs["hand"]
+    _, values, _ = tt_runs["design"]
     corner = ota_op.ngspice.pick(["tt"])[0]
     result = ota_op.run_corner(corner, 0.0, tmp_path)
     assert result["dc_gain_db"] == pytest.approx(values["dc_gain_vocm_db"], abs=0.05)
@@ -547,7 +562,7 @@ def test_op_script_agrees_with_ota_ac_at_tt(tt_runs, tmp_path):
 
 LEVELS_MISS = pytest.mark.xfail(strict=True, reason=(
     "benches/ota_bias.inc holds the fold and sink references at their tt levels at every corner, where the "
-    "hand record moves them with each corner's Vdsat, so the PMOS cascode at the high output (ss_cold) and the "
+    "sizing record moves them with each corner's Vdsat, so the PMOS cascode at the high output (ss_cold) and the "
     "sources (ff_hot) keep less than 50 mV; listed as open:miss:bench_levels_at_tt"))
 
 

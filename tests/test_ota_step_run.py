@@ -1,13 +1,15 @@
+import json
 from pathlib import Path
 
 import pytest
 
 from kadcell import ngspice, ota_step_run
 from kadcell.ngspice import SimulationError
+from kadcell.ota import read_record
 from kadcell.ota_step_run import RunError
 
 ROOT = Path(__file__).resolve().parents[1]
-RECORD = ROOT / "design" / "ota_start.json"
+RECORD = ROOT / "design" / "ota.json"
 FIGURES = {"full_settle_ns": [11.6], "small_undershoot_pct": [1e-05], "noise_total_uv": [124.8]}
 
 
@@ -37,12 +39,20 @@ def test_jobs_outside_one_to_three_are_refused(tmp_path, jobs):
 
 # the netlist without compensation
 
-def test_no_compensation_netlist_lacks_only_the_capacitors():
-    before = RECORD.read_bytes()
-    normal = ota_step_run.core_netlist(RECORD).splitlines()
-    variant = ota_step_run.core_netlist(RECORD, compensated=False).splitlines()
-    assert RECORD.read_bytes() == before
-    assert sum("cap_mim" in line for line in normal) == 4
+@pytest.mark.parametrize("compensation", [None, {"pbooster": {"w": 8.22, "l": 8.22}, "nbooster": {"w": 4.0, "l": 4.0}}])
+def test_no_compensation_netlist_lacks_only_the_capacitors(tmp_path, compensation):
+    # the record in use, and a copy with both capacitors in case it has none
+    record = RECORD
+    if compensation:
+        record = tmp_path / "record.json"
+        record.write_text(json.dumps(json.loads(RECORD.read_text()) | {"compensation": compensation}))
+    before = record.read_bytes()
+    normal = ota_step_run.core_netlist(record).splitlines()
+    variant = ota_step_run.core_netlist(record, compensated=False).splitlines()
+    assert record.read_bytes() == before
+    capacitors = sum(1 for capacitor in read_record(record)["compensation"].values() if capacitor)
+    assert sum("cap_mim" in line for line in normal) == 2 * capacitors
+    assert capacitors == 2 or not compensation
     assert not any("cap_mim" in line for line in variant)
     assert variant[0] == normal[0] + ", compensation removed"
     assert variant[1:] == [line for line in normal[1:] if "cap_mim" not in line]

@@ -1,13 +1,16 @@
+import json
 import math
 import sys
 from pathlib import Path
 
 import pytest
 
-from kadcell import devices, ngspice, ota_step_run, sizing
+from kadcell import devices, ngspice, optimise, ota_step_run, sizing
 from kadcell.ngspice import SimulationError
+from kadcell.ota import read_record
 
 ROOT = Path(__file__).resolve().parents[1]
+RECORD = ROOT / ota_step_run.RECORD
 sys.path.insert(0, str(ROOT / "design"))
 
 import hand_constants  # noqa: E402
@@ -33,17 +36,31 @@ def instance(name, drain, gate, source, body, model, part):
 
 @pytest.fixture(scope="module")
 def hand():
-    design, results, limits = sizing.run()
-    ops = sizing.operating_points(devices.load(), design, "tt")
+    """The hand equations on the record that ota_core and the benches are written from."""
+    table, limits = devices.load(), sizing.load_limits()
+    design = optimise.start_design(read_record(RECORD))
+    results = sizing.evaluate(table, limits, sizing.load_array(), design)
+    ops = sizing.operating_points(table, design, "tt")
     return design, results, limits, ops
 
 
 @pytest.fixture(scope="module")
-def schematic_drains(tmp_path_factory):
+def schematic_drains(hand, tmp_path_factory):
     """Drain capacitance per um on the fold node and the sink top as the kit gives the schematic's devices,
     which carry no drain areas, at their tt operating point."""
-    found = hand_constants.measure(tmp_path_factory.mktemp("drains"), sections=("drain",))
+    design, results, limits, _ = hand
+    at = hand_constants.hand_points((design, results, limits))
+    found = hand_constants.measure(tmp_path_factory.mktemp("drains"), sections=("drain",), at=at)
     return hand_constants.node_allowances(found, "bare")
+
+
+def test_hand_design_is_the_record_in_use(hand):
+    # make size adds what it searched, so only the entries that sizing writes are compared
+    design, results, _, _ = hand
+    written = sizing.record(design, results)
+    written.pop("source")
+    stored = json.loads(RECORD.read_text())
+    assert {key: stored.get(key) for key in written} == written
 
 
 def schematic_poles(design, ops, drains):
@@ -485,6 +502,20 @@ def test_constants_with_a_figure_missing_fail(monkeypatch, tmp_path):
         hand_constants.measure(tmp_path, ("drain",), library="models.lib")
 
 
+def test_constants_take_the_points_of_a_given_design(hand):
+    # sources of another length than the record's, so the points cannot be the hand sizing's by chance
+    design, _, limits, _ = hand
+    params = optimise.start_params(read_record(RECORD))
+    length = next(length for length in optimise.LENGTHS["source_l"] if length != params["source_l"])
+    other = optimise.design_from(params | {"source_l": length}, design)
+    results = sizing.evaluate(devices.load(), limits, sizing.load_array(), other)
+    points, vdd = hand_constants.hand_points((other, results, limits))
+    assert points["source"]["part"] == other.parts[("main", "source")]
+    assert points["source"]["part"].l == length
+    assert points["pair"]["drain"] == results["tt"]["levels"]["fold"]
+    assert vdd == limits.corners["tt"].vdd
+
+
 def test_constants_refuse_an_unknown_section(tmp_path):
     with pytest.raises(SimulationError, match="unknown section"):
         hand_constants.measure(tmp_path, ("nokit",))
@@ -500,7 +531,7 @@ def test_constants_script_that_cannot_run_exits_2(monkeypatch, tmp_path, capsys)
 
 @pytest.fixture(scope="module")
 def step_run(tmp_path_factory):
-    """ota_step at tt on the hand record, as signoff runs it."""
+    """ota_step at tt on the record in use, as signoff runs it."""
     corner = ngspice.pick(["tt"])[0]
     folder = tmp_path_factory.mktemp("ota_step_tt")
     figures = ota_step_run.run_corner("ota_step", ROOT / ota_step_run.RECORD, corner, folder)
@@ -598,7 +629,7 @@ AC_CORNERS = ("tt", "ss_cold", "ff_hot")
 
 @pytest.fixture(scope="module")
 def ac_corners(tmp_path_factory):
-    """ota_ac on the hand record at each corner, as signoff runs it."""
+    """ota_ac on the record in use at each corner, as signoff runs it."""
     found = {}
     for corner in ngspice.pick(list(AC_CORNERS)):
         folder = tmp_path_factory.mktemp(f"ota_ac_{corner['name']}")

@@ -2,7 +2,7 @@
 
 kadcell is a Python library of SKY130 layout primitives. Each primitive is a class that takes its sizes and writes two views from one description: a Magic Tcl script that draws the layout and a SPICE subcircuit that serves as the LVS schematic. The first block built from them will be the front-end stage of a 12-bit pipeline ADC, a 3-bit non-flip-around MDAC with an inter-stage gain of 3.9, calibrated in the digital domain from the histogram of a Gaussian-noise input.
 
-The primitives drawn so far are the guard ring, the interdigitated input pair, the cascoded current mirror, the common-centroid MiM capacitor array, the bootstrapped switch and the bottom-plate switch. Each is clean in DRC and LVS inside sign-off at the stage's size and at a small and a large size ([doc/primitives.rst](doc/primitives.rst)). The matching of the input pair and of the capacitor array is judged on the drawn GDS by `python3 -m kadcell.pair_centroid` and `python3 -m kadcell.array_centroid`, and the guard rings by the KLayout deck `rules/guard_ring.lydrc`. The OTA core exists as a schematic written from its hand sizing record ([doc/hand_sizing.rst](doc/hand_sizing.rst)). Its open-loop testbench `ota_ac` ([doc/ota.rst](doc/ota.rst)) and its closed-loop trial bench `ota_step`, which also runs `.noise` of the whole core ([doc/ota_step.rst](doc/ota_step.rst)), run on that schematic. The switched-capacitor CMFB exists as a schematic, with a testbench of its refresh ([doc/cmfb.rst](doc/cmfb.rst)). The OTA and CMFB layouts, the bias block and the stage itself are listed as open items in `signoff/pending`.
+The primitives drawn so far are the guard ring, the interdigitated input pair, the cascoded current mirror, the common-centroid MiM capacitor array, the bootstrapped switch and the bottom-plate switch. Each is clean in DRC and LVS inside sign-off at the stage's size and at a small and a large size ([doc/primitives.rst](doc/primitives.rst)). The matching of the input pair and of the capacitor array is judged on the drawn GDS by `python3 -m kadcell.pair_centroid` and `python3 -m kadcell.array_centroid`, and the guard rings by the KLayout deck `rules/guard_ring.lydrc`. The OTA core exists as a schematic written from the sizing record of `make size` ([doc/ota_sizing.rst](doc/ota_sizing.rst)), a search that starts from the hand sizing record ([doc/hand_sizing.rst](doc/hand_sizing.rst)). Its open-loop testbench `ota_ac` ([doc/ota.rst](doc/ota.rst)) and its closed-loop trial bench `ota_step`, which also runs `.noise` of the whole core ([doc/ota_step.rst](doc/ota_step.rst)), run on that schematic. The switched-capacitor CMFB exists as a schematic, with a testbench of its refresh ([doc/cmfb.rst](doc/cmfb.rst)). The OTA and CMFB layouts, the bias block and the stage itself are listed as open items in `signoff/pending`.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ On a fresh machine two commands, run from the project root, do all of the set-up
 | `make signoff` | installs the pinned packages, builds every layout and netlist from source, and runs `signoff run signoff/frontend.toml` |
 | `make test` | installs the pinned packages and runs the tests with pytest |
 
-`.ci/run` runs both and then prints the open items. Three more steps write committed design data and are not run in CI: `make tables` sweeps the kit's nfet_01v8 and pfet_01v8 into `design/device_table.csv` ([doc/device_tables.rst](doc/device_tables.rst)), `make hand` turns the specification and those tables into the OTA sizing record `design/ota_start.json`, and `make ota-table` writes the OTA's device table from that record. The Python packages are pinned in `pyproject.toml` and go into a virtual environment under `build/venv`. The Debian packages are pinned in `scripts/install-system`. The EDA tools and the process kit come with the machine image and are not installed by the project, so `scripts/install-system` fails when one of them is missing.
+`.ci/run` runs both and then prints the open items. Four more steps write committed design data and are not run in CI: `make tables` sweeps the kit's nfet_01v8 and pfet_01v8 into `design/device_table.csv` ([doc/device_tables.rst](doc/device_tables.rst)), `make hand` turns the specification and those tables into the hand sizing record `design/ota_start.json`, `make size` searches from that record and writes the sizing record `design/ota.json` from which ota_core is written, and `make ota-table` writes the OTA's device table and the testbenches' bias block from `design/ota.json`. The Python packages are pinned in `pyproject.toml` and go into a virtual environment under `build/venv`. The Debian packages are pinned in `scripts/install-system`. The EDA tools and the process kit come with the machine image and are not installed by the project, so `scripts/install-system` fails when one of them is missing.
 
 | Tool | Use |
 |---|---|
@@ -66,6 +66,6 @@ Each size that the project signs off is an entry of `CELLS` in `kadcell/catalog.
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest tests, with planted faults under `tests/faults/` |
 | `doc/` | reference pages: the primitives, the design review, the rules for parts not built yet, the OTA, the CMFB, the hand sizing, and the mirror and switch testbenches |
-| `design/` | design data with the scripts that write it: the group maps of the capacitor arrays and their measured capacitances, and the OTA sizing record |
+| `design/` | design data with the scripts that write it: the group maps of the capacitor arrays and their measured capacitances, and the OTA's hand and final sizing records |
 | `benches/` | ngspice decks run on extracted netlists, or on the schematic where a cell has no layout yet |
 | `build/` | generated Tcl, Magic cells, GDS and logs (not committed) |
