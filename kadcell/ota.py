@@ -39,7 +39,7 @@ BIAS = "benches/ota_bias.inc"
 # name=value on a .param line; a value in braces may hold spaces
 PARAM = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s{]\S*)")
 
-RECORD = "design/ota_start.json"
+RECORD = "design/ota.json"
 TABLE = "doc/ota_devices.inc"
 TABLE_ROWS = [
     ("main", "pair", "input pair, a side", "nfet_01v8"),
@@ -228,7 +228,7 @@ class OtaCore:
     """Schematic-only cell: it has no layout method, so the builder writes its netlist alone."""
 
     name: str
-    record: str = "design/ota_start.json"
+    record: str = RECORD
     compensated: bool = True
 
     def record_path(self):
