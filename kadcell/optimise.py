@@ -6,6 +6,7 @@ import json
 import logging
 import math
 import os
+import shutil
 import sys
 import tomllib
 import warnings
@@ -130,8 +131,9 @@ def design_from(params, start):
     design = replace(start, parts=parts)
     for group in ("pbooster", "nbooster"):
         capacitance = params[f"{group}_ff"] * 1e-15
-        design = sizing.with_booster(design, group, params[f"{group}_ua"] * 1e-6,
-                                     capacitance if capacitance >= SMALLEST_MIM else 0.0)
+        # the record and the netlist carry the next MiM side up, so the hand equations take that capacitance
+        drawn = sizing.mim_capacitance(sizing.mim_side(capacitance)) if capacitance >= SMALLEST_MIM else 0.0
+        design = sizing.with_booster(design, group, params[f"{group}_ua"] * 1e-6, drawn)
     return design
 
 
@@ -147,21 +149,32 @@ def run_folder(base, bench, corner):
     return Path(base) / bench / corner
 
 
-def prepare(record_path, base, corners):
-    """Decks, core netlist and cells of every run of a trial, each in its own folder."""
+def prepare(record_path, base, corners, reuse=False):
+    """Decks, core netlist and cells of every run of a trial, each in its own folder. With reuse, a folder
+    whose inputs are unchanged and whose run finished keeps its log, and execute reads it again."""
     core = runs.core_netlist(record_path)
     jobs = []
     for bench in BENCHES:
         for corner in corners:
             folder = run_folder(base, bench, corner["name"])
-            folder.mkdir(parents=True, exist_ok=True)
             text = runs.deck(bench, corner, record_path)
-            (folder / f"{runs.CORE}.spice").write_text(core)
-            (folder / "cells.spice").write_text("".join(runs.cell_netlists(text).values()))
-            (folder / "deck.sp").write_text(text)
-            (folder / ".spiceinit").write_text("set num_threads=1\n")
+            inputs = {f"{runs.CORE}.spice": core, "cells.spice": "".join(runs.cell_netlists(text).values()),
+                      "deck.sp": text, ".spiceinit": "set num_threads=1\n"}
+            if not (reuse and finished(folder, inputs)):
+                shutil.rmtree(folder, ignore_errors=True)
+                folder.mkdir(parents=True)
+                for name, content in inputs.items():
+                    (folder / name).write_text(content)
             jobs.append((bench, corner["name"], folder))
     return jobs
+
+
+def finished(folder, inputs):
+    try:
+        return (folder / "run.log").is_file() and all((folder / name).read_text() == content
+                                                        for name, content in inputs.items())
+    except OSError:
+        return False
 
 
 class RawFileNotice(logging.Filter):
@@ -216,7 +229,8 @@ def read_run(bench, folder, log):
 def execute(job):
     bench, corner, folder = job
     try:
-        return bench, corner, read_run(bench, folder, simulate(folder)), None
+        log = (folder / "run.log").read_text() if (folder / "run.log").is_file() else simulate(folder)
+        return bench, corner, read_run(bench, folder, log), None
     except TrialError as error:
         return bench, corner, None, str(error)
 
@@ -372,6 +386,7 @@ class Context:
     base: Path
     jobs: int
     runner: object = execute
+    reuse: bool = False
 
 
 def load_context(start_path, base, jobs, corners=CORNERS):
@@ -413,7 +428,7 @@ def build(context, outcome):
     path.write_text(json.dumps(outcome.record, indent=2) + "\n")
     try:
         read_record(path)
-        return prepare(path, folder, context.corners)
+        return prepare(path, folder, context.corners, context.reuse)
     except (RecordError, runs.RunError, ngspice.SimulationError) as error:
         outcome.reason = f"trial record: {error}"
         return []
@@ -703,6 +718,8 @@ def main(argv=None):
     parser.add_argument("--table", default=TRIALS, help="trial summary CSV")
     parser.add_argument("--front", default=FRONT, help="front table (reStructuredText)")
     parser.add_argument("--plot", default=PLOT)
+    parser.add_argument("--reuse", action="store_true",
+                        help="read again every run whose folder holds the same inputs and a finished log")
     args = parser.parse_args(argv)
     if args.trials < 1 or args.batch < 1 or args.jobs < 1:
         parser.error("--trials, --batch and --jobs must be positive")
@@ -711,6 +728,7 @@ def main(argv=None):
 
     try:
         context = load_context(absolute(args.start), absolute(args.folder), args.jobs)
+        context.reuse = args.reuse
         start = start_params(read_record(absolute(args.start)))
         outcomes = search(context, start, args.trials, args.batch, args.seed)
         chosen, variants = settle(context, outcomes)

@@ -517,3 +517,51 @@ def test_front_table_lists_a_chosen_trial_off_the_front():
     table = optimise.front_table(outcomes, outcomes[2], 11, 5).splitlines()
     assert "   * - 2 (chosen, off the front)" in table
     assert "   * - 1" in table and "   * - 0" in table
+
+
+# a search trial's record and its run folders
+
+def test_a_search_record_is_reproduced_by_the_hand_equations(context, tmp_path):
+    params = {**START_PARAMS, "pbooster_ff": 100.0, "nbooster_ff": 5.0, "sink_l": 1.5}
+    outcome = Outcome(3, "search", params)
+    optimise.build(replace(context, base=tmp_path), outcome)
+    path = tmp_path / "trial_0003" / "ota.json"
+    written = json.loads(path.read_text())
+    assert written["compensation"]["nbooster"] == 0
+    side = written["compensation"]["pbooster"]["w"]
+    assert sizing.mim_capacitance(side) >= 100e-15 > sizing.mim_capacitance(side - 0.01)
+    again = optimise.start_design(read_record(path))
+    results = sizing.evaluate(context.table, context.limits, context.array, again)
+    assert optimise.trial_record(again, results, written["source"]) == written
+
+
+def test_unchanged_runs_are_read_again_only_with_reuse(context, tmp_path):
+    outcome = Outcome(0, "start", dict(START_PARAMS))
+    work = replace(context, base=tmp_path, reuse=True)
+    jobs = optimise.build(work, outcome)
+    for _, _, folder in jobs:
+        (folder / "run.log").write_text("finished\n")
+    optimise.build(work, Outcome(0, "start", dict(START_PARAMS)))
+    assert all((folder / "run.log").is_file() for _, _, folder in jobs)
+
+    optimise.build(replace(work, reuse=False), Outcome(0, "start", dict(START_PARAMS)))
+    assert not any((folder / "run.log").exists() for _, _, folder in jobs)
+
+
+def test_a_changed_run_is_run_again_even_with_reuse(context, tmp_path):
+    work = replace(context, base=tmp_path, reuse=True)
+    jobs = optimise.build(work, Outcome(0, "search", dict(START_PARAMS)))
+    for _, _, folder in jobs:
+        (folder / "run.log").write_text("finished\n")
+    optimise.build(work, Outcome(0, "search", {**START_PARAMS, "pair_w": 130.0}))
+    assert not any((folder / "run.log").exists() for _, _, folder in jobs)
+    assert "w=5.45" in (jobs[0][2] / "ota_core.spice").read_text()
+
+
+def test_execute_reads_a_kept_log_without_running(tmp_path, monkeypatch):
+    folder = tmp_path / "ota_ac" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(AC_LOG.read_text())
+    monkeypatch.setattr(optimise, "simulate", lambda folder: pytest.fail("ran ngspice"))
+    bench, corner, found, reason = optimise.execute(("ota_ac", "tt", folder))
+    assert reason is None and found["dc_gain_vocm_db"]
