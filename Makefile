@@ -41,6 +41,12 @@ ota-table:
 	$(PYTHON_BASE) -m kadcell.ota --record design/ota.json --table doc/ota_devices.inc
 	$(PYTHON_BASE) -m kadcell.ota --record design/ota.json --bias benches/ota_bias.inc
 
+# the hand and optimised records side by side in doc/ota_compare.inc, twelve runs (about 4 minutes of CPU);
+# CI never runs it
+.PHONY: ota-compare
+ota-compare:
+	$(PYTHON_BASE) -m kadcell.ota_compare --jobs 2
+
 # ota_step and ota_ac on the record in use with and without the booster compensation capacitors, at three
 # corners (about 3 minutes of CPU); CI never runs it
 .PHONY: compensation
