@@ -778,7 +778,7 @@ def mim_side(capacitance):
     if capacitance <= 0:
         return 0.0
     side = math.sqrt(capacitance / MIM_AREA_CAP) - MIM_GROWTH
-    return max(MIM_MIN_SIDE, math.ceil(side / MIM_STEP - 1e-6) * MIM_STEP)
+    return max(MIM_MIN_SIDE, round(math.ceil(side / MIM_STEP - 1e-6) * MIM_STEP, 6))
 
 
 def mim_capacitance(side):
