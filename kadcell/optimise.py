@@ -151,7 +151,8 @@ def run_folder(base, bench, corner):
 
 def prepare(record_path, base, corners, reuse=False):
     """Decks, core netlist and cells of every run of a trial, each in its own folder. With reuse, a folder
-    whose inputs are unchanged and whose run finished keeps its log, and execute reads it again."""
+    whose inputs differ at most in comments and whose run finished keeps its log, and execute reads it
+    again."""
     core = runs.core_netlist(record_path)
     jobs = []
     for bench in BENCHES:
@@ -169,9 +170,14 @@ def prepare(record_path, base, corners, reuse=False):
     return jobs
 
 
+def significant(text):
+    """The lines of a deck or netlist that ngspice reads, without comments."""
+    return [line.rstrip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+
+
 def finished(folder, inputs):
     try:
-        return (folder / "run.log").is_file() and all((folder / name).read_text() == content
+        return (folder / "run.log").is_file() and all(significant((folder / name).read_text()) == significant(content)
                                                         for name, content in inputs.items())
     except OSError:
         return False

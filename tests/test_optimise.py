@@ -565,3 +565,14 @@ def test_execute_reads_a_kept_log_without_running(tmp_path, monkeypatch):
     monkeypatch.setattr(optimise, "simulate", lambda folder: pytest.fail("ran ngspice"))
     bench, corner, found, reason = optimise.execute(("ota_ac", "tt", folder))
     assert reason is None and found["dc_gain_vocm_db"]
+
+
+def test_a_run_that_differs_only_in_comments_is_read_again(context, tmp_path):
+    work = replace(context, base=tmp_path, reuse=True)
+    jobs = optimise.build(work, Outcome(0, "start", dict(START_PARAMS)))
+    for _, _, folder in jobs:
+        (folder / "run.log").write_text("finished\n")
+        deck = folder / "deck.sp"
+        deck.write_text(deck.read_text().replace("\n.control", "\n* an older comment\n.control", 1))
+    optimise.build(work, Outcome(0, "start", dict(START_PARAMS)))
+    assert all((folder / "run.log").is_file() for _, _, folder in jobs)
