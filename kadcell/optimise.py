@@ -677,8 +677,12 @@ def plot(path, outcomes, chosen, settle_limit, noise_limit):
     figure.colorbar(shown, label="largest core current (mA)")
     axes.set_xlabel("worst full-step settling over three corners (ns)")
     axes.set_ylabel("worst OTA noise with kT/C (uV rms)")
-    axes.set_ylim(top=min(axes.get_ylim()[1], 1.3 * noise_limit))
-    axes.legend(fontsize=7, loc="upper right")
+    right, top = 1.3 * settle_limit, 1.3 * noise_limit
+    axes.set_xlim(right=min(axes.get_xlim()[1], right))
+    axes.set_ylim(top=min(axes.get_ylim()[1], top))
+    outside = sum(1 for o in outcomes if o.complete and (o.score.value("settle") > right or o.score.value("noise") > top))
+    axes.legend(fontsize=7, loc="upper right", title=f"{outside} trials beyond the axes" if outside else None,
+                title_fontsize=7)
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)
@@ -696,7 +700,8 @@ def simulated(outcome):
 
 def final_record(chosen, seed, total):
     found = dict(chosen.record)
-    found["source"] = f"{COMMAND}, seed {seed}, trial {chosen.number} of {total}"
+    kind = "" if chosen.kind in ("search", "start") else f" ({chosen.kind})"
+    found["source"] = f"{COMMAND}, seed {seed}, {total} trials, chosen trial {chosen.number}{kind}"
     found["optimiser"] = {
         "seed": seed,
         "trials": total,
