@@ -2,14 +2,14 @@
 * make ota-table writes the replica sizes, currents and levels from design/ota.json. boost_drop and
 * casc_shift are not written, because they follow from the booster source and cascode densities and
 * lengths, which make size keeps from the hand record
-.param vcmi=1 vocm=0.75 fold_drop=0.319 sink_top=0.186 boost_drop=0.256 casc_shift=0.225
+.param vcmi=1 vocm=0.75 fold_drop=0.34 sink_top=0.196 boost_drop=0.256 casc_shift=0.225
 
 * bias: each gate is servoed, within the rails, until a replica finger carries its share at the drain
 * voltage it has in the core; the finger sizes and currents are those of the sizing record
-.param pair_w=5.75 pair_l=0.5 pair_id={400u/20}
-.param tail_w=5.9 tail_l=1 tail_id={800u/48}
-.param source_w=6 source_l=1 source_id={880u/60}
-.param boost_w=5.95 boost_l=2 boost_id={75.565u/19}
+.param pair_w=5.75 pair_l=0.5 pair_id={360.044u/28}
+.param tail_w=5.8 tail_l=1 tail_id={720.088u/44}
+.param source_w=5.95 source_l=1 source_id={800u/46}
+.param boost_w=5.85 boost_l=2 boost_id={31.038u/8}
 
 Vfoldlevel foldlevel 0 {vdd-fold_drop}
 Vcmi vcmi_node 0 {vcmi}

@@ -10,81 +10,76 @@
      - Current at tt (uA)
    * - input pair, a side
      - nfet_01v8
-     - 115/0.5
-     - 20
-     - 400
+     - 161/0.5
+     - 28
+     - 360
    * - tail
      - nfet_01v8
-     - 283.2/1
-     - 48
-     - 800
+     - 255.2/1
+     - 44
+     - 720
    * - PMOS source, a side
      - pfet_01v8
-     - 360/1
-     - 60
-     - 880
+     - 273.7/1
+     - 46
+     - 800
    * - PMOS cascode, a side
      - pfet_01v8
-     - 96/0.15
-     - 16
-     - 480
+     - 134.4/0.15
+     - 24
+     - 440
    * - NMOS cascode, a side
      - nfet_01v8
-     - 240/0.5
-     - 40
-     - 480
+     - 365.8/0.5
+     - 62
+     - 440
    * - NMOS sink, a side
      - nfet_01v8
-     - 313.2/1
-     - 54
-     - 480
+     - 234/1
+     - 40
+     - 440
    * - PMOS-cascode booster input
      - nfet_01v8
-     - 78/0.5
-     - 13
-     - 37.8
+     - 32.1/0.5
+     - 6
+     - 15.5
    * - PMOS-cascode booster tail
      - nfet_01v8
-     - 26.75/1
-     - 5
-     - 75.6
+     - 11/1
+     - 2
+     - 31
    * - PMOS-cascode booster source
      - pfet_01v8
-     - 113.05/2
-     - 19
-     - 75.6
+     - 46.8/2
+     - 8
+     - 31
    * - PMOS-cascode booster cascode
      - pfet_01v8
-     - 20.8/0.5
-     - 4
-     - 37.8
+     - 8.6/0.5
+     - 2
+     - 15.5
    * - PMOS-cascode booster mirror
      - nfet_01v8
-     - 20.8/1
-     - 4
-     - 37.8
+     - 8.6/1
+     - 2
+     - 15.5
    * - NMOS-cascode booster input
      - pfet_01v8
-     - 100.3/0.35
-     - 17
-     - 29.6
+     - 154.7/0.35
+     - 26
+     - 45.6
    * - NMOS-cascode booster tail
      - pfet_01v8
-     - 24.25/1
-     - 5
-     - 59.3
+     - 31.2/1
+     - 6
+     - 91.2
    * - NMOS-cascode booster mirror
      - nfet_01v8
-     - 15/1
-     - 3
-     - 29.6
-   * - PMOS-cascode booster output to vss, a side, 465 fF
+     - 23.2/1
+     - 4
+     - 45.6
+   * - PMOS-cascode booster output to vss, a side, 232 fF
      - cap_mim_m3_1
-     - 15.1/15.1
-     - 1
-     - none
-   * - NMOS-cascode booster output to vss, a side, 59 fF
-     - cap_mim_m3_1
-     - 5.29/5.29
+     - 10.63/10.63
      - 1
      - none
