@@ -161,3 +161,82 @@ residue and the 73 mV step) settle faster with it at all three corners.
 Otherwise the variant without it takes the trial's place if it meets every
 constraint with the 1 ns to spare, and the next trial by the rule is tried if
 it does not. Every variant run is a row of the trial summary.
+
+Result
+------
+
+``make size`` ran 150 trials with seed 11 in about 57 minutes with six runs
+at once (an ota_step run takes 35 to 42 s of CPU, an ota_ac run 1 to 5 s).
+Two trials failed in the hand equations, because a 2 um PMOS source at the
+density asked for lies outside the device table at ff_hot. Of the other 148,
+77 met every constraint, all of them with the settling spare. The misses of
+the rest were, by count of trials, headroom (47), a booster window (31),
+noise (18), DC gain at the swing (14), core current (14), settling (2) and
+small-step undershoot (2). A trial can miss more than one.
+
+The hand record (trial 0) meets every constraint but noise, with 136.1 uV
+at ff_hot. The lowest worst noise of the search, 126.7 uV, came from trial
+115, and two more trials reached the same figure within 0.05 uV with less
+current (trials 135 and 143, 1.911 and 1.909 mA), so the rule's pick among
+them rests on the third decimal. Trial 115 carries both capacitors. Without
+the PMOS-cascode booster's capacitor (trial 150) the full residue takes
+20.7 ns at tt and the 73 mV step undershoots by 2.1 %, so that capacitor
+stays. Without the NMOS-cascode booster's 38 fF (trial 151) the full step
+settles 0.9 ps faster at tt and 4.9 ps faster at ff_hot but 1.5 ps slower at
+ss_cold, so by the rule the capacitor goes, and trial 151 meets every
+constraint with 126.9 uV. It is the committed record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device, a side
+     - Hand record
+     - Optimised record
+   * - input pair
+     - 115/0.5 um, 20 fingers, 400 uA
+     - 161/0.5 um, 28 fingers, 360 uA
+   * - tail
+     - 283.2/1 um, 800 uA
+     - 255.2/1 um, 720 uA
+   * - PMOS source
+     - 360/1 um, 880 uA
+     - 273.7/1 um, 800 uA (1.111 times the tail)
+   * - PMOS cascode
+     - 96/0.15 um, 480 uA
+     - 134.4/0.15 um, 440 uA
+   * - NMOS cascode
+     - 240/0.5 um, 480 uA
+     - 365.8/0.5 um, 440 uA
+   * - NMOS sink
+     - 313.2/1 um, 480 uA
+     - 234/1 um, 440 uA
+   * - PMOS-cascode booster
+     - 37.8 uA an input, 465 fF
+     - 15.5 uA an input, 232 fF
+   * - NMOS-cascode booster
+     - 29.6 uA an input, 59 fF
+     - 45.6 uA an input, no capacitor
+   * - core current at tt (hand)
+     - 2.181 mA
+     - 1.907 mA
+
+The search moved current out of the PMOS sources and the PMOS-cascode
+booster and into a wider input pair and the NMOS-cascode booster. The wider
+pair runs at a higher gm/Id on less current, and the narrower sink runs at a
+higher density, which lowers its gm and so its noise, while the wider NMOS
+cascode gives back the output-low headroom. The least headroom spare of the
+record is 1.2 mV over the 50 mV rule, on the NMOS-cascode booster's tail at
+ss_cold, by the hand equations.
+
+The front of the search in settling, noise and current is below. Every
+trial on it meets every constraint. The chosen record, trial 151, is off the
+front, because trial 115 has 0.2 uV less noise at the same current.
+
+.. include:: ota_front.inc
+
+``make size`` also writes the plot ``doc/ota_front.png`` of every complete
+trial, with the front circled and the chosen trial starred, and
+``design/ota_trials.csv``, one row a trial with its parameters, its worst
+figures with their corners, whether it met the rule and what it missed.
+
+.. image:: ota_front.png
