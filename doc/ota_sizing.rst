@@ -181,7 +181,7 @@ current (trials 135 and 143, 1.911 and 1.909 mA), so the rule's pick among
 them rests on the third decimal. Trial 115 carries both capacitors. Without
 the PMOS-cascode booster's capacitor (trial 150) the full residue takes
 20.7 ns at tt and the 73 mV step undershoots by 2.1 %, so that capacitor
-stays. Without the NMOS-cascode booster's 38 fF (trial 151) the full step
+stays. Without the NMOS-cascode booster's 40 fF (trial 151) the full step
 settles 0.9 ps faster at tt and 4.9 ps faster at ff_hot but 1.5 ps slower at
 ss_cold, so by the rule the capacitor goes, and trial 151 meets every
 constraint with 126.9 uV. It is the committed record.
