@@ -423,14 +423,16 @@ def params(text):
     return found
 
 
-def test_the_start_leaves_the_bias_block_as_it_is():
+def test_the_start_sets_its_own_bias_values_and_nothing_else():
     text = BIAS.read_text()
     values = bias_values(read_record(START))
-    brought = with_bias(text, values)
-    assert params(brought) == params(text)
-    assert set(values) < set(params(text))
-    others = lambda block: [line for line in block.splitlines() if not line.startswith(".param")]
-    assert others(brought) == others(text)
+    brought = params(with_bias(text, values))
+    assert set(values) < set(brought)
+    assert {name: brought[name] for name in values} == params(
+        ".param " + " ".join(f"{name}={value}" for name, value in values.items()))
+    assert {name: value for name, value in brought.items() if name not in values} == {
+        name: value for name, value in params(text).items() if name not in values}
+    assert brought["pair_w"] == 5.75 and brought["fold_drop"] == pytest.approx(0.319)
 
 
 def test_a_bias_name_missing_or_set_twice_is_refused():

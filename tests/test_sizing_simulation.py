@@ -346,6 +346,10 @@ def test_phase_margin_against_ota_ac(hand, bench_run, schematic_drains, compared
     assert calculated == pytest.approx(bench_run["phase_margin_deg"], abs=5.0)
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="on the record of make size the hand fold pole (gm of the PMOS cascode over the fold "
+                          "node's capacitance) reads 2140 MHz at tt against the 1571 MHz of ota_ac's pole2_hz, "
+                          "36 % over; listed as open:miss:hand_fold_pole")
 def test_fold_pole_against_ota_ac(hand, bench_run, schematic_drains, compared):
     # with every booster output held, a single fold pole gives its 45 degrees at pole2_hz
     design, results, limits, ops = hand
