@@ -29,58 +29,58 @@
      - 126.9
    * - full-step settling, 0.1 % (ns)
      - tt
-     - 
+     -
      - 11.66
-     - 
+     -
      - 11.55
    * - full-step settling, 0.1 % (ns)
      - ss_cold
-     - 
+     -
      - 10.48
-     - 
+     -
      - 10.24
    * - full-step settling, 0.1 % (ns)
      - ff_hot
-     - 
+     -
      - 12.61
-     - 
+     -
      - 12.69
    * - small-step settling, 0.1 % (ns)
      - tt
-     - 
+     -
      - 11.31
-     - 
+     -
      - 11.1
    * - small-step settling, 0.1 % (ns)
      - ss_cold
-     - 
+     -
      - 10.09
-     - 
+     -
      - 9.751
    * - small-step settling, 0.1 % (ns)
      - ff_hot
-     - 
+     -
      - 12.26
-     - 
+     -
      - 12.25
    * - closed-loop time constant (ns)
      - tt
      - 1.726
-     - 
+     -
      - 1.832
-     - 
+     -
    * - closed-loop time constant (ns)
      - ss_cold
      - 1.6
-     - 
+     -
      - 1.69
-     - 
+     -
    * - closed-loop time constant (ns)
      - ff_hot
      - 1.796
-     - 
+     -
      - 1.93
-     - 
+     -
    * - DC gain at vocm (dB)
      - tt
      - 87.9
@@ -101,21 +101,21 @@
      - 86.37
    * - DC gain at +-0.365 V a side (dB)
      - tt
-     - 
+     -
      - 86.72
-     - 
+     -
      - 89.32
    * - DC gain at +-0.365 V a side (dB)
      - ss_cold
-     - 
+     -
      - 78.65
-     - 
+     -
      - 83.93
    * - DC gain at +-0.365 V a side (dB)
      - ff_hot
-     - 
+     -
      - 82.11
-     - 
+     -
      - 84.46
    * - PMOS-cascode booster unity gain (MHz)
      - tt
@@ -155,19 +155,19 @@
      - 254.9
    * - core current (mA)
      - tt
-     - 
+     -
      - 2.186
-     - 
+     -
      - 1.913
    * - core current (mA)
      - ss_cold
-     - 
+     -
      - 2.175
-     - 
+     -
      - 1.899
    * - core current (mA)
      - ff_hot
-     - 
+     -
      - 2.192
-     - 
+     -
      - 1.919

@@ -87,7 +87,7 @@ def table(records, found, corners=CORNERS):
             for name, record in records.items():
                 hand = f"{hand_figure(record, corner, hand_keys, unit):.4g}" if hand_keys else ""
                 simulated = f"{simulated_figure(found[name], corner, spec, unit):.4g}" if spec else ""
-                lines += [f"     - {hand}", f"     - {simulated}"]
+                lines += [f"     - {hand}".rstrip(), f"     - {simulated}".rstrip()]
     return "\n".join(lines) + "\n"
 
 
