@@ -6,6 +6,7 @@ import json
 import logging
 import math
 import os
+import shutil
 import sys
 import tomllib
 import warnings
@@ -63,6 +64,8 @@ SPACE = {
 }
 LENGTHS = {"source_l": (1.0, 1.5, 2.0), "sink_l": (1.0, 1.5, 2.0)}
 SMALLEST_MIM = sizing.mim_capacitance(sizing.MIM_MIN_SIDE)
+# rounding forgiven, as sizing forgives it (Margin.missed, design_misses)
+SLACKS = {"margin": sizing.SLACK * 1000, "ratio": sizing.SLACK}
 
 
 class TrialError(RuntimeError):
@@ -128,8 +131,9 @@ def design_from(params, start):
     design = replace(start, parts=parts)
     for group in ("pbooster", "nbooster"):
         capacitance = params[f"{group}_ff"] * 1e-15
-        design = sizing.with_booster(design, group, params[f"{group}_ua"] * 1e-6,
-                                     capacitance if capacitance >= SMALLEST_MIM else 0.0)
+        # the record and the netlist carry the next MiM side up, so the hand equations take that capacitance
+        drawn = sizing.mim_capacitance(sizing.mim_side(capacitance)) if capacitance >= SMALLEST_MIM else 0.0
+        design = sizing.with_booster(design, group, params[f"{group}_ua"] * 1e-6, drawn)
     return design
 
 
@@ -145,21 +149,38 @@ def run_folder(base, bench, corner):
     return Path(base) / bench / corner
 
 
-def prepare(record_path, base, corners):
-    """Decks, core netlist and cells of every run of a trial, each in its own folder."""
+def prepare(record_path, base, corners, reuse=False):
+    """Decks, core netlist and cells of every run of a trial, each in its own folder. With reuse, a folder
+    whose inputs differ at most in comments and whose run finished keeps its log, and execute reads it
+    again."""
     core = runs.core_netlist(record_path)
     jobs = []
     for bench in BENCHES:
         for corner in corners:
             folder = run_folder(base, bench, corner["name"])
-            folder.mkdir(parents=True, exist_ok=True)
             text = runs.deck(bench, corner, record_path)
-            (folder / f"{runs.CORE}.spice").write_text(core)
-            (folder / "cells.spice").write_text("".join(runs.cell_netlists(text).values()))
-            (folder / "deck.sp").write_text(text)
-            (folder / ".spiceinit").write_text("set num_threads=1\n")
+            inputs = {f"{runs.CORE}.spice": core, "cells.spice": "".join(runs.cell_netlists(text).values()),
+                      "deck.sp": text, ".spiceinit": "set num_threads=1\n"}
+            if not (reuse and finished(folder, inputs)):
+                shutil.rmtree(folder, ignore_errors=True)
+                folder.mkdir(parents=True)
+                for name, content in inputs.items():
+                    (folder / name).write_text(content)
             jobs.append((bench, corner["name"], folder))
     return jobs
+
+
+def significant(text):
+    """The lines of a deck or netlist that ngspice reads, without comments."""
+    return [line.rstrip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+
+
+def finished(folder, inputs):
+    try:
+        return (folder / "run.log").is_file() and all(significant((folder / name).read_text()) == significant(content)
+                                                        for name, content in inputs.items())
+    except OSError:
+        return False
 
 
 class RawFileNotice(logging.Filter):
@@ -214,7 +235,8 @@ def read_run(bench, folder, log):
 def execute(job):
     bench, corner, folder = job
     try:
-        return bench, corner, read_run(bench, folder, simulate(folder)), None
+        log = (folder / "run.log").read_text() if (folder / "run.log").is_file() else simulate(folder)
+        return bench, corner, read_run(bench, folder, log), None
     except TrialError as error:
         return bench, corner, None, str(error)
 
@@ -301,6 +323,8 @@ def score(found, hand, limits, corners=CORNERS):
         corner, value = result.figures[name]
         # a limit is met at the limit itself, but a window ratio must exceed 1
         excess = (limit - value) if least else (value - limit)
+        if 0 < excess <= SLACKS.get(name, 0.0):
+            excess = 0.0
         if name == "window" and excess == 0:
             excess = 1e-12
         result.constraints[name] = excess / scale
@@ -343,6 +367,7 @@ class Outcome:
     score: Score = None
     reason: str = ""
     hand: dict = None
+    design: object = None
 
     @property
     def complete(self):
@@ -367,6 +392,7 @@ class Context:
     base: Path
     jobs: int
     runner: object = execute
+    reuse: bool = False
 
 
 def load_context(start_path, base, jobs, corners=CORNERS):
@@ -391,7 +417,11 @@ def build(context, outcome):
     folder = context.base / f"trial_{outcome.number:04d}"
     try:
         # the start is the hand record itself, not its parameters sized again
-        design = context.start if outcome.kind == "start" else design_from(outcome.params, context.start)
+        if outcome.design is not None:
+            design = outcome.design
+        else:
+            design = context.start if outcome.kind == "start" else design_from(outcome.params, context.start)
+        outcome.design = design
         results = sizing.evaluate(context.table, context.limits, context.array, design)
     except sizing.SizingError as error:
         outcome.reason = f"hand equations: {error}"
@@ -404,7 +434,7 @@ def build(context, outcome):
     path.write_text(json.dumps(outcome.record, indent=2) + "\n")
     try:
         read_record(path)
-        return prepare(path, folder, context.corners)
+        return prepare(path, folder, context.corners, context.reuse)
     except (RecordError, runs.RunError, ngspice.SimulationError) as error:
         outcome.reason = f"trial record: {error}"
         return []
@@ -533,7 +563,8 @@ def settle(context, outcomes, report=print):
             if current.params[f"{group}_ff"] * 1e-15 < SMALLEST_MIM:
                 continue
             variant = Outcome(number, f"trial {current.number} without the {group} capacitor",
-                              {**current.params, f"{group}_ff": 0.0})
+                              {**current.params, f"{group}_ff": 0.0},
+                              design=replace(current.design, compensation={**current.design.compensation, group: 0.0}))
             number += 1
             run_all(context, [variant])
             variants.append(variant)
@@ -612,9 +643,13 @@ def front_table(outcomes, chosen, seed, total):
     lines = [f".. written by {COMMAND}, seed {seed}, {total} trials", "", ".. list-table::", "   :header-rows: 1",
              "", "   * - Trial", "     - Worst full-step settling (ns)", "     - Worst OTA noise with kT/C (uV)",
              "     - Largest core current (mA)"]
+    if chosen is not None and chosen.number not in {point["trial"] for point in points}:
+        points.append({"trial": chosen.number, "settle_ns": chosen.score.value("settle"),
+                       "noise_uv": chosen.score.value("noise"), "core_ma": chosen.score.value("core"),
+                       "note": " (chosen, off the front)"})
     for point in points:
         mark = " (chosen)" if chosen is not None and point["trial"] == chosen.number else ""
-        lines += [f"   * - {point['trial']}{mark}", f"     - {point['settle_ns']:.2f}",
+        lines += [f"   * - {point['trial']}{point.get('note', mark)}", f"     - {point['settle_ns']:.2f}",
                   f"     - {point['noise_uv']:.1f}", f"     - {point['core_ma']:.3f}"]
     return "\n".join(lines) + "\n"
 
@@ -642,8 +677,12 @@ def plot(path, outcomes, chosen, settle_limit, noise_limit):
     figure.colorbar(shown, label="largest core current (mA)")
     axes.set_xlabel("worst full-step settling over three corners (ns)")
     axes.set_ylabel("worst OTA noise with kT/C (uV rms)")
-    axes.set_ylim(top=min(axes.get_ylim()[1], 1.3 * noise_limit))
-    axes.legend(fontsize=7, loc="upper right")
+    right, top = 1.3 * settle_limit, 1.3 * noise_limit
+    axes.set_xlim(right=min(axes.get_xlim()[1], right))
+    axes.set_ylim(top=min(axes.get_ylim()[1], top))
+    outside = sum(1 for o in outcomes if o.complete and (o.score.value("settle") > right or o.score.value("noise") > top))
+    axes.legend(fontsize=7, loc="upper right", title=f"{outside} trials beyond the axes" if outside else None,
+                title_fontsize=7)
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)
@@ -661,7 +700,8 @@ def simulated(outcome):
 
 def final_record(chosen, seed, total):
     found = dict(chosen.record)
-    found["source"] = f"{COMMAND}, seed {seed}, trial {chosen.number} of {total}"
+    kind = "" if chosen.kind in ("search", "start") else f" ({chosen.kind})"
+    found["source"] = f"{COMMAND}, seed {seed}, {total} trials, chosen trial {chosen.number}{kind}"
     found["optimiser"] = {
         "seed": seed,
         "trials": total,
@@ -689,6 +729,8 @@ def main(argv=None):
     parser.add_argument("--table", default=TRIALS, help="trial summary CSV")
     parser.add_argument("--front", default=FRONT, help="front table (reStructuredText)")
     parser.add_argument("--plot", default=PLOT)
+    parser.add_argument("--reuse", action="store_true",
+                        help="read again every run whose folder holds the same inputs and a finished log")
     args = parser.parse_args(argv)
     if args.trials < 1 or args.batch < 1 or args.jobs < 1:
         parser.error("--trials, --batch and --jobs must be positive")
@@ -697,6 +739,7 @@ def main(argv=None):
 
     try:
         context = load_context(absolute(args.start), absolute(args.folder), args.jobs)
+        context.reuse = args.reuse
         start = start_params(read_record(absolute(args.start)))
         outcomes = search(context, start, args.trials, args.batch, args.seed)
         chosen, variants = settle(context, outcomes)
