@@ -240,3 +240,98 @@ trial, with the front circled and the chosen trial starred, and
 figures with their corners, whether it met the rule and what it missed.
 
 .. image:: ota_front.png
+
+The two records side by side
+----------------------------
+
+The table below sets the hand record and the optimised record side by side
+at the three corners, each with the figures of its own hand equations (the
+``figures`` section of the record) and with ota_step and ota_ac run on it.
+It is written by ``make ota-compare`` (``python3 -m kadcell.ota_compare``),
+which runs the two benches at the three corners on both records with the
+bias block of each record, twelve runs in all. A blank cell is a figure that
+the hand equations do not give. The hand equations give the closed-loop time
+constant and not a settling time, because settling is judged on the
+closed-loop transient alone.
+
+.. include:: ota_compare.inc
+
+Over 40 mismatch samples
+------------------------
+
+The search ran at the three corners without mismatch. The optimised record
+was then run by signoff on 40 mismatch samples at tt and at ss_cold, which
+covers the rows with samples (dc_gain_mc, dc_gain_swing_mc_ss and the _mc
+rows of ota_step) and the same figures at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 40 samples at tt
+     - 40 samples at ss_cold
+     - Limit
+   * - full-step settling (ns)
+     - 11.07 to 11.89
+     - 9.77 to 10.56
+     - at most 16.5
+   * - final residue error (%)
+     - at most 0.0032
+     - at most 0.0076
+     - at most 1
+   * - small-step undershoot (%)
+     - at most 2.4e-5
+     - at most 2.8e-5
+     - at most 1
+   * - OTA noise with kT/C (uV)
+     - 112.4 to 115.7
+     - 97.6 to 100.7
+     - at most 135
+   * - DC gain, the least of vocm and +-0.365 V a side (dB)
+     - 87.96 to 92.48
+     - 81.57 to 90.79
+     - at least 70 (75 in the search)
+   * - output offset at the operating point (mV)
+     - -2.38 to 1.79
+     - -2.32 to 1.75
+     - within +-50
+
+The ota_step figures are from ``signoff sim signoff/frontend.toml ota_step
+--schematic -j 3`` (tt) and ``signoff sim signoff/frontend.toml ota_step
+--schematic --corner ss_cold --samples 40 -j 3`` (ss_cold), the ota_ac
+figures from ``signoff sim signoff/frontend.toml ota_ac --schematic -j 5``,
+whose rows ask for 40 samples at tt and 40 at ss_cold. Over the three corners
+and the 80 samples of that run, the least booster window ratio is 1.29, the
+PMOS-cascode booster's unity-gain frequency over the loop crossover. In each
+of the four sets, sample 40 gives the worst settling, noise and gain.
+
+Limits of the search
+--------------------
+
+The headroom constraint rests on the hand equations, which place the fold
+and sink levels with each corner's Vdsat. The bench bias block holds them at
+their tt levels at every corner, so at the swing the bench keeps less than
+50 mV on some devices at ss_cold and ff_hot (open:miss:bench_levels_at_tt in
+``signoff/pending``). The architecture's flow asks that the chosen candidate
+is confirmed on the stage's transient bench before it is written. That bench
+(mdac_tran) is not built yet, so the record was written without it, and
+mdac_tran is to be run on it when the stage is assembled. The booster
+sources and cascodes keep the hand record's densities and lengths, so the
+two bias levels that follow from them (boost_drop and casc_shift of the
+bias block) are not searched.
+
+Running the search
+------------------
+
+``make size`` runs the search with its defaults (seed 11, 150 trials, six
+runs at once) and writes ``design/ota.json``, ``design/ota_trials.csv``,
+``doc/ota_front.inc`` and ``doc/ota_front.png``. With ``--reuse`` it reads
+again every run whose folder under ``build/runs/size`` holds the same decks
+and netlists, comments aside, and a finished log, so a second search with the
+same seed and the same benches takes about a minute and writes the same
+files. ``make ota-table`` must follow a new record, so that the device table
+and the bench bias block follow it, and ``make ota-compare`` then rewrites
+the side-by-side table. ``tests/test_optimise.py`` holds the short tests of
+the search: the same seed gives the same trials, a missing or garbled figure
+or a failed run fails its trial, each constraint just past its limit, and the
+worst-of picks in both orders. CI never runs the search itself.
