@@ -302,8 +302,9 @@ The ota_step figures are from ``signoff sim signoff/frontend.toml ota_step
 figures from ``signoff sim signoff/frontend.toml ota_ac --schematic -j 5``,
 whose rows ask for 40 samples at tt and 40 at ss_cold. Over the three corners
 and the 80 samples of that run, the least booster window ratio is 1.29, the
-PMOS-cascode booster's unity-gain frequency over the loop crossover. In each
-of the four sets, sample 40 gives the worst settling, noise and gain.
+PMOS-cascode booster's unity-gain frequency over the loop crossover. Sample
+40 is the worst sample of every row at both corners, except for the
+small-step undershoot.
 
 Limits of the search
 --------------------
