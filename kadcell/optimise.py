@@ -247,9 +247,7 @@ def worst(values, lowest=False):
     """(key, value) of the largest value, or of the smallest with lowest."""
     if not values:
         raise TrialError("no value to pick the worst from")
-    pick = min if lowest else max
-    key = pick(values, key=lambda name: values[name])
-    return key, values[key]
+    return sizing.worst(values, lowest)
 
 
 def one(figures, name, where):
