@@ -55,7 +55,7 @@ compensation:
 		$(PYTHON_BASE) -m kadcell.ota_step_run --bench $$bench --corners tt,ss_cold,ff_hot --jobs 2 $$flag || exit $$?; \
 	done; done
 
-# the Optuna search of ota_core, 150 trials of six runs each (about 4.5 CPU-hours, 6 runs at once); CI never runs it
+# the Optuna search of ota_core, 150 trials of six runs each (about 4.3 hours in ngspice, 6 runs at once); CI never runs it
 .PHONY: size
 size: $(STAMP)
 	$(PYTHON) -m kadcell.optimise --jobs 6

@@ -81,8 +81,8 @@ ngspice 45 in that folder, with one thread (``set num_threads=1`` in the
 folder's ``.spiceinit``) and the hsa compatibility mode that the project's
 decks use. The ota_step figures come from its post script
 ``benches/ota_step.py``, the ota_ac figures from its log. Six runs go at
-once by default, ota_step first because it takes about 35 s of CPU against
-about 1 s for ota_ac.
+once by default, ota_step first because it takes about 33 s against about
+1.3 s for ota_ac.
 
 A run that ngspice ends with an error, that leaves no log, that reports an
 error in its log or that lacks a figure fails its trial. Optuna records such
@@ -166,7 +166,8 @@ Result
 ------
 
 ``make size`` ran 150 trials with seed 11 in about 57 minutes with six runs
-at once (an ota_step run takes 35 to 42 s of CPU, an ota_ac run 1 to 5 s).
+at once. Its 900 runs spent 4.3 hours in ngspice by the analysis times that
+their logs print, 33 s an ota_step run and 1.3 s an ota_ac run on average.
 Two trials failed in the hand equations, because a 2 um PMOS source at the
 density asked for lies outside the device table at ff_hot. Of the other 148,
 77 met every constraint, all of them with the settling spare. The misses of

@@ -13,7 +13,7 @@ On a fresh machine two commands, run from the project root, do all of the set-up
 | `make signoff` | installs the pinned packages, builds every layout and netlist from source, and runs `signoff run signoff/frontend.toml` |
 | `make test` | installs the pinned packages and runs the tests with pytest |
 
-`.ci/run` runs both and then prints the open items. Four more steps write committed design data and are not run in CI: `make tables` sweeps the kit's nfet_01v8 and pfet_01v8 into `design/device_table.csv` ([doc/device_tables.rst](doc/device_tables.rst)), `make hand` turns the specification and those tables into the hand sizing record `design/ota_start.json`, `make size` searches from that record and writes the sizing record `design/ota.json` from which ota_core is written, and `make ota-table` writes the OTA's device table and the testbenches' bias block from `design/ota.json`. `make ota-compare` runs both records through ota_step and ota_ac at three corners and writes the table that sets them side by side. `make size` takes about 4.5 hours of CPU (six ngspice runs at once by default), so it is run by hand, and its result is committed with the trial summary `design/ota_trials.csv`. The Python packages are pinned in `pyproject.toml` and go into a virtual environment under `build/venv`: klayout, pytest, Optuna 5.1.0 for the search, spicelib 1.6.4 to run its ngspice batches, and matplotlib 3.11.2 for its plot, each the newest version that PyPI serves. The Debian packages are pinned in `scripts/install-system`. The EDA tools and the process kit come with the machine image and are not installed by the project, so `scripts/install-system` fails when one of them is missing.
+`.ci/run` runs both and then prints the open items. Four more steps write committed design data and are not run in CI: `make tables` sweeps the kit's nfet_01v8 and pfet_01v8 into `design/device_table.csv` ([doc/device_tables.rst](doc/device_tables.rst)), `make hand` turns the specification and those tables into the hand sizing record `design/ota_start.json`, `make size` searches from that record and writes the sizing record `design/ota.json` from which ota_core is written, and `make ota-table` writes the OTA's device table and the testbenches' bias block from `design/ota.json`. `make ota-compare` runs both records through ota_step and ota_ac at three corners and writes the table that sets them side by side. `make size` spends about 4.3 hours in ngspice (57 minutes with six runs at once, its default), so CI never runs it, and its result is committed with the trial summary `design/ota_trials.csv` ([doc/ota_sizing.rst](doc/ota_sizing.rst)). The Python packages are pinned in `pyproject.toml` and go into a virtual environment under `build/venv`: klayout, pytest, Optuna 5.1.0 for the search, spicelib 1.6.4 to run its ngspice batches, and matplotlib 3.11.2 for its plot, each the newest version that PyPI serves. The Debian packages are pinned in `scripts/install-system`. The EDA tools and the process kit come with the machine image and are not installed by the project, so `scripts/install-system` fails when one of them is missing.
 
 | Tool | Use |
 |---|---|
