@@ -61,15 +61,14 @@ def flat(tree, path=()):
 
 
 def test_hand_design_is_the_record_in_use(hand):
-    # make size adds what it searched, so only the entries that sizing writes are compared. Its figures were
-    # worked out with the capacitance it asked for, not the MIM side drawn, so they agree to 1 % only.
+    # make size adds what it searched, so only the entries that sizing writes are compared
     design, results, _, _ = hand
     written = sizing.record(design, results)
     written.pop("source")
     figures = flat(written.pop("figures"))
     stored = json.loads(RECORD.read_text())
     assert {key: stored.get(key) for key in written} == written
-    assert flat(stored["figures"]) == pytest.approx(figures, rel=0.01)
+    assert flat(stored["figures"]) == figures
 
 
 def schematic_poles(design, ops, drains):
