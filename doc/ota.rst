@@ -68,7 +68,7 @@ senses the fold node and the other takes vref_fold. The sensing input folds
 into the output branch, so a rising fold node pulls the cascode gate down and
 the cascode takes more current. The mirror at the bottom has its diode on the
 reference branch, and only its output device lies below the output, which
-sits at 0.179 V at ss_cold (pgate_p in Results). The NMOS-cascode booster
+sits at 0.190 V at ss_cold (pgate_p in Results). The NMOS-cascode booster
 is a PMOS-input pair with an NMOS mirror load, whose sensing input drives
 the output branch, so a rising sink drain pulls the NMOS cascode gate down.
 
@@ -104,13 +104,13 @@ vbp_casc_boost is held 0.225 V below vbp_boost, vref_fold at the record's fold
 level below vdd and vref_sink at its sink level, the tt levels of the record. The replica sizes and the
 levels are parameters at the top of the deck, and ``tests/test_ota.py``
 requires them to equal the record's. The tail replica is one tail finger
-narrowed to the current of one pair finger. On the present record the tail
-carries 2.8 % less than its 800 uA at tt, 4.0 % less at ss_cold and 2.1 %
-less at ff_hot, as printed by ``python3 benches/ota_op.py`` (see Results).
+narrowed to the current of one pair finger. On the record in use the tail
+carries 3.1 % more than its 720 uA at tt, 4.3 % more at ss_cold and 2.1 %
+more at ff_hot, as printed by ``python3 benches/ota_op.py`` (see Results).
 vref_fold and vref_sink keep their tt distances from vdd and vss at every
 corner, while the record moves both levels with the corner
 (``doc/hand_sizing.rst``, Levels). The fold node and the sink drain of the
-bench therefore lie up to 27 mV away from the record's levels at ss_cold and
+bench therefore lie up to 31 mV away from the record's levels at ss_cold and
 ff_hot.
 
 .. list-table::
@@ -194,8 +194,8 @@ The frequency at which the fold node has fallen 3 dB in following vref_fold
 (pbooster_track_hz, the figure that pbooster_hz was before) is not the
 unity-gain frequency. It is the bandwidth of the closed booster loop, which
 lies above the loop's unity-gain frequency whenever the loop peaks. At tt
-the PMOS-cascode booster tracks to 302 MHz with 1.2 dB of peaking, while its
-own gain reaches 0 dB at 205 MHz (Results). A copy of the cell with the
+the PMOS-cascode booster of the record in use tracks to 230 MHz with 0.18 dB
+of peaking, while its own gain reaches 0 dB at 156 MHz (Results). A copy of the cell with the
 cascode gate split from the booster output was run once outside the tests,
 on the first hand record only (ota_core of commit 65e858b), and gave 127 MHz
 for the PMOS-cascode loop and 315 MHz for the NMOS-cascode loop by a
@@ -214,16 +214,17 @@ With the booster outputs held, the fold node is the only node of the
 signal path between the input pair and the outputs, so pole2_hz is the fold
 pole. The sink top lies outside the signal path.
 ``tests/test_sizing_simulation.py`` adds 1 pF to each sink node, and
-pole2_hz moves from 1527 MHz to 1530 MHz at tt (``python3 -m pytest
-tests/test_sizing_simulation.py``, section "hand against simulation" of its
-output).
+pole2_hz moves from 1571 MHz to 1574 MHz at tt on the record in use
+(``python3 -m pytest -s tests/test_sizing_simulation.py``, section "hand
+against simulation" of its output).
 
 The unity-gain frequency is compared at one point with gm/C from the
 operating point, where gm is that of the sensing input times the cascode's
 gate-to-source gain gm/(gm + gmbs + gds), and C is the cascode's Cgd, Cgb
 and the unbootstrapped part of its Cgs, plus the record's compensation
-capacitor at the booster output. At tt ``python3 -m pytest -s
-tests/test_ota.py -k gm_over_c`` gives
+capacitor at the booster output, if it has one. At tt ``python3 -m pytest -s
+tests/test_ota.py -k gm_over_c`` gives the first two rows below. The last row
+was printed by the same test when the hand record was the record in use.
 
 .. list-table:: booster unity-gain frequency at tt, gm/C against ota_ac (MHz)
    :header-rows: 1
@@ -231,14 +232,19 @@ tests/test_ota.py -k gm_over_c`` gives
    * - Record
      - PMOS-cascode booster
      - NMOS-cascode booster
-   * - make hand
-     - 204 against 205
-     - 298 against 213
+   * - make size (``design/ota.json``)
+     - 150 against 156
+     - 406 against 284
    * - provisional (``tests/cases/ota/provisional.json``)
      - 179 against 154
      - 292 against 218
+   * - make hand (``design/ota_start.json``)
+     - 204 against 205
+     - 298 against 213
 
-within the 35 % that the test allows. The PMOS-cascode case had failed on
+within the 35 % that the test allows. The NMOS-cascode booster of the record
+in use, which has no compensation capacitor, reads 30 % below its gm/C, the
+largest departure of the table. The PMOS-cascode case had failed on
 the first hand record, when pbooster_hz was still the 3 dB tracking
 frequency, and open:miss:pbooster_bandwidth_estimate no longer holds.
 
@@ -246,22 +252,25 @@ Results
 -------
 
 The figures below were made on the schematic of ota_core written from the
-record of ``make hand`` (``design/ota_start.json``) by this command, run
+record in use (``design/ota.json``, ``make size``) by this command, run
 from the project root::
 
-    signoff sim signoff/frontend.toml ota_ac --schematic --samples 40 -j 6
+    signoff sim signoff/frontend.toml ota_ac --schematic -j 5
 
 It runs the three corners of the locked limits, 40 mismatch samples at tt
-for dc_gain_mc and 40 at ss_cold for dc_gain_swing_mc_ss. Every
-multi-finger device of the schematic carries the kit's mult beside m
-(Samples, below). Every figure is from the p side, and the n side agrees
-with it at the corners. The hand figures are those of the record's
-``figures`` section, which ``python3 -m kadcell.sizing`` prints. The hand crossover is the record's
-loop unity gain at beta = 0.19 (ugf_hz in the record), the hand pole2_hz is
-its fold pole, and the hand window ratios are quotients of these record
+for dc_gain_mc and 40 at ss_cold for dc_gain_swing_mc_ss, 83 runs in all.
+``signoff sim signoff/frontend.toml ota_ac --schematic --corner CORNER
+--samples 0 -j 1``, run once for each corner, printed the same corner
+figures in every digit. Every multi-finger device of the schematic carries
+the kit's mult beside m (Samples, below). Every figure is from the p side,
+and the n side agrees with it at the corners. The hand figures are those of
+the record's ``figures`` section, which ``make size`` writes with the hand
+equations of ``kadcell/sizing.py``. The hand crossover is the record's loop
+unity gain at beta = 0.19 (ugf_hz in the record), the hand pole2_hz is its
+fold pole, and the hand window ratios are quotients of these record
 figures. A dash marks a figure that the record does not hold.
 
-.. list-table:: ota_ac at the corners, hand record against the schematic
+.. list-table:: ota_ac at the corners, record in use against the schematic
    :header-rows: 1
 
    * - Figure
@@ -272,146 +281,157 @@ figures. A dash marks a figure that the record does not hold.
      - ff_hot, hand
      - ff_hot
    * - dc_gain_vocm_db
-     - 87.9
-     - 88.8
-     - 83.4
-     - 84.7
-     - 83.7
-     - 84.5
+     - 89.5
+     - 91.05
+     - 85.5
+     - 88.51
+     - 85.2
+     - 86.37
    * - dc_gain_high_db
      - \-
-     - 86.7
+     - 89.32
      - \-
-     - 78.6
+     - 83.93
      - \-
-     - 82.1
+     - 84.46
    * - dc_gain_low_db
      - \-
-     - 86.7
+     - 89.32
      - \-
-     - 78.6
+     - 83.93
      - \-
-     - 82.1
+     - 84.46
    * - ugf_hz (MHz)
      - \-
-     - 454
+     - 477
      - \-
-     - 530
+     - 560
      - \-
-     - 401
+     - 418
    * - crossover_hz (MHz)
-     - 108.0
-     - 97.9
-     - 124.4
-     - 112.3
-     - 97.5
-     - 87.9
+     - 110.3
+     - 99.6
+     - 126.9
+     - 116.4
+     - 99.0
+     - 87.8
    * - phase_margin_deg
-     - 80.3
-     - 85.8
-     - 80.2
-     - 86.0
-     - 80.1
-     - 85.4
+     - 79.7
+     - 85.2
+     - 79.6
+     - 85.3
+     - 79.6
+     - 84.9
    * - pole2_hz (MHz)
-     - 1245
-     - 1527
-     - 1450
-     - 1689
-     - 1061
-     - 1378
+     - 1560
+     - 1571
+     - 1856
+     - 1755
+     - 1318
+     - 1417
    * - pbooster_hz (MHz)
-     - 184.2
-     - 204.9
-     - 221.1
-     - 196.9
-     - 154.1
-     - 208.3
+     - 138.3
+     - 156.3
+     - 166.5
+     - 154.6
+     - 114.9
+     - 156.3
    * - pbooster_window_low
-     - 1.71
-     - 2.09
+     - 1.25
+     - 1.57
+     - 1.31
+     - 1.33
+     - 1.16
      - 1.78
-     - 1.75
-     - 1.58
-     - 2.37
    * - pbooster_window_high
-     - 6.76
-     - 7.45
-     - 6.56
-     - 8.58
-     - 6.89
-     - 6.61
+     - 11.28
+     - 10.06
+     - 11.15
+     - 11.35
+     - 11.47
+     - 9.07
    * - nbooster_hz (MHz)
-     - 184.3
-     - 213.2
-     - 223.9
-     - 242.4
-     - 163.8
-     - 197.0
+     - 229.3
+     - 284.3
+     - 276.7
+     - 332.9
+     - 204.5
+     - 254.9
    * - nbooster_window_low
-     - 1.71
+     - 2.08
+     - 2.85
      - 2.18
-     - 1.80
-     - 2.16
-     - 1.68
-     - 2.24
+     - 2.86
+     - 2.07
+     - 2.90
    * - nbooster_window_high
-     - 6.76
-     - 7.16
-     - 6.48
-     - 6.97
-     - 6.48
-     - 6.99
+     - 6.80
+     - 5.53
+     - 6.71
+     - 5.27
+     - 6.44
+     - 5.56
    * - pbooster_track_hz (MHz)
      - \-
-     - 302
+     - 230
      - \-
-     - 304
+     - 239
      - \-
-     - 291
+     - 215
    * - pbooster_peak_db
      - \-
-     - 1.22
+     - 0.18
      - \-
-     - 0.72
+     - 0.08
      - \-
-     - 1.35
+     - 0.15
    * - nbooster_track_hz (MHz)
      - \-
-     - 323
+     - 407
      - \-
-     - 365
+     - 465
      - \-
-     - 298
+     - 368
    * - nbooster_peak_db
      - \-
-     - 0.00
+     - 0.17
      - \-
-     - 0.01
+     - 0.28
      - \-
-     - 0.00
+     - 0.11
    * - vod_mv, vod_high_mv, vod_low_mv
+     - \-
+     - 0.02
      - \-
      - 0.03
      - \-
-     - 0.05
-     - \-
-     - 0.05
+     - 0.04
 
 vod is given as the largest magnitude of the three. The hand phase margin
-is 5.3 to 5.8 degrees below ota_ac and the hand crossover 10 to 11 % above
-it. The hand PMOS-cascode booster is 12 % above ota_ac at ss_cold and 26 %
-below it at ff_hot, where its window ratio of 1.58 is the least of the
-record. The hand DC gain at vocm lies 0.8 to 1.3 dB below ota_ac.
+is 5.3 to 5.7 degrees below ota_ac and the hand crossover 9 to 13 % above
+it. The hand PMOS-cascode booster is 12 % below ota_ac at tt, 8 % above it
+at ss_cold and 26 % below it at ff_hot, where its window ratio of 1.16 is
+the least of the record. In simulation that booster stays between 154.6 and
+156.3 MHz at the three corners, so its lower ratio is least at ss_cold
+(1.33), where the crossover is highest. The hand DC gain at vocm lies 1.2 to
+3.0 dB below ota_ac.
+
+On the hand record (``design/ota_start.json``), while it was the record in
+use, ``signoff sim signoff/frontend.toml ota_ac --schematic --samples 40 -j
+6`` gave 88.8, 84.7 and 84.5 dB at vocm and 86.7, 78.6 and 82.1 dB at the
+ends of the swing (tt, ss_cold, ff_hot), with a least booster window ratio
+of 1.75 at the corners. ``doc/ota_sizing.rst`` sets both records side by
+side.
 
 The levels of the core are read from the operating-point prints of the same
 run at vocm. The fold node is vdd less vsd_source_p, sink_top is
 vds_sink_p, tail is vds_tail, pgate and ngate are pgate_p and ngate_p,
 boost_fold is vdd less vsd_pb_source_p, pb_tail is vds_pb_tail_p and
-nb_tail is vdd less vsd_nb_tail_p. The hand levels are the record's
-(``doc/hand_sizing.rst``, Levels).
+nb_tail is vdd less vsd_nb_tail_p. The hand levels are those of the hand
+equations on the record (its ``figures`` section, with pb_tail and nb_tail
+as ``kadcell/sizing.py`` computes them).
 
-.. list-table:: levels at vocm, hand record against ota_ac (V)
+.. list-table:: levels at vocm, record in use against ota_ac (V)
    :header-rows: 1
 
    * - Node
@@ -422,68 +442,70 @@ nb_tail is vdd less vsd_nb_tail_p. The hand levels are the record's
      - ff_hot, hand
      - ff_hot
    * - fold
-     - 1.481
-     - 1.482
-     - 1.332
-     - 1.305
+     - 1.460
+     - 1.460
+     - 1.314
+     - 1.283
+     - 1.615
      - 1.638
-     - 1.660
    * - sink_top
-     - 0.186
-     - 0.181
-     - 0.165
-     - 0.182
-     - 0.204
-     - 0.181
+     - 0.196
+     - 0.192
+     - 0.172
+     - 0.192
+     - 0.214
+     - 0.191
    * - tail
-     - 0.232
-     - 0.237
-     - 0.190
-     - 0.193
-     - 0.267
-     - 0.274
+     - 0.256
+     - 0.257
+     - 0.211
+     - 0.209
+     - 0.294
+     - 0.298
    * - pgate
-     - 0.542
-     - 0.571
-     - 0.205
-     - 0.179
-     - 0.899
-     - 0.998
+     - 0.557
+     - 0.586
+     - 0.216
+     - 0.190
+     - 0.920
+     - 1.017
    * - ngate
-     - 0.910
-     - 0.906
-     - 0.939
-     - 0.963
-     - 0.885
-     - 0.859
+     - 0.892
+     - 0.887
+     - 0.923
+     - 0.948
+     - 0.865
+     - 0.838
    * - boost_fold
      - 1.544
-     - 1.535
-     - 1.387
-     - 1.371
+     - 1.528
+     - 1.388
+     - 1.362
      - 1.707
-     - 1.701
+     - 1.695
    * - pb_tail
-     - 0.736
-     - 0.734
-     - 0.553
-     - 0.526
-     - 0.920
-     - 0.933
+     - 0.718
+     - 0.713
+     - 0.537
+     - 0.504
+     - 0.900
+     - 0.914
    * - nb_tail
-     - 1.253
-     - 1.255
-     - 1.332
-     - 1.344
-     - 1.181
-     - 1.179
+     - 1.261
+     - 1.262
+     - 1.338
+     - 1.351
+     - 1.190
+     - 1.186
 
-At tt every level lies within 30 mV of the record. At ss_cold and ff_hot
-the fold node and the sink drain follow the bench's references, which keep
-their tt distances from the rails (ota_ac testbench, above), and not the
-record's corner levels. The fold node is therefore 27 mV low at ss_cold and
-22 mV high at ff_hot, and the PMOS-cascode booster output follows the fold
-node down at ss_cold (0.179 V against 0.205 V).
+At tt every level lies within 30 mV of the record, the largest departure
+being pgate, 29 mV high. At ss_cold and ff_hot the fold node and the sink
+drain follow the bench's references, which keep their tt distances from the
+rails (ota_ac testbench, above), and not the record's corner levels. The
+fold node is therefore 31 mV low at ss_cold and 23 mV high at ff_hot, the
+sink drain 20 mV high at ss_cold and 23 mV low at ff_hot, and the
+PMOS-cascode booster output follows the fold node down at ss_cold (0.190 V
+against 0.216 V).
 
 Headroom at the ends of the swing
 ---------------------------------
@@ -509,66 +531,66 @@ Vds at the ends of the swing come from ``benches/ota_op.py``, read from the
      - Corner
      - 40 samples, ss_cold
    * - vsd_source_p
-     - 0.315
-     - 0.312 to 0.319
+     - 0.337
+     - 0.332 to 0.342
    * - vsd_pcascode_p
-     - 0.555
-     - 0.552 to 0.558
+     - 0.533
+     - 0.529 to 0.538
    * - vds_ncascode_p
-     - 0.568
-     - 0.565 to 0.571
+     - 0.558
+     - 0.555 to 0.560
    * - vds_sink_p
-     - 0.182
-     - 0.179 to 0.184
+     - 0.192
+     - 0.189 to 0.194
 
-.. list-table:: output-high and output-low rows, hand record against ota_op
+.. list-table:: output-high and output-low rows, record in use against ota_op
    :header-rows: 1
 
    * - Figure
      - Hand
      - ota_op
    * - output high at ss_cold: Vsd of the source (V)
-     - 0.288
-     - 0.313
+     - 0.306
+     - 0.335
    * - output high at ss_cold: Vsd of the PMOS cascode at 1.115 V (V)
-     - 0.217
-     - 0.189
+     - 0.199
+     - 0.168
    * - output high at ss_cold: Vdsat of source and PMOS cascode together (V)
-     - 0.355
-     - 0.367 (0.216 + 0.151)
+     - 0.3505
+     - 0.359 (0.235 + 0.124)
    * - output-high row, 0.405 V less that sum (mV)
-     - 50.3
-     - 38
+     - 54.5
+     - 46
    * - PMOS cascode margin at 1.115 V, ss_cold (mV)
-     - 75.3
-     - 37.2
+     - 79.5
+     - 44.0
    * - output low at ff_hot: Vds of the sink (V)
-     - 0.204
-     - 0.180
+     - 0.214
+     - 0.191
    * - output low at ff_hot: Vds of the NMOS cascode at 0.385 V (V)
-     - 0.181
-     - 0.204
+     - 0.171
+     - 0.193
    * - output low at ff_hot: Vdsat of sink and NMOS cascode together (V)
-     - 0.235
-     - 0.242 (0.130 + 0.111)
+     - 0.2292
+     - 0.233 (0.139 + 0.093)
    * - output-low row at ff_hot, 0.285 V less that sum (mV)
-     - 50.1
-     - 43
+     - 55.8
+     - 52
    * - output-low row at ss_cold, 0.285 V less that sum (mV)
-     - 124.0
-     - 118
+     - 127.7
+     - 127
    * - sink margin at ff_hot, output low (mV)
      - 75.0
-     - 49.99
+     - 51.7
 
 The hand Vdsat is the device table's (the hand margin plus the Vdsat
 equals the hand Vds), the simulated one the model's at the operating
-point. Both rows hold in simulation, the output-high row with 38 mV to
-spare at ss_cold and the output-low row with 43 mV at ff_hot. The split
+point. Both rows hold in simulation, the output-high row with 46 mV to
+spare at ss_cold and the output-low row with 52 mV at ff_hot. The split
 between the two devices is not the record's, because the bench holds the
-fold node 27 mV low at ss_cold and the sink drain 23 mV low at ff_hot. The
-50 mV rule on each device that ``benches/ota_op.py`` applies is therefore
-missed (below).
+fold node 31 mV low at ss_cold and the sink drain 23 mV low at ff_hot. The
+PMOS cascode of the high output therefore keeps 44.0 mV at ss_cold, under
+the 50 mV rule on each device that ``benches/ota_op.py`` applies (below).
 
 Samples
 -------
@@ -584,112 +606,113 @@ given where it holds the worst value of a row or of a window.
      - 40 samples, tt
      - 40 samples, ss_cold
    * - dc_gain_vocm_db
-     - 87.9 (sample 40) to 90.2
-     - 83.0 (sample 40) to 87.2
+     - 89.78 (sample 40) to 92.48
+     - 86.73 (sample 40) to 90.79
    * - dc_gain_high_db
-     - 85.6 (sample 40) to 88.1
-     - 76.1 (sample 40) to 81.6
+     - 87.96 (sample 40) to 90.76
+     - 81.57 (sample 40) to 86.81
    * - dc_gain_low_db
-     - 85.6 (sample 40) to 88.0
-     - 76.3 (sample 40) to 81.7
+     - 87.98 (sample 40) to 90.70
+     - 81.78 (sample 40) to 86.29
    * - ugf_hz (MHz)
-     - 446 to 465
-     - 520 to 545
+     - 465 to 493
+     - 546 to 583
    * - crossover_hz (MHz)
-     - 95.9 to 100.6
-     - 109.9 to 116.2
+     - 97.0 to 103.6
+     - 112.8 to 121.5
    * - phase_margin_deg
-     - 85.7 to 85.9
-     - 85.8 to 86.1
+     - 84.9 to 85.4
+     - 85.0 to 85.5
    * - pole2_hz (MHz)
-     - 1502 to 1561
-     - 1660 to 1731
+     - 1546 to 1611
+     - 1723 to 1806
    * - pbooster_hz (MHz)
-     - 200.0 to 211.4
-     - 192.1 to 204.4
+     - 151.0 to 164.2
+     - 148.3 to 163.8
    * - pbooster_window_low
-     - 2.06 (sample 22) to 2.13
-     - 1.72 (sample 22) to 1.79
+     - 1.53 (sample 22) to 1.62
+     - 1.29 (sample 22) to 1.38
    * - pbooster_window_high
-     - 7.24 (sample 39) to 7.76
-     - 8.25 (sample 31) to 9.00
+     - 9.64 (sample 31) to 10.55
+     - 10.77 (sample 31) to 12.02
    * - nbooster_hz (MHz)
-     - 206.4 to 222.1
-     - 234.6 to 253.1
+     - 276.0 to 296.0
+     - 322.3 to 345.9
    * - nbooster_window_low
-     - 2.08 (sample 31) to 2.29
-     - 2.06 (sample 31) to 2.27
+     - 2.72 (sample 31) to 3.03
+     - 2.72 (sample 31) to 3.04
    * - nbooster_window_high
-     - 6.99 (sample 15) to 7.33
-     - 6.80 (sample 15) to 7.13
+     - 5.40 (sample 15) to 5.64
+     - 5.16 (sample 21) to 5.39
    * - pbooster_track_hz (MHz)
-     - 297 to 311
-     - 297 to 315
+     - 222 to 242
+     - 229 to 254
    * - pbooster_peak_db
-     - 1.12 to 1.48
-     - 0.58 to 0.97
+     - 0.00 to 0.42
+     - 0.00 to 0.30
    * - nbooster_track_hz (MHz)
-     - 312 to 336
-     - 353 to 379
+     - 395 to 423
+     - 451 to 481
    * - nbooster_peak_db
-     - 0.00 to 0.11
-     - 0.00 to 0.04
+     - 0.08 to 0.30
+     - 0.24 to 0.33
    * - vod_mv
-     - -2.38 (sample 29) to 2.49 (sample 37)
-     - -2.39 (sample 29) to 2.49 (sample 37)
+     - -2.38 (sample 24) to 1.79 (sample 15)
+     - -2.32 (sample 24) to 1.75 (sample 15)
    * - pgate_p (V)
-     - 0.563 to 0.578
-     - 0.171 to 0.186
+     - 0.579 to 0.593
+     - 0.184 to 0.197
    * - pgate_p_high (V)
-     - 0.515 to 0.530
-     - 0.132 to 0.147
+     - 0.532 to 0.546
+     - 0.146 to 0.161
    * - pgate_n_low (V)
-     - 0.516 to 0.529
-     - 0.134 to 0.146
+     - 0.528 to 0.546
+     - 0.142 to 0.160
    * - ngate_p (V)
-     - 0.900 to 0.912
-     - 0.957 to 0.969
+     - 0.883 to 0.893
+     - 0.943 to 0.953
    * - vds_tail (V)
-     - 0.234 to 0.238
-     - 0.190 to 0.194
+     - 0.255 to 0.259
+     - 0.207 to 0.211
    * - vsd_source_p (V)
-     - 0.315 to 0.322
-     - 0.312 to 0.319
+     - 0.335 to 0.345
+     - 0.332 to 0.342
    * - vsd_pcascode_p (V)
-     - 0.729 to 0.735
-     - 0.552 to 0.558
+     - 0.706 to 0.715
+     - 0.529 to 0.538
    * - vds_ncascode_p (V)
-     - 0.566 to 0.571
-     - 0.565 to 0.571
+     - 0.556 to 0.561
+     - 0.555 to 0.560
    * - vds_sink_p (V)
-     - 0.178 to 0.184
-     - 0.179 to 0.184
+     - 0.189 to 0.194
+     - 0.189 to 0.194
 
 signoff takes every dc_gain_db value of a run (values.csv lists 120 values
-for each 40-sample row). The least gain over the 40 tt samples is 85.6 dB
-(sample 40, +0.73 V), and over the 40 ss_cold samples 76.1 dB (sample 40,
+for each 40-sample row). The least gain over the 40 tt samples is 87.96 dB
+(sample 40, +0.73 V), and over the 40 ss_cold samples 81.57 dB (sample 40,
 +0.73 V), where the PMOS-cascode booster of the high output sits at
-0.134 V (pgate_p_high). Sample 40 also has the least gain at vocm at both
+0.146 V (pgate_p_high). Sample 40 also has the least gain at vocm at both
 corners. Every sample keeps both booster windows above 1. The least ratio
-is pbooster_window_low of 1.72 (ss_cold, sample 22), and the least upper
-ratio pbooster_window_high of 6.61 (ff_hot, no mismatch).
+of the 83 runs is pbooster_window_low of 1.29 (ss_cold, sample 22), and the
+least upper ratio nbooster_window_high of 5.16 (ss_cold, sample 21).
 
 vod_mv, the differential output that the DC loop holds against its target,
 is the input-referred offset of a sample. Over the 40 tt samples it lies
-between -2.38 mV (sample 29) and 2.49 mV (sample 37), with a standard
-deviation of 0.95 mV (n - 1 in the denominator), against the 1.1 to 4.9 mV
-of finding R4 (``doc/design_review.rst``). The kit's models divide their
+between -2.38 mV (sample 24) and 1.79 mV (sample 15), with a standard
+deviation of 0.90 mV (n - 1 in the denominator), against the 1.1 to 4.9 mV
+of finding R4 (``doc/design_review.rst``). At the ends of the swing it
+reaches -2.41 mV (vod_high_mv, sample 24). The kit's models divide their
 random threshold and capacitance shifts by sqrt(w l mult), with mult a
 parameter of the model's own subcircuit, so the schematic gives every
 multi-finger device mult beside the simulator's multiplier m (the input
-device as w=5.75 l=0.5 m=20 mult=20). On an earlier record, whose
+device as w=5.75 l=0.5 m=28 mult=28). On an earlier record, whose
 schematics carried m alone, each device drew the spread of a single finger
 and the same samples read -11.5 mV (sample 29) to 15.6 mV (sample 37).
 
 Rows met and missed
 -------------------
 
-.. list-table:: rows of ota_ac and ota_step on the hand record, schematic
+.. list-table:: rows of ota_ac and ota_step on the record in use, schematic
    :header-rows: 1
 
    * - Row
@@ -700,84 +723,85 @@ Rows met and missed
      - Status
    * - dc_gain
      - at least 70 dB
-     - 78.6 dB
+     - 83.93 dB
      - ss_cold, +-0.73 V
-     - 83.4 dB at vocm, ss_cold
+     - 85.2 dB at vocm, ff_hot
      - met
    * - dc_gain_mc
      - at least 70 dB
-     - 85.6 dB
+     - 87.96 dB
      - tt sample 40, +0.73 V
      - \-
      - met
    * - dc_gain_swing_mc_ss
      - at least 70 dB
-     - 76.1 dB
+     - 81.57 dB
      - ss_cold sample 40, +0.73 V
      - \-
      - met
    * - settling_ota_step
      - at most 16.5 ns
-     - 12.61 ns
+     - 12.69 ns
      - ff_hot
      - \-
      - met
    * - settling_ota_step_mc
      - at most 16.5 ns
-     - 11.93 ns
+     - 11.89 ns
      - tt sample 40
      - \-
      - met
    * - settling_ota_step_residue
      - at most 1 %
-     - 0.010 %
+     - 0.006 %
      - ss_cold
      - \-
      - met
    * - settling_ota_step_residue_mc
      - at most 1 %
-     - 0.0038 %
+     - 0.0032 %
      - tt sample 40
      - \-
      - met
    * - settling_small_undershoot
      - at most 1 %
-     - 1.7e-05 %
+     - 2.5e-05 %
      - ss_cold
      - \-
      - met
    * - settling_small_undershoot_mc
      - at most 1 %
-     - 1.6e-05 %
-     - tt sample 29
+     - 2.4e-05 %
+     - tt sample 33
      - \-
      - met
    * - noise_ota_step
      - at most 135 uV
-     - 136.1 uV
+     - 126.9 uV
      - ff_hot
-     - 136.3 uV at ff_hot
-     - missed at ff_hot
+     - 128.0 uV at ff_hot
+     - met
    * - noise_ota_step_mc
      - at most 135 uV
-     - 125.0 uV
+     - 115.7 uV
      - tt sample 40
      - \-
      - met
 
 The ota_ac figures come from the command at the top of Results, the
 ota_step figures from the commands in ``doc/ota_step.rst`` (Results). The
-hand record meets every ota_ac row, and both booster windows at every
-corner and sample. It misses noise_ota_step at ff_hot by 1.1 uV, which
-the hand equations predicted (136.3 uV), and meets every other row. Every
-row stands under its locked pending row.
+record in use meets every row of both benches, and both booster windows at
+every corner and sample. The hand record missed noise_ota_step at ff_hot
+with 136.1 uV, 1.1 uV over the row, as its hand equations predicted
+(136.3 uV), and met every other row. Every row stands under its locked
+pending row.
 
 ``benches/ota_op.py`` runs the circuit of the ota_ac deck on the schematic
 with a control block of its own, and prints the tail current, the DC gain
 and the margin of every device (Vds less the model's Vdsat, read from the
 schematic's devices, which the extracted netlist will not keep). It exits
 with status 1 when a device keeps less than 50 mV. The two commands above
-(Headroom at the ends of the swing) exit with 1 on this record.
+(Headroom at the ends of the swing) exit with 1 on the record in use.
 
 .. list-table:: least margins from benches/ota_op.py (mV)
    :header-rows: 1
@@ -786,27 +810,30 @@ with status 1 when a device keeps less than 50 mV. The two commands above
      - at vocm
      - with --swing 0.73
    * - tt
-     - sinks 68, sources 69
-     - sinks 68, sources 69
+     - sources 69, sinks 71
+     - sources 69, sinks 71
    * - ss_cold
-     - NMOS-cascode booster tails 54, tail 78
-     - PMOS cascode of the high output 37, PMOS-cascode booster output sink
-       (pb_sink_out_p) 45, NMOS-cascode booster tails 54
+     - NMOS-cascode booster tails 30, PMOS-cascode booster source diodes
+       (pb_source_diode_p) 90
+     - NMOS-cascode booster tails 30, PMOS cascode of the high output 44,
+       PMOS-cascode booster output sink (pb_sink_out_p) 61
    * - ff_hot
-     - sources 47, sinks 50
-     - sources 47, sinks 50 (sink_n 49.99, a miss)
+     - sources 45, sinks 52
+     - sources 44, sinks 52
 
-The tail carries 777.8, 767.7 and 783.6 uA (tt, ss_cold, ff_hot), and the
-DC gain is 88.8, 84.7 and 84.5 dB at vocm and 86.7, 78.6 and 82.1 dB at
-the ends of the swing, as in ota_ac. The record gives each device that
-misses here 75 mV or more. The sources and the sinks have 75.0 mV at every
-corner, the PMOS cascode 75.3 mV at 1.115 V at ss_cold and the PMOS-cascode
-booster output floor 108.6 mV at ss_cold. The bench's references hold the
-fold node and the sink drain at their tt distances from the rails, which at
-ff_hot leaves the source 0.319 V where the record gives it 0.342 V, and at
-ss_cold leaves the PMOS cascode and the booster output below the record's
-levels. No
-signoff row holds the 50 mV rule.
+The tail carries 742.7, 751.1 and 735.0 uA (tt, ss_cold, ff_hot) against
+the record's 720.1 uA, and the DC gain is 91.1, 88.5 and 86.4 dB at vocm and
+89.3, 83.9 and 84.5 dB at the ends of the swing, as in ota_ac. The record's
+hand equations give each device that misses here at least 51.2 mV: the
+sources 75.0 mV at every corner, the PMOS cascode 79.5 mV at 1.115 V at
+ss_cold and the NMOS-cascode booster tails 51.2 mV at ss_cold, the least
+spare of the record. The bench's references hold the fold node and the sink
+drain at their tt distances from the rails. At ff_hot this leaves the
+source 0.340 V where the record gives it 0.365 V, and at ss_cold it leaves
+the PMOS cascode below the record's level and lifts the sink drain 20 mV
+above it. The NMOS-cascode booster's input follows the sink drain, so its
+tail keeps 0.269 V where the record gives it 0.282 V. No signoff row holds
+the 50 mV rule, and the miss is listed as open:miss:bench_levels_at_tt.
 
 On the first hand record (ota_core of commit 65e858b, sources at 550 uA
 and no booster capacitors, schematics with one finger's mismatch on each
@@ -832,8 +859,8 @@ outside CI were not run. The booster loop gain from the split copy of the
 cell was run at tt on the first hand record only, and no bench prints it.
 
 Under mismatch the 1 Hz response of the fold node to vref_fold moves away
-from its corner value (fold_track_db of -0.25 to +0.09 dB over the 40 tt
-samples and -0.39 to -0.07 dB over the 40 ss_cold samples in the run of
-Results, against -0.05 and -0.20 dB at the two corners), and the cause of
+from its corner value (fold_track_db of -0.28 to +0.18 dB over the 40 tt
+samples and -0.37 to +0.06 dB over the 40 ss_cold samples in the run of
+Results, against -0.05 and -0.16 dB at the two corners), and the cause of
 the values above 0 dB was not found. pbooster_track_hz is taken 3 dB below
 the 1 Hz value of each run.

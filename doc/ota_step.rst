@@ -259,29 +259,30 @@ is ota_ac's dc_gain at tt and beta = Cf/(Cs + Cf + Cp).
 Results
 -------
 
-The figures below were made on the hand record (``design/ota_start.json``,
-``make hand``) and on the cmfb cell whose share switches on vcmfb are
+The figures below were made on the record in use (``design/ota.json``,
+``make size``) and on the cmfb cell whose share switches on vcmfb are
 transmission gates, by these commands, run from the project root::
 
-    signoff sim signoff/frontend.toml ota_step --schematic --samples 40 -j 6
-    signoff sim signoff/frontend.toml ota_step --schematic --corner ss_cold --samples 40 -j 6
+    signoff sim signoff/frontend.toml ota_step --schematic -j 3
+    signoff sim signoff/frontend.toml ota_step --schematic --corner ss_cold --samples 40 -j 3
 
 The first runs the three corners and 40 mismatch samples at tt, the second
 the ss_cold corner again and 40 samples there. The ss_cold corner of the
 two commands agrees in every printed digit. Every multi-finger device of
 both schematics carries the kit's mult beside m (``doc/ota.rst``,
 Samples). The hand figures are those of the record's ``figures`` section,
-which ``python3 -m kadcell.sizing`` prints. Its main devices are the root-sum-square of its
+which ``make size`` writes with the hand equations of
+``kadcell/sizing.py``. Its main devices are the root-sum-square of its
 thermal and flicker terms, and its OTA noise adds both booster terms. A dash
 marks a figure that the record does not hold.
 
-One run takes 33.9 s of CPU at tt and 29.6 s at ss_cold (``/usr/bin/time``
+One run takes 25.6 s of CPU at tt and 24.1 s at ss_cold (``/usr/bin/time``
 around ``signoff sim signoff/frontend.toml ota_step --schematic --corner X
 --samples 0 -j 1``, signoff's own work included). Most of it goes to the six
 bootstrapped switches of the cmfb cell, so the 43 runs of ``signoff run``
-cost about 23 CPU-minutes.
+cost about 18 CPU-minutes.
 
-.. list-table:: ota_step on the schematics of ota_core and cmfb, hand record
+.. list-table:: ota_step on the schematics of ota_core and cmfb, record in use
    :header-rows: 1
 
    * - Figure
@@ -293,25 +294,25 @@ cost about 23 CPU-minutes.
      - ff_hot
    * - full_up_settle_ns
      - \-
-     - 11.66
+     - 11.55
      - \-
-     - 10.48
+     - 10.24
      - \-
-     - 12.61
+     - 12.69
    * - full_down_settle_ns
      - \-
-     - 11.66
+     - 11.55
      - \-
-     - 10.48
+     - 10.24
      - \-
-     - 12.61
+     - 12.68
    * - full_settle_ns
      - \-
-     - 11.66
+     - 11.55
      - \-
-     - 10.48
+     - 10.24
      - \-
-     - 12.61
+     - 12.69
    * - full_up_overshoot_pct, full_down_overshoot_pct
      - \-
      - < 0.001
@@ -321,11 +322,11 @@ cost about 23 CPU-minutes.
      - < 0.001
    * - small_settle_ns
      - \-
-     - 11.31
+     - 11.10
      - \-
-     - 10.09
+     - 9.75
      - \-
-     - 12.26
+     - 12.25
    * - small_overshoot_pct
      - \-
      - < 0.001
@@ -335,109 +336,109 @@ cost about 23 CPU-minutes.
      - < 0.001
    * - small_undershoot_pct
      - \-
-     - 1.4e-05
+     - 2.1e-05
      - \-
-     - 1.7e-05
+     - 2.5e-05
      - \-
-     - 4.2e-08
+     - 1.5e-05
    * - residue_error_pct
      - \-
      - 0.003
      - \-
-     - 0.010
+     - 0.006
      - \-
      - 0.004
    * - residue_offset_mv
      - \-
      - 0.0000
      - \-
-     - 0.0004
+     - 0.0002
      - \-
-     - -0.0003
+     - -0.0002
    * - lowest_fold_v
      - \-
-     - 1.414
+     - 1.375
      - \-
-     - 1.237
+     - 1.193
      - \-
-     - 1.591
+     - 1.556
    * - cm_excursion_mv
      - \-
-     - 24.6
+     - 23.1
      - \-
-     - 17.1
+     - 16.5
      - \-
-     - 30.2
+     - 29.2
    * - core_ma
-     - 2.181
-     - 2.186
+     - 1.907
+     - 1.913
      - \-
-     - 2.175
+     - 1.899
      - \-
-     - 2.192
+     - 1.919
    * - closed_loop_gain
      - \-
-     - 3.8993
+     - 3.8994
      - \-
-     - 3.8987
+     - 3.8991
      - \-
-     - 3.8988
+     - 3.8990
    * - main_noise_uv
-     - 103.8
-     - 108.9
-     - 87.9
-     - 96.4
-     - 118.3
-     - 118.5
+     - 94.6
+     - 99.1
+     - 80.2
+     - 86.9
+     - 108.2
+     - 108.8
    * - pbooster_noise_uv
-     - 22.2
-     - 22.8
-     - 17.9
-     - 16.1
-     - 26.5
-     - 30.4
-   * - nbooster_noise_uv
-     - 21.9
-     - 20.9
-     - 17.7
+     - 24.5
+     - 22.9
+     - 19.8
      - 15.5
-     - 26.0
-     - 27.7
+     - 29.3
+     - 32.4
+   * - nbooster_noise_uv
+     - 19.5
+     - 16.4
+     - 15.8
+     - 12.9
+     - 23.1
+     - 20.7
    * - rest_noise_uv
      - \-
-     - 0.05
+     - 0.04
      - \-
      - 0.04
      - \-
      - 0.05
    * - ota_noise_uv
-     - 108.4
-     - 113.2
-     - 91.5
-     - 99.0
-     - 124.0
-     - 125.4
+     - 99.7
+     - 103.0
+     - 84.1
+     - 89.2
+     - 114.5
+     - 115.4
    * - ktc_uv
-     - 48.0
      - 48.4
-     - 39.4
+     - 48.4
+     - 39.7
      - 42.6
-     - 56.6
+     - 57.1
      - 52.8
    * - noise_total_uv
-     - 118.5
-     - 123.1
-     - 99.6
-     - 107.8
-     - 136.3
-     - 136.1
+     - 110.8
+     - 113.8
+     - 92.9
+     - 98.9
+     - 128.0
+     - 126.9
 
 The hand core current is the record's core_current_ma. The hand kT/C term
 uses Cs and Cf scaled to each corner's MiM capacitance, the bench the
 nominal values at every corner, so the two differ by up to 8 % at ss_cold
 and ff_hot. The main group of ota_step also holds the cascodes, which the
-hand budget leaves out. The fold node stays above 1.2 V through both full
-steps at every corner, so no fold node is starved.
+hand budget leaves out. The fold node stays at 1.18 V or above through both
+full steps at every corner and sample, so no fold node is starved.
 
 .. list-table:: ota_step over 40 mismatch samples
    :header-rows: 1
@@ -446,70 +447,70 @@ steps at every corner, so no fold node is starved.
      - 40 samples, tt
      - 40 samples, ss_cold
    * - full_settle_ns
-     - 11.33 to 11.93 (sample 40)
-     - 10.14 to 10.73 (sample 40)
+     - 11.07 to 11.89 (sample 40)
+     - 9.77 to 10.56 (sample 40)
    * - full_up_overshoot_pct, full_down_overshoot_pct
      - < 0.001
      - < 0.001
    * - small_settle_ns
-     - 10.94 to 11.56 (sample 40)
-     - 9.72 to 10.32 (sample 40)
+     - 10.63 to 11.48 (sample 40)
+     - 9.29 to 10.10 (sample 40)
    * - small_overshoot_pct
      - < 0.001
      - < 0.001
    * - small_undershoot_pct
-     - 4.2e-07 to 1.6e-05 (sample 29)
-     - 2.7e-06 to 1.8e-05 (sample 29)
+     - 1.1e-06 to 2.4e-05 (sample 33)
+     - 1.1e-05 to 2.8e-05 (sample 18)
    * - residue_error_pct
-     - 0.0032 to 0.0038 (sample 40)
-     - 0.0073 to 0.0134 (sample 40)
+     - 0.0028 to 0.0032 (sample 40)
+     - 0.0046 to 0.0076 (sample 40)
    * - residue_offset_mv
-     - -13.6 (sample 29) to 14.2 (sample 37)
-     - -13.8 (sample 29) to 14.4 (sample 37)
+     - -13.9 (sample 24) to 10.5 (sample 15)
+     - -13.7 (sample 24) to 10.3 (sample 15)
    * - full_up_residue_v
-     - 0.7162 to 0.7441
-     - 0.7159 to 0.7441
+     - 0.7159 to 0.7404
+     - 0.7161 to 0.7401
    * - small_residue_v
-     - 0.0594 to 0.0872
-     - 0.0592 to 0.0874
+     - 0.0590 to 0.0835
+     - 0.0593 to 0.0833
    * - lowest_fold_v
-     - 1.408 (sample 31) to 1.420
-     - 1.230 (sample 31) to 1.244
+     - 1.365 (sample 31) to 1.384
+     - 1.180 (sample 31) to 1.203
    * - cm_excursion_mv
-     - 23.2 to 27.8 (sample 36)
-     - 15.7 to 20.2 (sample 6)
+     - 22.5 to 26.5 (sample 25)
+     - 15.3 to 19.0 (sample 25)
    * - core_ma
-     - 2.124 to 2.251 (sample 2)
-     - 2.104 to 2.249 (sample 2)
+     - 1.862 to 1.977 (sample 18)
+     - 1.842 to 1.973 (sample 18)
    * - closed_loop_gain
-     - 3.8992 to 3.8994
-     - 3.8984 to 3.8990
+     - 3.8993 to 3.8995
+     - 3.8989 to 3.8993
    * - main_noise_uv
-     - 107.7 to 110.7
-     - 95.1 to 98.3
+     - 97.9 to 100.9
+     - 85.6 to 88.8
    * - pbooster_noise_uv
-     - 22.1 to 23.7
-     - 15.7 to 16.5
+     - 21.8 to 24.4
+     - 14.8 to 16.2
    * - nbooster_noise_uv
-     - 20.1 to 22.2
-     - 15.0 to 16.3
+     - 15.7 to 17.2
+     - 12.5 to 13.4
    * - rest_noise_uv
-     - 0.06 to 0.84
-     - 0.05 to 0.85
+     - 0.10 to 0.58
+     - 0.07 to 0.56
    * - ota_noise_uv
-     - 111.8 to 115.2
-     - 97.6 to 100.9
+     - 101.5 to 105.2
+     - 87.8 to 91.2
    * - noise_total_uv
-     - 121.8 to 125.0 (sample 40)
-     - 106.5 to 109.5 (sample 40)
+     - 112.4 to 115.7 (sample 40)
+     - 97.6 to 100.7 (sample 40)
 
 The post script of this commit, run again on every run folder of both
 commands (``SIGNOFF_DIR=FOLDER python3 benches/ota_step.py``), prints
 exactly the post.log that signoff recorded in each of the 84 folders.
 
-residue_offset_mv is 5.71 to 5.74 times the vod_mv that ota_ac prints for
-the same tt sample (``doc/ota.rst``, Samples), over the 26 tt samples whose
-vod_mv exceeds 0.5 mV in magnitude. The largest, 14.2 mV in sample 37, is
+residue_offset_mv is 5.84 to 5.86 times the vod_mv that ota_ac prints for
+the same tt sample (``doc/ota.rst``, Samples), over the 19 tt samples whose
+vod_mv exceeds 0.5 mV in magnitude. The largest, -13.9 mV in sample 24, is
 19 % of the 73 mV small residue, and residue_error_pct does not see it.
 On an earlier record, whose schematics gave each multi-finger device one
 finger's mismatch (input offset up to 15.6 mV at tt), residue_error_pct
@@ -517,7 +518,7 @@ still compared each residue with its expected value, and the offset made
 it miss its row in every tt sample, which is why it now compares
 differences.
 
-The rows on the hand record:
+The rows on the record in use:
 
 .. list-table::
    :header-rows: 1
@@ -527,49 +528,58 @@ The rows on the hand record:
      - Where
      - Status
    * - settling_ota_step
-     - 12.61 ns
+     - 12.69 ns
      - ff_hot
      - met
    * - settling_ota_step_mc
-     - 11.93 ns
+     - 11.89 ns
      - tt sample 40
      - met
    * - settling_ota_step_residue
-     - 0.010 %
+     - 0.006 %
      - ss_cold
      - met
    * - settling_ota_step_residue_mc
-     - 0.0038 %
+     - 0.0032 %
      - tt sample 40
      - met
    * - settling_small_undershoot
-     - 1.7e-05 %
+     - 2.5e-05 %
      - ss_cold
      - met
    * - settling_small_undershoot_mc
-     - 1.6e-05 %
-     - tt sample 29
+     - 2.4e-05 %
+     - tt sample 33
      - met
    * - noise_ota_step
-     - 136.1 uV
+     - 126.9 uV
      - ff_hot
-     - missed by 1.1 uV
+     - met
    * - noise_ota_step_mc
-     - 125.0 uV
+     - 115.7 uV
      - tt sample 40
      - met
 
 The _mc rows hold the tt samples. Over the 40 ss_cold samples of the
-second command the same limits are met by full_settle_ns (10.73 ns in
-sample 40), residue_error_pct (0.0134 % in sample 40),
-small_undershoot_pct (1.8e-05 % in sample 29) and noise_total_uv
-(109.5 uV in sample 40). The hand record predicted the noise miss at
-ff_hot (136.3 uV against 136.1 uV). Each booster term lies within 14 % of
-ota_step's share at every corner, and the PMOS-cascode term is 13 % low at
-ff_hot. Each row stands under its pending locked row.
+second command the same limits are met by full_settle_ns (10.56 ns in
+sample 40), residue_error_pct (0.0076 % in sample 40),
+small_undershoot_pct (2.8e-05 % in sample 18) and noise_total_uv
+(100.7 uV in sample 40). The hand equations of the record give 128.0 uV at
+ff_hot against ota_step's 126.9 uV. Their booster terms lie within 28 % of
+ota_step's shares at every corner. The PMOS-cascode term is 28 % high at
+ss_cold and 10 % low at ff_hot, and the NMOS-cascode term is 12 % to 22 %
+high. Each row stands under its pending locked row.
 
 Earlier records
 ---------------
+
+On the hand record (``design/ota_start.json``, ``make hand``), while it was
+the record in use, ``signoff sim signoff/frontend.toml ota_step --schematic
+--samples 40 -j 6`` and the same command at ss_cold gave a full-step
+settling of 11.66, 10.48 and 12.61 ns and an OTA noise with kT/C of 123.1,
+107.8 and 136.1 uV at tt, ss_cold and ff_hot, and 125.0 uV in the worst of
+40 tt samples. It missed noise_ota_step at ff_hot by 1.1 uV, which its hand
+equations had predicted (136.3 uV), and met every other row.
 
 On the first hand record (ota_core of commit 65e858b, sources at 550 uA,
 the PMOS-cascode boosters at about 1 uA an input and no booster
@@ -616,26 +626,29 @@ are judged by signoff alone. The exit status is 0 when every corner ran and
 printed its figures, and 2 when a record, corner or cell netlist cannot be
 read, or ngspice or the post script fails.
 
-On the hand record, the runner's corners (the first and second command of
+On the record in use, the runner's corners (the first and second command of
 ``make compensation``, Booster compensation below) and the corners of the
 signoff commands of Results (``doc/ota.rst`` for ota_ac) agree in every
-printed digit of full_settle_ns, small_settle_ns, the noise figures,
-core_ma, lowest_fold_v and cm_excursion_mv of ota_step at tt and ss_cold,
-and of every figure of ota_ac at tt and ss_cold. The overshoot, undershoot
-and residue_error_pct figures differ in their last digits, far below their
-rows (small_undershoot_pct 1.4386e-05 % against 1.4299e-05 % at tt). At
-ff_hot full_settle_ns reads 12.6109 ns against 12.6113 ns from signoff,
-noise_total_uv 136.114 uV against 136.115 uV, cm_excursion_mv 30.50 mV
-against 30.19 mV, and pole2_hz of ota_ac 1378.0 MHz against 1377.9 MHz.
+printed digit of every figure of ota_ac at the three corners, and of
+full_settle_ns, small_settle_ns, the noise figures, core_ma and
+lowest_fold_v of ota_step at tt and ss_cold. The overshoot, undershoot and
+residue_error_pct figures differ in their last digits, far below their rows
+(small_undershoot_pct 2.0688e-05 % against 2.0706e-05 % at tt). At ff_hot
+the settling times differ by up to 0.8 ps (full_settle_ns 12.6893 ns against
+12.6897 ns from signoff), small_undershoot_pct reads 1.23e-05 % against
+1.49e-05 % and cm_excursion_mv 29.35 mV against 29.21 mV, while the noise
+figures, core_ma and lowest_fold_v agree in every digit.
 
 Booster compensation
 --------------------
 
-The hand record places a cap_mim_m3_1 from each booster output to vss:
-15.1/15.1 um (465 fF) at each PMOS-cascode booster output and 5.29/5.29 um
-(59 fF) at each NMOS-cascode booster output. By the rule of the
-architecture (section OTA), such a capacitor is accepted where ota_step
-shows both steps settling within their rows with it at all three corners.
+The record in use places a cap_mim_m3_1 of 10.63/10.63 um (232 fF) from
+each PMOS-cascode booster output to vss, and none at the NMOS-cascode
+booster outputs. By the rule of the architecture (section OTA), such a
+capacitor is accepted where ota_step shows both steps settling within
+their rows with it at all three corners. ``make size`` applies a stricter
+form of that rule (``doc/ota_sizing.rst``, The search), under which its
+search removed the NMOS-cascode booster's 40 fF.
 
 The figures below were made by ``make compensation``, which runs::
 
@@ -644,12 +657,13 @@ The figures below were made by ``make compensation``, which runs::
     python3 -m kadcell.ota_step_run --bench ota_step --corners tt,ss_cold,ff_hot --jobs 2 --no-compensation
     python3 -m kadcell.ota_step_run --bench ota_ac --corners tt,ss_cold,ff_hot --jobs 2 --no-compensation
 
-The ota_step rows come from the first and third command, the ota_ac rows
-(pbooster_hz and below) from the second and fourth. "With" is the hand
-record as it stands, "without" the same record netlisted with
-``--no-compensation``. A value below 0.001 % is given as < 0.001.
+It took 2.6 CPU-minutes on two cores. The ota_step rows come from the first
+and third command, the ota_ac rows (pbooster_hz and below) from the second
+and fourth. "With" is the record in use as it stands, "without" the same
+record netlisted with ``--no-compensation``, which drops the PMOS-cascode
+booster's capacitor. A value below 0.001 % is given as < 0.001.
 
-.. list-table:: ota_step and ota_ac on the hand record with and without the booster capacitors
+.. list-table:: ota_step and ota_ac on the record in use with and without the booster capacitor
    :header-rows: 1
 
    * - Figure
@@ -660,146 +674,153 @@ record as it stands, "without" the same record netlisted with
      - ff_hot, with
      - ff_hot, without
    * - full_up_settle_ns
-     - 11.66
-     - 59.99
-     - 10.48
-     - 59.99
-     - 12.61
-     - 59.99
+     - 11.55
+     - 20.72
+     - 10.24
+     - 18.63
+     - 12.69
+     - 15.68
    * - full_down_settle_ns
-     - 11.66
-     - 60.00
-     - 10.48
-     - 59.99
-     - 12.61
-     - 60.00
+     - 11.55
+     - 20.72
+     - 10.24
+     - 18.63
+     - 12.68
+     - 15.68
    * - full_up_overshoot_pct
      - < 0.001
-     - 3.19
+     - 0.41
      - < 0.001
-     - 7.00
+     - 0.36
      - < 0.001
-     - 1.31
+     - 0.098
    * - full_down_overshoot_pct
      - < 0.001
-     - 14.36
+     - 0.40
      - < 0.001
-     - 6.92
+     - 0.35
      - < 0.001
-     - 16.54
+     - 0.098
    * - small_settle_ns
-     - 11.31
-     - 60.00
-     - 10.09
-     - 60.00
-     - 12.26
-     - 60.00
+     - 11.10
+     - 23.99
+     - 9.75
+     - 20.30
+     - 12.25
+     - 15.57
    * - small_overshoot_pct
      - < 0.001
-     - 167.2
+     - 0.85
      - < 0.001
-     - 68.7
+     - 0.77
      - < 0.001
-     - 76.2
+     - 0.17
    * - small_undershoot_pct
      - < 0.001
-     - 313.1
+     - 2.07
      - < 0.001
-     - 128.3
+     - 1.89
      - < 0.001
-     - 403.0
+     - 0.40
    * - residue_error_pct
      - 0.003
-     - 8.96
-     - 0.010
-     - 6.93
+     - 0.003
+     - 0.006
+     - 0.006
      - 0.004
-     - 7.58
+     - 0.004
    * - main_noise_uv
-     - 108.9
-     - 108.1
-     - 96.4
-     - 95.8
-     - 118.5
-     - 118.4
+     - 99.1
+     - 101.5
+     - 86.9
+     - 88.7
+     - 108.8
+     - 111.2
    * - pbooster_noise_uv
-     - 22.8
-     - 61.1
-     - 16.1
-     - 60.1
-     - 30.4
-     - 73.3
-   * - nbooster_noise_uv
-     - 20.9
-     - 23.0
+     - 22.9
+     - 77.3
      - 15.5
-     - 17.4
-     - 27.7
-     - 29.9
+     - 60.4
+     - 32.4
+     - 76.4
+   * - nbooster_noise_uv
+     - 16.4
+     - 16.4
+     - 12.9
+     - 12.9
+     - 20.7
+     - 20.7
    * - noise_total_uv
-     - 123.1
-     - 135.3
-     - 107.8
-     - 122.1
-     - 136.1
-     - 151.9
+     - 113.8
+     - 137.4
+     - 98.9
+     - 116.2
+     - 126.9
+     - 146.3
    * - pbooster_hz (MHz)
-     - 205
-     - 930
-     - 197
-     - 897
-     - 208
-     - 884
+     - 156
+     - 547
+     - 155
+     - 575
+     - 156
+     - 513
    * - nbooster_hz (MHz)
-     - 213
-     - 292
-     - 242
-     - 343
-     - 197
-     - 262
+     - 284
+     - 284
+     - 333
+     - 333
+     - 255
+     - 255
    * - crossover_hz (MHz)
-     - 97.9
-     - 98.3
-     - 112.3
-     - 112.3
-     - 87.9
-     - 89.2
+     - 99.6
+     - 101.6
+     - 116.4
+     - 117.9
+     - 87.8
+     - 90.5
    * - pole2_hz (MHz)
-     - 1527
-     - 1527
-     - 1689
-     - 1689
-     - 1378
-     - 1378
+     - 1571
+     - 1571
+     - 1755
+     - 1755
+     - 1417
+     - 1417
    * - pbooster_window_high
-     - 7.45
-     - 1.64
-     - 8.58
-     - 1.88
-     - 6.61
-     - 1.56
+     - 10.06
+     - 2.87
+     - 11.35
+     - 3.05
+     - 9.07
+     - 2.76
 
-With the capacitors, the full residue settles in 10.5 to 12.6 ns against
-the 16.5 ns of settling_ota_step, and the 73 mV step undershoots by less
-than 0.001 % against the 1 % of settling_small_undershoot, at all three
-corners. The hand record's capacitors are therefore kept by the rule.
+With the capacitor, the full residue settles in 10.2 to 12.7 ns against the
+16.5 ns of settling_ota_step, and the 73 mV step undershoots by less than
+0.001 % against the 1 % of settling_small_undershoot, at all three corners.
+The capacitor is therefore kept by the rule.
 
-Without them, the PMOS-cascode booster's unity-gain frequency rises to 884
-to 930 MHz and the NMOS-cascode booster's to 262 to 343 MHz. Both still lie
-between the loop crossover and pole2_hz, the PMOS-cascode booster with an
-upper ratio of 1.56 to 1.88, so the bandwidth window of ota_ac holds either
-way and does not decide. The closed loop, however, rings through the whole
-60 ns hold at every corner, so every settling time reads the length of the
-hold and the final values are read while the output still rings. The
-73 mV step undershoots by 128 % to 403 % of its residue, and
-residue_error_pct misses its 1 % row with 6.9 % to 9.0 %.
+Without it, the PMOS-cascode booster's unity-gain frequency rises to 513 to
+575 MHz. It still lies between the loop crossover and pole2_hz, with an
+upper ratio of 2.76 to 3.05, so the bandwidth window of ota_ac holds either
+way and does not decide. The closed loop, however, rings. The full residue
+then takes 20.7 ns at tt and 18.6 ns at ss_cold, past the 16.5 ns row, and
+the 73 mV step undershoots by 2.07 % at tt and 1.89 % at ss_cold, past the
+1 % row. At ff_hot both steps stay inside their rows without the capacitor
+(15.7 ns, 0.40 %), though slower than with it. The final residues are
+read after the ringing has died out, and residue_error_pct stays below
+0.007 % either way.
 
-The capacitors also limit the band in which booster noise reaches the
-output. Without them, the PMOS-cascode booster's share rises from 22.8 to
-61.1 uV at tt and noise_total_uv misses noise_ota_step at tt (135.3 uV)
-and ff_hot (151.9 uV). With them, noise_total_uv is met at tt (123.1 uV)
-and ss_cold (107.8 uV) and missed at ff_hot (136.1 uV against 135 uV). The
-capacitor rule does not cover that row, which stands under the pending row
-frontend:spec:noise*. None of these runs has mismatch samples. The
-40-sample runs with the capacitors are those of Results, and no sample was
-run without them.
+The capacitor also limits the band in which booster noise reaches the
+output. Without it, the PMOS-cascode booster's share rises from 22.9 to
+77.3 uV at tt, and noise_total_uv misses noise_ota_step at tt (137.4 uV)
+and ff_hot (146.3 uV). With it, noise_total_uv is met at every corner
+(113.8, 98.9 and 126.9 uV). The nbooster figures do not change, because
+the NMOS-cascode booster has no capacitor in either run. None of these
+runs has mismatch samples. The 40-sample runs with the capacitor are those
+of Results, and no sample was run without it.
+
+On the hand record (``design/ota_start.json``), with 465 fF at each
+PMOS-cascode booster output and 59 fF at each NMOS-cascode booster output,
+the same command showed the loop ringing through the whole 60 ns hold at
+every corner without both capacitors, with the 73 mV step undershooting by
+128 % to 403 % of its residue, so both were kept on that record. Those runs
+were made while the hand record was the record in use.
