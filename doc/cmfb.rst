@@ -35,7 +35,7 @@ Ports
    * - vocm
      - output common-mode target, 0.75 V
    * - vcm_bias
-     - nominal control bias, the sink gate voltage at the record's sink current (0.6875 V at tt)
+     - nominal control bias, the sink gate voltage at the record's sink current (0.700 V at tt, Testbench below)
    * - vcmfb
      - control node, to the sink gates of ota_core
    * - phi1, phi2
@@ -91,12 +91,12 @@ With the outputs held, each phase 1 removes the share
 
 of the difference between vcmfb and its target, where Cg is the rest of
 the capacitance on vcmfb. With Cg = 0 this is Ccm/(Cc + Ccm) = 20 %. In
-ota_core, vcmfb drives both sinks, 108 fingers of 5.8 um/1 um. At tt, with
-each finger at 8.89 uA and its drain at the record's sink level, the kit's
-model gives Cgg = 3440.1 fF for all of them, so
-f = 56.25/(225 + 56.25 + 3440.1) = 1.51 %. A control-node error therefore
-decays by 1/e in about 66 cycles (3.1 us) when the outputs are held, and the
-benches start vcmfb at its steady value.
+ota_core, vcmfb drives both sinks, on the record in use 80 fingers of
+5.85 um/1 um. At tt, with each finger at 11.0 uA and its drain at the
+record's sink level, the kit's model gives Cgg = 2591.3 fF for all of them,
+so f = 56.25/(225 + 56.25 + 2591.3) = 1.96 %. A control-node error
+therefore decays by 1/e in about 51 cycles (2.4 us) when the outputs are
+held, and the benches start vcmfb at its steady value.
 
 Switches
 --------
@@ -169,7 +169,7 @@ value of 32.1 fF and five time constants in a phase, the gate may have
 22 ns/(5 x 32.1 fF) = 137 kOhm. The testbench measures 81.9 kOhm for
 2 um/4 um at 0.8 V and ss_cold, a time constant of 2.6 ns, so about 8
 time constants fit in a phase and the transfer is complete to 0.03 %. At
-ss_cold's vcm_bias (0.7369 V) the gate has 16.8 kOhm, and at
+ss_cold's vcm_bias (0.7489 V) the gate has 22.0 kOhm, and at
 tt and ff_hot it has 0.6 kOhm to 1.9 kOhm. A 1 um NMOS would put the
 ss_cold time constant at 0.8 V near 5 ns.
 
@@ -180,8 +180,8 @@ at 8 um (ratio 4), the cell lost +0.82 fC a cycle at tt, +1.08 fC at
 ss_cold and +1.50 fC at ff_hot (+14.5 mV, +19.3 mV, +26.6 mV of output
 offset), while with 4 um (ratio 2) it lost between -0.29 fC and +0.19 fC.
 These two widths were compared on the first hand record's sinks (1068.5 fF
-on vcmfb) at nominal capacitor parameters; the table below is for the
-present record. The loss is set by which share of each device's charge
+on vcmfb) at nominal capacitor parameters, and the table below is for the
+record in use. The loss is set by which share of each device's charge
 ends on the plate, not by the total. The PMOS gate is driven through the
 inverter and opens last, so more of its charge lands on the plate than of
 the NMOS charge, which is shared with vcmfb through the still-conducting
@@ -197,9 +197,9 @@ Charge drawn from the outputs
 share_out, whose vin is the output, draws 48 fC from it each cycle at tt,
 a mean current of 48.4 fC/47 ns = 1.03 uA from each output. The OTA's
 common-mode loop supplies it by turning the sinks down by that current.
-With 7.08 mS of sink gm a side, vcmfb settles 0.15 mV lower, and because
+With 6.08 mS of sink gm a side, vcmfb settles 0.17 mV lower, and because
 the CMFB holds the output common mode at vcmfb - vcm_bias from vocm, the
-outputs sit 0.15 mV low. This is an estimate from the cell's own figures,
+outputs sit 0.17 mV low. This is an estimate from the cell's own figures,
 not a closed-loop run of the OTA with the CMFB, and it leaves out the
 other switches of the stage that touch the outputs.
 
@@ -230,7 +230,7 @@ over 0.2 V, is the share f, in which the switches' own charge cancels.
 The quiet copy's step times the node capacitance is the charge lost from
 vcmfb, and lost/(2 Ccm) is the output offset that replaces it. The held
 copy measures the charge drawn from vcmfb directly. It differs from the
-floating figure by up to 0.08 fC at the cell's widths, because a node held
+floating figure by up to 0.05 fC at the cell's widths, because a node held
 by a source takes a different share of the gate's turn-off charge, so it
 serves as the second measurement on a gate with a larger loss. The charge
 the quiet copy draws from outp is compared with the single switch.
@@ -241,11 +241,11 @@ and that offset and the output-switch offset together are within it, 1
 when a figure misses and 2 when it cannot run. ``--gate-n`` and
 ``--gate-p`` run the cell with other gate widths.
 
-The figures below were made by::
+The figures below were made on the record in use (``design/ota.json``) by::
 
     PYTHONPATH=$PWD python3 benches/cmfb_refresh.py --out build/runs/cmfb
 
-.. list-table:: cmfb_refresh, gates 2 um/4 um
+.. list-table:: cmfb_refresh, gates 2 um/4 um, record in use
    :header-rows: 1
 
    * - Figure
@@ -253,41 +253,41 @@ The figures below were made by::
      - ss_cold
      - ff_hot
    * - vcm_bias
-     - 0.6861 V
-     - 0.7369 V
-     - 0.6434 V
+     - 0.7001 V
+     - 0.7489 V
+     - 0.6588 V
    * - Ccm and Cc a side
      - 28.1, 112.5 fF
      - 32.1, 128.5 fF
      - 24.4, 97.7 fF
    * - gate resistance at 0.65 V, vcm_bias, 0.8 V
-     - 0.97, 1.10, 1.90 kOhm
-     - 3.66, 16.8, 81.9 kOhm
-     - 0.64, 0.64, 0.80 kOhm
+     - 0.97, 1.16, 1.90 kOhm
+     - 3.66, 22.0, 81.9 kOhm
+     - 0.64, 0.65, 0.80 kOhm
    * - share of the error removed a cycle (hand)
-     - 1.507 % (1.512 %)
-     - 1.708 % (1.672 %)
-     - 1.301 % (1.338 %)
+     - 1.951 % (1.958 %)
+     - 2.207 % (2.164 %)
+     - 1.689 % (1.737 %)
    * - gate devices at turn-off, NMOS and PMOS
-     - -2.59, +1.16 fC
-     - -1.78, +0.93 fC
-     - -3.43, +1.55 fC
+     - -2.559, +1.180 fC
+     - -1.759, +0.935 fC
+     - -3.395, +1.588 fC
    * - charge lost from vcmfb a cycle, floating (held)
-     - -0.350 fC (-0.368 fC)
-     - +0.164 fC (+0.120 fC)
-     - -0.008 fC (-0.001 fC)
+     - -0.274 fC (-0.312 fC)
+     - +0.202 fC (+0.154 fC)
+     - +0.047 fC (+0.033 fC)
    * - control-node offset, lost/(2 Ccm)
-     - -6.2 mV
-     - +2.6 mV
-     - -0.2 mV
+     - -4.9 mV
+     - +3.1 mV
+     - +1.0 mV
    * - charge drawn from outp a cycle (switch alone)
      - 48.4 fC (48.0 fC)
      - 39.6 fC (39.2 fC)
      - 61.1 fC (60.6 fC)
    * - output offset through the OTA's loop
-     - -0.15 mV
-     - -0.10 mV
-     - -0.20 mV
+     - -0.17 mV
+     - -0.12 mV
+     - -0.24 mV
 
 The 8 um PMOS figures of the section Switches were made by the same command with
 ``--gate-p 8 --out build/runs/cmfb_p8``. There the floating and held

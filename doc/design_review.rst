@@ -361,8 +361,10 @@ variable, a closed-loop trial bench (ota_step) joined the open-loop one, and
 the noise figure of record became ``.noise`` of the whole core with its
 boosters. The findings R11 to R14 came from a review of that change, and R15
 and R16 from the verification runs that followed it. The figures below are
-those of the re-sized hand record (``make hand``) and the cmfb cell on the
-schematic.
+from the schematics of ota_core and the cmfb cell. Each names its record,
+either the record in use (``make size``, ``design/ota.json``) or, where a
+row states what was found before the search, the re-sized hand record
+(``make hand``, ``design/ota_start.json``).
 
 .. list-table::
    :header-rows: 1
@@ -380,14 +382,21 @@ schematic.
      - serious
      - The capacitor is a sizing variable that starts at zero. The hand
        equations add it only where a booster, given more current for noise,
-       would otherwise run above its window. On the re-sized record both
-       boosters carry one (465 fF and 59 fF a side).
-     - ``make compensation`` (ota_step at the three corners with and
-       without the capacitors): with them the full residue settles in
-       11.7, 10.5 and 12.6 ns at tt, ss_cold and ff_hot with less than
-       0.001 % undershoot; without them it rings through the whole 60 ns
-       hold at every corner and the 73 mV step undershoots by 313, 128 and
-       403 %. The capacitors are kept. The rows settling_ota_step and
+       would otherwise run above its window, and the hand record carries
+       465 fF and 59 fF a side. ``make size`` searches both capacitors and
+       keeps one only where both steps settle faster with it at all three
+       corners. The record in use keeps 232 fF at each PMOS-cascode booster
+       output and none at the NMOS-cascode boosters.
+     - ``make compensation`` on the record in use: with the capacitor the
+       full residue settles in 11.55, 10.24 and 12.69 ns at tt, ss_cold and
+       ff_hot with less than 0.001 % undershoot, and without it the full
+       residue takes 20.7 ns at tt and the 73 mV step undershoots by
+       2.1 %. Rows 150 and 151 of ``design/ota_trials.csv`` hold the two
+       removals that the search tried (``doc/ota_sizing.rst``, Result).
+       Without the NMOS-cascode booster's 40 fF the full step changes by a
+       few ps, slower at ss_cold only, so that capacitor went. On the hand
+       record the loop without its capacitors rang through the whole 60 ns
+       hold at every corner. The rows settling_ota_step and
        settling_small_undershoot hold this on every ``signoff run``.
    * - R12
      - Output-branch current of 480 uA through sinks of the old width
@@ -396,19 +405,28 @@ schematic.
      - serious
      - The sink and both cascodes are widened at their current densities.
        The hand table holds the two devices' Vds,sat to at most 0.285 V
-       together at ff_hot and at ss_cold. The re-sized record keeps
-       50.1 mV of that at ff_hot.
+       together at ff_hot and at ss_cold. The hand record kept 50.1 mV of
+       that at ff_hot. The record in use keeps 55.8 mV at ff_hot and
+       127.7 mV at ss_cold by its hand equations (margins_mv in
+       ``design/ota.json``).
      - ``test_output_ends_just_past_their_row`` in
        ``tests/test_sizing.py`` (0.001 V past the row is a miss, the row
        itself is not), and the Vds prints of ota_ac at each corner
-       (``signoff sim signoff/frontend.toml ota_ac --schematic``).
+       (``signoff sim signoff/frontend.toml ota_ac --schematic``). On the
+       record in use ``python3 benches/ota_op.py --swing 0.73`` leaves the
+       two devices 52 mV of the row at ff_hot.
    * - R13
      - The output-high row allowed 0.5 V for the PMOS source and cascode
        together, which left one device near zero margin.
      - minor
-     - The row is at most 0.405 V together at ss_cold. The re-sized record
-       keeps 50.3 mV of it.
+     - The row is at most 0.405 V together at ss_cold. The hand record kept
+       50.3 mV of it, and the record in use keeps 54.5 mV by its hand
+       equations.
      - The same test at ss_cold, and the Vds prints of ota_ac at ss_cold.
+       On the record in use ``python3 benches/ota_op.py --swing 0.73``
+       leaves 46 mV of the row at ss_cold, with the PMOS cascode at 44.0 mV
+       because the bench holds the fold node at its tt level
+       (open:miss:bench_levels_at_tt).
    * - R14
      - A shared gate driver with a 0.2 pF boost capacitor leaves nine
        switch gates about 1.0 V of drive at ss_cold, and the bias row had
@@ -424,16 +442,21 @@ schematic.
        booster alone gives 129.2 and 147.2 uV.
      - fatal
      - The hand table carries a booster term, and the boosters are sized
-       for noise and bandwidth together. On the re-sized record ota_step
-       gives 123.1, 107.8 and 136.1 uV, with the PMOS-cascode booster at
-       22.8 uV at tt. The 135 uV row is still missed at ff_hot.
-     - ota_step at the three corners and over 40 samples (rows
-       noise_ota_step and noise_ota_step_mc), and
+       for noise and bandwidth together. On the hand record ota_step gave
+       123.1, 107.8 and 136.1 uV and missed the 135 uV row at ff_hot.
+       ``make size`` takes the worst noise as an objective. On the record
+       in use ota_step gives 113.8, 98.9 and 126.9 uV at tt, ss_cold and
+       ff_hot, with the PMOS-cascode booster at 22.9 uV at tt, so
+       noise_ota_step is met at every corner.
+     - ``signoff sim signoff/frontend.toml ota_step --schematic -j 3`` at
+       the three corners and over 40 tt samples (rows noise_ota_step and
+       noise_ota_step_mc, 115.7 uV in the worst sample), and
        ``test_booster_noise_against_noise`` in
        ``tests/test_sizing_simulation.py``, which compares the hand booster
        terms with ota_step's shares at tt through the held node's
-       admittance (18.66 against 22.84 uV for the PMOS-cascode booster,
-       22.87 against 20.91 uV for the NMOS-cascode booster).
+       admittance. On the record in use it gives 21.04 against 22.92 uV for
+       the PMOS-cascode booster and 19.44 against 16.36 uV for the
+       NMOS-cascode booster.
    * - R16
      - The locked dc_gain_mc row samples tt only, while at ss_cold the gain
        at the swing falls first. On the first hand record 3 of 40 ss_cold
@@ -442,9 +465,9 @@ schematic.
      - The row dc_gain_swing_mc_ss holds dc_gain at vocm and at
        +-0.365 V a side over 40 samples at ss_cold. ota_ac prints every
        booster output at each swing.
-     - ``signoff sim signoff/frontend.toml ota_ac --schematic --samples
-       40``: the re-sized record keeps 76.1 dB in its worst ss_cold sample
-       (sample 40).
+     - ``signoff sim signoff/frontend.toml ota_ac --schematic -j 5``: the
+       record in use keeps 81.57 dB in its worst ss_cold sample (sample 40,
+       dc_gain_swing_mc_ss). The hand record kept 76.1 dB there.
 
 The mismatch samples brought another case. The schematics gave every
 multi-finger device the kit's ``m`` alone, while the kit's models divide
@@ -452,8 +475,9 @@ their random threshold and capacitance shifts by the square root of
 ``w l mult``, so each device drew the spread of one finger. The OTA's input
 offset read up to 15.6 mV in 40 tt samples of an earlier record. Every
 schematic device now carries ``mult`` beside ``m`` (netgen drops ``mult``
-before it compares), and on the present record the same sample (sample 37)
-reads 2.5 mV. The 40-sample figures above are from the corrected
+before it compares). On the hand record the same sample (sample 37) read
+2.5 mV, and on the record in use the largest offset of the 40 tt samples is
+2.38 mV (sample 24). The 40-sample figures above are from the corrected
 schematics.
 
 The cmfb cell brought one more case. Its first drawing used a

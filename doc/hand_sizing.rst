@@ -229,7 +229,7 @@ device table:
 
 The OTA core draws 2.181 mA from vdd (``make hand``): 1.76 mA in the PMOS
 sources, 0.30 mA in the PMOS-cascode boosters and 0.12 mA in the
-NMOS-cascode boosters, against the 2.2 mA that the next issue's optimiser
+NMOS-cascode boosters, against the 2.2 mA that ``make size``
 keeps as a constraint. The record holds it as ``core_current_ma`` and the
 source-to-tail ratio as ``source_tail_ratio``.
 
@@ -252,9 +252,10 @@ capacitance less the gate-source parts of the cascode and of half the
 booster input, which move with the node in the booster's loop. On the
 record the two terms are 22.2 and 21.9 uV at tt (``make hand``), and with
 the schematic's drains ``python3 -m pytest tests/test_sizing_simulation.py
--k booster`` gives 18.66 uV against ota_step's 22.84 uV (PMOS-cascode) and
+-k booster``, run while the hand record was the record in use, gave 18.66 uV against ota_step's 22.84 uV (PMOS-cascode) and
 22.87 uV against 20.91 uV (NMOS-cascode), and 312 against 333 V/A and 485
-against 422 V/A from booster output to stage output at 1 MHz.
+against 422 V/A from booster output to stage output at 1 MHz. The test now
+runs on the record of ``make size`` (Hand against simulation, below).
 
 The output noise of both sides is integrated numerically from 1 kHz to
 10 GHz on 40 points a decade and referred to the stage input by G. The
@@ -307,14 +308,15 @@ a record with 0 or no entry puts no capacitor in the netlist.
 
 Every booster lies inside its window at every corner by the hand
 equations. ``signoff sim signoff/frontend.toml ota_ac --schematic --samples
-40 -j 6`` gives pbooster_hz of 205, 197 and 208 MHz and nbooster_hz of 213,
+40 -j 6``, run while the hand record was the record in use, gave pbooster_hz of 205, 197 and 208 MHz and nbooster_hz of 213,
 242 and 197 MHz (tt, ss_cold, ff_hot) on the schematic, 11 % and 16 %
 above the hand figures at tt. Over the corners the simulated frequencies
 move far less than the hand ones, so the hand figure is 26 % low for the
 PMOS-cascode booster at ff_hot and 12 % high at ss_cold. The cause of that
 spread was not found. With the schematic's drains in place of the
 allowance every hand figure lies within 0.6 to 1.6 of ota_ac (Hand against
-simulation, below). ``doc/ota.rst`` (Results) gives every window ratio.
+simulation, below). ``doc/ota.rst`` (Results) gives every window ratio of
+the record in use.
 
 
 Levels
@@ -611,7 +613,7 @@ feedback factor beta and effective load Ceff of the settling budget:
 
 ``python3 design/hand_constants.py`` reads a as the slope of each main
 device's 1/f noise from 1 to 10 kHz, one finger at its tt operating point.
-On the present record it gives 0.84 for the input device (5.75/0.5) and
+On the hand record it gives 0.84 for the input device (5.75/0.5) and
 for the sink (5.8/1), which is the sizing's NMOS value, and 1.00 for the
 PMOS source (6/1). The
 sizing's PMOS value of 0.97 therefore overstates the source's flicker term
@@ -738,7 +740,7 @@ junction of a 0.29 um drain diffusion.
      - 4.8e-04
 
 ``python3 design/hand_constants.py`` measures the drain capacitance of one
-finger of each main device of the present record at its tt operating point,
+finger of each main device of the hand record at its tt operating point,
 from the admittance at 1 MHz with the gate, source and body at AC ground
 (fF/um):
 
@@ -879,7 +881,7 @@ booster terms and booster unity gains differ from the record's.
 
 Every run of the test prints its figures in a section named "hand against
 simulation" at the end of the pytest output. The figures below were made
-on the present record by::
+on the hand record, while it was the record in use, by::
 
     python3 -m pytest -s tests/test_sizing_simulation.py
 
@@ -994,17 +996,89 @@ margin test therefore checks the hand arithmetic, and is no evidence that
 the hand equations model the boosters. A scratch copy of
 ``kadcell/sizing.py`` with the sign of the pole phase flipped made the test
 fail on the first hand record (105.3 degrees), and that fault was not run
-on the present record.
+on a later record.
 
-The 0 dB crossing of ota_ac is not compared. It lies at 454 MHz (ugf_hz in
-``doc/ota.rst``) against 572.5 MHz for gm / (2 pi 1.6 pF), because the
-booster loops also lose gain near their own bandwidth.
+The 0 dB crossing of ota_ac is not compared. On the hand record it lay at
+454 MHz against 572.5 MHz for gm / (2 pi 1.6 pF), and on the record in use
+it lies at 477 MHz (ugf_hz in ``doc/ota.rst``) against 585.3 MHz, because
+the booster loops also lose gain near their own bandwidth.
 
 The booster noise is compared with ota_step's .noise of the whole core at
 tt (Boosters, above), and both hand terms lie within 0.6 to 1.6 of
 ota_step's shares, so the listed misses open:miss:hand_nbooster_noise and
 open:miss:hand_booster_transfer of the earlier model, which carried the
 noise through the held node's capacitance alone, no longer hold.
+
+The test now runs on the record in use (``design/ota.json``), on which the
+same command took 97 s, with 59 cases passed and two listed misses. The
+second miss is new on that record: with the schematic's drains the hand
+fold pole reads 2140 MHz against the 1571 MHz of pole2_hz, 36 % over the
+25 % band (open:miss:hand_fold_pole). The figures of that run are below.
+
+.. list-table:: hand against simulation on the record in use
+   :header-rows: 1
+
+   * - Figure
+     - Hand
+     - ngspice
+   * - gm of one input device
+     - 5.884 mS
+     - 5.947 mS (.op)
+   * - source of the input device (tail node)
+     - 0.2563 V
+     - 0.2592 V (.op)
+   * - input-referred noise density of one input device at 1 kHz, 100 kHz,
+       100 MHz
+     - 92.28, 13.53, 2.391 nV/rtHz
+     - 97, 14.2, 2.371 nV/rtHz (.noise)
+   * - fold node and sink top, ideal boosters
+     - 1.460 V, 0.1955 V
+     - 1.460 V, 0.1955 V (.op)
+   * - DC gain, ideal boosters
+     - 89.53 dB
+     - 89.68 dB (.ac at 1 Hz)
+   * - gm / (2 pi 1.6 pF) against the 0 dB crossing, ideal boosters
+     - 585.3 MHz
+     - 531.7 MHz (.ac)
+   * - loop unity gain at beta = 0.19, ideal boosters
+     - 110.4 MHz
+     - 100.5 MHz (.ac)
+   * - DC gain, ota_ac
+     - 89.53 dB
+     - 91.05 dB (dc_gain_db)
+   * - loop unity gain at beta = 0.19, ota_ac
+     - 110.4 MHz
+     - 99.59 MHz (crossover_hz)
+   * - phase margin at beta = 0.19, ota_ac
+     - 80.58 degrees
+     - 85.19 degrees (phase_margin_deg)
+   * - fold pole, ota_ac with the booster outputs held
+     - 2140 MHz
+     - 1571 MHz (pole2_hz), listed miss
+   * - 45 degrees of excess phase from both hand poles
+     - 566.4 MHz
+     - 1571 MHz (pole2_hz), listed miss
+   * - PMOS-cascode booster noise, input referred
+     - 21.04 uV
+     - 22.92 uV (pbooster_noise_uv, ota_step)
+   * - NMOS-cascode booster noise, input referred
+     - 19.44 uV
+     - 16.36 uV (nbooster_noise_uv, ota_step)
+   * - PMOS-cascode booster output current to the stage output at 1 MHz
+     - 677.5 V/A
+     - 709.3 V/A (ota_step, .ac)
+   * - NMOS-cascode booster output current to the stage output at 1 MHz
+     - 272.6 V/A
+     - 216.7 V/A (ota_step, .ac)
+   * - PMOS-cascode booster unity gain, tt, ss_cold, ff_hot
+     - 141.0, 169.8, 117.1 MHz
+     - 156.3, 154.6, 156.3 MHz (pbooster_hz, ota_ac)
+   * - NMOS-cascode booster unity gain, tt, ss_cold, ff_hot
+     - 211.0, 255.2, 188.0 MHz
+     - 284.3, 332.9, 254.9 MHz (nbooster_hz, ota_ac)
+
+The tolerances are those of the table above. With 1 pF more on each sink
+node, pole2_hz moves from 1571 MHz to 1574 MHz on this record.
 
 Limits of the hand equations
 ----------------------------
@@ -1023,12 +1097,16 @@ Limits of the hand equations
   booster doublets are left out, and the non-dominant poles only enter
   through the phase margin, which is why the time constant is held at half
   the allowed one.
-- The PMOS-cascode boosters run at 37.8 uA an input, with fingers of
-  5.2 um in the cascode and the sink, where the table's 10 um devices
-  describe them less well. Over the 40 ss_cold samples of ota_ac
-  (``signoff sim signoff/frontend.toml ota_ac --schematic --samples 40 -j
-  6``) the PMOS-cascode booster output spreads from 0.171 to 0.186 V
-  against 0.179 V at the corner (``doc/ota.rst``, Samples).
+- The PMOS-cascode boosters of the hand record run at 37.8 uA an input,
+  with fingers of 5.2 um in the cascode and the sink, where the table's
+  10 um devices describe them less well. Over the 40 ss_cold samples of
+  ota_ac on that record (``signoff sim signoff/frontend.toml ota_ac
+  --schematic --samples 40 -j 6``) the PMOS-cascode booster output spread
+  from 0.171 to 0.186 V against 0.179 V at the corner. On the record in
+  use they run at 15.5 uA an input with fingers of 4.3 um, and over the 40
+  ss_cold samples of ``signoff sim signoff/frontend.toml ota_ac
+  --schematic -j 5`` the output spreads from 0.184 to 0.197 V against
+  0.190 V at the corner (``doc/ota.rst``, Samples).
 - The held node's conductance and capacitance take the gate-source share
   of 0.8 for the bootstrapped parts and the 0.75 fF/um drain allowance, so
   the record's booster terms differ from the test's with the schematic's
@@ -1045,7 +1123,8 @@ settling and dc_gain rows, and the 2.2 mA core current (2.181 mA). It
 misses the 135 uV OTA noise row at ff_hot, with 136.3 uV. The boosters
 stop on the current goal, not on the noise goal.
 
-The record was run on the schematic by::
+The hand record was run on the schematic, while it was the record in use,
+by::
 
     signoff sim signoff/frontend.toml ota_ac --schematic --samples 40 -j 6
     signoff sim signoff/frontend.toml ota_step --schematic --samples 40 -j 6
@@ -1122,5 +1201,5 @@ current into the vdd port of ota_core averaged over one cycle, and the
 record's figure is the sum of the source and booster currents at tt.
 
 ``doc/ota.rst`` (Rows met and missed) gives every row of ota_ac and
-ota_step with its worst figure and where, and ``doc/ota_step.rst`` the
-figures of the 40-sample runs.
+ota_step on the record in use with its worst figure and where, and
+``doc/ota_step.rst`` the figures of its 40-sample runs.
