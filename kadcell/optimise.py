@@ -34,7 +34,7 @@ BATCH = 6
 STARTUP_TRIALS = 12
 CORNERS = ("tt", "ss_cold", "ff_hot")
 BENCHES = ("ota_step", "ota_ac")
-# a run that takes this long has hung; ota_step takes about 35 s of CPU
+# a run that takes this long has hung; ota_step takes about 30 s
 RUN_TIMEOUT = 900.0
 
 GAIN_AT_SWING_DB = 75.0

@@ -564,8 +564,8 @@ def test_op_script_agrees_with_ota_ac_at_tt(tt_runs, tmp_path):
 LEVELS_MISS = pytest.mark.xfail(strict=True, reason=(
     "benches/ota_bias.inc holds the fold and sink references at their tt levels at every corner, where the "
     "sizing record moves them with each corner's Vdsat, so the NMOS-cascode booster's tail (ss_cold, under a sink "
-    "reference 24 mV above the record's) and the sources (ff_hot) keep less than 50 mV; listed as "
-    "open:miss:bench_levels_at_tt"))
+    "reference 24 mV above the record's), the PMOS cascode at the high output (ss_cold) and the sources (ff_hot) "
+    "keep less than 50 mV; listed as open:miss:bench_levels_at_tt"))
 
 
 @LEVELS_MISS
