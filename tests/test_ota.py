@@ -92,8 +92,7 @@ def test_netlist_has_the_compensation_of_the_record():
         entry = record.get("compensation", {}).get(group)
         if entry:
             for side in "pn":
-                expected[f"{prefix}_comp_{side}"] = (f"{ota.COMPENSATED[group]}_{side}", "vss",
-                                                     pytest.approx(entry["w"]), pytest.approx(entry["l"]))
+                expected[f"{prefix}_comp_{side}"] = (f"{ota.COMPENSATED[group]}_{side}", "vss", entry["w"], entry["l"])
     assert {name: (*found[name]["nets"], found[name]["w"], found[name]["l"]) for name in found} == expected
 
 
