@@ -33,9 +33,15 @@ Ports
    * - outp, outn
      - OTA outputs, sensed through Cc
    * - vocm
-     - output common-mode target, 0.75 V
+     - output common-mode target, 0.75 V. Held at low impedance for the
+       same reason as vcm_bias (charge_out).
    * - vcm_bias
-     - nominal control bias, the sink gate voltage at the record's sink current (0.700 V at tt, Testbench below)
+     - nominal control bias, the sink gate voltage at the record's sink
+       current (0.700 V at tt, Testbench below). It must be held at low
+       impedance, by a buffer or a decoupling capacitor to vss, because
+       charge_ctl draws charge from it at every clock edge. A bare
+       diode-connected replica lets the output common mode settle far
+       above vocm.
    * - vcmfb
      - control node, to the sink gates of ota_core
    * - phi1, phi2

@@ -468,6 +468,12 @@ row states what was found before the search, the re-sized hand record
      - ``signoff sim signoff/frontend.toml ota_ac --schematic -j 5``: the
        record in use keeps 81.57 dB in its worst ss_cold sample (sample 40,
        dc_gain_swing_mc_ss). The hand record kept 76.1 dB there.
+   * - R17
+     - charge_ctl pulls a bare diode-connected replica on vcm_bias at every
+       clock edge, and the output common mode settles far above vocm.
+     - serious
+     - vcm_bias and vocm are held at low impedance (doc/cmfb.rst, Ports).
+     - Not covered yet (open:cell:bias).
 
 The mismatch samples brought another case. The schematics gave every
 multi-finger device the kit's ``m`` alone, while the kit's models divide

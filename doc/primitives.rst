@@ -387,12 +387,12 @@ no error.
      - 3.12
      - in (3: 0.333), out3 (9: 0.111)
 
-The stage's mirrors use a unit of 10 uA. The NMOS unit is 5 um / 1 um with
-a 5 um / 0.5 um cascode (2 uA/um). The PMOS unit is 20 um / 2 um with a
-20 um / 0.15 um cascode. The short cascode needs about 0.25 V less gate
-drive than a long one, and the low current density (0.5 uA/um) keeps the
-PMOS input at 0.33 V at ss_cold, high enough for the NMOS output that feeds
-it to keep 50 mV of margin on both of its devices.
+The mirrors of the first hand sizing use a unit of 10 uA. The NMOS unit is
+5 um / 1 um with a 5 um / 0.5 um cascode (2 uA/um). The PMOS unit is
+20 um / 2 um with a 20 um / 0.15 um cascode. The short cascode needs about
+0.25 V less gate drive than a long one, and the low current density
+(0.5 uA/um) keeps the PMOS input at 0.33 V at ss_cold, high enough for the
+NMOS output that feeds it to keep 50 mV of margin on both of its devices.
 
 .. list-table::
    :header-rows: 1
@@ -401,7 +401,7 @@ it to keep 50 mV of margin on both of its devices.
      - Branch
      - Units
      - Current
-     - Use in the stage
+     - Use in the first hand sizing
    * - cascode_mirror_n
      - in
      - 2
@@ -432,6 +432,9 @@ it to keep 50 mV of margin on both of its devices.
      - 55 each
      - 550 uA each
      - PMOS current sources
+
+The OTA of record (design/ota.json) has a 720 uA tail, 800 uA sources and
+sinks driven by vcmfb, so these cells are not its devices.
 
 MiM unit array
 --------------

@@ -2,7 +2,7 @@
 
 kadcell is a Python library of SKY130 layout primitives. Each primitive is a class that takes its sizes and writes two views from one description: a Magic Tcl script that draws the layout and a SPICE subcircuit that serves as the LVS schematic. The first block built from them will be the front-end stage of a 12-bit pipeline ADC, a 3-bit non-flip-around MDAC with an inter-stage gain of 3.9, calibrated in the digital domain from the histogram of a Gaussian-noise input.
 
-The primitives drawn so far are the guard ring, the interdigitated input pair, the cascoded current mirror, the common-centroid MiM capacitor array, the bootstrapped switch and the bottom-plate switch. Each is clean in DRC and LVS inside sign-off at the stage's size and at a small and a large size ([doc/primitives.rst](doc/primitives.rst)). The matching of the input pair and of the capacitor array is judged on the drawn GDS by `python3 -m kadcell.pair_centroid` and `python3 -m kadcell.array_centroid`, and the guard rings by the KLayout deck `rules/guard_ring.lydrc`. The OTA core exists as a schematic written from the sizing record of `make size` ([doc/ota_sizing.rst](doc/ota_sizing.rst)), a search that starts from the hand sizing record ([doc/hand_sizing.rst](doc/hand_sizing.rst)). Its open-loop testbench `ota_ac` ([doc/ota.rst](doc/ota.rst)) and its closed-loop trial bench `ota_step`, which also runs `.noise` of the whole core ([doc/ota_step.rst](doc/ota_step.rst)), run on that schematic. The switched-capacitor CMFB exists as a schematic, with a testbench of its refresh ([doc/cmfb.rst](doc/cmfb.rst)). The OTA and CMFB layouts, the bias block and the stage itself are listed as open items in `signoff/pending`.
+The primitives drawn so far are the guard ring, the interdigitated input pair, the cascoded current mirror, the common-centroid MiM capacitor array, the bootstrapped switch and the bottom-plate switch. Each is clean in DRC and LVS inside sign-off at the size of the first hand sizing and at a small and a large size ([doc/primitives.rst](doc/primitives.rst)). The OTA of record has other device sizes and is not drawn from these cells. The matching of the input pair and of the capacitor array is judged on the drawn GDS by `python3 -m kadcell.pair_centroid` and `python3 -m kadcell.array_centroid`, and the guard rings by the KLayout deck `rules/guard_ring.lydrc`. The OTA core exists as a schematic written from the sizing record of `make size` ([doc/ota_sizing.rst](doc/ota_sizing.rst)), a search that starts from the hand sizing record ([doc/hand_sizing.rst](doc/hand_sizing.rst)). Its open-loop testbench `ota_ac` ([doc/ota.rst](doc/ota.rst)) and its closed-loop trial bench `ota_step`, which also runs `.noise` of the whole core ([doc/ota_step.rst](doc/ota_step.rst)), run on that schematic. The switched-capacitor CMFB exists as a schematic, with a testbench of its refresh ([doc/cmfb.rst](doc/cmfb.rst)). The OTA and CMFB layouts, the bias block and the stage itself are listed as open items in `signoff/pending`.
 
 ## Set-up
 
@@ -54,7 +54,7 @@ The other benches are scripts under `benches/` (and `kadcell/ota_step_run.py`) t
 
 A primitive is a dataclass in `kadcell/` with a `name` field and two methods. `layout()` returns a `kadcell.layout.Layout` of rectangles and port labels in nm on the 5 nm grid, painted on Magic's layer names, and `schematic()` returns a `kadcell.spice.Subckt` with the same ports, which serves as the LVS schematic. Sizes that cannot be drawn are refused in `__post_init__` with a `ValueError` that names the cell and the size.
 
-Each size that the project signs off is an entry of `CELLS` in `kadcell/catalog.py` and a name in the `[library]` cells of `signoff/frontend.toml`, and `tests/test_catalog.py` fails when the two lists differ. A primitive is signed off at the size the stage uses and at one small and one large size. `make views` then builds it, and `signoff run signoff/frontend.toml` judges its DRC, LVS and extraction. Its tests go in `tests/`, with the sizes just inside and just past each limit that `__post_init__` enforces.
+Each size that the project signs off is an entry of `CELLS` in `kadcell/catalog.py` and a name in the `[library]` cells of `signoff/frontend.toml`, and `tests/test_catalog.py` fails when the two lists differ. A primitive is signed off at the size that the stage's sizing record asked for when the primitive was drawn, and at one small and one large size. `make views` then builds it, and `signoff run signoff/frontend.toml` judges its DRC, LVS and extraction. Its tests go in `tests/`, with the sizes just inside and just past each limit that `__post_init__` enforces.
 
 ## Layout of the repository
 
